@@ -1,0 +1,1 @@
+"""hadtile: SKY130 layout primitives and a pitch-matched SAR ADC"""

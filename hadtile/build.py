@@ -1,0 +1,36 @@
+"""Build every primitive"""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from hadtile.layout import BUILD
+from hadtile.primitives import capacitors
+
+CELLS = {
+    "unit_cap": capacitors.unit_cap,
+    "cap_array_bridge7": capacitors.cap_array_bridge7,
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description="Write GDS and netlists of the primitives")
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    parser.add_argument("--build", type=Path, default=BUILD)
+    args = parser.parse_args(argv)
+
+    unknown = [name for name in args.cells if name not in CELLS]
+    if unknown:
+        parser.error(f"unknown cells: {', '.join(unknown)}")
+    for name in args.cells or CELLS:
+        cell = CELLS[name]()
+        gds, spice = cell.write(args.build)
+        width, height = cell.size_um()
+        print(f"cell {name}: {width:.2f} x {height:.2f} um -> {gds}, {spice}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

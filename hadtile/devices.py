@@ -1,0 +1,108 @@
+"""Device cells drawn by Magic"""
+
+from __future__ import annotations
+
+import argparse
+import subprocess
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from hadtile import tech
+
+ROOT = Path(__file__).resolve().parent.parent
+TCL = ROOT / "magic" / "gencell.tcl"
+BUILD = Path("build") / "devices"
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    generator: str
+    parameters: dict = field(default_factory=dict)
+    model: str = ""
+
+    def tcl(self) -> str:
+        flat = " ".join(f"{key} {value}" for key, value in self.parameters.items())
+        return f"{self.name} {self.generator} {{{flat}}}"
+
+
+def mim(width_um: float, length_um: float) -> Device:
+    """One cap_mim_m3_1 with its top contact at half coverage."""
+    for value, limit in ((width_um, "capm.1"), (length_um, "capm.1")):
+        if value < tech.rule(limit):
+            raise ValueError(f"MiM side {value} um is below {limit} ({tech.rule(limit)} um)")
+        if not tech.on_grid(tech.nm(value)) or abs(tech.nm(value) - value * 1000) > 1e-6:
+            raise ValueError(f"MiM side {value} um is off the {tech.GRID_NM} nm grid")
+    name = f"mim_w{width_um:g}_l{length_um:g}".replace(".", "p")
+    return Device(
+        name,
+        "sky130_fd_pr__cap_mim_m3_1",
+        # A half-width top contact keeps the extracted plate-to-plate wiring
+        # capacitance near 0.37 fF a unit instead of 0.51 fF.
+        {"w": f"{width_um:g}", "l": f"{length_um:g}", "nx": 1, "ny": 1, "ccov": 50},
+        "sky130_fd_pr__cap_mim_m3_1",
+    )
+
+
+def registry() -> list[Device]:
+    """Every distinct device that the primitives draw."""
+    return [mim(2, 2)]
+
+
+def generate(devices: list[Device], out: Path = BUILD) -> list[Path]:
+    """Run Magic once for all devices and check each GDS it wrote."""
+    out.mkdir(parents=True, exist_ok=True)
+    script = out / "generate.tcl"
+    listing = "\n    ".join(device.tcl() for device in devices)
+    script.write_text(
+        f"set hadtile_out {{{out.resolve()}}}\n"
+        f"set hadtile_devices {{\n    {listing}\n}}\n"
+        f"source {{{TCL}}}\n"
+    )
+    for device in devices:
+        (out / f"{device.name}.gds").unlink(missing_ok=True)
+
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(tech.magicrc()), str(script)]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=600)
+    (out / "magic.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"Magic exited with {result.returncode}; see {out / 'magic.log'}")
+
+    written = []
+    for device in devices:
+        path = out / f"{device.name}.gds"
+        if f"DEVICE DONE {device.name}" not in result.stdout or not path.is_file():
+            raise RuntimeError(f"Magic did not draw {device.name}; see {out / 'magic.log'}")
+        layout = db.Layout()
+        layout.read(str(path))
+        if not layout.has_cell(device.name) or layout.cell(device.name).bbox().empty():
+            raise RuntimeError(f"{path} holds no drawn cell {device.name}")
+        written.append(path)
+        print(f"device {device.name}: {path}")
+    return written
+
+
+def load(layout: db.Layout, device: Device, folder: Path = BUILD) -> db.Cell:
+    """Read a generated device into a layout, once."""
+    if layout.has_cell(device.name):
+        return layout.cell(device.name)
+    path = folder / f"{device.name}.gds"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing: run make devices")
+    layout.read(str(path))
+    return layout.cell(device.name)
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description="Draw every device with Magic")
+    parser.add_argument("--out", type=Path, default=BUILD)
+    args = parser.parse_args(argv)
+    generate(registry(), args.out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
