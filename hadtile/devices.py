@@ -30,7 +30,7 @@ class Device:
 
 
 def mim(width_um: float, length_um: float) -> Device:
-    """One cap_mim_m3_1 with its top contact at half coverage."""
+    """One cap_mim_m3_1 with its top contact in a strip on the west side."""
     for value, limit in ((width_um, "capm.1"), (length_um, "capm.1")):
         if value < tech.rule(limit):
             raise ValueError(f"MiM side {value} um is below {limit} ({tech.rule(limit)} um)")
@@ -40,9 +40,10 @@ def mim(width_um: float, length_um: float) -> Device:
     return Device(
         name,
         "sky130_fd_pr__cap_mim_m3_1",
-        # A half-width top contact keeps the extracted plate-to-plate wiring
-        # capacitance near 0.37 fF a unit instead of 0.51 fF.
-        {"w": f"{width_um:g}", "l": f"{length_um:g}", "nx": 1, "ny": 1, "ccov": 50},
+        # A narrow top contact on the west side leaves room on the plate for a
+        # via4, which Magic will not stack on a MiM contact, and cuts the
+        # extracted plate-to-plate wiring capacitance from 0.51 to 0.29 fF.
+        {"w": f"{width_um:g}", "l": f"{length_um:g}", "nx": 1, "ny": 1, "ccov": "+20"},
         "sky130_fd_pr__cap_mim_m3_1",
     )
 

@@ -95,6 +95,13 @@ RULES: dict[str, float] = {
     "m4.2": 0.3,
     "m4.3": 0.065,
     "m4.4a": 0.24,
+    # via4 and metal 5
+    "via4.1": 0.8,
+    "via4.2": 0.8,
+    "via4.4": 0.19,
+    "m5.1": 1.6,
+    "m5.2": 1.6,
+    "m5.3": 0.31,
     # MiM capacitor
     "capm.1": 1.0,
     "capm.2a": 0.84,

@@ -17,10 +17,8 @@ TRACK_WIDTH = 280
 TRACK_PITCH = 420
 
 # Buses beside the grid
-TOP_BUS_WIDTH = 600
 BOTTOM_BUS_WIDTH = 320
 BOTTOM_BUS_PITCH = 480
-LINE_WIDTH = 300
 
 
 @dataclass(frozen=True)
@@ -75,21 +73,30 @@ class Geometry:
         )
 
 
-def _check_assignment(name: str, sites: list[list[Unit | None]]) -> None:
+def _check_assignment(name: str, sites: list[list[Unit | None]], tops: list[str]) -> None:
     if not sites or not sites[0]:
         raise ValueError(f"{name}: the grid is empty")
     width = len(sites[0])
     if any(len(row) != width for row in sites):
         raise ValueError(f"{name}: rows of unequal length")
-    tops = {unit.top for row in sites for unit in row if unit and not unit.dummy}
-    if not tops:
+    active = [unit for row in sites for unit in row if unit and not unit.dummy]
+    if not active:
         raise ValueError(f"{name}: no active unit")
-    if len(tops) > 2:
-        raise ValueError(f"{name}: {len(tops)} top-plate nets; a grid routes at most two")
-    for row in sites:
-        for unit in row:
-            if unit and not unit.dummy and unit.top == VSS:
-                raise ValueError(f"{name}: an active unit has its top plate on {VSS}")
+    if len(tops) not in (1, 2):
+        raise ValueError(f"{name}: {len(tops)} top-plate nets; a grid routes one or two")
+    for unit in active:
+        if unit.top not in tops:
+            raise ValueError(f"{name}: top-plate net {unit.top} is not one of {tops}")
+    # each column serves one top-plate net, the second net's columns on the left
+    column_nets = []
+    for column in range(width):
+        nets = {row[column].top for row in sites if row[column] and not row[column].dummy}
+        if len(nets) > 1:
+            raise ValueError(f"{name}: column {column} mixes top-plate nets {sorted(nets)}")
+        column_nets.append(nets.pop() if nets else None)
+    order = [tops.index(net) for net in column_nets if net is not None]
+    if order != sorted(order, reverse=True):
+        raise ValueError(f"{name}: columns of {tops[-1]} must all lie left of those of {tops[0]}")
 
 
 def cap_grid(
@@ -103,27 +110,40 @@ def cap_grid(
     """Place MiM units on a grid inside a ring of VSS dummies and wire them.
 
     sites[row][column] is a Unit or None (an inner dummy); row 0 is the bottom.
+    The first top-plate net and its bottom plates leave on the right, the
+    second (a bridge node) and its bottom plates on the left.
     """
-    _check_assignment(name, sites)
+    _check_assignment(name, sites, top_order)
     device_spec = devices.mim(width_um, length_um)
     layout, cell, draw = new_cell(name)
     device = devices.load(layout, device_spec)
     shape = Geometry.of(layout, device)
     pitch_x, pitch_y = shape.pitch()
+    tops = list(top_order)
+    right_net = tops[0]
+    left_net = tops[1] if len(tops) == 2 else None
 
     rows = len(sites)
     columns = len(sites[0])
+    last_row, last_column = rows + 1, columns + 1
     grid = [[DUMMY] * (columns + 2) for _ in range(rows + 2)]
     for row in range(rows):
         for column in range(columns):
             grid[row + 1][column + 1] = sites[row][column] or DUMMY
 
-    tops = [net for net in top_order if any(u.top == net for r in grid for u in r)]
-    bottoms = [net for net in bottom_order if any(u.bottom == net for r in grid for u in r)]
-    used = {u.bottom for r in grid for u in r} - set(tops) - {VSS}
-    missing = used - set(bottoms)
+    def column_net(column: int) -> str | None:
+        nets = {grid[row][column].top for row in range(1, last_row) if not grid[row][column].dummy}
+        return nets.pop() if nets else None
+
+    side = {}
+    for row in grid:
+        for unit in row:
+            if not unit.dummy and unit.bottom not in tops:
+                side[unit.bottom] = "left" if unit.top == left_net else "right"
+    missing = set(side) - set(bottom_order)
     if missing:
         raise ValueError(f"{name}: bottom nets {sorted(missing)} are not in the port order")
+    bottoms = [net for net in bottom_order if net in side]
 
     def centre(row: int, column: int) -> db.Point:
         return db.Point(column * pitch_x, row * pitch_y)
@@ -136,15 +156,12 @@ def cap_grid(
             draw.place(device, point.x + shape.origin.x, point.y + shape.origin.y)
             placed.append((row, column, unit, point))
 
-    # dummy ring met3, closed
-    last_row, last_column = rows + 1, columns + 1
+    # dummy ring met3, closed, and dummy-only columns joined to it
+    shield_columns = {0, last_column} | {c for c in range(1, last_column) if column_net(c) is None}
     for row in range(last_row + 1):
         for column in range(last_column + 1):
-            ring = row in (0, last_row) or column in (0, last_column)
-            if not ring:
-                continue
             point = centre(row, column)
-            if column in (0, last_column) and row < last_row:
+            if column in shield_columns and row < last_row:
                 draw.box("met3", point.x + shape.met3.left, point.y + shape.met3.top,
                          point.x + shape.met3.right, point.y + pitch_y + shape.met3.bottom)
             if row in (0, last_row) and column < last_column:
@@ -157,88 +174,129 @@ def cap_grid(
             draw.box("met4", point.x + shape.top_pad.left, point.y + shape.top_pad.bottom,
                      point.x + shape.end_pad.left, point.y + shape.top_pad.top)
 
-    # top-plate lines in the row gaps
-    line_nets = {}
-    for gap in range(last_row):
-        line_nets[gap] = tops[(gap) % len(tops)]
-    line_y = {gap: gap * pitch_y + pitch_y // 2 for gap in line_nets}
-    left_bus_x = centre(0, 0).x + min(shape.top_pad.left, shape.met3.left) - 600 - TOP_BUS_WIDTH
-    right_bus_x = centre(0, last_column).x + max(shape.end_pad.right, shape.met3.right) + 600
-    half = LINE_WIDTH // 2
-    for gap, net in line_nets.items():
-        y = line_y[gap]
-        if net == tops[0]:
-            x0, x1 = left_bus_x, centre(0, last_column).x
-        else:
-            x0, x1 = centre(0, 0).x, right_bus_x + TOP_BUS_WIDTH
-        draw.box("met4", x0, y - half, x1, y + half)
+    # bottom-plate bus positions, first net's on the right
+    ring_left = centre(0, 0).x + shape.met3.left
+    ring_right = centre(0, last_column).x + shape.met3.right
+    right_bottoms = [net for net in bottoms if side[net] == "right"]
+    left_bottoms = [net for net in bottoms if side[net] == "left"]
+    bus_x = {}
+    for index, net in enumerate(right_bottoms):
+        bus_x[net] = ring_right + 600 + index * BOTTOM_BUS_PITCH
+    for index, net in enumerate(reversed(left_bottoms)):
+        bus_x[net] = ring_left - 600 - BOTTOM_BUS_WIDTH - index * BOTTOM_BUS_PITCH
 
-    def reach(row: int, net: str, pad: db.Box, point: db.Point) -> None:
-        below, above = row - 1, row
-        gap = above if line_nets.get(above) == net else below if line_nets.get(below) == net else None
-        if gap is None:
-            raise ValueError(f"{name}: no {net} line next to row {row}")
-        y = line_y[gap]
-        if gap == above:
-            draw.box("met4", point.x + pad.left, point.y + pad.top, point.x + pad.right, y + half)
-        else:
-            draw.box("met4", point.x + pad.left, y - half, point.x + pad.right, point.y + pad.bottom)
-
+    # Each top plate rises through a via4 in the row gap above it to one met5
+    # line a column. Magic's extraction counts metal over a capm as coupling
+    # to the bottom plate, so nothing lands on the capm itself; met4 lines in
+    # the row gaps had added 0.3 fF a unit and crossed between the two nodes.
+    via4 = tech.nm(tech.rule("via4.1"))
+    via4_enclosure = tech.nm(tech.rule("via4.4"))
+    line = tech.nm(tech.rule("m5.1")) // 2
+    landing = via4 // 2 + via4_enclosure
     for row, column, unit, point in placed:
         if unit.dummy:
             continue
-        reach(row, unit.top, shape.top_pad, point)
-        if unit.bottom in tops:
-            reach(row, unit.bottom, shape.end_pad, point)
+        gap_y = point.y + pitch_y // 2
+        draw.box("met4", point.x + shape.top_pad.left, point.y + shape.top_pad.top,
+                 point.x + shape.top_pad.right, gap_y)
+        draw.box("met4", point.x - landing, gap_y - landing, point.x + landing, gap_y + landing)
+        draw.box("via4", point.x - via4 // 2, gap_y - via4 // 2, point.x + via4 // 2, gap_y + via4 // 2)
 
-    # top-plate buses
-    bus_bottom = line_y[0] - half
-    bus_top = line_y[last_row - 1] + half
-    draw.box("met4", left_bus_x, bus_bottom, left_bus_x + TOP_BUS_WIDTH, bus_top)
-    draw.label("met4", tops[0], left_bus_x + TOP_BUS_WIDTH // 2, (bus_bottom + bus_top) // 2)
-    if len(tops) == 2:
-        draw.box("met4", right_bus_x, bus_bottom, right_bus_x + TOP_BUS_WIDTH, bus_top)
-        draw.label("met4", tops[1], right_bus_x + TOP_BUS_WIDTH // 2, (bus_bottom + bus_top) // 2)
+    # A landing also sits below each column's lowest unit, so that every unit
+    # has one above and one below, as in the middle of a column.
+    for column in range(1, last_column):
+        if column_net(column) is None or grid[1][column].dummy:
+            continue
+        point = centre(1, column)
+        gap_y = point.y - pitch_y // 2
+        draw.box("met4", point.x - landing, gap_y - landing, point.x + landing, gap_y + landing)
+        draw.box("via4", point.x - via4 // 2, gap_y - via4 // 2, point.x + via4 // 2, gap_y + via4 // 2)
 
-    # bottom-plate tracks on met2, one per net and row
+    top_bus = (centre(last_row, 0).y - line, centre(last_row, 0).y + line)
+    bottom_bus = (centre(0, 0).y - line, centre(0, 0).y + line)
+    bus_span = {net: [] for net in tops}
+    for column in range(1, last_column):
+        net = column_net(column)
+        if net is None:
+            continue
+        x = centre(0, column).x
+        draw.box("met5", x - line, bottom_bus[0], x + line, top_bus[1])
+        bus_span[net] += [x - line, x + line]
+
+    # bridge unit: its bottom plate rises beside it to the first net's bus
+    m5_space = tech.nm(tech.rule("m5.2"))
+    m5_enclosure = tech.nm(tech.rule("m5.3"))
+    for row, column, unit, point in placed:
+        if unit.dummy or unit.bottom not in tops:
+            continue
+        riser = point.x + line + m5_space
+        via_x = riser + m5_enclosure
+        draw.box("met4", point.x + shape.end_pad.left, point.y - via4 // 2 - via4_enclosure,
+                 via_x + via4 + via4_enclosure, point.y + via4 // 2 + via4_enclosure)
+        draw.box("via4", via_x, point.y - via4 // 2, via_x + via4, point.y + via4 // 2)
+        # the riser joins the next column line of its net on the right
+        beyond = [c for c in range(column + 1, last_column) if column_net(c) is not None]
+        if not beyond or column_net(beyond[0]) != unit.bottom:
+            raise ValueError(f"{name}: the next column right of a bridge unit must serve {unit.bottom}")
+        next_line = centre(0, beyond[0]).x - line
+        draw.box("met5", riser, point.y - line, next_line, top_bus[1])
+        bus_span[unit.bottom] += [riser, next_line]
+
+    # top-plate buses on met5 over the ring rows, first net above
+    x0, x1 = min(bus_span[right_net]), max(bus_span[right_net])
+    draw.box("met5", x0, top_bus[0], x1, top_bus[1])
+    draw.label("met5", right_net, x1 - line, (top_bus[0] + top_bus[1]) // 2)
+    if left_net:
+        x0, x1 = min(bus_span[left_net]), max(bus_span[left_net])
+        draw.box("met5", x0, bottom_bus[0], x1, bottom_bus[1])
+        draw.label("met5", left_net, x0 + line, (bottom_bus[0] + bottom_bus[1]) // 2)
+
+    # bottom-plate tracks on met2; left and right tracks of a row share slots
     via2 = tech.nm(tech.rule("via2.1a"))
+    via1 = tech.nm(tech.rule("via.1a"))
     # Magic grows a via2 cut by its metal border before it measures capm.8
     via2_left = tech.snap_up(shape.capm.right + tech.nm(tech.rule("capm.8.magic")) + 230)
-    first_bus_x = right_bus_x + (TOP_BUS_WIDTH + 600 if len(tops) == 2 else 0)
-    bus_x = {net: first_bus_x + index * BOTTOM_BUS_PITCH for index, net in enumerate(bottoms)}
-    ring_x = centre(0, last_column).x
     reach_limit = shape.met3.top - tech.nm(tech.rule("m3.4")) - via2 // 2
     track_top: dict[str, int] = {}
     tracks = 0
     for row in range(1, last_row):
-        inner = grid[row][1:last_column]
-        nets = [net for net in bottoms if any(u.bottom == net for u in inner)]
-        if any(u.dummy for u in inner):
-            nets.append(VSS)
-        offsets = [(index - (len(nets) - 1) / 2) * TRACK_PITCH for index in range(len(nets))]
-        if offsets and max(abs(o) for o in offsets) > reach_limit:
-            raise ValueError(f"{name}: row {row} needs {len(nets)} bottom-plate tracks; at most "
+        slots = {"left": [], "right": []}
+        for net in bottoms:
+            if any(grid[row][c].bottom == net for c in range(1, last_column)):
+                slots[side[net]].append(net)
+        for column in range(1, last_column):
+            if grid[row][column].dummy and column not in shield_columns:
+                flank = "left" if column_net(column) == left_net and left_net else "right"
+                if VSS not in slots[flank]:
+                    slots[flank].append(VSS)
+        count = max(len(slots["left"]), len(slots["right"]))
+        offsets = [int(round((index - (count - 1) / 2) * TRACK_PITCH)) for index in range(count)]
+        if offsets and max(abs(offset) for offset in offsets) > reach_limit:
+            raise ValueError(f"{name}: row {row} needs {count} bottom-plate tracks; at most "
                              f"{2 * (reach_limit // TRACK_PITCH) + 1} fit under a unit")
-        for net, offset in zip(nets, offsets):
-            y = centre(row, 0).y + int(round(offset))
-            columns_here = [c for c in range(1, last_column)
-                            if grid[row][c].bottom == net and (net != VSS or grid[row][c].dummy)]
-            start = centre(row, min(columns_here)).x + via2_left - 100
-            if net == VSS:
-                end = ring_x + via2_left + via2 + 100
-            else:
-                end = bus_x[net] + BOTTOM_BUS_WIDTH
-            draw.box("met2", start, y - TRACK_WIDTH // 2, end, y + TRACK_WIDTH // 2)
-            tracks += 1
-            vias = columns_here + ([last_column] if net == VSS else [])
-            for column in vias:
-                x = centre(row, column).x + via2_left
-                draw.box("via2", x, y - via2 // 2, x + via2, y + via2 // 2)
-            if net != VSS:
-                via = tech.nm(tech.rule("via.1a"))
-                x = bus_x[net] + (BOTTOM_BUS_WIDTH - via) // 2
-                draw.box("via", x, y - via // 2, x + via, y + via // 2)
-                track_top[net] = max(track_top.get(net, y), y)
+        for flank, nets in slots.items():
+            for net, offset in zip(nets, offsets):
+                y = centre(row, 0).y + offset
+                here = [c for c in range(1, last_column)
+                        if grid[row][c].bottom == net and c not in shield_columns and (net != VSS or
+                        ("left" if column_net(c) == left_net and left_net else "right") == flank)]
+                xs = [centre(row, c).x + via2_left for c in here]
+                if net == VSS:
+                    ring = 0 if flank == "left" else last_column
+                    xs.append(centre(row, ring).x + via2_left)
+                    start, end = min(xs) - 100, max(xs) + via2 + 100
+                elif flank == "right":
+                    start, end = min(xs) - 100, bus_x[net] + BOTTOM_BUS_WIDTH
+                else:
+                    start, end = bus_x[net], max(xs) + via2 + 100
+                draw.box("met2", start, y - TRACK_WIDTH // 2, end, y + TRACK_WIDTH // 2)
+                tracks += 1
+                for x in xs:
+                    draw.box("via2", x, y - via2 // 2, x + via2, y + via2 // 2)
+                if net != VSS:
+                    x = bus_x[net] + (BOTTOM_BUS_WIDTH - via1) // 2
+                    draw.box("via", x, y - via1 // 2, x + via1, y + via1 // 2)
+                    track_top[net] = max(track_top.get(net, y), y)
 
     # bottom-plate buses on met1, ending at the lower edge
     cell_bottom = centre(0, 0).y + shape.met3.bottom
@@ -278,43 +336,58 @@ def unit_cap() -> Cell:
     return cap_grid("unit_cap", [[Unit("TOP", "BOT")]], ["BOT"], ["TOP"])
 
 
-# Bridge array of one DAC side, by offset from the grid centre (row, column).
-# Even bits are split into an H half (VREF while tracking) and an L half (VSS).
+# Bridge array of one DAC side. The LSB sub-array sits in its own columns on
+# the left, behind a column of dummies that also holds the bridge unit,
+# because a coupling from an LSB-side bottom plate to the MSB node counts
+# eight times its size. The bridge's plate is on the MSB node, so only dummies
+# and MSB units stand beside it. Even bits are split into an H
+# half (VREF while tracking) and an L half (VSS). Rows count from the bottom.
 MSB_NODE = "TOP"
 BRIDGE_NODE = "BRIDGE"
 BRIDGE_BITS = ["B64H", "B64L", "B32H", "B32L", "B16H", "B16L", "B8",
                "B4H", "B4L", "B2H", "B2L", "B1"]
-LSB_NETS = {"B4H", "B4L", "B2H", "B2L", "B1"}
-BRIDGE_PLAN = {
-    (0, 0): "B8",
-    (-1, -1): "B64H", (1, 1): "B64H", (-1, 1): "B64H", (1, -1): "B64H",
-    (-1, 0): "B64L", (1, 0): "B64L", (0, -1): "B64L", (0, 1): "B64L",
-    (-2, -2): "B32H", (2, 2): "B32H", (-2, 2): "B32L", (2, -2): "B32L",
-    (-2, 0): "B16H", (2, 0): "B16L",
-    (-2, -1): "B4H", (2, 1): "B4H", (-2, 1): "B4L", (2, -1): "B4L",
-    (0, -2): "B2H", (0, 2): "B2L",
-    (1, 2): "B1",
-    (-1, -2): "bridge",
-    (1, -2): None, (-1, 2): None,
-}
+LSB_PLAN = [
+    ["B1", "B4H", None],
+    ["B4L", "B2L", None],
+    ["B2H", "B4L", None],
+    ["B4H", None, "bridge"],
+]
+MSB_PLAN = [
+    ["B64H", "B64L", "B32H", "B64H"],
+    ["B32L", "B16H", "B8", "B64L"],
+    ["B64L", None, "B16L", "B32L"],
+    ["B64H", "B32H", "B64L", "B64H"],
+]
 
 
 def bridge_sites() -> list[list[Unit | None]]:
-    sites: list[list[Unit | None]] = [[None] * 5 for _ in range(5)]
-    for (row, column), net in BRIDGE_PLAN.items():
-        if net is None:
-            unit = None
-        elif net == "bridge":
-            # bottom plate on the MSB node: its parasitics only scale the whole array
-            unit = Unit(BRIDGE_NODE, MSB_NODE)
-        elif net in LSB_NETS:
-            unit = Unit(BRIDGE_NODE, net)
-        else:
-            unit = Unit(MSB_NODE, net)
-        sites[row + 2][column + 2] = unit
+    sites: list[list[Unit | None]] = []
+    for lsb, msb in zip(LSB_PLAN, MSB_PLAN):
+        row: list[Unit | None] = []
+        for net in lsb:
+            if net is None:
+                row.append(None)
+            elif net == "bridge":
+                # bottom plate on the MSB node: its parasitics only scale the array
+                row.append(Unit(BRIDGE_NODE, MSB_NODE))
+            else:
+                row.append(Unit(BRIDGE_NODE, net))
+        row.extend(Unit(MSB_NODE, net) if net else None for net in msb)
+        sites.append(row)
     return sites
 
 
 def cap_array_bridge7() -> Cell:
     """One side of the DAC: MSB units 8, 4, 2, 1 and LSB units 4, 2, 1 with a unit bridge."""
     return cap_grid("cap_array_bridge7", bridge_sites(), BRIDGE_BITS, [MSB_NODE, BRIDGE_NODE])
+
+
+def bridge_units() -> dict[str, tuple[str, int]]:
+    """Each bottom-plate net of the bridge array: its top node and unit count."""
+    counts: dict[str, tuple[str, int]] = {}
+    for row in bridge_sites():
+        for unit in row:
+            if unit and unit.bottom in BRIDGE_BITS:
+                top, count = counts.get(unit.bottom, (unit.top, 0))
+                counts[unit.bottom] = (top, count + 1)
+    return {net: counts[net] for net in BRIDGE_BITS}

@@ -1,0 +1,134 @@
+"""Capacitance between nets of an extracted netlist"""
+
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+from hadtile import tech
+
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
+UNIT_HAND_FF = 9.25
+
+SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
+
+
+def number(text: str) -> float:
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([a-zA-Z]*)", text.strip())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    value = float(match.group(1))
+    unit = match.group(2).lower()
+    if unit.startswith("meg"):
+        return value * 1e6
+    if unit:
+        if unit[0] not in SUFFIX:
+            raise ValueError(f"unknown unit in {text!r}")
+        value *= SUFFIX[unit[0]]
+    return value
+
+
+def mim_parameters(corner: str = "nom") -> tuple[float, float]:
+    """Area capacitance (F/um2) and edge growth (um) of the kit's MiM model."""
+    path = tech.pdk_root() / "libs.tech" / "combined" / "continuous" / f"parameters_cap_{corner}.spice"
+    text = path.read_text()
+    values = {}
+    for key in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
+        match = re.search(rf"\.param\s+{key}\s*=\s*\{{([^+}}]+)\+corner_factor\*([^}}]+)\}}", text)
+        if not match:
+            raise ValueError(f"{path}: no {key} found")
+        values[key] = float(match.group(1)) + float(match.group(2))
+    return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
+
+
+def mim_farads(width_um: float, length_um: float, corner: str = "nom") -> float:
+    area, growth = mim_parameters(corner)
+    return area * (width_um + growth) * (length_um + growth)
+
+
+def read(path: Path) -> tuple[list[str], dict[tuple[str, str], float]]:
+    """Ports and the capacitance between every pair of nets, MiM devices included."""
+    text = Path(path).read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    ports: list[str] = []
+    pairs: dict[tuple[str, str], float] = defaultdict(float)
+    ended = False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        head = words[0].lower()
+        if head == ".subckt":
+            ports = words[2:]
+        elif head == ".ends":
+            ended = True
+        elif head[0] == "c":
+            if len(words) < 4:
+                raise ValueError(f"{path}: garbled capacitor line: {line}")
+            pairs[tuple(sorted(words[1:3]))] += number(words[3])
+        elif head[0] == "x":
+            if MIM_MODEL not in words:
+                raise ValueError(f"{path}: unexpected device: {line}")
+            nodes = words[1:words.index(MIM_MODEL)]
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            if len(nodes) != 2 or "w" not in values or "l" not in values:
+                raise ValueError(f"{path}: garbled MiM line: {line}")
+            pairs[tuple(sorted(nodes))] += mim_farads(number(values["w"]), number(values["l"]))
+        elif head[0] == "r":
+            continue
+        else:
+            raise ValueError(f"{path}: unparsed line: {line}")
+    if not ports or not ended:
+        raise ValueError(f"{path}: no complete subcircuit")
+    return ports, dict(pairs)
+
+
+def between(pairs: dict[tuple[str, str], float], first: str, second: str) -> float:
+    return pairs.get(tuple(sorted((first, second))), 0.0)
+
+
+def bit_table(path: Path, units: dict[str, tuple[str, int]]) -> list[dict]:
+    """Each bottom net's capacitance to its own top node and to the others, in fF."""
+    ports, pairs = read(path)
+    tops = sorted({top for top, _ in units.values()})
+    rows = []
+    for net, (top, count) in units.items():
+        if net not in ports:
+            raise ValueError(f"{path}: no port {net}")
+        own = between(pairs, net, top) * 1e15
+        hand = count * UNIT_HAND_FF
+        rows.append({
+            "net": net, "top": top, "units": count,
+            "extracted_fF": own, "hand_fF": hand,
+            "error_pct": 100.0 * (own - hand) / hand,
+            "cross_fF": {other: between(pairs, net, other) * 1e15 for other in tops if other != top},
+        })
+    return rows
+
+
+def main(argv: list[str] | None = None) -> int:
+    from hadtile.primitives import capacitors
+
+    parser = argparse.ArgumentParser(description="Bit capacitances of an extracted bridge array")
+    parser.add_argument("netlist", type=Path)
+    args = parser.parse_args(argv)
+    rows = bit_table(args.netlist, capacitors.bridge_units())
+    print(f"{'net':6} {'top':7} {'units':>5} {'extracted fF':>13} {'hand fF':>8} {'error %':>8}  cross fF")
+    for row in rows:
+        cross = " ".join(f"{net}={value:.3f}" for net, value in row["cross_fF"].items())
+        print(f"{row['net']:6} {row['top']:7} {row['units']:5d} {row['extracted_fF']:13.3f} "
+              f"{row['hand_fF']:8.2f} {row['error_pct']:8.2f}  {cross}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
