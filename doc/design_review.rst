@@ -1,0 +1,155 @@
+Design review
+=============
+
+The sar_adc8 plan (the split-switched SAR, its bridge capacitor DAC, the
+bootstrapped switches and the verification scheme) was reviewed before any
+cell was drawn. The reviewers were given only the requirements, the plan, the
+locked specification and the manual of signoff. They worked concrete cases
+through it at the worst corner, and reported a fault only when they could show
+its failing case. The plan carries the fixes of rows 1
+to 8. Rows 9 and 10 come from a second review and hold for the plan, so their
+rules are written down here for parts that are not built yet. The figures in
+rows 1 to 8 come from the reviewers' stand-in ngspice decks, not from this
+project's layouts, and those in rows 9 and 10 are hand calculations on the
+plan. This project has not simulated any of these cases yet. So far only the
+flow (Magic devices placed by klayout.db and checked by
+``signoff run signoff/sar_adc8.toml`` with drc, lvs and pex) and the cells
+unit_cap, via_stack, ptap_ring and cap_array_bridge7 are built. Every other
+bench or row in the last column is marked "not built yet", and you will find
+it on the pending list that CI prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 40 34 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - high
+     - With monotonic up-switching the comparator common mode climbs from
+       0.90 V to 1.71 V during a conversion. Over 13 mismatch seeds at tt a
+       StrongARM (pair 8/0.15, latch 2/0.15) shifted its offset by -41 to
+       +38 mV between those two levels, 22 mV rms or 1.7 LSB. The shift shows
+       up as DNL at codes 63/64 and 127/128, which the weights bench
+       (capacitors only) and the carry bench (no mismatch) cannot see.
+     - Split-capacitor switching. Each even-unit bit is split in halves, and
+       after a decision the higher side's VREF half falls while the lower
+       side's VSS half rises, so the common mode stays within 57 mV above the
+       input common mode. The offset change must stay within 0.1 LSB over 30
+       samples (row offset_shift), with .noise run at both ends of the
+       decision common mode.
+     - Not built yet (comparator bench for row offset_shift, carry bench for
+       row dnl_carry).
+   * - 2
+     - high
+     - CI cannot finish in time. A 605-transistor stand-in with 988 parasitic
+       capacitors took 18 to 26 s of ngspice time per 100 ns on one thread.
+       A 256-point transistor-level FFT is then about 40 minutes per corner,
+       and five corners plus the faults run well past 60 minutes.
+     - The sndr row is computed from a transistor-level run of the extracted
+       sampling front end for all 256 samples, converted by the numpy SAR
+       loop with extracted weights, noise and offset. The whole converter
+       runs at transistor level on the first 16 samples of the same sine for
+       the codes and power rows. The full FFT moves to ``make fft-full``. CI
+       uses KLU, C-only parasitics and a time table per check and fault, and
+       must stay under 45 minutes on two cores.
+     - Not built yet (doc/ci_time.md, dynamic bench for row sndr, converter
+       bench for rows codes and power).
+   * - 3
+     - medium
+     - The tail_half_width fault cannot be caught without starving the
+       comparator. At ss and -20 C a half-width tail added 0.02 to 0.46 ns
+       per decision, 0.3 to 2.1 ns per conversion, against the 7 ns needed to
+       push a 38 ns design past the 45 ns limit.
+     - None to the design, because it is never slowed down to catch a fault.
+       The rule that the comparator leave no speed reserve was dropped. The
+       sizing report computes the conversion time at ss with the tail at half
+       width. If the timing bench does not catch the fault, it stays on the
+       open list with its measured shift, for the reason given here.
+     - Not built yet (sizing report, timing bench, fault tail_half_width).
+   * - 4
+     - medium
+     - In the bootstrapped switch's discharge stack the middle node floats
+       near 1.16 V while tracking. At ss_cold the cascode then sees 2.18 V at
+       0.9 of full scale and 2.33 V with a 1.8 V input, and the switch sees
+       2.1 V gate to drain for 0.2 ns as tracking starts. The planned voltage
+       check only looked at the 0.9 full-scale sine.
+     - A PMOS clamps the stack node to VDD while tracking, the gate falls
+       before that node at the end of tracking, and the gate's rise is
+       limited. The voltage check adds static inputs at 0 V and 1.8 V and a
+       full-scale step, at all five corners.
+     - Not built yet (device voltage bench).
+   * - 5
+     - medium
+     - A run that starts from its DC operating point with CLKS high has an
+       empty bootstrap capacitor. At ss_cold the first sample comes out -8 LSB
+       wrong at 1.31 V and -22 LSB wrong at 1.50 V, which would fail the
+       carry and codes rows for a reason that is not in the design.
+     - Every transistor-level bench begins with CLKS low and one dummy
+       conversion, and measures from the next. A self-test converts a static
+       near-full-scale input twice in a row and requires equal codes at every
+       corner.
+     - Not built yet (bench self-test).
+   * - 6
+     - high
+     - The bridge node had no DC path. The ngspice operating point failed on
+       it with a singular matrix, and KLU hung there. On silicon it would
+       carry charge from one conversion into the next.
+     - The bridge node is sampled through its own switch, driven by the same
+       boosted gate. Row 9 questions the level it is sampled to.
+     - Partly. signoff lvs of cap_array_bridge7 checks BRIDGE as a port of
+       its own, separate from TOP. Not built yet (the bridge switch, LVS of
+       the DAC cell, weights bench).
+   * - 7
+     - low
+     - The benches tracked for 8 ns and left 42 ns for the conversion, so a
+       design converting in 42 to 45 ns would fail SNDR while meeting the
+       timing row.
+     - Track for 5 ns and give the conversion the full 45 ns.
+     - Not built yet (converter bench, timing bench).
+   * - 8
+     - low
+     - A StrongARM used about 0.36 pJ per decision, 58 uW at 20 MS/s, where
+       35 uW had been budgeted.
+     - The comparator is budgeted at 60 uW, and the total becomes 175 uW,
+       still below the 250 uW limit.
+     - Not built yet (converter bench for row power).
+   * - 9
+     - high
+     - The bridge nodes swing past both rails. At code 240 (+112.5 LSB) the
+       P and N bridge nodes sample 1.61 V and 0.19 V, and four P-higher
+       decisions take them to 1.52 V and 0.29 V. Each LSB-side unit moves a
+       bridge node by about VREF x Cu / 8 Cu = 0.225 V. When the next three
+       decisions find N higher, four units rise on P and three fall on N, so
+       the P node reaches about 2.4 V against a grounded switch gate and the
+       N node about -0.39 V, where its switch conducts and leaks DAC charge
+       (worst at ff_hot). Full-scale inputs never reverse the decisions, so
+       the planned voltage bench misses it.
+     - The DAC and its switches are not built yet. The rule for them is that
+       both bridge nodes stay below the 1.98 V device limit and above about
+       -0.3 V at every code. The suggested fix samples the bridge nodes to a
+       0.9 V mid-level instead of the inputs. The device voltage bench and
+       the converter bench must include codes 240 and 15.
+     - Not built yet (device voltage bench, converter bench).
+   * - 10
+     - medium
+     - The sndr row can pass while the transistor-level converter is near
+       40 dB. If half of all samples were one LSB wrong, that adds 0.71 LSB
+       rms (9 mV). With 3.7 mV of quantisation and 1.6 mV of comparator
+       noise the error is 9.9 mV against a 1.03 V rms signal, about 40 dB.
+       The codes row forgives one LSB and the carry rows test four codes
+       only, so the sndr and codes rows still pass.
+     - No release is cut unless the transistor-level FFT of
+       ``make fft-full``, with noise, reaches 45 dB at all five corners.
+     - Not built yet (``make fft-full``).
+
+The reviewers also checked and found sound the one-eighth bridge weights and
+the bridge size Cb = Cu + Cpb / 7, the unit capacitance and its 0.22 % mismatch,
+a 30-sample peak DNL of 0.11 LSB and INL of 0.12 LSB from the capacitors alone,
+the kT/C and SNDR budget (47.4 dB), MSB settling at ss in 0.49 ns with a 4 um
+driver, switch leakage of a few pA, and the 7 x 7 unit grid (23.2 um square)
+inside the 75 um height. A KLayout DRC run of that grid took 16 s, and both
+capacitor faults gave a DNL of 1 LSB or more.
