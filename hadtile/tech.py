@@ -2,7 +2,9 @@
 
 from __future__ import annotations
 
+import math
 import os
+import re
 from pathlib import Path
 
 KIT = "sky130A"
@@ -52,7 +54,10 @@ RULES: dict[str, float] = {
     "licon.2": 0.17,
     "licon.5c": 0.06,
     "licon.7": 0.12,
+    "psd.1": 0.38,
+    "psd.2": 0.38,
     "psd.5a": 0.125,
+    "psd.5b": 0.125,
     "nsd.5a": 0.125,
     # local interconnect and contacts
     "li.1": 0.17,
@@ -121,6 +126,25 @@ def nm(value_um: float) -> int:
 
 def on_grid(value_nm: int) -> bool:
     return value_nm % GRID_NM == 0
+
+
+def size_nm(value_um: float, what: str) -> int:
+    """A positive size in um, as nm on the drawing grid; ValueError otherwise."""
+    if isinstance(value_um, bool) or not isinstance(value_um, (int, float)):
+        raise ValueError(f"{what} must be a number of um, not {value_um!r}")
+    if not math.isfinite(value_um) or value_um <= 0:
+        raise ValueError(f"{what} must be a positive size in um, not {value_um}")
+    value_nm = nm(value_um)
+    if abs(value_nm - value_um / DBU_UM) > 1e-6 or not on_grid(value_nm):
+        raise ValueError(f"{what} {value_um} um is off the {GRID_NM} nm grid")
+    return value_nm
+
+
+def cell_name(name: str) -> str:
+    """A cell and subcircuit name: letters, digits and underscores."""
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise ValueError(f"cell name {name!r} is not a plain identifier")
+    return name
 
 
 def snap_up(value_nm: int) -> int:
