@@ -1,10 +1,4 @@
-"""Closed tap rings around an inner box
-
-A ring is drawn by one helper from a RingKind: the layers laid on the ring's
-footprint, the layers grown around it (implants, wells), and the rows of cuts
-along its centre. ptap_ring is built now; an nwell_ring (tap, nsdm, nwell) and
-a dnwell_ring take the same helper with other layers.
-"""
+"""Closed tap rings"""
 
 from __future__ import annotations
 
