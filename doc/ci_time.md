@@ -1,15 +1,15 @@
 # CI time
 
-Each line is one step of `.ci/run`, timed on the run named below. Keep the table current when you add a cell, bench or fault. The whole run must end within 60 minutes, and the plan holds it under 45 minutes on two cores.
+Each line is one step of `.ci/run`, timed on an 8-core machine in a fresh clone of main with an empty HOME on 2026-12-20 (the CI run of the flow issue). Keep the table current when you add a cell, bench or fault. The whole run must end within 60 minutes, and the plan holds it under 45 minutes on two cores.
 
-| Step | Time (s) | Run |
-|---|---|---|
-| packages (apt-get and pip) | pending | |
-| make devices (Magic, one device) | pending | |
-| make cells (four cells) | pending | |
-| pytest | pending | |
-| signoff drc (KLayout and Magic, four cells) | pending | |
-| signoff lvs (four cells) | pending | |
-| signoff pex (four cells) | pending | |
-| signoff spec, lock | pending | |
-| whole .ci/run | pending | |
+| Step | Time (s) |
+|---|---|
+| packages (apt-get update and install, pip) | 7.8 |
+| make devices (Magic, one device) | 1.4 |
+| make cells (four cells) | 0.6 |
+| pytest (79 tests) | 1.3 |
+| signoff drc (KLayout and Magic, four cells) | 7.2 |
+| signoff lvs (four cells) | 1.1 |
+| signoff pex (four cells) | 1.1 |
+| signoff spec and lock | 0.3 |
+| whole .ci/run | 19.2 |
