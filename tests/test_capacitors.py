@@ -170,3 +170,18 @@ def test_bad_mim_sizes_are_refused(width, length, message):
 
 def test_smallest_mim_is_accepted():
     assert devices.mim(1.0, 1.0).name == "mim_w1_l1"
+
+
+@pytest.mark.xfail(strict=True, reason="hadtile:miss:centroid_array_centre, single-unit halves "
+                   "and the LSB sub-array are not centred on the array")
+def test_every_bit_and_half_at_the_array_centre(bridge):
+    units = bridge.facts["units"]
+    rows, columns = bridge.facts["grid"]
+    centre = ((rows - 1) / 2, (columns - 1) / 2)
+    misses = []
+    for net in capacitors.BRIDGE_BITS:
+        row, column = centroid(units, [net])
+        if abs(row - centre[0]) > 0.5 or abs(column - centre[1]) > 0.5:
+            misses.append(f"{net} at ({row:.1f}, {column:.1f})")
+    print(f"array centre {centre}; off centre: {', '.join(misses)}")
+    assert not misses
