@@ -11,7 +11,8 @@ to 8. Rows 9 and 10 come from a second review and hold for the plan, so their
 rules are written down here for parts that are not built yet. The figures in
 rows 1 to 8 come from the reviewers' stand-in ngspice decks, not from this
 project's layouts, and those in rows 9 and 10 are hand calculations on the
-plan. This project has not simulated any of these cases yet. So far only the
+plan. Row 11 comes from this project's own extraction of cap_array_bridge7
+(``make fixtures``). This project has not simulated any of these cases yet. So far only the
 flow (Magic devices placed by klayout.db and checked by
 ``signoff run signoff/sar_adc8.toml`` with drc, lvs and pex) and the cells
 unit_cap, via_stack, ptap_ring and cap_array_bridge7 are built. Every other
@@ -145,11 +146,33 @@ it on the pending list that CI prints.
      - No release is cut unless the transistor-level FFT of
        ``make fft-full``, with noise, reaches 45 dB at all five corners.
      - Not built yet (``make fft-full``).
+   * - 11
+     - high
+     - Found while drawing cap_array_bridge7. With the LSB units interleaved
+       in one 7 x 7 grid about its centre and met4 top-plate lines in the
+       row gaps, Magic's extraction gave LSB-side bottom plates up to
+       0.47 fF (B2H) onto the MSB node. Such a coupling bypasses the bridge
+       and counts eight times, so B2H, worth 1 LSB, was 0.4 LSB heavy. The
+       bridge unit's own plate, which is on the MSB node, added 0.15 to
+       0.22 fF to its LSB neighbours in the same way. Magic also counts met4
+       or met5 above a capm as coupling to its bottom plate, so every unit
+       carries 0.75 to 0.82 fF of wiring over its 9.25 fF.
+     - The LSB units sit in their own 4 x 2 block, common-centroid about its
+       centre, behind a column of dummies that holds the bridge unit, so
+       only dummies and MSB units stand beside the bridge. Top plates rise
+       through via4 in the row gaps to one met5 line a column, and every
+       unit has a via4 landing above and below it, so the wiring is the
+       same on each unit within 0.08 fF. The 8 % excess over 9.25 fF stays
+       open as a listed miss against the 5 % hand comparison. This change
+       to the plan's grid has not had a review of its own yet.
+     - tests/test_extraction.py on the committed extraction (every bottom
+       plate below 0.01 fF onto the other node); DNL and INL in the weights
+       bench, not built yet.
 
 The reviewers also checked and found sound the one-eighth bridge weights and
 the bridge size Cb = Cu + Cpb / 7, the unit capacitance and its 0.22 % mismatch,
 a 30-sample peak DNL of 0.11 LSB and INL of 0.12 LSB from the capacitors alone,
 the kT/C and SNDR budget (47.4 dB), MSB settling at ss in 0.49 ns with a 4 um
 driver, switch leakage of a few pA, and the 7 x 7 unit grid (23.2 um square)
-inside the 75 um height. A KLayout DRC run of that grid took 16 s, and both
+inside the 75 um height, which row 11 replaced by a 6 x 9 grid of 50.5 x 20.1 um. A KLayout DRC run of that grid took 16 s, and both
 capacitor faults gave a DNL of 1 LSB or more.

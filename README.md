@@ -19,7 +19,7 @@ Sizes are those printed by `make` (a run on 2026-12-20).
 
 The array holds one side of the differential DAC. The MSB sub-array has 8, 4, 2 and 1 units, the LSB sub-array 4, 2 and 1, and a single unit bridges the two. Every bit of two or four units is split into an H half, whose bottom plate sits at VREF while tracking, and an L half at VSS. Units are 2 x 2 um MiM capacitors on a 5.0 x 3.54 um pitch, set by Magic's capm.11 spacing from each capm to unrelated met3.
 
-The MSB units fill a 4 x 4 block, common-centroid about its centre, with one inner dummy. The LSB units fill a 4 x 2 block, common-centroid about its own centre, and a column of dummies separates the two blocks. The bridge unit sits in that column with dummies and MSB units around it, because its bottom plate is on the MSB node and a coupling from an LSB-side bottom plate to that node counts eight times its size. A full ring of dummies tied to VSS surrounds the array. Its met3 forms one closed loop.
+The MSB units fill a 4 x 4 block, common-centroid about its centre, with one inner dummy. The LSB units fill a 4 x 2 block with one inner dummy, common-centroid about its own centre, and a column of dummies separates the two blocks. The bridge unit sits in that column with dummies and MSB units around it, because its bottom plate is on the MSB node and a coupling from an LSB-side bottom plate to that node counts eight times its size. A full ring of dummies tied to VSS surrounds the array. Its met3 forms one closed loop.
 
 Top plates rise through via4 in the row gaps to one met5 line a column. The MSB node leaves on a met5 bus along the top edge, the bridge node on one along the bottom edge. Bottom plates leave on met2 under the units and reach met1 buses that end at the lower edge, MSB-side ones on the right, LSB-side ones on the left.
 
