@@ -2,7 +2,7 @@ Design review
 =============
 
 The sar_adc8 plan (the split-switched SAR, its bridge capacitor DAC, the
-bootstrapped switches and the verification scheme) was reviewed before any
+bootstrapped switches and the verification scheme) went through a design review before any
 cell was drawn. The reviewers were given only the requirements, the plan, the
 locked specification and the manual of signoff. They worked concrete cases
 through it at the worst corner, and reported a fault only when they could show

@@ -67,6 +67,38 @@ class Cell:
         return gds, spice
 
 
+@dataclass(frozen=True)
+class Cut:
+    """A cut layer with its size, spacing and enclosures, by the kit's rule names.
+
+    The largest enclosure, including a rule on two adjacent edges, is kept on
+    every side.
+    """
+
+    layer: str
+    size: str
+    space: str
+    enclosures: tuple[str, ...]
+
+    def size_nm(self) -> int:
+        return tech.nm(tech.rule(self.size))
+
+    def space_nm(self) -> int:
+        return tech.nm(tech.rule(self.space))
+
+    def enclosure_nm(self) -> int:
+        return max(tech.nm(tech.rule(name)) for name in self.enclosures)
+
+    def smallest_nm(self) -> int:
+        """The smallest metal side that holds one cut."""
+        return self.size_nm() + 2 * self.enclosure_nm()
+
+    def count(self, length_nm: int) -> int:
+        """Cuts in a row along a metal side of length_nm."""
+        usable = length_nm - 2 * self.enclosure_nm()
+        return max(0, (usable + self.space_nm()) // (self.size_nm() + self.space_nm()))
+
+
 class Drawing:
     """Rectangles, cuts and labels in one cell, in nm."""
 

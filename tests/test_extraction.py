@@ -14,7 +14,7 @@ FIXTURE = CASES / "cap_array_bridge7.extracted.spice"
 def test_kit_unit_matches_hand_figure():
     # 2 fF/um2 over (2 + 0.15) um squared at the nominal corner
     unit = extraction.mim_farads(2, 2) * 1e15
-    print(f"model unit {unit:.4f} fF against 9.245 fF by hand")
+    print(f"model unit {unit:.4f} fF against 2 fF/um2 x (2.15 um)^2 = 9.245 fF")
     assert unit == pytest.approx(9.245, rel=1e-3)
 
 

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from hadtile import tech
-from hadtile.layout import Cell, Drawing, Netlist, new_cell
+from hadtile.layout import Cell, Cut, Drawing, Netlist, new_cell
 
 
 @dataclass(frozen=True)
@@ -28,29 +28,10 @@ class Band:
 
 
 @dataclass(frozen=True)
-class CutRow:
-    """Cuts along the ring's centre: size, spacing and enclosures by the ring's layers."""
-
-    layer: str
-    size: str
-    space: str
-    enclosures: tuple[str, ...]
-
-    def size_nm(self) -> int:
-        return tech.nm(tech.rule(self.size))
-
-    def space_nm(self) -> int:
-        return tech.nm(tech.rule(self.space))
-
-    def enclosure_nm(self) -> int:
-        return max(tech.nm(tech.rule(name)) for name in self.enclosures)
-
-
-@dataclass(frozen=True)
 class RingKind:
     net: str
     bands: tuple[Band, ...]
-    cuts: tuple[CutRow, ...]
+    cuts: tuple[Cut, ...]
     labels: tuple[str, ...]  # layers labelled with the net
 
     def width_nm(self) -> int:
@@ -79,8 +60,8 @@ PTAP = RingKind(
         Band("met1", "m1.1", "m1.2"),
     ),
     cuts=(
-        CutRow("licon", "licon.1", "licon.2", ("licon.7", "li.5")),
-        CutRow("mcon", "ct.1", "ct.2", ("m1.4", "m1.5")),
+        Cut("licon", "licon.1", "licon.2", ("licon.7", "li.5")),
+        Cut("mcon", "ct.1", "ct.2", ("m1.4", "m1.5")),
     ),
     labels=("met1", "li"),
 )

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from hadtile import tech
-from hadtile.layout import Cell, Netlist, new_cell
+from hadtile.layout import Cell, Cut, Netlist, new_cell
 
 NET = "NET"
 
@@ -19,36 +19,6 @@ class Metal:
     area: str
 
 
-@dataclass(frozen=True)
-class Via:
-    """A cut layer between two metals, by the kit's rule names."""
-
-    layer: str
-    size: str
-    space: str
-    # enclosure by the metal below and above: all sides, and the rules on two
-    # adjacent edges; the largest is kept on every side
-    enclosures: tuple[str, ...]
-
-    def size_nm(self) -> int:
-        return tech.nm(tech.rule(self.size))
-
-    def space_nm(self) -> int:
-        return tech.nm(tech.rule(self.space))
-
-    def enclosure_nm(self) -> int:
-        return max(tech.nm(tech.rule(name)) for name in self.enclosures)
-
-    def smallest_nm(self) -> int:
-        """The smallest metal side that holds one cut."""
-        return self.size_nm() + 2 * self.enclosure_nm()
-
-    def count(self, length_nm: int) -> int:
-        """Cuts in a row along a metal side of length_nm."""
-        usable = length_nm - 2 * self.enclosure_nm()
-        return max(0, (usable + self.space_nm()) // (self.size_nm() + self.space_nm()))
-
-
 METALS = (
     Metal("met1", "m1.1", "m1.6"),
     Metal("met2", "m2.1", "m2.6"),
@@ -57,9 +27,9 @@ METALS = (
 )
 
 VIAS = (
-    Via("via", "via.1a", "via.2", ("via.4a", "via.5a", "m2.4", "m2.5")),
-    Via("via2", "via2.1a", "via2.2", ("via2.4", "via2.5", "m3.4")),
-    Via("via3", "via3.1", "via3.2", ("via3.4", "via3.5", "m4.3")),
+    Cut("via", "via.1a", "via.2", ("via.4a", "via.5a", "m2.4", "m2.5")),
+    Cut("via2", "via2.1a", "via2.2", ("via2.4", "via2.5", "m3.4")),
+    Cut("via3", "via3.1", "via3.2", ("via3.4", "via3.5", "m4.3")),
 )
 
 
