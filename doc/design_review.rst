@@ -162,7 +162,7 @@ it on the pending list that CI prints.
        only dummies and MSB units stand beside the bridge. Top plates rise
        through via4 in the row gaps to one met5 line a column, and every
        unit has a via4 landing above and below it, so the wiring is the
-       same on each unit within 0.08 fF. The 8 % excess over 9.25 fF stays
+       same on each unit within 0.09 fF. The 8 % excess over 9.25 fF stays
        open as a listed miss against the 5 % hand comparison. This change
        to the plan's grid has not had a review of its own yet.
      - tests/test_extraction.py on the committed extraction (every bottom
