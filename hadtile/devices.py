@@ -15,6 +15,7 @@ from hadtile import tech
 ROOT = Path(__file__).resolve().parent.parent
 TCL = ROOT / "magic" / "gencell.tcl"
 BUILD = Path("build") / "devices"
+MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 
 @dataclass(frozen=True)
@@ -31,20 +32,18 @@ class Device:
 
 def mim(width_um: float, length_um: float) -> Device:
     """One cap_mim_m3_1 with its top contact in a strip on the west side."""
-    for value, limit in ((width_um, "capm.1"), (length_um, "capm.1")):
-        if value < tech.rule(limit):
-            raise ValueError(f"MiM side {value} um is below {limit} ({tech.rule(limit)} um)")
-        if not tech.on_grid(tech.nm(value)) or abs(tech.nm(value) - value * 1000) > 1e-6:
-            raise ValueError(f"MiM side {value} um is off the {tech.GRID_NM} nm grid")
+    for value in (width_um, length_um):
+        if tech.size_nm(value, "MiM side") < tech.nm(tech.rule("capm.1")):
+            raise ValueError(f"MiM side {value} um is below capm.1 ({tech.rule('capm.1')} um)")
     name = f"mim_w{width_um:g}_l{length_um:g}".replace(".", "p")
     return Device(
         name,
-        "sky130_fd_pr__cap_mim_m3_1",
+        MIM_MODEL,
         # A narrow top contact on the west side leaves room on the plate for a
         # via4, which Magic will not stack on a MiM contact, and cuts the
         # extracted plate-to-plate wiring capacitance from 0.51 to 0.29 fF.
         {"w": f"{width_um:g}", "l": f"{length_um:g}", "nx": 1, "ny": 1, "ccov": "+20"},
-        "sky130_fd_pr__cap_mim_m3_1",
+        MIM_MODEL,
     )
 
 

@@ -9,8 +9,8 @@ from collections import defaultdict
 from pathlib import Path
 
 from hadtile import tech
+from hadtile.devices import MIM_MODEL
 
-MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_HAND_FF = 9.25
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}

@@ -7,10 +7,10 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from hadtile import devices, tech
+from hadtile.devices import MIM_MODEL
 from hadtile.layout import Cell, Drawing, Netlist, new_cell
 
 VSS = "VSS"
-MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 
 # Bottom-plate tracks on met2 under each row
 TRACK_WIDTH = 280
@@ -47,7 +47,7 @@ class Geometry:
     origin: db.Vector
 
     @classmethod
-    def of(cell: type, layout: db.Layout, device: db.Cell) -> "Geometry":
+    def of(cls, layout: db.Layout, device: db.Cell) -> "Geometry":
         def region(name: str) -> db.Region:
             number, datatype = tech.LAYERS[name]
             return db.Region(device.begin_shapes_rec(layout.layer(number, datatype))).merged()
@@ -59,7 +59,7 @@ class Geometry:
         end = [box for box in pads if not box.overlaps(capm)]
         if len(top) != 1 or len(end) != 1:
             raise RuntimeError(f"unexpected met4 in {device.name}: {pads}")
-        return cell(
+        return cls(
             capm.moved(shift), region("met3").bbox().moved(shift),
             top[0].moved(shift), end[0].moved(shift), shift,
         )
@@ -135,6 +135,9 @@ def cap_grid(
         nets = {grid[row][column].top for row in range(1, last_row) if not grid[row][column].dummy}
         return nets.pop() if nets else None
 
+    def flank(column: int) -> str:
+        return "left" if left_net and column_net(column) == left_net else "right"
+
     side = {}
     for row in grid:
         for unit in row:
@@ -193,14 +196,18 @@ def cap_grid(
     via4_enclosure = tech.nm(tech.rule("via4.4"))
     line = tech.nm(tech.rule("m5.1")) // 2
     landing = via4 // 2 + via4_enclosure
+
+    def via4_landing(x: int, y: int) -> None:
+        draw.box("met4", x - landing, y - landing, x + landing, y + landing)
+        draw.box("via4", x - via4 // 2, y - via4 // 2, x + via4 // 2, y + via4 // 2)
+
     for row, column, unit, point in placed:
         if unit.dummy:
             continue
         gap_y = point.y + pitch_y // 2
         draw.box("met4", point.x + shape.top_pad.left, point.y + shape.top_pad.top,
                  point.x + shape.top_pad.right, gap_y)
-        draw.box("met4", point.x - landing, gap_y - landing, point.x + landing, gap_y + landing)
-        draw.box("via4", point.x - via4 // 2, gap_y - via4 // 2, point.x + via4 // 2, gap_y + via4 // 2)
+        via4_landing(point.x, gap_y)
 
     # A landing also sits below each column's lowest unit, so that every unit
     # has one above and one below, as in the middle of a column.
@@ -208,9 +215,7 @@ def cap_grid(
         if column_net(column) is None or grid[1][column].dummy:
             continue
         point = centre(1, column)
-        gap_y = point.y - pitch_y // 2
-        draw.box("met4", point.x - landing, gap_y - landing, point.x + landing, gap_y + landing)
-        draw.box("via4", point.x - via4 // 2, gap_y - via4 // 2, point.x + via4 // 2, gap_y + via4 // 2)
+        via4_landing(point.x, point.y - pitch_y // 2)
 
     top_bus = (centre(last_row, 0).y - line, centre(last_row, 0).y + line)
     bottom_bus = (centre(0, 0).y - line, centre(0, 0).y + line)
@@ -266,26 +271,25 @@ def cap_grid(
                 slots[side[net]].append(net)
         for column in range(1, last_column):
             if grid[row][column].dummy and column not in shield_columns:
-                flank = "left" if column_net(column) == left_net and left_net else "right"
-                if VSS not in slots[flank]:
-                    slots[flank].append(VSS)
+                if VSS not in slots[flank(column)]:
+                    slots[flank(column)].append(VSS)
         count = max(len(slots["left"]), len(slots["right"]))
         offsets = [int(round((index - (count - 1) / 2) * TRACK_PITCH)) for index in range(count)]
         if offsets and max(abs(offset) for offset in offsets) > reach_limit:
             raise ValueError(f"{name}: row {row} needs {count} bottom-plate tracks; at most "
                              f"{2 * (reach_limit // TRACK_PITCH) + 1} fit under a unit")
-        for flank, nets in slots.items():
+        for edge, nets in slots.items():
             for net, offset in zip(nets, offsets):
                 y = centre(row, 0).y + offset
                 here = [c for c in range(1, last_column)
-                        if grid[row][c].bottom == net and c not in shield_columns and (net != VSS or
-                        ("left" if column_net(c) == left_net and left_net else "right") == flank)]
+                        if grid[row][c].bottom == net and c not in shield_columns
+                        and (net != VSS or flank(c) == edge)]
                 xs = [centre(row, c).x + via2_left for c in here]
                 if net == VSS:
-                    ring = 0 if flank == "left" else last_column
+                    ring = 0 if edge == "left" else last_column
                     xs.append(centre(row, ring).x + via2_left)
                     start, end = min(xs) - 100, max(xs) + via2 + 100
-                elif flank == "right":
+                elif edge == "right":
                     start, end = min(xs) - 100, bus_x[net] + BOTTOM_BUS_WIDTH
                 else:
                     start, end = bus_x[net], max(xs) + via2 + 100

@@ -36,7 +36,7 @@ class RingKind:
 
     def width_nm(self) -> int:
         """Width of the footprint: every cut row with its enclosures, every band's width."""
-        width = max(row.size_nm() + 2 * row.enclosure_nm() for row in self.cuts)
+        width = max(row.smallest_nm() for row in self.cuts)
         for band in self.bands:
             width = max(width, tech.nm(tech.rule(band.width)) - 2 * band.grow_nm())
         return tech.snap_up(width)
