@@ -49,6 +49,7 @@ LAYERS: dict[str, tuple[int, int]] = {
 RULES: dict[str, float] = {
     # diffusion, tap and implants
     "difftap.1": 0.15,
+    "difftap.2": 0.42,
     "difftap.3": 0.27,
     "licon.1": 0.17,
     "licon.2": 0.17,
@@ -59,6 +60,9 @@ RULES: dict[str, float] = {
     "psd.5a": 0.125,
     "psd.5b": 0.125,
     "nsd.5a": 0.125,
+    # poly
+    "poly.1a": 0.15,
+    "poly.5": 0.055,
     # local interconnect and contacts
     "li.1": 0.17,
     "li.3": 0.17,
@@ -107,6 +111,7 @@ RULES: dict[str, float] = {
     "m5.1": 1.6,
     "m5.2": 1.6,
     "m5.3": 0.31,
+    "m5.4": 4.0,
     # MiM capacitor
     "capm.1": 1.0,
     "capm.2a": 0.84,
