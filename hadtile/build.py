@@ -7,13 +7,14 @@ import sys
 from pathlib import Path
 
 from hadtile.layout import BUILD
-from hadtile.primitives import capacitors, rings, via_stack
+from hadtile.primitives import capacitors, rings, switches, via_stack
 
 CELLS = {
     "unit_cap": capacitors.unit_cap,
     "cap_array_bridge7": capacitors.cap_array_bridge7,
     "via_stack": via_stack.via_stack,
     "ptap_ring": rings.ptap_ring,
+    "reset_switch": switches.reset_switch,
 }
 
 
