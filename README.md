@@ -12,8 +12,9 @@ Magic's device generators draw every transistor and MiM capacitor in batch Tcl. 
 | cap_array_bridge7 | One side of the bridge DAC, described below | 50.50 x 20.10 |
 | via_stack | met1 to met4 stack, 1 x 1 um by default | 1.00 x 1.00 |
 | ptap_ring | Closed p-tap ring (tap, li1, met1) around a 1 x 1 um box by default | 2.07 x 2.07 |
+| reset_switch | One nfet that resets a bridge node to VCM, inside a p-tap ring | 10.31 x 2.73 |
 
-Sizes are those printed by `make` (a run on 2026-12-20).
+Sizes are those printed by `make`.
 
 ### cap_array_bridge7
 
@@ -32,6 +33,21 @@ Top plates rise through via4 in the row gaps to one met5 line a column. The MSB 
 | VSS | met3 | Dummy ring and inner dummies |
 
 The extracted capacitance of each bit lies 8.0 to 8.9 % above its count of 9.25 fF units (`make fixtures`, read by `python3 -m hadtile.extraction tests/cases/cap_array_bridge7.extracted.spice`). No bottom plate couples more than 0.01 fF to the other side's top node. The excess over the units comes from Magic counting met4 and met5 above a capm as coupling to its bottom plate, and it is the same on every unit within 0.1 fF.
+
+### reset_switch
+
+The DAC has one reset switch on each side. It is a single sky130_fd_pr__nfet_01v8 (W 8 um, L 0.15 um, one finger) that ties the bridge node to VCM while RESET is asserted. Magic draws the device without its own guard ring, and it is placed with its width along x inside a p-tap ring, which is the body tie. The device's centre is the cell's origin, and the boxes below are in that frame.
+
+| Port | Layer | Box (um) | Function |
+|---|---|---|---|
+| BRIDGE | met5, top edge | (2.00, -0.83) to (4.00, 1.17) | Drain, the bridge node. A met5 bus lands on it from above |
+| RESET | met2, full width | (-5.155, -0.885) to (5.155, -0.565) | Gate, contacted at both ends |
+| VCM | met2, full width | (-5.155, -0.425) to (5.155, -0.105) | Source |
+| VSS | met3, top edge, left | (-5.155, 0.17) to (-4.155, 1.17) | Body tie, also on the ring's met1 |
+
+VCM and RESET reach both side edges, so the switches of the two sides are joined by straight met2 lines. Two switches must not simply abut, because their taps would then be 0.25 um apart, under difftap.3 (0.27 um). Either overlap the rings by one band or leave room for the tap and implant spacing.
+
+The extracted wiring (signoff pex) is 10.7 fF in all. Of this, the bridge node carries 3.7 fF to VSS, 2.3 fF to VCM and 0.3 fF to RESET.
 
 ## Setting up
 
