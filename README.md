@@ -47,7 +47,7 @@ The DAC has one reset switch on each side. It is a single sky130_fd_pr__nfet_01v
 
 VCM and RESET reach both side edges, so the switches of the two sides are joined by straight met2 lines. Two switches must not simply abut, because their taps would then be 0.25 um apart, under difftap.3 (0.27 um). Either overlap the rings by one band or leave room for the tap and implant spacing.
 
-The extracted wiring (signoff pex) is 10.7 fF in all. Of this, the bridge node carries 3.7 fF to VSS, 2.3 fF to VCM and 0.3 fF to RESET.
+The extracted wiring (signoff pex) is 10.8 fF in all. Of this, the bridge node carries 3.8 fF to VSS, 2.3 fF to VCM and 0.3 fF to RESET.
 
 ## Setting up
 
