@@ -1,4 +1,4 @@
-"""Build every primitive"""
+"""Build every cell"""
 
 from __future__ import annotations
 
@@ -6,6 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from hadtile.blocks import dac
 from hadtile.layout import BUILD
 from hadtile.primitives import capacitors, rings, switches, via_stack
 
@@ -15,11 +16,12 @@ CELLS = {
     "via_stack": via_stack.via_stack,
     "ptap_ring": rings.ptap_ring,
     "reset_switch": switches.reset_switch,
+    "dac": dac.dac,
 }
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description="Write GDS and netlists of the primitives")
+    parser = argparse.ArgumentParser(description="Write GDS and netlists of the cells")
     parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
     parser.add_argument("--build", type=Path, default=BUILD)
     args = parser.parse_args(argv)

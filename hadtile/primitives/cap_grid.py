@@ -24,6 +24,9 @@ BOTTOM_BUS_CLEARANCE = 600
 # Bridge unit's bottom-plate strap on met4
 BRIDGE_STRAP_WIDTH = 400
 
+# met4 plate of the bridge trim, narrower than the met5 strip over it
+TRIM_PLATE_WIDTH = 1000
+
 
 @dataclass(frozen=True)
 class Unit:
@@ -119,6 +122,7 @@ class Grid:
     width_um: float
     length_um: float
     bus_x: dict[str, int] = field(default_factory=dict)
+    drop: db.Box | None = None
     bus_span: dict[str, list[int]] = field(default_factory=dict)
     tracks: int = 0
 
@@ -317,6 +321,53 @@ def route_tops(grid: Grid) -> None:
         draw.box("met5", x0, bottom_bus[0], x1, bottom_bus[1])
 
 
+def trim_bridge(grid: Grid, overlap_nm: int) -> None:
+    """Add metal coupling between the two top nets below the bridge node's bus.
+
+    The bridge must be one unit plus Cpb/7, where Cpb is the bridge node's
+    wiring. Drawn as wiring too, the extra part holds at every MiM corner. A
+    met4 plate of the bridge node lies between a met5 strip and a met3 plate
+    of the first net, so that nearly all of its capacitance goes to that net.
+    overlap_nm is the plate's length in that sandwich.
+    """
+    if not grid.left_net:
+        return
+    draw = grid.draw
+    line = tech.nm(tech.rule("m5.1")) // 2
+    m5_space = tech.nm(tech.rule("m5.2"))
+    landing = tech.nm(tech.rule("via4.1")) // 2 + tech.nm(tech.rule("via4.4"))
+    _, bottom_bus = grid.bus_rows()
+    strip_top = bottom_bus[0] - m5_space
+    strip_bottom = strip_top - 2 * line
+    middle = (strip_top + strip_bottom) // 2
+
+    # drop of the bridge node from its bus's left end
+    left = min(grid.bus_span[grid.left_net])
+    grid.drop = draw.box("met5", left, strip_bottom, left + 2 * line, bottom_bus[1])
+
+    # first net's strip, hung from its leftmost column line
+    columns = [c for c in range(1, grid.last_column) if grid.column_net(c) == grid.right_net]
+    column_x = grid.centre(0, columns[0]).x
+    column_bottom = grid.centre(grid.span(columns[0])[0], columns[0]).y - line
+    strip_left = grid.drop.right + m5_space
+    draw.box("met5", column_x - line, strip_bottom, column_x + line, column_bottom)
+    draw.box("met5", strip_left, strip_bottom, column_x + line, strip_top)
+
+    # bridge node's plate, from a via4 under the drop
+    via_x = strip_left + overlap_nm + tech.nm(tech.rule("m4.2")) + landing
+    if overlap_nm < 0 or via_x + landing > column_x - line:
+        raise ValueError(f"{grid.name}: bridge trim of {overlap_nm} nm does not fit under its strip")
+    via4_landing(draw, grid.drop.center().x, middle)
+    draw.box("met4", grid.drop.center().x, middle - TRIM_PLATE_WIDTH // 2,
+             strip_left + overlap_nm, middle + TRIM_PLATE_WIDTH // 2)
+
+    # first net's met3 plate under it, reached by via4 and via3 beyond its end
+    via4_landing(draw, via_x, middle)
+    via3 = tech.nm(tech.rule("via3.1"))
+    draw.box("via3", via_x - via3 // 2, middle - via3 // 2, via_x + via3 // 2, middle + via3 // 2)
+    draw.box("met3", strip_left, strip_bottom, via_x + landing, strip_top)
+
+
 def route_bottoms(grid: Grid) -> None:
     """Join each bottom-plate net on met2 tracks under its rows and bring it to a met1 bus."""
     draw, shape = grid.draw, grid.shape
@@ -431,13 +482,15 @@ def facts(grid: Grid, device_name: str) -> dict:
 
 
 def draw_grid(name: str, draw: Drawing, sites: list[list[Unit | None]], bottom_order: list[str],
-              top_order: list[str], width_um: float = 2.0, length_um: float = 2.0) -> Grid:
+              top_order: list[str], width_um: float = 2.0, length_um: float = 2.0,
+              trim_nm: int = 0) -> Grid:
     """Draw a wired grid into draw's cell; the ring's lower left unit sits at the origin."""
     grid = plan(name, draw, sites, bottom_order, top_order, width_um, length_um)
     place(grid)
     shield(grid)
     land(grid)
     route_tops(grid)
+    trim_bridge(grid, trim_nm)
     route_bottoms(grid)
     return grid
 
@@ -449,6 +502,7 @@ def cap_grid(
     top_order: list[str],
     width_um: float = 2.0,
     length_um: float = 2.0,
+    trim_nm: int = 0,
 ) -> Cell:
     """A cell of MiM units on a grid inside a ring of VSS dummies, wired and labelled.
 
@@ -457,7 +511,7 @@ def cap_grid(
     second (a bridge node) and its bottom plates on the left.
     """
     layout, cell, draw = new_cell(name)
-    grid = draw_grid(name, draw, sites, bottom_order, top_order, width_um, length_um)
+    grid = draw_grid(name, draw, sites, bottom_order, top_order, width_um, length_um, trim_nm)
     label(grid)
     netlist = Netlist(name, grid.tops + grid.bottoms + [VSS])
     netlist_lines(grid, netlist)

@@ -61,9 +61,15 @@ def bridge_sites() -> list[list[Unit | None]]:
     return sites
 
 
+# Length of the bridge trim's plate, set from the dac's extraction, whose
+# bridge node also carries the reset switch.
+BRIDGE_TRIM_NM = 6900
+
+
 def cap_array_bridge7() -> Cell:
-    """One side of the DAC: MSB units 8, 4, 2, 1 and LSB units 4, 2, 1 with a unit bridge."""
-    return cap_grid("cap_array_bridge7", bridge_sites(), BRIDGE_BITS, [MSB_NODE, BRIDGE_NODE])
+    """One side of the DAC: MSB units 8, 4, 2, 1 and LSB units 4, 2, 1 with a trimmed unit bridge."""
+    return cap_grid("cap_array_bridge7", bridge_sites(), BRIDGE_BITS, [MSB_NODE, BRIDGE_NODE],
+                    trim_nm=BRIDGE_TRIM_NM)
 
 
 def bridge_units() -> dict[str, tuple[str, int]]:

@@ -17,6 +17,11 @@ PORTS = ["BRIDGE", "RESET", "VCM", "VSS"]
 # side of the VSS pad on met3
 VSS_PAD = 1000
 
+# Reset switch size: it must pull the bridge node back to VCM within the
+# 5 ns track phase at ss and -20 C, where 1 um left 0.8 V of a 1 V swing.
+WIDTH_UM = 8.0
+LENGTH_UM = 0.15
+
 
 @dataclass(frozen=True)
 class Terminals:
@@ -126,15 +131,19 @@ def ring(draw: Drawing, terminals: Terminals, routes: Routes) -> dict:
 # route the drain to met5
 def route_drain(draw: Drawing, routes: Routes, ring_facts: dict) -> db.Box:
     """Stack the drain to met4, clear of the VSS pad, and rise to a met5 pad at the top edge."""
-    edge = ring_facts["edge"]
-    clear = ring_facts["pad"].right + tech.nm(tech.rule("m3.2"))
-    drain = db.Box(max(routes.drain.left, clear), routes.drain.bottom, routes.drain.right, routes.drain.top)
-    draw_stack(draw, drain, "met1", "met4", name="drain stack")
-
     # square met5 pad that meets m5.4 on its own
+    edge = ring_facts["edge"]
     side = max(tech.nm(tech.rule("m5.1")), tech.snap_up(math.ceil(math.sqrt(tech.rule("m5.4")) * 1000)))
-    right = min(drain.right, edge.right)
+    right = min(routes.drain.right, edge.right)
     pad = db.Box(right - side, edge.top - side, right, edge.top)
+    clear = ring_facts["pad"].right + tech.nm(tech.rule("m3.2"))
+    if pad.left < clear:
+        raise RuntimeError(f"the BRIDGE pad {pad} is within m3.2 of the VSS pad")
+
+    # The stack sits under the pad only: the drain's met1 carries the current
+    # along the finger, and a full-length stack added 6 fF to the bridge node.
+    drain = db.Box(pad.left, routes.drain.bottom, right, routes.drain.top)
+    draw_stack(draw, drain, "met1", "met4", name="drain stack")
     draw.box("met4", pad.left, drain.bottom, pad.right, pad.top)
     draw_stack(draw, pad, "met4", "met5", name="BRIDGE pad")
     draw.label("met5", "BRIDGE", pad.center().x, pad.center().y)
@@ -166,7 +175,8 @@ def netlist(name: str, device: devices.Device) -> Netlist:
     return result
 
 
-def reset_switch(width_um: float = 8.0, length_um: float = 0.15, name: str = "reset_switch") -> Cell:
+def reset_switch(width_um: float = WIDTH_UM, length_um: float = LENGTH_UM,
+                 name: str = "reset_switch") -> Cell:
     """One nfet that ties BRIDGE (drain) to VCM (source) while RESET is high, inside a p-tap ring.
 
     The device's centre is the origin. BRIDGE leaves on a met5 pad and VSS on a

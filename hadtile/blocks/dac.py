@@ -1,0 +1,130 @@
+"""Differential bridge DAC"""
+
+from __future__ import annotations
+
+import klayout.db as db
+
+from hadtile import devices, tech
+from hadtile.layout import Cell, Drawing, Netlist, new_cell
+from hadtile.primitives import cap_grid, capacitors, switches
+
+SIDES = ("P", "N")
+SHARED = ["VCM", "RESET", "VSS"]
+
+# Space between the two sides' MSB buses, left for the comparator
+CENTRE_GAP = 4000
+
+
+def side_names(side: str) -> dict[str, str]:
+    """Net names of one side, suffixed with its letter."""
+    nets = [capacitors.MSB_NODE, capacitors.BRIDGE_NODE] + capacitors.BRIDGE_BITS
+    return {net: net + side for net in nets}
+
+
+def ports() -> list[str]:
+    names = []
+    for side in SIDES:
+        names += list(side_names(side).values())
+    return names + SHARED
+
+
+def strip_labels(layout: db.Layout, cell: db.Cell) -> None:
+    """Delete every text in a cell and below it, so that only the top cell names nets."""
+    for index in [cell.cell_index()] + list(cell.called_cells()):
+        child = layout.cell(index)
+        for layer in layout.layer_indexes():
+            texts = [shape for shape in child.shapes(layer).each() if shape.is_text()]
+            for shape in texts:
+                child.shapes(layer).erase(shape)
+
+
+def draw_side(layout: db.Layout, trim_nm: int) -> tuple[db.Cell, cap_grid.Grid, db.Trans]:
+    """One side, unlabelled: the bridge array and, under its bridge drop, the reset switch."""
+    cell = layout.create_cell("dac_side")
+    draw = Drawing(layout, cell)
+    grid = cap_grid.draw_grid("dac_side", draw, capacitors.bridge_sites(), capacitors.BRIDGE_BITS,
+                              [capacitors.MSB_NODE, capacitors.BRIDGE_NODE], trim_nm=trim_nm)
+
+    # place the switch below the trim, its BRIDGE pad under the drop
+    switch = switches.reset_switch()
+    switch_cell = layout.create_cell(switch.name)
+    switch_cell.copy_tree(switch.cell)
+    strip_labels(layout, switch_cell)
+    _, pad = switch.facts["pins"]["BRIDGE"]
+    top = grid.drop.bottom - tech.nm(tech.rule("m5.2"))
+    offset = db.Trans(grid.drop.center().x - pad.center().x, top - pad.top)
+    cell.insert(db.CellInstArray(switch_cell.cell_index(), offset))
+
+    # extend the drop onto the switch's pad
+    _, pad = switch.facts["pins"]["BRIDGE"]
+    pad = pad.transformed(offset)
+    draw.box("met5", grid.drop.left, pad.top - tech.nm(tech.rule("m5.1")), grid.drop.right,
+             grid.drop.bottom)
+
+    # tie the switch's ring to the dummy ring's corner on met3
+    _, vss = switch.facts["pins"]["VSS"]
+    vss = vss.transformed(offset)
+    ring = grid.outline()
+    width = tech.nm(tech.rule("m3.1"))
+    if vss.left >= ring.left or vss.bottom >= ring.bottom:
+        raise ValueError("the switch's VSS pad must lie below and left of the dummy ring")
+    draw.box("met3", vss.left, vss.bottom, vss.right, ring.bottom)
+    draw.box("met3", vss.left, ring.bottom - width, ring.left + width, ring.bottom)
+    return cell, grid, offset
+
+
+def dac(trim_nm: int | None = None, name: str = "dac") -> Cell:
+    """P and N bridge arrays mirrored about the vertical axis, each with its bridge reset switch."""
+    if trim_nm is None:
+        trim_nm = capacitors.BRIDGE_TRIM_NM
+    layout, cell, draw = new_cell(name)
+    side, grid, switch_offset = draw_side(layout, trim_nm)
+
+    # mirror the sides about x = 0
+    box = side.bbox()
+    shift = -(box.right + CENTRE_GAP // 2)
+    transforms = {
+        "P": db.Trans(db.Trans.R0, shift, 0),
+        "N": db.Trans(db.Trans.M90, -shift, 0),
+    }
+    for trans in transforms.values():
+        cell.insert(db.CellInstArray(side.cell_index(), trans))
+
+    # join the two switches' VCM and RESET stripes on met2
+    switch = switches.reset_switch()
+    for net in ("VCM", "RESET"):
+        _, stripe = switch.facts["pins"][net]
+        left = stripe.transformed(switch_offset).transformed(transforms["P"])
+        right = stripe.transformed(switch_offset).transformed(transforms["N"])
+        line = draw.box("met2", left.left, left.bottom, right.right, left.top)
+        draw.label("met2", net, line.center().x, line.center().y)
+
+    # label each side's nets
+    for letter, trans in transforms.items():
+        label_side(draw, grid, trans, side_names(letter))
+
+    netlist = Netlist(name, ports())
+    device = devices.nfet(switches.WIDTH_UM, switches.LENGTH_UM)
+    for letter in SIDES:
+        names = side_names(letter)
+        cap_grid.netlist_lines(grid, netlist, names, prefix=letter)
+        netlist.device(f"M{letter}", [names[capacitors.BRIDGE_NODE], "RESET", "VCM", "VSS"],
+                       device.model, w=device.parameters["w"], l=device.parameters["l"])
+    facts = {"grid": cap_grid.facts(grid, "dac_side"), "trim_nm": trim_nm,
+             "transforms": transforms}
+    return Cell(layout, cell, netlist, facts)
+
+
+def label_side(draw: Drawing, grid: cap_grid.Grid, trans: db.Trans, names: dict[str, str]) -> None:
+    """Label one side's top nets, bottom nets and VSS in the top cell."""
+    scratch = db.Layout()
+    scratch.dbu = draw.layout.dbu
+    probe = scratch.create_cell("probe")
+    cap_grid.label(cap_grid.Grid(**{**grid.__dict__, "draw": Drawing(scratch, probe)}), names)
+    for layer in scratch.layer_indexes():
+        info = scratch.get_info(layer)
+        target = draw.layout.layer(info)
+        for shape in probe.shapes(layer).each():
+            if shape.is_text():
+                text = shape.text.transformed(trans)
+                draw.cell.shapes(target).insert(db.Text(text.string, db.Trans(text.x, text.y)))
