@@ -19,6 +19,11 @@ CELLS = {
     "dac": dac.dac,
 }
 
+# characterisation cells, built on request and never signed off
+STUDIES = {
+    "dac_units": dac.unit_study,
+}
+
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Write GDS and netlists of the cells")
@@ -26,11 +31,12 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--build", type=Path, default=BUILD)
     args = parser.parse_args(argv)
 
-    unknown = [name for name in args.cells if name not in CELLS]
+    known = {**CELLS, **STUDIES}
+    unknown = [name for name in args.cells if name not in known]
     if unknown:
         parser.error(f"unknown cells: {', '.join(unknown)}")
     for name in args.cells or CELLS:
-        cell = CELLS[name]()
+        cell = known[name]()
         gds, spice = cell.write(args.build)
         width, height = cell.size_um()
         print(f"cell {name}: {width:.2f} x {height:.2f} um -> {gds}, {spice}")

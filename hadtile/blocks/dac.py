@@ -128,3 +128,25 @@ def label_side(draw: Drawing, grid: cap_grid.Grid, trans: db.Trans, names: dict[
             if shape.is_text():
                 text = shape.text.transformed(trans)
                 draw.cell.shapes(target).insert(db.Text(text.string, db.Trans(text.x, text.y)))
+
+
+def unit_study(name: str = "dac_units") -> Cell:
+    """One side as drawn in the dac, each unit's bottom plate its own net (U<row>_<column>_<bit>).
+
+    Every row holds distinct bits, so the tracks under each row are those of
+    the dac and only the buses beside the grid differ. Its extraction gives
+    each unit's capacitance to its top node.
+    """
+    sites = []
+    order = []
+    for row, line in enumerate(capacitors.bridge_sites()):
+        study_row = []
+        for column, unit in enumerate(line):
+            if unit and unit.bottom in capacitors.BRIDGE_BITS:
+                net = f"U{row + 1}_{column + 1}_{unit.bottom}"
+                order.append(net)
+                unit = cap_grid.Unit(unit.top, net)
+            study_row.append(unit)
+        sites.append(study_row)
+    return cap_grid.cap_grid(name, sites, order, [capacitors.MSB_NODE, capacitors.BRIDGE_NODE],
+                             trim_nm=capacitors.BRIDGE_TRIM_NM)
