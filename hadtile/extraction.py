@@ -6,12 +6,18 @@ import argparse
 import re
 import sys
 from collections import defaultdict
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from hadtile import tech
 from hadtile.devices import MIM_MODEL
 
 UNIT_HAND_FF = 9.25
+
+MOS_MODELS = {
+    "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_hvt",
+}
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
@@ -49,8 +55,47 @@ def mim_farads(width_um: float, length_um: float, corner: str = "nom") -> float:
     return area * (width_um + growth) * (length_um + growth)
 
 
-def read(path: Path) -> tuple[list[str], dict[tuple[str, str], float]]:
-    """Ports and the capacitance between every pair of nets, MiM devices included."""
+@dataclass(frozen=True)
+class Mim:
+    top: str
+    bottom: str
+    width_um: float
+    length_um: float
+
+
+@dataclass(frozen=True)
+class Mos:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    parameters: dict[str, float]
+
+
+@dataclass
+class Extraction:
+    """Ports, capacitance between nets (MiM devices included), and the devices."""
+
+    ports: list[str]
+    pairs: dict[tuple[str, str], float]
+    mims: list[Mim] = field(default_factory=list)
+    transistors: list[Mos] = field(default_factory=list)
+
+
+def _device_line(path: Path, line: str, words: list[str], model: str) -> tuple[list[str], dict[str, float]]:
+    nodes = words[1:words.index(model)]
+    values = {}
+    for word in words[words.index(model) + 1:]:
+        if "=" not in word:
+            raise ValueError(f"{path}: garbled device line: {line}")
+        key, value = word.split("=", 1)
+        values[key.lower()] = number(value)
+    return nodes, values
+
+
+def load(path: Path) -> Extraction:
     text = Path(path).read_text()
     lines = []
     for line in text.splitlines():
@@ -59,37 +104,56 @@ def read(path: Path) -> tuple[list[str], dict[tuple[str, str], float]]:
         else:
             lines.append(line)
 
-    ports: list[str] = []
-    pairs: dict[tuple[str, str], float] = defaultdict(float)
+    result = Extraction([], defaultdict(float))
     ended = False
     for line in lines:
         words = line.split()
+        # drop inline comments such as Magic's "$ **FLOATING"
+        comment = [index for index, word in enumerate(words) if word.startswith("$")]
+        if comment:
+            words = words[:comment[0]]
         if not words or words[0].startswith("*"):
             continue
         head = words[0].lower()
+        mos = next((word for word in words[1:] if word in MOS_MODELS), None)
         if head == ".subckt":
-            ports = words[2:]
+            result.ports = words[2:]
         elif head == ".ends":
             ended = True
         elif head[0] == "c":
             if len(words) < 4:
                 raise ValueError(f"{path}: garbled capacitor line: {line}")
-            pairs[tuple(sorted(words[1:3]))] += number(words[3])
+            result.pairs[tuple(sorted(words[1:3]))] += number(words[3])
+        elif head[0] in "xm" and mos:
+            nodes, values = _device_line(path, line, words, mos)
+            if len(nodes) != 4 or "w" not in values or "l" not in values:
+                raise ValueError(f"{path}: garbled MOS line: {line}")
+            result.transistors.append(Mos(words[0], mos, *nodes, values))
         elif head[0] == "x":
             if MIM_MODEL not in words:
                 raise ValueError(f"{path}: unexpected device: {line}")
-            nodes = words[1:words.index(MIM_MODEL)]
-            values = dict(word.split("=", 1) for word in words if "=" in word)
+            nodes, values = _device_line(path, line, words, MIM_MODEL)
             if len(nodes) != 2 or "w" not in values or "l" not in values:
                 raise ValueError(f"{path}: garbled MiM line: {line}")
-            pairs[tuple(sorted(nodes))] += mim_farads(number(values["w"]), number(values["l"]))
+            result.mims.append(Mim(nodes[0], nodes[1], values["w"], values["l"]))
+            result.pairs[tuple(sorted(nodes))] += mim_farads(values["w"], values["l"])
         elif head[0] == "r":
             continue
         else:
             raise ValueError(f"{path}: unparsed line: {line}")
-    if not ports or not ended:
+    if not result.ports or not ended:
         raise ValueError(f"{path}: no complete subcircuit")
-    return ports, dict(pairs)
+    result.pairs = dict(result.pairs)
+    return result
+
+
+def read(path: Path) -> tuple[list[str], dict[tuple[str, str], float]]:
+    """Ports and the capacitance between every pair of nets, MiM devices included.
+
+    MOS devices are kept apart, in load(path).transistors.
+    """
+    extracted = load(path)
+    return extracted.ports, extracted.pairs
 
 
 def between(pairs: dict[tuple[str, str], float], first: str, second: str) -> float:

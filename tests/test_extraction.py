@@ -83,6 +83,9 @@ def test_bit_table_reads_a_small_netlist(tmp_path):
     (".subckt s A B\nX1 A B sky130_fd_pr__res_generic_m1 w=2 l=2\n.ends s\n", "unexpected device"),
     (".subckt s A B\nC1 A B 1x\n.ends s\n", "unknown unit"),
     (".subckt s A B\nC1 A B 1e-15\n", "no complete subcircuit"),
+    (".subckt s A B\nX1 A B 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15\n.ends s\n", "garbled MOS"),
+    (".subckt s A B\nX1 A B 0 0 sky130_fd_pr__nfet_01v8 w=8\n.ends s\n", "garbled MOS"),
+    (".subckt s A B\nX1 A B 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 junk\n.ends s\n", "garbled device"),
     ("", "no complete subcircuit"),
 ])
 def test_garbled_netlists_fail(tmp_path, text, message):
@@ -90,6 +93,27 @@ def test_garbled_netlists_fail(tmp_path, text, message):
     netlist.write_text(text)
     with pytest.raises(ValueError, match=message):
         extraction.read(netlist)
+
+
+def test_mos_lines_are_kept_apart(tmp_path):
+    netlist = tmp_path / "switch.spice"
+    netlist.write_text(
+        ".subckt dac TOPP BRIDGEP B1P VCM RESET VSS\n"
+        "X0 BRIDGEP B1P sky130_fd_pr__cap_mim_m3_1 l=2 w=2\n"
+        "X1 BRIDGEP RESET VCM VSS sky130_fd_pr__nfet_01v8 ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=0.15\n"
+        "Cw0 BRIDGEP VSS 1f $ **FLOATING\n"
+        ".ends dac\n"
+    )
+    extracted = extraction.load(netlist)
+    print("transistors:", extracted.transistors)
+    assert len(extracted.transistors) == 1
+    switch = extracted.transistors[0]
+    assert (switch.drain, switch.gate, switch.source, switch.body) == ("BRIDGEP", "RESET", "VCM", "VSS")
+    assert switch.parameters["w"] == 8 and switch.parameters["pd"] == pytest.approx(16.58)
+    assert [(mim.top, mim.bottom) for mim in extracted.mims] == [("BRIDGEP", "B1P")]
+    # the transistor adds no pair; its capacitance comes from its model
+    assert extraction.between(extracted.pairs, "BRIDGEP", "VCM") == 0
+    assert extraction.between(extracted.pairs, "BRIDGEP", "VSS") == pytest.approx(1e-15)
 
 
 def test_missing_netlist_fails(tmp_path):
