@@ -80,6 +80,7 @@ class Extraction:
 
     ports: list[str]
     pairs: dict[tuple[str, str], float]
+    name: str = ""
     mims: list[Mim] = field(default_factory=list)
     transistors: list[Mos] = field(default_factory=list)
 
@@ -117,6 +118,7 @@ def load(path: Path) -> Extraction:
         head = words[0].lower()
         mos = next((word for word in words[1:] if word in MOS_MODELS), None)
         if head == ".subckt":
+            result.name = words[1] if len(words) > 1 else ""
             result.ports = words[2:]
         elif head == ".ends":
             ended = True
