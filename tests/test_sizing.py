@@ -1,0 +1,330 @@
+"""Capacitor DAC hand sizing against simulation"""
+
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hadtile import extraction, sizing, tech
+from hadtile.primitives import capacitors
+
+FIXTURE = sizing.STAND_IN
+SIDE = sizing.BRIDGE7[0]
+
+
+@pytest.fixture(scope="module")
+def side():
+    return sizing.sides_in(FIXTURE)[0]
+
+
+# nets and the unit-move model
+
+def test_stand_in_nets_are_the_arrays_bits():
+    units = capacitors.bridge_units()
+    assert set(SIDE.msb_bits + SIDE.lsb_bits) == set(capacitors.BRIDGE_BITS)
+    for weight, count in sizing.SWITCHED_BITS:
+        nets = [net for w, high, low in SIDE.bits if w == weight for net in (high, low) if net]
+        assert all(units[net][1] == count for net in nets), (weight, nets)
+    assert sum(count for _, count in units.values()) + 1 == sizing.UNITS_PER_SIDE
+
+
+def test_dac_nets_carry_the_side_suffix():
+    positive, negative = sizing.DAC
+    print(positive.msb_bits, negative.lsb_bits)
+    assert (positive.top, positive.bridge, positive.msb_single, positive.lsb_single) == ("TOPP", "BRIDGEP", "B8P", "B1P")
+    assert negative.lsb_bits == ["B4HN", "B4LN", "B2HN", "B2LN", "B1N"]
+
+
+def test_move_counts_at_the_carry_codes():
+    for code, msb, lsb in ((127, 15, 7), (128, 15, 7), (63, 7, 7), (64, 7, 7)):
+        moves = {"msb": 0, "lsb": 0}
+        for (weight, direction), _ in sizing.width_moves(code).items():
+            moves["msb" if weight >= 8 else "lsb"] += sum(sizing.unit_moves(weight, direction).values())
+        print(code, moves)
+        assert moves == {"msb": msb, "lsb": lsb}
+
+
+# 1. unit mismatch
+
+def test_unit_sigma_hand():
+    sigma = sizing.unit_sigma()
+    print(f"sigma_u {sigma * 100:.4f} % = 4.7e-3 / 2.15")
+    assert sigma == pytest.approx(4.7e-3 / 2.15, rel=1e-6)
+
+
+@pytest.mark.ngspice
+def test_unit_sigma_against_ngspice():
+    units = sizing.simulated_units()
+    simulated = units.std(ddof=1) / units.mean()
+    print(f"{len(units)} units: sigma {simulated * 100:.4f} % against {sizing.unit_sigma() * 100:.4f} %")
+    # 400 samples hold the sample sigma to about 4 %; 15 % still catches a factor of 2
+    assert simulated == pytest.approx(sizing.unit_sigma(), rel=0.15)
+    assert units.mean() == pytest.approx(extraction.mim_farads(2, 2), rel=0.002)
+
+
+# 2. DNL from unit mismatch
+
+def test_dnl_sigma_against_sar_monte_carlo():
+    sigma_u = sizing.unit_sigma()
+    simulated = sizing.monte_carlo_dnl(sigma_u)
+    for code in sizing.CARRY_CODES:
+        hand = sizing.dnl_sigma(code, sigma_u)
+        sample = simulated[code].std(ddof=1)
+        print(f"code {code}: hand {hand:.4f} LSB, SAR loop {sample:.4f} LSB over {len(simulated[code])} arrays")
+        # 2000 arrays hold the sample sigma to about 2 %
+        assert sample == pytest.approx(hand, rel=0.10)
+        assert abs(simulated[code].mean()) < 3 * sample / math.sqrt(len(simulated[code]))
+
+
+def test_mismatch_budget_just_exceeded_fails():
+    # unit sigma at which 3 sigma at code 127 meets the budget exactly
+    limit = sizing.MISMATCH_BUDGET_LSB / (3 * sizing.dnl_sigma(127, 1.0))
+    print(f"budget met up to sigma_u {limit * 100:.4f} %")
+    assert sizing.within_budget(3 * sizing.dnl_sigma(127, limit * 0.999), sizing.MISMATCH_BUDGET_LSB)
+    assert not sizing.within_budget(3 * sizing.dnl_sigma(127, limit * 1.001), sizing.MISMATCH_BUDGET_LSB)
+    assert not sizing.within_budget(-0.2001, 0.20)
+
+
+# 3. kT/C
+
+def test_ktc_of_one_picofarad():
+    noise = sizing.ktc_noise(1e-12)
+    print(f"1 pF at 300 K: {noise['side_v'] * 1e6:.2f} uV")
+    assert noise["side_v"] == pytest.approx(64.36e-6, rel=1e-3)
+    assert noise["differential_v"] == pytest.approx(math.sqrt(2) * noise["side_v"])
+
+
+@pytest.mark.ngspice
+def test_ktc_against_noise_analysis(side):
+    drain = sizing.drain_capacitance(sizing.RESET_SWITCH, sizing.VCM)["total"]
+    hand = sizing.ktc_noise(sizing.msb_node_capacitance(side, drain))["side_v"]
+    run = sizing.corner_run(sizing.TT, FIXTURE)
+    print(f"sqrt(kT/C) {hand * 1e3:.4f} mV, switch {run['noise_switch'] * 1e3:.4f} mV, "
+          f"resistor {run['noise_resistor'] * 1e3:.4f} mV")
+    # the kit's switch noise is about 10 % low; a factor of 2 in C would be 41 %
+    assert run["noise_switch"] == pytest.approx(hand, rel=0.15)
+    assert run["noise_resistor"] == pytest.approx(hand, rel=0.02)
+
+
+# 4. unit wiring
+
+def test_fringe_rule_against_magic():
+    for label, row in sizing.fringe_experiment().items():
+        print(f"{label}: Magic {row['magic'] * 1e15:.4f} fF, hand {row['hand'] * 1e15:.4f} fF")
+        assert row["hand"] == pytest.approx(row["magic"], rel=0.01), label
+    rows = sizing.fringe_experiment()
+    assert rows["met4 1 x 1 um on a capm"]["devices"] == 1
+    assert rows["met4 1 x 1 um on a capm"]["magic"] == rows["met4 1 x 1 um"]["magic"]
+
+
+def test_unit_wiring_against_extraction(side):
+    hand = sizing.hand_wiring_by_bit(capacitors.bridge_sites())
+    extracted = sizing.extracted_wiring_by_bit(side)
+    for net, value in extracted.items():
+        print(f"{net}: hand {hand[net] * 1e15:.3f} fF, extracted {value * 1e15:.3f} fF a unit")
+        # the wiring is about 0.8 fF a unit; 15 % catches half or double of it
+        assert hand[net] == pytest.approx(value, rel=0.15), net
+    units = side.bit_units
+    mean = lambda values: sum(values[net] * units[net] for net in units) / sum(units.values())
+    assert mean(hand) == pytest.approx(mean(extracted), rel=0.05)
+
+
+# 5. bridge
+
+@pytest.mark.ngspice
+def test_drain_capacitance_against_op():
+    hand = sizing.drain_capacitance(sizing.RESET_SWITCH, sizing.VCM)
+    simulated = sizing.corner_run(sizing.TT, FIXTURE)["drain_c"]
+    print({name: f"{value * 1e15:.4f} fF" for name, value in hand.items()}, f"op {simulated * 1e15:.4f} fF")
+    assert hand["total"] == pytest.approx(simulated, rel=0.02)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("corner", sizing.RATIO_CORNERS, ids=lambda corner: corner.name)
+def test_bridge_ratio_against_ngspice(side, corner):
+    hand = sizing.single_unit_ratio(side, corner)
+    simulated = sizing.corner_run(corner, FIXTURE)["ratio0"]
+    print(f"{corner.name}: ratio hand {hand:.5f}, ngspice {simulated:.5f}; "
+          f"errors {sizing.ratio_error(hand) * 100:+.2f} % and {sizing.ratio_error(simulated) * 100:+.2f} %")
+    assert simulated == pytest.approx(hand, rel=0.002)
+    assert sizing.ratio_error(simulated) == pytest.approx(sizing.ratio_error(hand), rel=0.05)
+
+
+def test_bridge_one_step_past_the_tolerance():
+    unit, parasitic = 10e-15, 15e-15
+    needed = sizing.bridge_needed(unit, unit, parasitic)
+    assert needed == pytest.approx(unit + parasitic / 7)
+    # smallest change of Cb that moves the DNL at multiples of 16 to the budget
+    slope = (sizing.ratio_error(sizing.bridge_ratio(unit, unit, needed * 1.001, parasitic))) / (needed * 0.001)
+    step = sizing.BRIDGE_BUDGET_LSB / 7 / slope
+    for factor, sign, within in ((1.01, 1, False), (-1.01, -1, False), (0.99, 1, True), (-0.99, -1, True)):
+        error = sizing.ratio_error(sizing.bridge_ratio(unit, unit, needed + factor * step, parasitic))
+        _, dnl = sizing.worst_bridge_dnl({"P": error, "N": error})
+        print(f"Cb {(needed + factor * step) * 1e15:.4f} fF: error {error * 100:+.4f} %, DNL {dnl:+.4f} LSB")
+        assert math.copysign(1, error) == sign
+        assert math.copysign(1, dnl) == -sign
+        assert sizing.within_budget(dnl, sizing.BRIDGE_BUDGET_LSB) == within
+
+
+def test_worst_bridge_dnl_does_not_depend_on_the_side_order():
+    for first, second in ((0.01, -0.004), (-0.02, 0.003), (0.005, 0.012)):
+        forward = sizing.worst_bridge_dnl({"P": first, "N": second})
+        backward = sizing.worst_bridge_dnl({"P": second, "N": first})
+        print(first, second, forward, backward)
+        assert abs(forward[1]) == pytest.approx(abs(backward[1]))
+        assert abs(forward[1]) == pytest.approx(max(abs(4 * first + 3 * second), abs(3 * first + 4 * second)))
+
+
+def test_equal_bridge_errors_give_minus_seven_at_multiples_of_16():
+    dnl = sizing.bridge_dnl({"P": -0.01, "N": -0.01})
+    for code in (15, 16, 127, 128, 240):
+        assert dnl[code] == pytest.approx(0.07), code
+    for code in (8, 24, 7, 23):
+        assert dnl[code] == pytest.approx(-0.01), code
+
+
+def test_sar_loop_agrees_with_the_bridge_hand_figure():
+    unit = extraction.mim_farads(2, 2)
+    sides = []
+    for nets in sizing.DAC:
+        units = np.full((1, sizing.UNITS_PER_SIDE), unit)
+        side = sizing.unit_side(units, nets)
+        side.bridge_ground = np.array([14e-15])
+        sides.append(side)
+    error = sizing.ratio_error(sizing.bridge_ratio(unit, unit, unit, 14e-15))
+    loop = sizing.sar_dnl([15, 16, 8], *sides)
+    print(f"ratio error {error * 100:+.3f} %, SAR loop DNL", {code: float(value[0]) for code, value in loop.items()})
+    assert loop[15][0] == pytest.approx(-7 * error, rel=0.05)
+    assert loop[8][0] == pytest.approx(error, rel=0.10)
+
+
+# 6. reset of the bridge node
+
+def test_reset_residual_limit():
+    limit = sizing.residual_limit()
+    print(f"largest residual {limit:.4f}")
+    assert limit == pytest.approx(1 - 0.92 / 1.08)
+    assert sizing.residual_peak(limit * 0.99) < sizing.DEVICE_LIMIT_V
+    assert sizing.residual_peak(limit * 1.01) > sizing.DEVICE_LIMIT_V
+    with pytest.raises(ValueError, match="outside"):
+        sizing.residual_peak(1.0)
+
+
+@pytest.mark.ngspice
+def test_reset_against_ngspice():
+    run = sizing.corner_run(sizing.SS_COLD, FIXTURE)
+    residual = (run["reset_end"] - sizing.VCM) / (run["reset_start"] - sizing.VCM)
+    print(f"after {sizing.RESET_NS} ns: {run['reset_end']:.5f} V, residual {residual:.2e}")
+    assert run["reset_start"] == pytest.approx(sizing.DEVICE_LIMIT_V, abs=1e-3)
+    assert 0 <= residual < sizing.residual_limit()
+    assert sizing.residual_peak(residual) <= sizing.DEVICE_LIMIT_V
+
+
+# inputs that must fail
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        sizing.sides_in(tmp_path / "absent.spice")
+
+
+def test_garbled_netlist_fails(tmp_path):
+    netlist = tmp_path / "garbled.spice"
+    netlist.write_text(FIXTURE.read_text().replace("Cw0 B1 B2H 1.9e-18", "Cw0 B1 B2H"))
+    with pytest.raises(ValueError, match="garbled capacitor"):
+        sizing.sides_in(netlist)
+
+
+def test_netlist_without_dac_nets_fails(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other A B\nC1 A B 1f\n.ends other\n")
+    with pytest.raises(ValueError, match="name neither"):
+        sizing.sides_in(netlist)
+
+
+def test_missing_bit_fails(tmp_path):
+    netlist = tmp_path / "short.spice"
+    netlist.write_text(FIXTURE.read_text().replace(" B1 VSS\n", " VSS\n", 1))
+    with pytest.raises(ValueError, match="no port B1"):
+        sizing.sides_in(netlist)
+
+
+def test_unknown_port_fails_the_ratio_bench(tmp_path):
+    netlist = tmp_path / "extra.spice"
+    netlist.write_text(FIXTURE.read_text().replace(" B1 VSS\n", " B1 VSS EXTRA\n", 1))
+    extracted = extraction.load(netlist)
+    with pytest.raises(ValueError, match="EXTRA"):
+        sizing.ratio_bench(netlist, extracted, [sizing.network(extracted, SIDE)])
+
+
+def test_dac_netlist_reads_both_sides_and_their_switches(tmp_path):
+    text = FIXTURE.read_text()
+    body = [line for line in text.splitlines() if line[:1] in "XC"]
+    renamed = []
+    for suffix in "PN":
+        names = {net: net + suffix for net in SIDE.msb_bits + SIDE.lsb_bits + [SIDE.top, SIDE.bridge]}
+        for line in body:
+            words = line.split()
+            words[0] += suffix
+            words[1:3] = [names.get(word, word) for word in words[1:3]]
+            renamed.append(" ".join(words))
+        renamed.append(f"X9{suffix} BRIDGE{suffix} RESET VCM VSS sky130_fd_pr__nfet_01v8 "
+                       "ad=2.32 pd=16.58 as=2.32 ps=16.58 w=8 l=0.15")
+    ports = [net for side in sizing.DAC for net in [side.top, side.bridge] + side.msb_bits + side.lsb_bits]
+    netlist = tmp_path / "dac.spice"
+    netlist.write_text(f".subckt dac {' '.join(ports)} VCM RESET VSS untied_substrate\n"
+                       + "\n".join(renamed) + "\n.ends dac\n")
+    with pytest.raises(ValueError, match="untied_substrate"):
+        sizing.ratio_bench(netlist, extraction.load(netlist), sizing.sides_in(netlist))
+    netlist.write_text(netlist.read_text().replace(" VCM RESET VSS untied_substrate\n", " VCM RESET VSS\n"))
+    sides = sizing.sides_in(netlist)
+    print([side.nets.top for side in sides], [side.switch for side in sides])
+    assert [side.nets.top for side in sides] == ["TOPP", "TOPN"]
+    assert all(side.switch == sizing.RESET_SWITCH for side in sides)
+    bench = sizing.ratio_bench(netlist, extraction.load(netlist), sides)
+    assert not any("Xrt_switch" in line for line in bench.netlist)
+    assert bench.keys == ["ratio0", "ratio1"]
+
+
+def test_wrong_kit_fails(monkeypatch):
+    monkeypatch.setattr(tech, "KIT", "nokit")
+    with pytest.raises(RuntimeError, match="nokit"):
+        sizing.unit_sigma()
+
+
+def test_garbled_kit_file_fails(tmp_path, monkeypatch):
+    folder = tmp_path / tech.KIT / "libs.tech" / "combined" / "continuous"
+    folder.mkdir(parents=True)
+    (folder / "models_global.spice").write_text(".param\n+ sw_mm_cvpp = 9.000e-03\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(ValueError, match="no sw_mm_cmim"):
+        sizing.mim_mismatch()
+    with pytest.raises(FileNotFoundError, match="sky130.lib.spice"):
+        sizing.corner_header(sizing.TT)
+
+
+@pytest.mark.parametrize("returncode, stdout, message", [
+    (1, "RESULT drain_c 5e-15\n", "exited with 1"),
+    (0, "nothing printed\n", "printed no drain_c"),
+    (0, "RESULT drain_c nan\n", "not finite"),
+])
+def test_failed_ngspice_run_fails(monkeypatch, returncode, stdout, message):
+    fake = lambda *args, **kwargs: subprocess.CompletedProcess(args, returncode, stdout, "")
+    monkeypatch.setattr(sizing.subprocess, "run", fake)
+    with pytest.raises(RuntimeError, match=message):
+        sizing.run_ngspice("failed", sizing.TT, [sizing.drain_bench(sizing.RESET_SWITCH, sizing.VCM)])
+
+
+# report
+
+@pytest.mark.ngspice
+def test_committed_report_is_current():
+    text = sizing.render(sizing.figures(FIXTURE))
+    committed = sizing.REPORT.read_text()
+    for heading in ("# Capacitor DAC sizing", "## Unit mismatch", "## DNL from unit mismatch", "## kT/C noise",
+                    "## Unit wiring", "## Bridge capacitor", "## Reset of the bridge node"):
+        assert heading in committed, heading
+    assert committed.splitlines()[2].startswith("Generated by `python3 -m hadtile.sizing` from "
+                                                "tests/cases/cap_array_bridge7.extracted.spice")
+    assert text == committed, "doc/capacitor_sizing.md is stale: run python3 -m hadtile.sizing"
