@@ -1377,10 +1377,11 @@ def bridge_section_text(found: dict) -> list[str]:
         + [["Total", fF(drain["total"])],
            ["ngspice tt .op (capbd + cgdo + cdd)", f"{fF(bridge['drain_simulated'])} "
             f"({(bridge['drain_simulated'] / drain['total'] - 1) * 100:+.2f} %)"]]) + [
-        "The simulation steps the bottom plate of one single LSB-side unit (B1), then of one single MSB-side "
-        "unit (B8), by 1 V on the extracted netlist and takes the ratio of the MSB-node steps. The hand ratio "
-        "beside it uses those two bits' own extracted values and the drain at the run's corner and "
-        "temperature.", ""] + table(
+        "The simulation steps the bottom plate of one single LSB-side unit, then of one single MSB-side "
+        "unit, by 1 V on the extracted netlist and takes the ratio of the MSB-node steps. It runs at tt "
+        f"({TT.celsius:g} C), at ss with cap high ({SS_COLD.celsius:g} C) and at ff with cap low "
+        f"({FF_HOT.celsius:g} C). The hand ratio beside it uses those two bits' own extracted values and the "
+        "drain at the run's corner and temperature.", ""] + table(
         ["Run", "MiM", "Side", "r, hand", "r, ngspice", "Error, hand (%)", "Error, ngspice (%)"], ratios)
 
 

@@ -127,7 +127,7 @@ The reset switch's drain, with its gate at 0 V and the drain at 0.9 V, from the 
 | Total | 5.602 |
 | ngspice tt .op (capbd + cgdo + cdd) | 5.602 (+0.00 %) |
 
-The simulation steps the bottom plate of one single LSB-side unit (B1), then of one single MSB-side unit (B8), by 1 V on the extracted netlist and takes the ratio of the MSB-node steps. The hand ratio beside it uses those two bits' own extracted values and the drain at the run's corner and temperature.
+The simulation steps the bottom plate of one single LSB-side unit, then of one single MSB-side unit, by 1 V on the extracted netlist and takes the ratio of the MSB-node steps. It runs at tt (26.85 C), at ss with cap high (-20 C) and at ff with cap low (85 C). The hand ratio beside it uses those two bits' own extracted values and the drain at the run's corner and temperature.
 
 | Run | MiM | Side | r, hand | r, ngspice | Error, hand (%) | Error, ngspice (%) |
 |---|---|---|---|---|---|---|
