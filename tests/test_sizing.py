@@ -177,6 +177,13 @@ def test_worst_bridge_dnl_does_not_depend_on_the_side_order():
         assert abs(forward[1]) == pytest.approx(max(abs(4 * first + 3 * second), abs(3 * first + 4 * second)))
 
 
+def test_worst_is_picked_in_either_order():
+    forward = sizing.worst({"TOPP": 0.3, "TOPN": -0.5})
+    backward = sizing.worst({"TOPP": -0.5, "TOPN": 0.3})
+    print(forward, backward)
+    assert forward == ("TOPN", -0.5) and backward == ("TOPP", -0.5)
+
+
 def test_equal_bridge_errors_give_minus_seven_at_multiples_of_16():
     dnl = sizing.bridge_dnl({"P": -0.01, "N": -0.01})
     for code in (15, 16, 127, 128, 240):
@@ -302,6 +309,18 @@ def test_garbled_kit_file_fails(tmp_path, monkeypatch):
         sizing.mim_mismatch()
     with pytest.raises(FileNotFoundError, match="sky130.lib.spice"):
         sizing.corner_header(sizing.TT)
+
+
+def test_missing_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(FileNotFoundError, match="ngspice"):
+        sizing.run_ngspice("no_tool", sizing.TT, [sizing.drain_bench(sizing.RESET_SWITCH, sizing.VCM)])
+
+
+def test_missing_magic_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(FileNotFoundError, match="magic"):
+        sizing.fringe_experiment.__wrapped__()
 
 
 @pytest.mark.parametrize("returncode, stdout, message", [
