@@ -70,4 +70,4 @@ make test
 
 `signoff/pending` lists every specification row not yet met and every cell, bench, view and fault not yet built, and CI prints it. Two rows start with `tool:`. Signoff's LVS refuses a schematic that holds no device, so via_stack and ptap_ring cannot pass it. Their own tests check their cuts, metals and closed loops instead. One row lists a test that fails and stays in, the bit capacitance against the hand figure of 5 %.
 
-The plan's review findings and what covers each are in doc/design_review.rst, and the time of each CI step is in doc/ci_time.md. The hand sizing of the capacitor DAC, each figure with the simulation that checks it, is in doc/capacitor_sizing.md. Rerun `make sizing` after every change to the array, and commit the report with the change. The tests marked ngspice in tests/test_sizing.py run in CI like every other test.
+The plan's review findings and what covers each are in doc/design_review.rst, and the time of each CI step is in doc/ci_time.md. The hand sizing of the capacitor DAC, each figure with the simulation that checks it, is in the report Capacitor DAC sizing, which `make sizing` writes. Rerun it after every change to the array, and commit the report with the change. The tests marked ngspice in tests/test_sizing.py run in CI like every other test.
