@@ -1136,7 +1136,7 @@ def bridge_section(path: Path) -> dict:
         rows = [bridge_figures(side, cap) for side in sides]
         errors = {"P": rows[0]["error"], "N": rows[-1]["error"]}
         code, dnl = worst_bridge_dnl(errors)
-        caps[cap] = {"rows": rows, "code": code, "dnl": dnl}
+        caps[cap] = {"rows": rows, "sides": [side.nets.top for side in sides], "code": code, "dnl": dnl}
 
     switch = reset_switch(sides[0])
     drain = drain_capacitance(switch, VCM)
@@ -1332,8 +1332,8 @@ def wiring_section(found: dict) -> list[str]:
 def bridge_rows(found: dict) -> list[list[str]]:
     rows = []
     for cap, entry in found["bridge"]["caps"].items():
-        for row in entry["rows"]:
-            rows.append([cap, fF(row["unit_msb"]), fF(row["unit_lsb"]), fF(row["parasitic"]), fF(row["drawn"]),
+        for name, row in zip(entry["sides"], entry["rows"]):
+            rows.append([cap, name, fF(row["unit_msb"]), fF(row["unit_lsb"]), fF(row["parasitic"]), fF(row["drawn"]),
                          fF(row["needed"]), f"{row['ratio']:.5f}", f"{row['error'] * 100:+.2f}",
                          f"{entry['dnl']:+.3f}"])
     return rows
@@ -1361,7 +1361,7 @@ def bridge_section_text(found: dict) -> list[str]:
             "on the other change against one MSB-side move. At the odd multiples of 8 only LSB-side moves "
             "change, and the DNL there is about +e. The MiM parts are "
             "scaled to the kit's cap high and cap low, and the wiring and Cpb are not.", ""] + table(
-        ["MiM", "Cu_M (fF)", "Cu_L (fF)", "Cpb (fF)", "Cb drawn (fF)", "Cb needed (fF)", "r",
+        ["MiM", "Side", "Cu_M (fF)", "Cu_L (fF)", "Cpb (fF)", "Cb drawn (fF)", "Cb needed (fF)", "r",
          "Ratio error (%)", "DNL at 16m (LSB)"], bridge_rows(found)) + [
         f"The numpy SAR loop on the same extracted network at nominal MiM finds its worst DNL "
         f"{bridge['loop_dnl']:+.3f} LSB at code {bridge['loop_code']}, against {nominal['dnl']:+.3f} LSB from the "

@@ -108,11 +108,11 @@ Over all units the hand figure is 0.793 fF against 0.788 fF extracted (+0.7 %). 
 
 An LSB-side move weighs r = Cu_L Cb / (Cu_M (7 Cu_L + Cpb + Cb)) of an MSB-side move, and r must be 1/8. Cu_M and Cu_L are the mean extracted units (MiM and wiring) of each sub-array, Cb is everything between the MSB node and the bridge node, and Cpb is everything else on the bridge node but the LSB-side bottom plates, including a stand-in reset switch (W = 8 um, L = 0.15 um, ad = 2.32 um2, pd = 16.58 um as the kit's xschem symbols default them), which the array lacks. The bridge is right when Cb = Cu_M (7 Cu_L + Cpb) / (8 Cu_L - Cu_M). A ratio error e = 8r - 1 gives DNL of about -7e at every multiple of 16 and at the code below it, where three LSB-side moves on one side and four on the other change against one MSB-side move. At the odd multiples of 8 only LSB-side moves change, and the DNL there is about +e. The MiM parts are scaled to the kit's cap high and cap low, and the wiring and Cpb are not.
 
-| MiM | Cu_M (fF) | Cu_L (fF) | Cpb (fF) | Cb drawn (fF) | Cb needed (fF) | r | Ratio error (%) | DNL at 16m (LSB) |
-|---|---|---|---|---|---|---|---|---|
-| nom | 10.038 | 10.020 | 15.155 | 10.790 | 12.210 | 0.11209 | -10.33 | +0.723 |
-| high | 12.032 | 12.015 | 15.155 | 12.784 | 14.204 | 0.11393 | -8.85 | +0.620 |
-| low | 8.310 | 8.292 | 15.155 | 9.062 | 10.483 | 0.10992 | -12.06 | +0.845 |
+| MiM | Side | Cu_M (fF) | Cu_L (fF) | Cpb (fF) | Cb drawn (fF) | Cb needed (fF) | r | Ratio error (%) | DNL at 16m (LSB) |
+|---|---|---|---|---|---|---|---|---|---|
+| nom | TOP | 10.038 | 10.020 | 15.155 | 10.790 | 12.210 | 0.11209 | -10.33 | +0.723 |
+| high | TOP | 12.032 | 12.015 | 15.155 | 12.784 | 14.204 | 0.11393 | -8.85 | +0.620 |
+| low | TOP | 8.310 | 8.292 | 15.155 | 9.062 | 10.483 | 0.10992 | -12.06 | +0.845 |
 
 The numpy SAR loop on the same extracted network at nominal MiM finds its worst DNL +0.758 LSB at code 127, against +0.723 LSB from the ratio error alone. The rest comes from the spread of the bits' wiring. The array stands in without the Cpb/7 correction, so its bridge is short by 1.42 fF.
 
