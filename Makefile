@@ -26,7 +26,7 @@ extract: cells
 
 # Committed extractions for the tests and the sizing report
 FIXTURES := cap_array_bridge7 dac
-STUDIES := dac_units
+STUDIES := dac_units unit_alone unit_beside
 
 fixtures: cells
 	$(PYTHON) -m hadtile.build $(STUDIES)

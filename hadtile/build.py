@@ -22,6 +22,8 @@ CELLS = {
 # characterisation cells, built on request and never signed off
 STUDIES = {
     "dac_units": dac.unit_study,
+    "unit_alone": lambda: dac.pair_study(beside=False),
+    "unit_beside": lambda: dac.pair_study(beside=True),
 }
 
 

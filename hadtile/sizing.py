@@ -21,6 +21,10 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path("build") / "sizing"
 REPORT = ROOT / "doc" / "capacitor_sizing.md"
 STAND_IN = ROOT / "tests" / "cases" / "cap_array_bridge7.extracted.spice"
+DAC_NETLIST = ROOT / "tests" / "cases" / "dac.extracted.spice"
+UNIT_NETLIST = ROOT / "tests" / "cases" / "dac_units.extracted.spice"
+PAIR_NETLISTS = (ROOT / "tests" / "cases" / "unit_alone.extracted.spice",
+                 ROOT / "tests" / "cases" / "unit_beside.extracted.spice")
 
 BOLTZMANN = 1.380649e-23
 NOISE_KELVIN = 300.0
@@ -979,8 +983,8 @@ def unit_wiring(neighbours: tuple[int, ...] = ()) -> dict[str, float]:
     return terms
 
 
-def hand_wiring_by_bit(sites) -> dict[str, float]:
-    """Mean hand wiring of each bit's units, from the columns beside each unit, in F."""
+def hand_wiring_by_unit(sites) -> dict[tuple[int, int], float]:
+    """Hand wiring of every active unit, from the columns beside it, in F; sites count from 0."""
     columns = len(sites[0])
 
     def column_net(column: int) -> str | None:
@@ -990,16 +994,94 @@ def hand_wiring_by_bit(sites) -> dict[str, float]:
         return nets.pop() if len(nets) == 1 else None
 
     cache: dict[tuple[int, ...], float] = {}
-    found: dict[str, list[float]] = {}
-    for row in sites:
+    found = {}
+    for row_index, row in enumerate(sites):
         for column, unit in enumerate(row):
             if not unit or unit.dummy:
                 continue
             beside = tuple(step for step in (-1, 1) if column_net(column + step) == unit.top)
             if beside not in cache:
                 cache[beside] = sum(unit_wiring(beside).values()) * 1e-18
-            found.setdefault(unit.bottom, []).append(cache[beside])
+            found[(row_index, column)] = cache[beside]
+    return found
+
+
+def hand_wiring_by_bit(sites) -> dict[str, float]:
+    """Mean hand wiring of each bit's units, in F."""
+    found: dict[str, list[float]] = {}
+    for (row, column), value in hand_wiring_by_unit(sites).items():
+        found.setdefault(sites[row][column].bottom, []).append(value)
     return {net: sum(values) / len(values) for net, values in found.items()}
+
+
+UNIT_NET = re.compile(r"U(\d+)_(\d+)_(\w+)")
+
+
+def extracted_units(path: Path) -> dict[tuple[int, int], dict]:
+    """Each unit of the unit study: its bit, top node and capacitance to it, in F.
+
+    Keys are the site's row and column in the grid without its dummy ring.
+    """
+    extracted = extraction.load(path)
+    lsb = {net for net, (top, _) in capacitors.bridge_units().items() if top == capacitors.BRIDGE_NODE}
+    found = {}
+    for port in extracted.ports:
+        match = UNIT_NET.fullmatch(port)
+        if not match:
+            continue
+        row, column, bit = int(match.group(1)) - 1, int(match.group(2)) - 1, match.group(3)
+        top = capacitors.BRIDGE_NODE if bit in lsb else capacitors.MSB_NODE
+        found[(row, column)] = {"bit": bit, "top": top,
+                                "value": extraction.between(extracted.pairs, port, top)}
+    if len(found) != UNITS_PER_SIDE - 1:
+        raise ValueError(f"{path}: {len(found)} unit nets, not {UNITS_PER_SIDE - 1}")
+    return found
+
+
+def pair_units(paths: tuple[Path, Path] = PAIR_NETLISTS) -> tuple[float, float]:
+    """Unit A's capacitance to its node with a dummy, then a unit of its node, to its right, in F."""
+    values = []
+    for path in paths:
+        extracted = extraction.load(path)
+        if "A" not in extracted.ports or capacitors.MSB_NODE not in extracted.ports:
+            raise ValueError(f"{path}: no unit A on {capacitors.MSB_NODE}")
+        values.append(extraction.between(extracted.pairs, "A", capacitors.MSB_NODE))
+    return values[0], values[1]
+
+
+def paired_units(sites, alone: float, beside: float) -> dict[tuple[int, int], float]:
+    """Every active unit's capacitance from the pair study: beside where its right neighbour shares its node."""
+    found = {}
+    for row, line in enumerate(sites):
+        for column, unit in enumerate(line):
+            if not unit or unit.dummy or unit.bottom == capacitors.MSB_NODE:
+                continue
+            right = line[column + 1] if column + 1 < len(line) else None
+            same = right is not None and not right.dummy and right.top == unit.top
+            found[(row, column)] = beside if same else alone
+    return found
+
+
+def spread_figures(path: Path = UNIT_NETLIST, pairs: tuple[Path, Path] = PAIR_NETLISTS) -> dict:
+    units = extracted_units(path)
+    alone, beside = pair_units(pairs)
+    paired = paired_units(capacitors.bridge_sites(), alone, beside)
+    if set(paired) != set(units):
+        raise ValueError(f"{path}: unit sites {sorted(units)} differ from the array's {sorted(paired)}")
+    blocks = {}
+    for top in (capacitors.MSB_NODE, capacitors.BRIDGE_NODE):
+        values = {site: unit["value"] for site, unit in units.items() if unit["top"] == top}
+        mean = sum(values.values()) / len(values)
+        low = min(values, key=values.get)
+        high = max(values, key=values.get)
+        errors = [paired[site] - value for site, value in values.items()]
+        blocks[top] = {"count": len(values), "mean": mean, "sigma": float(np.std(list(values.values()))),
+                       "low": (low, values[low]), "high": (high, values[high]),
+                       "range": values[high] - values[low],
+                       "paired_range": max(paired[site] for site in values) - min(paired[site] for site in values),
+                       "paired_error": max(errors, key=abs)}
+    return {"netlist": Path(path).resolve(), "units": units, "alone": alone, "beside": beside,
+            "paired": paired, "blocks": blocks}
 
 
 def extracted_wiring_by_bit(side: Network) -> dict[str, float]:
@@ -1118,9 +1200,12 @@ def noise_figures(path: Path) -> dict:
     return {"rows": rows, "worst": smallest, "switch": run["noise_switch"], "resistor": run["noise_resistor"]}
 
 
-def wiring_figures() -> dict:
-    side = sides_in(STAND_IN)[0]
-    hand = hand_wiring_by_bit(capacitors.bridge_sites())
+def wiring_figures(path: Path = DAC_NETLIST) -> dict:
+    side = sides_in(path)[0]
+    bare = side_nets()
+    names = dict(zip(bare.msb_bits + bare.lsb_bits, side.nets.msb_bits + side.nets.lsb_bits))
+    hand = {names[net]: value for net, value in hand_wiring_by_bit(capacitors.bridge_sites()).items()
+            if net in names}
     extracted = extracted_wiring_by_bit(side)
     units = side.bit_units
     mean = lambda values: sum(values[net] * units[net] for net in units) / sum(units.values())
@@ -1164,11 +1249,12 @@ def reset_figures(path: Path) -> dict:
             "residual": residual, "peak": residual_peak(max(residual, 0.0))}
 
 
-def figures(path: Path = STAND_IN) -> dict:
+def figures(path: Path = DAC_NETLIST, units: Path = UNIT_NETLIST) -> dict:
     path = Path(path).resolve()
     unit = unit_figures()
     return {"netlist": path, "unit": unit, "dnl": dnl_figures(unit["hand"]), "noise": noise_figures(path),
-            "wiring": wiring_figures(), "bridge": bridge_section(path), "reset": reset_figures(path)}
+            "wiring": wiring_figures(path), "spread": spread_figures(units), "bridge": bridge_section(path),
+            "reset": reset_figures(path)}
 
 
 # Report
@@ -1321,12 +1407,52 @@ def wiring_section(found: dict) -> list[str]:
         ["Experiment", "Magic (fF)", "Hand (fF)", "MiM device"], experiments) + [
         "The terms of one unit, alone in its column and with same-node columns on both sides, in aF:", ""] + table(
         ["Term", "Alone", "Both sides"], terms) + [
-        "Against the extracted bits of cap_array_bridge7 (tests/cases/cap_array_bridge7.extracted.spice, "
-        "each bit's capacitance to its node less its MiM units, divided by its units):", ""] + table(
+        f"Against the extracted bits of the first side in {shown(found['netlist'])} "
+        "(each bit's capacitance to its node less its MiM units, divided by its units):", ""] + table(
         ["Bit", "Units", "Hand (fF a unit)", "Extracted (fF a unit)", "Error (%)"], bits) + [
         f"Over all units the hand figure is {wiring['hand_mean'] * 1e15:.3f} fF against {wiring['extracted_mean'] * 1e15:.3f} fF "
         f"extracted ({mean_error * 100:+.1f} %). The hand figure leaves out the edge buses and the other nets' "
         f"plates beside a unit, and single bits differ from it by up to {spread * 1e15:.3f} fF.", ""]
+
+
+def spread_section(found: dict) -> list[str]:
+    spread = found["spread"]
+    units = spread["units"]
+    rows = max(row for row, _ in units) + 1
+    columns = max(column for _, column in units) + 1
+    grid = []
+    for row in reversed(range(rows)):
+        cells = [f"{units[(row, column)]['value'] * 1e15:.3f}" if (row, column) in units else "dummy"
+                 for column in range(columns)]
+        grid.append([f"{row + 1}"] + cells)
+    site = lambda where: f"row {where[0] + 1}, column {where[1] + 1}"
+    blocks = []
+    for top, block in spread["blocks"].items():
+        (low_site, low), (high_site, high) = block["low"], block["high"]
+        blocks.append([top, f"{block['count']}", fF(block["mean"]), f"{block['sigma'] * 1e18:.0f}",
+                       f"{(low - block['mean']) * 1e18:+.0f} ({site(low_site)})",
+                       f"{(high - block['mean']) * 1e18:+.0f} ({site(high_site)})",
+                       f"{block['range'] * 1e18:.0f}", f"{block['paired_range'] * 1e18:.0f}",
+                       f"{block['paired_error'] * 1e18:+.0f}"])
+    term = spread["beside"] - spread["alone"]
+    return ["## Unit spread", "",
+            f"{shown(spread['netlist'])} is the extraction of dac_units, one side of the dac drawn by the same "
+            "generator with every unit's bottom plate on a net of its own, so that each unit's capacitance "
+            "to its top node can be read (`make fixtures`). Every row holds distinct bits, so the tracks "
+            "under the units are those of the dac. Columns count from the LSB block's left edge and rows "
+            "from the bottom. The bridge column is the third, and the bridge unit is not listed.", ""] + table(
+        ["Row"] + [f"{column + 1}" for column in range(columns)], grid) + [
+        "Two small extractions explain most of the spread. A unit with a dummy to its right extracts "
+        f"{fF(spread['alone'])} fF (unit_alone), and one with a unit of the same node to its right "
+        f"{fF(spread['beside'])} fF (unit_beside). The {term * 1e15:.2f} fF between them is the coupling of a "
+        "unit's bottom plate to the top-plate metal of its right neighbour, which goes to VSS where that "
+        "neighbour is a dummy. The pair model gives every unit one of those two values by its right "
+        "neighbour.", ""] + table(
+        ["Node", "Units", "Mean (fF)", "Sigma (aF)", "Lowest (aF)", "Highest (aF)", "Range (aF)",
+         "Pair model range (aF)", "Worst pair model error (aF)"], blocks) + [
+        "The dummy ring stands right of the MSB block's last column, so every unit there misses the "
+        "neighbour term. Bits 64 and 32 hold one unit of that column in every half, and bit 8 none, so "
+        "the edge falls on whole halves and on one half of bit 16.", ""]
 
 
 def bridge_rows(found: dict) -> list[list[str]]:
@@ -1401,8 +1527,8 @@ def reset_section_text(found: dict) -> list[str]:
          ["Peak of the bridge node", f"{reset['peak']:.3f} V", "hand, from the simulated a"]])
 
 
-SECTIONS = (introduction, unit_section, dnl_section, noise_section, wiring_section, bridge_section_text,
-            reset_section_text)
+SECTIONS = (introduction, unit_section, dnl_section, noise_section, wiring_section, spread_section,
+            bridge_section_text, reset_section_text)
 
 
 def render(found: dict) -> str:
@@ -1414,10 +1540,11 @@ def render(found: dict) -> str:
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Hand sizing of the capacitor DAC, checked against simulation")
-    parser.add_argument("--netlist", type=Path, default=STAND_IN, help="extracted DAC netlist")
+    parser.add_argument("--netlist", type=Path, default=DAC_NETLIST, help="extracted DAC netlist")
+    parser.add_argument("--units", type=Path, default=UNIT_NETLIST, help="extracted unit study")
     parser.add_argument("--out", type=Path, default=REPORT)
     args = parser.parse_args(argv)
-    text = render(figures(args.netlist))
+    text = render(figures(args.netlist, args.units))
     args.out.write_text(text)
     print(f"wrote {args.out}")
     return 0

@@ -150,3 +150,12 @@ def unit_study(name: str = "dac_units") -> Cell:
         sites.append(study_row)
     return cap_grid.cap_grid(name, sites, order, [capacitors.MSB_NODE, capacitors.BRIDGE_NODE],
                              trim_nm=capacitors.BRIDGE_TRIM_NM)
+
+
+def pair_study(beside: bool) -> Cell:
+    """Unit A with another unit of its top node to its right (beside) or a dummy there."""
+    name = "unit_beside" if beside else "unit_alone"
+    right = cap_grid.Unit(capacitors.MSB_NODE, "B") if beside else None
+    bottoms = ["A", "B"] if beside else ["A"]
+    return cap_grid.cap_grid(name, [[cap_grid.Unit(capacitors.MSB_NODE, "A"), right]], bottoms,
+                             [capacitors.MSB_NODE])
