@@ -6,18 +6,20 @@ bootstrapped switches and the verification scheme) went through a design review 
 cell was drawn. The reviewers were given only the requirements, the plan, the
 locked specification and the manual of signoff. They worked concrete cases
 through it at the worst corner, and reported a fault only when they could show
-its failing case. The plan carries the fixes of rows 1
-to 8. Rows 9 and 10 come from a second review and hold for the plan, so their
-rules are written down here for parts that are not built yet. The figures in
-rows 1 to 8 come from the reviewers' stand-in ngspice decks, not from this
-project's layouts, and those in rows 9 and 10 are hand calculations on the
-plan. Row 11 comes from this project's own extraction of cap_array_bridge7
-(``make fixtures``). This project has not simulated any of these cases yet. So far only the
-flow (Magic devices placed by klayout.db and checked by
-``signoff run signoff/sar_adc8.toml`` with drc, lvs and pex) and the cells
-unit_cap, via_stack, ptap_ring and cap_array_bridge7 are built. Every other
-bench or row in the last column is marked "not built yet", and you will find
-it on the pending list that CI prints.
+its failing case. The plan carries the fixes of rows 1 to 8. Rows 9 and 10
+come from a second review, by hand calculation on the plan. Rows 12 to 15 come
+from a third review of the bridge-node reset and the array as drawn, with hand
+calculations, a numpy model and small ngspice decks. The figures in rows 1 to
+10 and 12 to 15 are the reviewers', from their own stand-in decks, not from
+this project's layouts. Row 11 comes from this project's own extraction of
+cap_array_bridge7 (``make fixtures``).
+
+The cells unit_cap, via_stack, ptap_ring, reset_switch, cap_array_bridge7 and
+dac are built and checked by ``signoff run signoff/sar_adc8.toml`` (drc, lvs
+and pex), and the report Capacitor DAC sizing (``make sizing``) holds the hand
+sizing of the DAC with a simulation beside each figure. No transistor-level
+bench of the converter exists yet. Every bench or row in the last column that
+is marked "not built yet" is on the pending list that CI prints.
 
 .. list-table::
    :header-rows: 1
@@ -101,9 +103,10 @@ it on the pending list that CI prints.
        carry charge from one conversion into the next.
      - The bridge node is sampled through its own switch, driven by the same
        boosted gate. Row 9 questions the level it is sampled to.
-     - Partly. signoff lvs of cap_array_bridge7 checks BRIDGE as a port of
-       its own, separate from TOP. Not built yet (the bridge switch, LVS of
-       the DAC cell, weights bench).
+     - signoff lvs of the dac: each bridge node has its reset nfet to VCM
+       (row 9's fix). The reset's settling is in the report Capacitor DAC
+       sizing, section Reset of the bridge node (ngspice at ss, -20 C).
+       Not built yet: the weights bench (next issue).
    * - 7
      - low
      - The benches tracked for 8 ns and left 42 ns for the conversion, so a
@@ -129,12 +132,15 @@ it on the pending list that CI prints.
        N node about -0.39 V, where its switch conducts and leaks DAC charge
        (worst at ff_hot). Full-scale inputs never reverse the decisions, so
        the planned voltage bench misses it.
-     - The DAC and its switches are not built yet. The rule for them is that
-       both bridge nodes stay below the 1.98 V device limit and above about
-       -0.3 V at every code. The suggested fix samples the bridge nodes to a
-       0.9 V mid-level instead of the inputs. The device voltage bench and
-       the converter bench must include codes 240 and 15.
-     - Not built yet (device voltage bench, converter bench).
+     - Each bridge node is reset to a 0.9 V VCM port through a plain nfet
+       while tracking, 8 um wide so that it settles in the 5 ns track phase
+       at ss and -20 C. The device voltage bench and the converter bench must
+       include codes 0, 15, 240 and 255.
+     - dac cell, signoff lvs (reset nfets BRIDGEP and BRIDGEN to VCM). The
+       report Capacitor DAC sizing bounds the residual that repeated
+       full-scale codes leave (a bridge-node peak of 1.820 V from the
+       simulated residual). Not built yet: the device voltage bench, which
+       measures the swing itself.
    * - 10
      - medium
      - The sndr row can pass while the transistor-level converter is near
@@ -159,20 +165,66 @@ it on the pending list that CI prints.
        carries 0.75 to 0.82 fF of wiring over its 9.25 fF.
      - The LSB units sit in their own 4 x 2 block, common-centroid about its
        centre, behind a column of dummies that holds the bridge unit, so
-       only dummies and MSB units stand beside the bridge. Top plates rise
-       through via4 in the row gaps to one met5 line a column, and every
-       unit has a via4 landing above and below it, so the wiring is the
-       same on each unit within 0.09 fF. The 8 % excess over 9.25 fF stays
-       open as a listed miss against the 5 % hand comparison. This change
-       to the plan's grid has not had a review of its own yet.
-     - tests/test_extraction.py on the committed extraction (every bottom
-       plate below 0.01 fF onto the other node); DNL and INL in the weights
-       bench, not built yet.
+       only dummies stand beside the bridge. Top plates rise through via4 in
+       the row gaps to one met5 line a column, and every row gap of a column
+       holds a landing. The 7 to 10 % excess over 9.25 fF stays open as a
+       listed miss against the 5 % hand comparison.
+     - tests/test_extraction.py and tests/test_dac.py on the committed
+       extractions (no bottom plate above 0.01 fF onto the other node). The
+       report Capacitor DAC sizing compares the wiring with a hand figure.
+   * - 12
+     - high
+     - Cb = Cu + Cpb/7 counts only Cpb, but every capacitance between the
+       MSB node and the bridge node adds to Cb. About 0.6 fF of line beside
+       line gave a ratio of 1.046, DNL 0.32 and INL 0.60 LSB.
+     - The bridge is sized from the total extracted capacitance between the
+       two nodes, MiM and wiring, against Cu_M (7 Cu_L + Cpb) / (8 Cu_L -
+       Cu_M), with the switch drain in Cpb.
+     - Report Capacitor DAC sizing, section Bridge capacitor, on
+       tests/cases/dac.extracted.spice: 12.799 fF drawn against 12.795 fF
+       needed, and the ratio from ngspice on the extracted dac within 0.05 %
+       of the hand ratio. Not built yet: the weights bench (next issue).
+   * - 13
+     - medium
+     - A bridge corrected by a larger MiM is exact at one MiM corner only,
+       because Cpb is wiring. DNL -0.10 and +0.13 LSB next to every multiple
+       of 16 at cap high and cap low.
+     - The bridge is one plain unit, and the Cpb/7 part is a met4 plate of
+       the bridge node between a met5 strip and a met3 plate of the MSB node,
+       wiring like Cpb itself.
+     - Report Capacitor DAC sizing: ratio error +0.03 % at nominal and cap
+       high, +0.02 % at cap low, and ngspice ratios at tt, ss with cap high
+       and ff with cap low. The switch drain moves with process, so the
+       single-unit ratio reads -0.17 to +0.76 % over those three runs. Not
+       built yet: the weights bench at all five corners (next issue).
+   * - 14
+     - medium
+     - Every unit 8 % high within 0.1 fF is not enough. A systematic 0.1 fF
+       on one row, with bit 64 on rows 1 and 4 only, gave DNL -0.32 LSB at
+       codes 128/129.
+     - Each half of bits 64 and 32 has one unit in every row and column of
+       the MSB block (a Latin square), bit 4 one unit in every LSB row, and
+       every row gap of a column holds a landing. The per-unit spread is
+       measured on dac_units, one side with every unit on its own net.
+     - Report Capacitor DAC sizing, section Unit spread: 0.22 fF across the
+       MSB block, mostly the right edge column's missing neighbour term
+       (0.18 fF, from the unit_alone and unit_beside extractions). The test
+       of 0.05 fF stays in as the listed miss hadtile:miss:unit_spread. Not
+       built yet: the weights bench and its goal of 0.15 LSB DNL without
+       mismatch (next issue).
+   * - 15
+     - low
+     - With the VCM reset the bridge nodes swing farthest at codes 0/1 and
+       254/255 (1.80 V at tt, 1.82 V at cap high), not at 240 and 15.
+     - The device voltage bench adds codes 0 and 255 from differential
+       over-range inputs.
+     - Not built yet (device voltage bench).
 
 The reviewers also checked and found sound the one-eighth bridge weights and
 the bridge size Cb = Cu + Cpb / 7, the unit capacitance and its 0.22 % mismatch,
 a 30-sample peak DNL of 0.11 LSB and INL of 0.12 LSB from the capacitors alone,
 the kT/C and SNDR budget (47.4 dB), MSB settling at ss in 0.49 ns with a 4 um
 driver, switch leakage of a few pA, and the 7 x 7 unit grid (23.2 um square)
-inside the 75 um height, which row 11 replaced by a 6 x 9 grid of 50.5 x 20.1 um. A KLayout DRC run of that grid took 16 s, and both
+inside the 75 um height, which row 11 replaced by a 6 x 9 grid of 50.5 x 20.1 um
+(22.9 um tall with the bridge trim below it). A KLayout DRC run of that grid took 16 s, and both
 capacitor faults gave a DNL of 1 LSB or more.
