@@ -38,7 +38,7 @@ def strip_labels(layout: db.Layout, cell: db.Cell) -> None:
                 child.shapes(layer).erase(shape)
 
 
-def draw_side(layout: db.Layout, trim_nm: int) -> tuple[db.Cell, cap_grid.Grid, db.Trans]:
+def draw_side(layout: db.Layout, trim_nm: int) -> tuple[db.Cell, cap_grid.Grid, Cell, db.Trans]:
     """One side, unlabelled: the bridge array and, under its bridge drop, the reset switch."""
     cell = layout.create_cell("dac_side")
     draw = Drawing(layout, cell)
@@ -70,7 +70,40 @@ def draw_side(layout: db.Layout, trim_nm: int) -> tuple[db.Cell, cap_grid.Grid, 
         raise ValueError("the switch's VSS pad must lie below and left of the dummy ring")
     draw.box("met3", vss.left, vss.bottom, vss.right, ring.bottom)
     draw.box("met3", vss.left, ring.bottom - width, ring.left + width, ring.bottom)
-    return cell, grid, offset
+    return cell, grid, switch, offset
+
+
+def mirror(cell: db.Cell, side: db.Cell) -> dict[str, db.Trans]:
+    """Place the P side left of x = 0 and the N side as its mirror image."""
+    shift = -(side.bbox().right + CENTRE_GAP // 2)
+    transforms = {
+        "P": db.Trans(db.Trans.R0, shift, 0),
+        "N": db.Trans(db.Trans.M90, -shift, 0),
+    }
+    for trans in transforms.values():
+        cell.insert(db.CellInstArray(side.cell_index(), trans))
+    return transforms
+
+
+def join_switches(draw: Drawing, switch: Cell, offset: db.Trans, transforms: dict[str, db.Trans]) -> None:
+    """Run VCM and RESET on met2 from one side's switch to the other's."""
+    for net in ("VCM", "RESET"):
+        _, stripe = switch.facts["pins"][net]
+        left = stripe.transformed(offset).transformed(transforms["P"])
+        right = stripe.transformed(offset).transformed(transforms["N"])
+        line = draw.box("met2", left.left, left.bottom, right.right, left.top)
+        draw.label("met2", net, line.center().x, line.center().y)
+
+
+def netlist(name: str, grid: cap_grid.Grid) -> Netlist:
+    result = Netlist(name, ports())
+    device = devices.nfet(switches.WIDTH_UM, switches.LENGTH_UM)
+    for letter in SIDES:
+        names = side_names(letter)
+        cap_grid.netlist_lines(grid, result, names, prefix=letter)
+        result.device(f"M{letter}", [names[capacitors.BRIDGE_NODE], "RESET", "VCM", "VSS"],
+                      device.model, w=device.parameters["w"], l=device.parameters["l"])
+    return result
 
 
 def dac(trim_nm: int | None = None, name: str = "dac") -> Cell:
@@ -78,56 +111,13 @@ def dac(trim_nm: int | None = None, name: str = "dac") -> Cell:
     if trim_nm is None:
         trim_nm = capacitors.BRIDGE_TRIM_NM
     layout, cell, draw = new_cell(name)
-    side, grid, switch_offset = draw_side(layout, trim_nm)
-
-    # mirror the sides about x = 0
-    box = side.bbox()
-    shift = -(box.right + CENTRE_GAP // 2)
-    transforms = {
-        "P": db.Trans(db.Trans.R0, shift, 0),
-        "N": db.Trans(db.Trans.M90, -shift, 0),
-    }
-    for trans in transforms.values():
-        cell.insert(db.CellInstArray(side.cell_index(), trans))
-
-    # join the two switches' VCM and RESET stripes on met2
-    switch = switches.reset_switch()
-    for net in ("VCM", "RESET"):
-        _, stripe = switch.facts["pins"][net]
-        left = stripe.transformed(switch_offset).transformed(transforms["P"])
-        right = stripe.transformed(switch_offset).transformed(transforms["N"])
-        line = draw.box("met2", left.left, left.bottom, right.right, left.top)
-        draw.label("met2", net, line.center().x, line.center().y)
-
-    # label each side's nets
+    side, grid, switch, offset = draw_side(layout, trim_nm)
+    transforms = mirror(cell, side)
+    join_switches(draw, switch, offset, transforms)
     for letter, trans in transforms.items():
-        label_side(draw, grid, trans, side_names(letter))
-
-    netlist = Netlist(name, ports())
-    device = devices.nfet(switches.WIDTH_UM, switches.LENGTH_UM)
-    for letter in SIDES:
-        names = side_names(letter)
-        cap_grid.netlist_lines(grid, netlist, names, prefix=letter)
-        netlist.device(f"M{letter}", [names[capacitors.BRIDGE_NODE], "RESET", "VCM", "VSS"],
-                       device.model, w=device.parameters["w"], l=device.parameters["l"])
-    facts = {"grid": cap_grid.facts(grid, "dac_side"), "trim_nm": trim_nm,
-             "transforms": transforms}
-    return Cell(layout, cell, netlist, facts)
-
-
-def label_side(draw: Drawing, grid: cap_grid.Grid, trans: db.Trans, names: dict[str, str]) -> None:
-    """Label one side's top nets, bottom nets and VSS in the top cell."""
-    scratch = db.Layout()
-    scratch.dbu = draw.layout.dbu
-    probe = scratch.create_cell("probe")
-    cap_grid.label(cap_grid.Grid(**{**grid.__dict__, "draw": Drawing(scratch, probe)}), names)
-    for layer in scratch.layer_indexes():
-        info = scratch.get_info(layer)
-        target = draw.layout.layer(info)
-        for shape in probe.shapes(layer).each():
-            if shape.is_text():
-                text = shape.text.transformed(trans)
-                draw.cell.shapes(target).insert(db.Text(text.string, db.Trans(text.x, text.y)))
+        cap_grid.label(grid, side_names(letter), draw, trans)
+    facts = {"grid": cap_grid.facts(grid, "dac_side"), "trim_nm": trim_nm, "transforms": transforms}
+    return Cell(layout, cell, netlist(name, grid), facts)
 
 
 def unit_study(name: str = "dac_units") -> Cell:

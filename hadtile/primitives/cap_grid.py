@@ -434,25 +434,31 @@ def route_bottoms(grid: Grid) -> None:
         draw.box("met1", x, outline.bottom, x + BOTTOM_BUS_WIDTH, track_top[net] + TRACK_WIDTH // 2)
 
 
-def label(grid: Grid, names: dict[str, str] | None = None) -> None:
-    """Label the top nets on their buses, the bottom nets on theirs and VSS on the ring."""
+def label(grid: Grid, names: dict[str, str] | None = None, draw: Drawing | None = None,
+          trans: db.Trans | None = None) -> None:
+    """Label the top nets on their buses, the bottom nets on theirs and VSS on the ring.
+
+    With draw and trans the labels go into another cell that holds the grid placed by trans.
+    """
     names = names or {}
-    draw, shape = grid.draw, grid.shape
+    draw = draw or grid.draw
+    trans = trans or db.Trans()
+
+    def put(layer: str, net: str, x: int, y: int) -> None:
+        point = trans * db.Point(x, y)
+        draw.label(layer, names.get(net, net), point.x, point.y)
+
     line = tech.nm(tech.rule("m5.1")) // 2
     top_bus, bottom_bus = grid.bus_rows()
-    right = grid.bus_span[grid.right_net]
-    draw.label("met5", names.get(grid.right_net, grid.right_net), max(right) - line,
-               (top_bus[0] + top_bus[1]) // 2)
+    put("met5", grid.right_net, max(grid.bus_span[grid.right_net]) - line, (top_bus[0] + top_bus[1]) // 2)
     if grid.left_net:
-        left = grid.bus_span[grid.left_net]
-        draw.label("met5", names.get(grid.left_net, grid.left_net), min(left) + line,
-                   (bottom_bus[0] + bottom_bus[1]) // 2)
+        put("met5", grid.left_net, min(grid.bus_span[grid.left_net]) + line,
+            (bottom_bus[0] + bottom_bus[1]) // 2)
     bottom = grid.outline().bottom
     for net in grid.bottoms:
-        draw.label("met1", names.get(net, net), grid.bus_x[net] + BOTTOM_BUS_WIDTH // 2, bottom + 200)
+        put("met1", net, grid.bus_x[net] + BOTTOM_BUS_WIDTH // 2, bottom + 200)
     corner = grid.centre(0, 0)
-    draw.label("met3", names.get(VSS, VSS), corner.x + (shape.capm.right + shape.met3.right) // 2,
-               corner.y)
+    put("met3", VSS, corner.x + (grid.shape.capm.right + grid.shape.met3.right) // 2, corner.y)
 
 
 def netlist_lines(grid: Grid, netlist: Netlist, names: dict[str, str] | None = None,
