@@ -9,7 +9,7 @@ from collections import defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hadtile import tech
+from hadtile import kit
 from hadtile.devices import MIM_MODEL
 
 UNIT_HAND_FF = 9.25
@@ -39,14 +39,13 @@ def number(text: str) -> float:
 
 def mim_parameters(corner: str = "nom") -> tuple[float, float]:
     """Area capacitance (F/um2) and edge growth (um) of the kit's MiM model."""
-    path = tech.pdk_root() / "libs.tech" / "combined" / "continuous" / f"parameters_cap_{corner}.spice"
-    text = path.read_text()
+    path = kit.kit_file("combined", "continuous", f"parameters_cap_{corner}.spice")
+    found = kit.spice_assignments(path.read_text())
     values = {}
     for key in ("sw_cap_mim_ca", "sw_cap_mim_dw"):
-        match = re.search(rf"\.param\s+{key}\s*=\s*\{{([^+}}]+)\+corner_factor\*([^}}]+)\}}", text)
-        if not match:
+        if key not in found:
             raise ValueError(f"{path}: no {key} found")
-        values[key] = float(match.group(1)) + float(match.group(2))
+        values[key] = kit.evaluate(found[key], kit.KitParameters({}))
     return values["sw_cap_mim_ca"], values["sw_cap_mim_dw"] * 1e6
 
 

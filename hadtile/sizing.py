@@ -15,7 +15,8 @@ import klayout.db as db
 import numpy as np
 
 from hadtile import devices, extraction, tech
-from hadtile.primitives import capacitors
+from hadtile.kit import evaluate, kit_file, kit_parameters, spice_assignments
+from hadtile.primitives import capacitors, switches
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = Path("build") / "sizing"
@@ -104,80 +105,7 @@ def sides_of(extracted: extraction.Extraction) -> tuple[Nets, ...]:
     raise ValueError(f"ports {extracted.ports} name neither the DAC cell nor cap_array_bridge7")
 
 
-# Kit files and parameters
-
-def kit_file(*parts: str) -> Path:
-    path = tech.pdk_root().joinpath("libs.tech", *parts)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path} is missing from the process kit")
-    return path
-
-
-def spice_assignments(text: str) -> dict[str, str]:
-    """Expression text of every .param assignment in a SPICE file."""
-    statements: list[str] = []
-    for line in text.splitlines():
-        line = re.split(r"[;$]", line, maxsplit=1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and statements:
-            statements[-1] += " " + line[1:]
-        else:
-            statements.append(line)
-    found = {}
-    for statement in statements:
-        if not statement.lower().startswith(".param"):
-            continue
-        body = statement[len(".param"):]
-        names = list(re.finditer(r"([A-Za-z_]\w*)\s*=(?!=)", body))
-        for index, match in enumerate(names):
-            end = names[index + 1].start() if index + 1 < len(names) else len(body)
-            found[match.group(1)] = body[match.end():end].strip()
-    return found
-
-
-# Corner switches as the kit's library sections set them, mismatch and process spread off
-KIT_SWITCHES = {"corner_factor": 1.0, "process_mc_factor": 1.0, "mismatch_factor": 1.0,
-                "MC_PR_SWITCH": 0.0, "MC_MM_SWITCH": 0.0}
-
-
-class KitParameters(dict):
-    """Kit .param values, evaluated on first use."""
-
-    functions = {"GAUSS": lambda *args: 0.0, "AGAUSS": lambda *args: 0.0, "EXP": math.exp,
-                 "exp": math.exp, "sqrt": math.sqrt, "log": math.log, "abs": abs,
-                 "min": min, "max": max}
-
-    def __init__(self, expressions: dict[str, str]):
-        super().__init__(KIT_SWITCHES)
-        self.expressions = expressions
-
-    def __missing__(self, name: str) -> float:
-        if name in self.functions:
-            return self.functions[name]
-        if name not in self.expressions:
-            raise KeyError(f"the kit defines no parameter {name}")
-        self[name] = evaluate(self.expressions[name], self)
-        return self[name]
-
-
-def evaluate(expression: str, names: dict) -> float:
-    text = expression.replace("{", "(").replace("}", ")").replace("^", "**")
-    if not re.fullmatch(r"[\w\s.+\-*/(),]*", text):
-        raise ValueError(f"unreadable kit expression {expression!r}")
-    try:
-        return float(eval(text, {"__builtins__": {}}, names))
-    except NameError as error:
-        raise KeyError(str(error)) from None
-
-
-@functools.cache
-def kit_parameters(process: str) -> KitParameters:
-    expressions = {}
-    for name in (f"parameters_fet_{process}.spice", "models_global.spice"):
-        expressions.update(spice_assignments(kit_file("combined", "continuous", name).read_text()))
-    return KitParameters(expressions)
-
+# Kit parameters
 
 def mim_mismatch() -> float:
     """Relative MiM mismatch coefficient sw_mm_cmim, in um."""
@@ -308,11 +236,11 @@ DIFFUSION_UM = 0.29
 
 @dataclass(frozen=True)
 class Switch:
-    width_um: float = 8.0
-    length_um: float = 0.15
-    drain_area_um2: float = 8.0 * DIFFUSION_UM
-    drain_perimeter_um: float = 2 * (8.0 + DIFFUSION_UM)
-    model: str = "sky130_fd_pr__nfet_01v8"
+    width_um: float = switches.WIDTH_UM
+    length_um: float = switches.LENGTH_UM
+    drain_area_um2: float = switches.WIDTH_UM * DIFFUSION_UM
+    drain_perimeter_um: float = 2 * (switches.WIDTH_UM + DIFFUSION_UM)
+    model: str = devices.NFET_MODEL
 
     @classmethod
     def of(cls, device: extraction.Mos) -> "Switch":
@@ -803,7 +731,7 @@ def reset_bench(capacitance: float, switch: Switch) -> Bench:
         [f"Vrs_gate rs_gate 0 {VDD:g}", f"Vrs_vcm rs_vcm 0 {VCM:g}",
          switch.instance("Xrs", "rs_bridge", "rs_gate", "rs_vcm", "0"),
          f"Crs rs_bridge 0 {capacitance:.6e}", f".ic v(rs_bridge)={DEVICE_LIMIT_V:g}"],
-        [f"tran 1p {RESET_NS:g}n", f"meas tran rs_start find v(rs_bridge) at=0",
+        [f"tran 1p {RESET_NS:g}n", "meas tran rs_start find v(rs_bridge) at=0",
          f"meas tran rs_end find v(rs_bridge) at={RESET_NS:g}n",
          result_line("reset_start", "rs_start"), result_line("reset_end", "rs_end")],
         ["reset_start", "reset_end"],
