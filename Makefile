@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/sar_adc8.toml
 
-.PHONY: all devices cells test pytest signoff extract fixtures sizing clean
+.PHONY: all devices cells test pytest signoff extract fixtures sizing weights clean
 
 all: cells
 
@@ -40,6 +40,10 @@ fixtures: cells
 # Hand sizing of the capacitor DAC, rewrites doc/capacitor_sizing.md
 sizing: devices
 	$(PYTHON) -m hadtile.sizing
+
+# Weights bench at every corner and mismatch sample: build/weights/*.json
+weights: cells
+	signoff sim $(CONFIG) weights
 
 clean:
 	rm -rf build

@@ -181,9 +181,11 @@ is marked "not built yet" is on the pending list that CI prints.
        two nodes, MiM and wiring, against Cu_M (7 Cu_L + Cpb) / (8 Cu_L -
        Cu_M), with the switch drain in Cpb.
      - Report Capacitor DAC sizing, section Bridge capacitor, on
-       tests/cases/dac.extracted.spice: 12.799 fF drawn against 12.795 fF
+       tests/cases/dac.extracted.spice: 12.864 fF drawn against 12.864 fF
        needed, and the ratio from ngspice on the extracted dac within 0.05 %
-       of the hand ratio. Not built yet: the weights bench (next issue).
+       of the hand ratio. Weights bench on the extracted dac (``signoff run
+       --only spec,goals``, 2026-12-20): DNL 0.024 LSB and INL 0.047 LSB at
+       tt without mismatch.
    * - 13
      - medium
      - A bridge corrected by a larger MiM is exact at one MiM corner only,
@@ -192,11 +194,11 @@ is marked "not built yet" is on the pending list that CI prints.
      - The bridge is one plain unit, and the Cpb/7 part is a met4 plate of
        the bridge node between a met5 strip and a met3 plate of the MSB node,
        wiring like Cpb itself.
-     - Report Capacitor DAC sizing: ratio error +0.03 % at nominal and cap
-       high, +0.02 % at cap low, and ngspice ratios at tt, ss with cap high
-       and ff with cap low. The switch drain moves with process, so the
-       single-unit ratio reads -0.17 to +0.76 % over those three runs. Not
-       built yet: the weights bench at all five corners (next issue).
+     - Report Capacitor DAC sizing: ratio error +0.00 % at nominal, +0.02 %
+       at cap high and -0.04 % at cap low, and ngspice ratios at tt, ss with
+       cap high and ff with cap low. The switch drain moves with process.
+       Weights bench at all five corners (same run): DNL 0.024 to 0.068 LSB
+       and INL 0.047 to 0.104 LSB, the worst at ff_cold.
    * - 14
      - medium
      - Every unit 8 % high within 0.1 fF is not enough. A systematic 0.1 fF
@@ -204,14 +206,21 @@ is marked "not built yet" is on the pending list that CI prints.
        codes 128/129.
      - Each half of bits 64 and 32 has one unit in every row and column of
        the MSB block (a Latin square), bit 4 one unit in every LSB row, and
-       every row gap of a column holds a landing. The per-unit spread is
-       measured on dac_units, one side with every unit on its own net.
-     - Report Capacitor DAC sizing, section Unit spread: 0.22 fF across the
-       MSB block, mostly the right edge column's missing neighbour term
-       (0.18 fF, from the unit_alone and unit_beside extractions). The test
-       of 0.05 fF stays in as the listed miss hadtile:miss:unit_spread. Not
-       built yet: the weights bench and its goal of 0.15 LSB DNL without
-       mismatch (next issue).
+       every row gap of a column holds a landing. The MSB block's right
+       edge column carries a met5 stub of the MSB node over each unit's end
+       pad. The per-unit spread is measured on dac_units, one side with
+       every unit on its own net.
+     - Report Capacitor DAC sizing, section Unit spread: the right edge
+       column's missing neighbour term (0.18 fF, from the unit_alone and
+       unit_beside extractions) left that column 0.13 fF low, and the
+       weights bench found DNL 0.186 LSB at ff_cold from it (first run of
+       the bench, on the layout of commit 04eb486). A met5 stub over each
+       edge unit's end pad brings the column within 0.014 fF of the mean
+       and the MSB spread to 0.085 fF. Weights bench (same run as row 12):
+       DNL 0.068 LSB, worst of five corners, against the project goal of
+       0.15 LSB, and 0.152 LSB over 30 mismatch samples. The LSB units
+       beside the bridge column stay 0.057 fF low (listed miss
+       hadtile:miss:unit_spread).
    * - 15
      - low
      - With the VCM reset the bridge nodes swing farthest at codes 0/1 and

@@ -8,13 +8,14 @@ import math
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 
 from hadtile import devices, extraction, tech
+from hadtile.sar import BRIDGE7, DAC, SINGLE_BITS, SUB_ARRAY_RATIO, SWITCHED_BITS, Nets, Side, sar_dnl, side_nets
 from hadtile.kit import evaluate, kit_file, kit_parameters, spice_assignments
 from hadtile.primitives import capacitors, switches
 
@@ -29,7 +30,6 @@ PAIR_NETLISTS = (ROOT / "tests" / "cases" / "unit_alone.extracted.spice",
 
 BOLTZMANN = 1.380649e-23
 NOISE_KELVIN = 300.0
-VREF = 1.8
 VDD = 1.8
 VCM = 0.9
 LSB_V = 12.7e-3
@@ -42,59 +42,6 @@ RESET_NS = 5.0
 UNIT_UM = 2.0
 CARRY_CODES = (63, 64, 127, 128, 191, 192)
 
-# MiM units per half (or per single bit) of each switched bit, MSB side first
-SWITCHED_BITS = ((64, 4), (32, 2), (16, 1), (8, 1), (4, 2), (2, 1), (1, 1))
-SINGLE_BITS = (8, 1)
-SUB_ARRAY_RATIO = 8
-
-
-# Net names
-
-@dataclass(frozen=True)
-class Nets:
-    """Net names of one DAC side in an extracted netlist."""
-
-    top: str
-    bridge: str
-    # (weight, H half or single bit, L half or None), largest weight first
-    bits: tuple[tuple[int, str, str | None], ...]
-    vcm: str = "VCM"
-    reset: str = "RESET"
-    ground: str = "VSS"
-
-    def halves(self, msb: bool) -> list[str]:
-        return [net for weight, high, low in self.bits if (weight >= SUB_ARRAY_RATIO) == msb
-                for net in (high, low) if net]
-
-    @property
-    def msb_bits(self) -> list[str]:
-        return self.halves(True)
-
-    @property
-    def lsb_bits(self) -> list[str]:
-        return self.halves(False)
-
-    @property
-    def msb_single(self) -> str:
-        return next(high for weight, high, low in self.bits if weight >= SUB_ARRAY_RATIO and low is None)
-
-    @property
-    def lsb_single(self) -> str:
-        return next(high for weight, high, low in self.bits if weight < SUB_ARRAY_RATIO and low is None)
-
-
-def side_nets(suffix: str = "") -> Nets:
-    bits = []
-    for weight, _ in SWITCHED_BITS:
-        if weight in SINGLE_BITS:
-            bits.append((weight, f"B{weight}{suffix}", None))
-        else:
-            bits.append((weight, f"B{weight}H{suffix}", f"B{weight}L{suffix}"))
-    return Nets(f"TOP{suffix}", f"BRIDGE{suffix}", tuple(bits))
-
-
-BRIDGE7 = (side_nets(),)
-DAC = (side_nets("P"), side_nets("N"))
 
 
 def sides_of(extracted: extraction.Extraction) -> tuple[Nets, ...]:
@@ -388,76 +335,6 @@ def within_budget(value_lsb: float, budget_lsb: float) -> bool:
     return abs(value_lsb) <= budget_lsb
 
 
-# numpy SAR loop
-
-@dataclass
-class Side:
-    """Capacitances of one DAC side for the SAR loop, in F, each an array over samples."""
-
-    bits: dict[str, np.ndarray]
-    bridge: np.ndarray
-    top_ground: np.ndarray
-    bridge_ground: np.ndarray
-    nets: Nets
-
-    def gains(self) -> dict[str, np.ndarray]:
-        """Top-node voltage per volt on each bottom plate, from the two-node network."""
-        msb, lsb = self.nets.msb_bits, self.nets.lsb_bits
-        top = sum(self.bits[net] for net in msb) + self.bridge + self.top_ground
-        node = sum(self.bits[net] for net in lsb) + self.bridge + self.bridge_ground
-        determinant = top * node - self.bridge ** 2
-        gains = {net: self.bits[net] * node / determinant for net in msb}
-        gains.update({net: self.bits[net] * self.bridge / determinant for net in lsb})
-        return gains
-
-
-def convert(differential: np.ndarray, positive: Side, negative: Side) -> np.ndarray:
-    """Output codes of the split-capacitor SAR for a differential input at the top nodes."""
-    gain_p, gain_n = positive.gains(), negative.gains()
-    top_p, top_n = differential / 2, -differential / 2
-    higher = top_p > top_n
-    code = higher.astype(int) << 7
-    for step, (weight, high, low) in enumerate(positive.nets.bits):
-        _, high_n, low_n = negative.nets.bits[step]
-        if low is None:
-            top_p = top_p + np.where(higher, 0.0, VREF * gain_p[high])
-            top_n = top_n + np.where(higher, VREF * gain_n[high_n], 0.0)
-        else:
-            top_p = top_p + np.where(higher, -VREF * gain_p[high], VREF * gain_p[low])
-            top_n = top_n + np.where(higher, VREF * gain_n[low_n], -VREF * gain_n[high_n])
-        higher = top_p > top_n
-        code = code | (higher.astype(int) << (6 - step))
-    return code
-
-
-def transitions(codes: list[int], positive: Side, negative: Side, lsb_v: float,
-                steps: int = 48) -> dict[int, np.ndarray]:
-    """Input at which each code is first reached, by bisection around its ideal edge.
-
-    Rows are codes and columns samples, so every bisection step converts all at once.
-    """
-    wanted = np.array(codes)[:, None]
-    ideal = (wanted - 128) * lsb_v
-    low = np.broadcast_to(ideal - 4 * lsb_v, (len(codes), positive.bridge.size)).copy()
-    high = low + 8 * lsb_v
-    for _ in range(steps):
-        middle = (low + high) / 2
-        above = convert(middle, positive, negative) >= wanted
-        high = np.where(above, middle, high)
-        low = np.where(above, low, middle)
-    found = (low + high) / 2
-    return {code: found[index] for index, code in enumerate(codes)}
-
-
-def sar_dnl(codes: list[int], positive: Side, negative: Side) -> dict[int, np.ndarray]:
-    """DNL at each code from the SAR loop's transitions, on the end-point LSB."""
-    nominal = positive.gains()[positive.nets.msb_single] * VREF / SUB_ARRAY_RATIO
-    edges = sorted({1, 255} | set(codes) | {code + 1 for code in codes})
-    found = transitions(edges, positive, negative, float(np.mean(nominal)))
-    lsb = (found[255] - found[1]) / 254
-    return {code: (found[code + 1] - found[code]) / lsb - 1 for code in codes}
-
-
 def unit_side(units: np.ndarray, nets: Nets) -> Side:
     """A side of bare units (an exact bridge, no parasitic): units[sample, index]."""
     bits, index = {}, 0
@@ -499,6 +376,8 @@ class Network:
     bridge_ground: float
     top_ground: float
     switch: Switch | None
+    # coupling of each LSB-side plate to the MSB node, part of top_ground
+    lsb_direct: dict[str, float] = field(default_factory=dict)
 
     def bits(self, cap: str = "nom") -> dict[str, float]:
         scale = mim_scale(cap)
@@ -552,6 +431,7 @@ def network(extracted: extraction.Extraction, nets: Nets) -> Network:
         others(nets.bridge, {nets.top} | set(nets.lsb_bits)),
         others(nets.top, {nets.bridge} | set(nets.msb_bits)),
         Switch.of(switches[0]) if switches else None,
+        {net: extraction.between(pairs, net, nets.top) for net in nets.lsb_bits},
     )
 
 
@@ -564,7 +444,8 @@ def side_model(side: Network, cap: str = "nom", drain: float = 0.0) -> Side:
     """The SAR loop's view of one extracted side at nominal values, one sample."""
     one = lambda value: np.array([value])
     bits = {net: one(value) for net, value in side.bits(cap).items()}
-    return Side(bits, one(side.bridge(cap)), one(side.top_ground), one(side.bridge_ground + drain), side.nets)
+    return Side(bits, one(side.bridge(cap)), one(side.top_ground), one(side.bridge_ground + drain), side.nets,
+                {net: one(value) for net, value in side.lsb_direct.items()})
 
 
 # kT/C noise
@@ -1370,17 +1251,19 @@ def spread_section(found: dict) -> list[str]:
             "under the units are those of the dac. Columns count from the LSB block's left edge and rows "
             "from the bottom. The bridge column is the third, and the bridge unit is not listed.", ""] + table(
         ["Row"] + [f"{column + 1}" for column in range(columns)], grid) + [
-        "Two small extractions explain most of the spread. A unit with a dummy to its right extracts "
-        f"{fF(spread['alone'])} fF (unit_alone), and one with a unit of the same node to its right "
-        f"{fF(spread['beside'])} fF (unit_beside). The {term * 1e15:.2f} fF between them is the coupling of a "
-        "unit's bottom plate to the top-plate metal of its right neighbour, which goes to VSS where that "
-        "neighbour is a dummy. The pair model gives every unit one of those two values by its right "
-        "neighbour.", ""] + table(
+        "Two small extractions show the neighbour term. A unit with a unit of the same node to its right "
+        f"extracts {fF(spread['beside'])} fF (unit_beside). With a dummy there, the coupling of the unit's "
+        "bottom-plate end pad to that neighbour's top plate goes to VSS. The grid therefore covers each end "
+        "pad of the first top net's right edge column with a met5 stub of that net (cap_grid.fill_edge), and "
+        f"such a unit extracts {fF(spread['alone'])} fF (unit_alone). Without the stub (fixtures of commit "
+        "04eb486) it extracted 9.903 fF, and the MSB block's edge column lay 0.13 fF under the block's mean. "
+        "The pair model gives every unit one of the two values by its right neighbour.", ""] + table(
         ["Node", "Units", "Mean (fF)", "Sigma (aF)", "Lowest (aF)", "Highest (aF)", "Range (aF)",
          "Pair model range (aF)", "Worst pair model error (aF)"], blocks) + [
-        "The dummy ring stands right of the MSB block's last column, so every unit there misses the "
-        "neighbour term. Bits 64 and 32 hold one unit of that column in every half, and bit 8 none, so "
-        "the edge falls on whole halves and on one half of bit 16.", ""]
+        "The pair model no longer explains the spread that is left (listed miss pair_model_range): the MSB "
+        "block's first column, beside the bridge column, is its highest. The LSB block's units beside the "
+        "bridge column have no stub, since that column holds the bridge trim; an LSB-side unit weighs one "
+        "LSB, so their deficit is under 0.01 LSB.", ""]
 
 
 def bridge_rows(found: dict) -> list[list[str]]:

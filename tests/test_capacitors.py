@@ -73,7 +73,7 @@ def test_bits_and_halves_are_centred(bridge, top, bits):
 
 
 @pytest.mark.xfail(strict=True, reason="hadtile:miss:b16_centred, a half of bit 16 sits in "
-                   "the right edge column, where every unit extracts 0.13 fF low")
+                   "the right edge column: bits 8 and 32 take the centre's other sites")
 def test_bit_16_is_centred(bridge):
     check_centred(bridge, "TOP", [["B16H", "B16L"], ["B16H"], ["B16L"]])
 

@@ -5,6 +5,7 @@ import pytest
 
 from hadtile import extraction, tech
 from hadtile.blocks import dac
+from hadtile.layout import new_cell
 from hadtile.primitives import cap_grid, capacitors
 from hadtile.primitives.cap_grid import Unit
 
@@ -163,8 +164,8 @@ def test_unit_study_fixture_holds_every_unit():
     assert all(9.245 < value < 9.245 * 1.12 for value in values.values())
 
 
-@pytest.mark.xfail(strict=True, reason="hadtile:miss:unit_spread, the right edge column of the "
-                   "MSB block extracts 0.13 fF below the block's mean")
+@pytest.mark.xfail(strict=True, reason="hadtile:miss:unit_spread, the LSB units beside the bridge "
+                   "column extract up to 0.057 fF below their block's mean")
 def test_every_unit_within_50_aF_of_its_block():
     values = unit_values()
     lsb = ("B4H", "B4L", "B2H", "B2L", "B1")
@@ -175,3 +176,36 @@ def test_every_unit_within_50_aF_of_its_block():
         print(f"{name}: {len(block)} units, mean {mean:.3f} fF, worst {worst} "
               f"at {block[worst] - mean:+.3f} fF")
         assert abs(block[worst] - mean) <= 0.05
+
+
+def test_msb_edge_column_is_filled_to_the_block_mean():
+    # without the met5 stubs of cap_grid.fill_edge every unit of that column lay 0.13 fF under the mean
+    values = unit_values()
+    msb = {net: value for net, value in values.items() if net.split("_", 2)[2] not in ("B4H", "B4L", "B2H", "B2L", "B1")}
+    column = max(int(net.split("_")[1]) for net in msb)
+    edge = [value for net, value in msb.items() if int(net.split("_")[1]) == column]
+    mean = sum(msb.values()) / len(msb)
+    print(f"edge column {column}: {len(edge)} units, {min(edge) - mean:+.3f} to {max(edge) - mean:+.3f} fF "
+          f"from the mean {mean:.3f} fF")
+    assert len(edge) == 4
+    assert all(abs(value - mean) < 0.02 for value in edge)
+
+
+@pytest.mark.parametrize("sites", [
+    [[Unit("TOP", "A"), Unit("TOP", "B")], [Unit("TOP", "B"), Unit("TOP", "A")]],
+    [[Unit("TOP", "A"), None, Unit("TOP", "B")]],
+])
+def test_only_the_right_edge_column_covers_its_end_pads(sites):
+    _, cell, draw = new_cell("stubs")
+    grid = cap_grid.draw_grid("stubs", draw, sites, ["A", "B"], ["TOP"])
+    number, datatype = tech.LAYERS["met5"]
+    met5 = db.Region(cell.begin_shapes_rec(draw.layout.layer(number, datatype))).merged()
+    pad = grid.shape.end_pad
+    last = max(column for _, column, unit, _ in grid.sites() if not unit.dummy)
+    for row, column, unit, point in grid.sites():
+        if unit.dummy:
+            continue
+        box = db.Region(db.Box(point.x + pad.left, point.y + pad.bottom, point.x + pad.right, point.y + pad.top))
+        covered = (box & met5).area() / box.area()
+        print(f"row {row} column {column}: {covered:.2f} of the end pad under met5")
+        assert covered > 0.8 if column == last else covered == 0, (row, column)

@@ -37,7 +37,7 @@ def test_mim_part_of_each_bit_is_units_times_hand_unit():
 
 
 @pytest.mark.xfail(strict=True, reason="hadtile:miss:bit_capacitance_hand, "
-                   "wiring adds 7.2 to 8.9 % to every bit")
+                   "wiring adds 7.6 to 9.1 % to every bit")
 def test_extracted_bits_within_five_percent_of_hand():
     rows = extraction.bit_table(FIXTURE, capacitors.bridge_units())
     for row in rows:

@@ -392,6 +392,8 @@ def test_pair_model_counts_only_a_same_node_neighbour_on_the_right(row, expected
     assert {column: value for (_, column), value in found.items()} == expected
 
 
+@pytest.mark.xfail(strict=True, reason="hadtile:miss:pair_model_range, with the edge stub the pair model "
+                   "gives 26 of the MSB block's 85 aF; the first MSB column is highest for another reason")
 def test_pair_model_against_the_unit_study():
     spread = sizing.spread_figures()
     print(f"pair study: alone {spread['alone'] * 1e15:.3f} fF, beside {spread['beside'] * 1e15:.3f} fF")

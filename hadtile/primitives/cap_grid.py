@@ -321,6 +321,29 @@ def route_tops(grid: Grid) -> None:
         draw.box("met5", x0, bottom_bus[0], x1, bottom_bus[1])
 
 
+def fill_edge(grid: Grid) -> None:
+    """Give the first net's right edge column the coupling that a neighbour would give.
+
+    A unit's bottom-plate end pad faces its right neighbour's top plate. Beside
+    a dummy that coupling goes to VSS, and Magic extracts the unit 0.18 fF low,
+    so a met5 stub of the column's net covers the end pad instead.
+    """
+    columns = [c for c in range(1, grid.last_column) if grid.column_net(c) == grid.right_net]
+    if not columns:
+        return
+    column = max(columns)
+    line = tech.nm(tech.rule("m5.1")) // 2
+    end_pad = grid.shape.end_pad
+    # as tall as the stubs of the next rows allow
+    half = min(end_pad.top, (grid.pitch[1] - tech.nm(tech.rule("m5.2"))) // 2)
+    for row in range(1, grid.last_row):
+        unit = grid.units[row][column]
+        if unit.dummy or unit.top != grid.right_net:
+            continue
+        point = grid.centre(row, column)
+        grid.draw.box("met5", point.x + line, point.y - half, point.x + end_pad.right, point.y + half)
+
+
 def trim_bridge(grid: Grid, overlap_nm: int) -> None:
     """Add metal coupling between the two top nets below the bridge node's bus.
 
@@ -496,6 +519,7 @@ def draw_grid(name: str, draw: Drawing, sites: list[list[Unit | None]], bottom_o
     shield(grid)
     land(grid)
     route_tops(grid)
+    fill_edge(grid)
     trim_bridge(grid, trim_nm)
     route_bottoms(grid)
     return grid

@@ -34,8 +34,8 @@ LSB_PLAN = [
 # column, so a systematic error of one row or column moves every such half
 # alike, and the halves of 32 are point-symmetric pairs. The inner dummy
 # stands beside the bridge unit, whose plate would add 0.19 fF to a neighbour.
-# Magic extracts every unit of the right edge column 0.13 fF low, so a half
-# of bit 16 sits there rather than bit 8, which would lose 1.3 %.
+# Bit 8 stays beside the centre, so a half of bit 16 sits in the right edge
+# column, whose units the grid's met5 stubs bring to the block's mean.
 MSB_PLAN = [
     [None, "B64L", "B32H", "B64H"],
     ["B64H", "B8", "B64L", "B32L"],
@@ -63,7 +63,7 @@ def bridge_sites() -> list[list[Unit | None]]:
 
 # Length of the bridge trim's plate, set from the dac's extraction, whose
 # bridge node also carries the reset switch.
-BRIDGE_TRIM_NM = 6900
+BRIDGE_TRIM_NM = 7200
 
 
 def cap_array_bridge7() -> Cell:

@@ -35,13 +35,13 @@ The figures below come from tests/cases/dac.extracted.spice (`make fixtures`), a
 
 | Figure | P side | N side |
 |---|---|---|
-| Mean MSB-side unit, MiM and wiring | 10.039 fF | 10.039 fF |
+| Mean MSB-side unit, MiM and wiring | 10.084 fF | 10.084 fF |
 | Mean LSB-side unit | 10.006 fF | 10.006 fF |
-| Bridge node parasitic Cpb, wiring and switch drain | 19.19 fF | 19.19 fF |
-| Total MSB node to bridge node, drawn | 12.799 fF | 12.799 fF |
-| Total needed, Cu_M (7 Cu_L + Cpb) / (8 Cu_L - Cu_M) | 12.795 fF | 12.795 fF |
-| Bridge ratio error at nominal, cap high and cap low | +0.03, +0.03, +0.02 % | the same |
-| MSB node, tracking | 175.8 fF | 175.8 fF |
+| Bridge node parasitic Cpb, wiring and switch drain | 19.21 fF | 19.21 fF |
+| Total MSB node to bridge node, drawn | 12.864 fF | 12.864 fF |
+| Total needed, Cu_M (7 Cu_L + Cpb) / (8 Cu_L - Cu_M) | 12.864 fF | 12.864 fF |
+| Bridge ratio error at nominal, cap high and cap low | +0.00, +0.02, -0.04 % | the same |
+| MSB node, tracking | 176.9 fF | 176.9 fF |
 
 ### cap_array_bridge7
 
@@ -51,7 +51,7 @@ The MSB units fill a 4 x 4 block laid out as a Latin square. Each half of bits 6
 
 Top plates rise through via4 in the row gaps to one met5 line a column, and every row gap of a column holds a via4 landing, the outer ones included, so that every unit has the same metal above and below it. The MSB node leaves on a met5 bus along the top edge, the bridge node on one along the bottom edge. Bottom plates leave on met2 under the units and reach met1 buses that end at the lower edge, MSB-side ones on the right, LSB-side ones on the left.
 
-The bridge is one plain unit. The Cpb/7 that the bridge needs on top of a unit is drawn as metal below the bridge node's bus: a met4 plate of the bridge node between a met5 strip and a met3 plate of the MSB node, 6.9 um long (`BRIDGE_TRIM_NM`). Because it is wiring like Cpb itself, the bridge stays right at the kit's cap high and cap low. The trim length is set for the dac, whose bridge node also carries the reset switch, so this cell alone has a bridge 1.4 fF larger than its own bridge node needs (9.5 fF of Cpb, read from tests/cases/cap_array_bridge7.extracted.spice). When you change the array or the switch, run `make fixtures` and `make sizing`, and set `BRIDGE_TRIM_NM` from the bridge table. One um of trim adds about 0.2 fF.
+The bridge is one plain unit. The Cpb/7 that the bridge needs on top of a unit is drawn as metal below the bridge node's bus: a met4 plate of the bridge node between a met5 strip and a met3 plate of the MSB node, 7.2 um long (`BRIDGE_TRIM_NM`). Because it is wiring like Cpb itself, the bridge stays right at the kit's cap high and cap low. The trim length is set for the dac, whose bridge node also carries the reset switch, so this cell alone has a bridge 1.4 fF larger than its own bridge node needs (9.5 fF of Cpb, read from tests/cases/cap_array_bridge7.extracted.spice). When you change the array or the switch, run `make fixtures` and `make sizing`, and set `BRIDGE_TRIM_NM` from the bridge table. One um of trim adds about 0.2 fF.
 
 | Port | Layer | Function |
 |---|---|---|
@@ -61,7 +61,7 @@ The bridge is one plain unit. The Cpb/7 that the bridge needs on top of a unit i
 | B4H, B4L, B2H, B2L, B1 | met1, lower edge, left | LSB-side bottom plates |
 | VSS | met3 | Dummy ring and inner dummies |
 
-Every extracted unit lies 7 to 10 % above the model's 9.245 fF, because Magic counts met4 and met5 above a capm as coupling to its bottom plate. The units of one block spread by 0.22 fF (MSB) and 0.11 fF (LSB). Most of it comes from the coupling of a unit's bottom plate to the top-plate contact of its right neighbour (0.18 fF), which the units of the MSB block's right edge column lack, because a dummy stands there. That column holds one unit of every half of bits 64 and 32 and one half of bit 16. The per-unit table is in the report Capacitor DAC sizing. No bottom plate couples more than 0.01 fF to the other side's top node.
+Every extracted unit lies 7 to 10 % above the model's 9.245 fF, because Magic counts met4 and met5 above a capm as coupling to its bottom plate. A unit's bottom-plate end pad also couples 0.18 fF to the top plate of its right neighbour, which goes to VSS where that neighbour is a dummy. So each unit of the MSB block's right edge column has a met5 stub of the MSB node over its end pad (`fill_edge` in hadtile/primitives/cap_grid.py), and those units lie within 0.014 fF of the block's mean. The units of one block now spread by 0.085 fF (MSB) and 0.11 fF (LSB). The LSB units beside the bridge column have no stub, and the lowest lies 0.057 fF under its block's mean, under 0.01 LSB. The per-unit table is in the report Capacitor DAC sizing. No bottom plate couples more than 0.01 fF to the other side's top node.
 
 ### reset_switch
 
@@ -77,6 +77,42 @@ The DAC has one reset switch on each side. It is a single sky130_fd_pr__nfet_01v
 VCM and RESET reach both side edges, so the switches of the two sides are joined by straight met2 lines. Two switches must not simply abut, because their taps would then be 0.25 um apart, under difftap.3 (0.27 um). Either overlap the rings by one band or leave room for the tap and implant spacing.
 
 The drain is stacked to met4 under the BRIDGE pad only, because a stack along the whole finger added 6 fF to the bridge node. The drain's own capacitance is 5.6 fF at 0.9 V (junction and overlap, from the device model).
+
+## Benches
+
+### weights
+
+The weights bench measures the extracted dac as the converter uses it. It resets both bridge nodes to VCM through the dac's own switches, leaves both top nodes floating on 1 GOhm to VCM, and steps each of the 24 bottom plates in turn by VREF (1.8 V) for 1 ns. The step of each top node, read in ngspice, is that plate's weight, and the other top node's step is taken off it. The numpy SAR loop of the split-capacitor scheme (hadtile/sar.py) then finds every code edge by bisection and prints DNL and INL on an end-point fit.
+
+signoff runs it as the command bench `weights` on the dac's extracted netlist, at the five corners for rows dnl and inl and at 30 mismatch samples of tt for rows dnl_mismatch and inl_mismatch. Two project goals hold DNL at 0.15 LSB and INL at 0.25 LSB without mismatch, so that mismatch and the comparator keep their share of the budget. Each run writes its weights to build/weights/CORNER.json (CORNER_sample_SEED.json for a sample), which later benches and the behavioural model read.
+
+| Figure | Printed as | Meaning |
+|---|---|---|
+| Peak DNL | dnl_peak_lsb, dnl_code, dnl_signed_lsb | Largest code width error of codes 1 to 254, its code and sign |
+| Peak INL | inl_peak_lsb, inl_code, inl_signed_lsb | Largest edge error of edges 1 to 255 against the line through the end edges |
+| LSB | lsb_mv | End-point LSB at the top nodes, differential |
+
+Results of `signoff run signoff/sar_adc8.toml --only drc,lvs,pex,spec,goals` on 2026-12-20, the commit that adds the bench:
+
+| Corner | DNL (LSB) | INL (LSB) | LSB (mV) |
+|---|---|---|---|
+| tt | -0.024 at 224 | -0.047 at 49 | 12.83 |
+| ss_cold | +0.039 at 127 | +0.053 at 195 | 13.03 |
+| ss_hot | +0.045 at 127 | +0.060 at 195 | 13.03 |
+| ff_cold | -0.068 at 32 | -0.104 at 241 | 12.59 |
+| ff_hot | -0.062 at 224 | -0.093 at 241 | 12.59 |
+| tt, worst of 30 samples | 0.152 (sample 10) | 0.126 (sample 20) | |
+
+The limits are 0.5 LSB (DNL) and 0.75 LSB (INL). To run the bench yourself:
+
+```
+make weights                      # every corner and sample, through signoff sim
+python3 -m hadtile.weights --header H.spice --netlist dac.spice --folder build/weights/run
+```
+
+The header holds the models and corner (signoff's own, or `hadtile.sizing.corner_header`). The bench exits non-zero when ngspice fails, a step is missing or unreadable, or a weight is not positive. tests/test_weights.py checks the SAR loop against hand rules (a bit 8 error e gives DNL of 8e at codes 15, 16, 31 and 32, and an LSB-side error e gives -7e at every multiple of 16 and the code below it) and the bench's weights against the two-node hand model of the report: within 0.2 % on every weight, and within 0.01 LSB on DNL and INL. The LSB-side weights read 0.04 to 0.13 % above the hand model, because the reset switch's drain junction sees the whole step.
+
+Three planted faults test the bench: msb_unit_dropped (one unit of bit 64 taken out) fails row dnl, and bridge_large (a second bridge unit) fails rows dnl and inl, as the entries bridge_large_dnl and bridge_large_inl.
 
 ## Setting up
 
@@ -110,11 +146,12 @@ make test
 | `make extract` | Writes each cell's extracted netlist into build/extracted/ |
 | `make fixtures` | Renews the committed extractions in tests/cases/ (cap_array_bridge7, dac, and the studies dac_units, unit_alone and unit_beside through signoff/studies.toml) |
 | `make sizing` | Reruns the hand sizing of the capacitor DAC and rewrites doc/capacitor_sizing.md (about a minute) |
+| `make weights` | Runs the weights bench at every corner and sample and writes build/weights/*.json |
 
 ## Open items
 
-`signoff/pending` lists every specification row not yet met and every cell, bench, view and fault not yet built, and CI prints it. Two rows start with `tool:`. Signoff's LVS refuses a schematic that holds no device, so via_stack and ptap_ring cannot pass it. Their own tests check their cuts, metals and closed loops instead. Four rows list tests that fail and stay in: the bit capacitance against the hand figure of 5 %, every bit at the array's centre, bit 16 at the MSB block's centre, and every unit of the dac within 0.05 fF of its block's mean.
+`signoff/pending` lists every specification row not yet met and every cell, bench, view and fault not yet built, and CI prints it. Two rows start with `tool:`. Signoff's LVS refuses a schematic that holds no device, so via_stack and ptap_ring cannot pass it. Their own tests check their cuts, metals and closed loops instead. Five rows list tests that fail and stay in: the bit capacitance against the hand figure of 5 %, every bit at the array's centre, bit 16 at the MSB block's centre, every unit of the dac within 0.05 fF of its block's mean, and the pair model's range against the unit study.
 
-The fault mim_spacing_cut (tests/faults/mim_spacing_cut.patch) cuts the row pitch of every MiM grid so that the capm spacing falls to 1.0 um. Signoff plants it in a copy, and drc must fail on the dac.
+The fault mim_spacing_cut (tests/faults/mim_spacing_cut.patch) cuts the row pitch of every MiM grid so that the capm spacing falls to 1.0 um. Signoff plants it in a copy, and drc must fail on the dac. The weights bench's three faults are described under Benches.
 
 The plan's review findings and what covers each are in doc/design_review.rst, and the time of each CI step is in doc/ci_time.md. The hand sizing of the capacitor DAC, each figure with the simulation that checks it, is in the report Capacitor DAC sizing, which `make sizing` writes. Rerun it after every change to the array, and commit the report with the change. The tests marked ngspice in tests/test_sizing.py run in CI like every other test.

@@ -37,15 +37,15 @@ The input switch opens after the reset switch, so the MSB node samples with the 
 
 | Side | MSB bits (fF) | Other wiring (fF) | Bridge and bridge node (fF) | MSB node (fF) |
 |---|---|---|---|---|
-| TOPP | 150.580 | 14.014 | 12.799 in series with 89.231 | 175.788 |
-| TOPN | 150.580 | 14.014 | 12.799 in series with 89.231 | 175.788 |
+| TOPP | 151.255 | 14.376 | 12.864 in series with 89.256 | 176.875 |
+| TOPN | 151.255 | 14.376 | 12.864 in series with 89.256 | 176.875 |
 
 | Figure | Value | Source |
 |---|---|---|
 | sqrt(kT/C) per side, 300 K | 0.153 mV | hand |
-| sqrt(2kT/C) differential | 0.217 mV (0.0171 LSB) | hand |
+| sqrt(2kT/C) differential | 0.216 mV (0.0170 LSB) | hand |
 | Share of the 4.5 mV rms noise budget | 4.8 % | hand |
-| nfet_01v8 switch (8/0.15 um, gate 1.8 V) into the MSB node | 0.139 mV (90.5 % of sqrt(kT/C)) | ngspice tt .noise, 1 kHz to 10 THz |
+| nfet_01v8 switch (8/0.15 um, gate 1.8 V) into the MSB node | 0.138 mV (90.5 % of sqrt(kT/C)) | ngspice tt .noise, 1 kHz to 10 THz |
 | 1 kOhm resistor into the same capacitance | 0.153 mV (100.0 %) | ngspice tt .noise, 1 kHz to 10 THz |
 
 The resistor shows that the band holds the whole noise. The kit's nfet card uses BSIM4's holistic thermal noise (tnoimod = 1), which puts less than kT into the band, so take the hand figure as the design value.
@@ -59,7 +59,7 @@ An extracted unit is the model's 9.245 fF plus the wiring that Magic finds betwe
 - the met4 side-to-side term between the top contact strip and the bottom-plate contact,
 - the met5 lines of neighbouring columns that serve the same node.
 
-The area terms alone give 0.121 fF of the 0.783 fF extracted, and a fringe counted at its full side-overlap coefficient on every edge overstates the rest, because Magic spreads each fringe over a halo beyond its edge. The experiments below set the rule. Each is a 1 um wide box over the middle of a 10 um met3 plate, extracted by Magic in build/sizing/fringe/. A capm under the met4 changes nothing, so Magic treats metal over a MiM exactly as metal over its bottom plate, and the halo rule reproduces every case.
+The area terms alone give 0.121 fF of the 0.814 fF extracted, and a fringe counted at its full side-overlap coefficient on every edge overstates the rest, because Magic spreads each fringe over a halo beyond its edge. The experiments below set the rule. Each is a 1 um wide box over the middle of a 10 um met3 plate, extracted by Magic in build/sizing/fringe/. A capm under the met4 changes nothing, so Magic treats metal over a MiM exactly as metal over its bottom plate, and the halo rule reproduces every case.
 
 | Experiment | Magic (fF) | Hand (fF) | MiM device |
 |---|---|---|---|
@@ -88,20 +88,20 @@ Against the extracted bits of the first side in tests/cases/dac.extracted.spice 
 
 | Bit | Units | Hand (fF a unit) | Extracted (fF a unit) | Error (%) |
 |---|---|---|---|---|
-| B64HP | 4 | 0.791 | 0.807 | -2.0 |
-| B64LP | 4 | 0.791 | 0.793 | -0.2 |
-| B32HP | 2 | 0.825 | 0.832 | -0.9 |
-| B32LP | 2 | 0.757 | 0.760 | -0.4 |
-| B16HP | 1 | 0.825 | 0.820 | +0.6 |
-| B16LP | 1 | 0.728 | 0.673 | +8.2 |
-| B8P | 1 | 0.825 | 0.830 | -0.6 |
+| B64HP | 4 | 0.791 | 0.848 | -6.7 |
+| B64LP | 4 | 0.791 | 0.835 | -5.3 |
+| B32HP | 2 | 0.825 | 0.835 | -1.2 |
+| B32LP | 2 | 0.757 | 0.844 | -10.4 |
+| B16HP | 1 | 0.825 | 0.825 | +0.1 |
+| B16LP | 1 | 0.728 | 0.833 | -12.6 |
+| B8P | 1 | 0.825 | 0.832 | -0.8 |
 | B4HP | 2 | 0.805 | 0.728 | +10.6 |
 | B4LP | 2 | 0.805 | 0.775 | +3.8 |
 | B2HP | 1 | 0.785 | 0.807 | -2.7 |
 | B2LP | 1 | 0.825 | 0.704 | +17.1 |
 | B1P | 1 | 0.785 | 0.810 | -3.0 |
 
-Over all units the hand figure is 0.795 fF against 0.783 fF extracted (+1.5 %). The hand figure leaves out the edge buses and the other nets' plates beside a unit, and single bits differ from it by up to 0.121 fF.
+Over all units the hand figure is 0.795 fF against 0.814 fF extracted (-2.4 %). The hand figure leaves out the edge buses and the other nets' plates beside a unit, and single bits differ from it by up to 0.121 fF.
 
 ## Unit spread
 
@@ -109,19 +109,19 @@ tests/cases/dac_units.extracted.spice is the extraction of dac_units, one side o
 
 | Row | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|
-| 4 | 10.058 | 9.957 | dummy | 10.129 | 10.103 | 10.090 | 9.918 |
-| 3 | 10.054 | 9.949 | dummy | 10.106 | 10.076 | 10.064 | 9.913 |
-| 2 | 10.055 | 9.979 | dummy | 10.115 | 10.066 | 10.054 | 9.911 |
-| 1 | 9.992 | dummy | dummy | dummy | 10.073 | 10.043 | 9.908 |
+| 4 | 10.058 | 9.957 | dummy | 10.130 | 10.105 | 10.092 | 10.078 |
+| 3 | 10.054 | 9.949 | dummy | 10.108 | 10.078 | 10.066 | 10.079 |
+| 2 | 10.055 | 9.979 | dummy | 10.118 | 10.068 | 10.056 | 10.077 |
+| 1 | 9.992 | dummy | dummy | dummy | 10.074 | 10.045 | 10.069 |
 
-Two small extractions explain most of the spread. A unit with a dummy to its right extracts 9.903 fF (unit_alone), and one with a unit of the same node to its right 10.084 fF (unit_beside). The 0.18 fF between them is the coupling of a unit's bottom plate to the top-plate metal of its right neighbour, which goes to VSS where that neighbour is a dummy. The pair model gives every unit one of those two values by its right neighbour.
+Two small extractions show the neighbour term. A unit with a unit of the same node to its right extracts 10.085 fF (unit_beside). With a dummy there, the coupling of the unit's bottom-plate end pad to that neighbour's top plate goes to VSS. The grid therefore covers each end pad of the first top net's right edge column with a met5 stub of that net (cap_grid.fill_edge), and such a unit extracts 10.059 fF (unit_alone). Without the stub (fixtures of commit 04eb486) it extracted 9.903 fF, and the MSB block's edge column lay 0.13 fF under the block's mean. The pair model gives every unit one of the two values by its right neighbour.
 
 | Node | Units | Mean (fF) | Sigma (aF) | Lowest (aF) | Highest (aF) | Range (aF) | Pair model range (aF) | Worst pair model error (aF) |
 |---|---|---|---|---|---|---|---|---|
-| TOP | 15 | 10.038 | 79 | -130 (row 1, column 7) | +91 (row 4, column 4) | 221 | 181 | -45 |
-| BRIDGE | 7 | 10.006 | 45 | -57 (row 3, column 2) | +51 (row 4, column 1) | 109 | 181 | -90 |
+| TOP | 15 | 10.083 | 23 | -38 (row 1, column 6) | +47 (row 4, column 4) | 85 | 26 | -45 |
+| BRIDGE | 7 | 10.006 | 45 | -57 (row 3, column 2) | +51 (row 4, column 1) | 109 | 26 | +110 |
 
-The dummy ring stands right of the MSB block's last column, so every unit there misses the neighbour term. Bits 64 and 32 hold one unit of that column in every half, and bit 8 none, so the edge falls on whole halves and on one half of bit 16.
+The pair model no longer explains the spread that is left (listed miss pair_model_range): the MSB block's first column, beside the bridge column, is its highest. The LSB block's units beside the bridge column have no stub, since that column holds the bridge trim; an LSB-side unit weighs one LSB, so their deficit is under 0.01 LSB.
 
 ## Bridge capacitor
 
@@ -129,14 +129,14 @@ An LSB-side move weighs r = Cu_L Cb / (Cu_M (7 Cu_L + Cpb + Cb)) of an MSB-side 
 
 | MiM | Side | Cu_M (fF) | Cu_L (fF) | Cpb (fF) | Cb drawn (fF) | Cb needed (fF) | r | Ratio error (%) | DNL at 16m (LSB) |
 |---|---|---|---|---|---|---|---|---|---|
-| nom | TOPP | 10.039 | 10.006 | 19.188 | 12.799 | 12.795 | 0.12503 | +0.03 | -0.002 |
-| nom | TOPN | 10.039 | 10.006 | 19.188 | 12.799 | 12.795 | 0.12503 | +0.03 | -0.002 |
-| high | TOPP | 12.033 | 12.000 | 19.188 | 14.793 | 14.787 | 0.12504 | +0.03 | -0.002 |
-| high | TOPN | 12.033 | 12.000 | 19.188 | 14.793 | 14.787 | 0.12504 | +0.03 | -0.002 |
-| low | TOPP | 8.311 | 8.278 | 19.188 | 11.071 | 11.069 | 0.12502 | +0.02 | -0.001 |
-| low | TOPN | 8.311 | 8.278 | 19.188 | 11.071 | 11.069 | 0.12502 | +0.02 | -0.001 |
+| nom | TOPP | 10.084 | 10.006 | 19.213 | 12.864 | 12.864 | 0.12500 | +0.00 | -0.000 |
+| nom | TOPN | 10.084 | 10.006 | 19.213 | 12.864 | 12.864 | 0.12500 | +0.00 | -0.000 |
+| high | TOPP | 12.078 | 12.000 | 19.213 | 14.858 | 14.854 | 0.12503 | +0.02 | -0.002 |
+| high | TOPN | 12.078 | 12.000 | 19.213 | 14.858 | 14.854 | 0.12503 | +0.02 | -0.002 |
+| low | TOPP | 8.356 | 8.278 | 19.213 | 11.136 | 11.141 | 0.12495 | -0.04 | +0.003 |
+| low | TOPN | 8.356 | 8.278 | 19.213 | 11.136 | 11.141 | 0.12495 | -0.04 | +0.003 |
 
-The numpy SAR loop on the same extracted network at nominal MiM finds its worst DNL -0.107 LSB at code 95, against -0.002 LSB from the ratio error alone. The rest comes from the spread of the bits' wiring.
+The numpy SAR loop on the same extracted network at nominal MiM finds its worst DNL +0.027 LSB at code 127, against -0.000 LSB from the ratio error alone. The rest comes from the spread of the bits' wiring.
 
 The reset switch's drain, with its gate at 0 V and the drain at 0.9 V, from the BSIM4 card of its bin (junction terms at the reverse bias, overlap cgdo and cf):
 
@@ -153,12 +153,12 @@ The simulation steps the bottom plate of one single LSB-side unit, then of one s
 
 | Run | MiM | Side | r, hand | r, ngspice | Error, hand (%) | Error, ngspice (%) |
 |---|---|---|---|---|---|---|
-| tt | nom | TOPP | 0.12519 | 0.12525 | +0.15 | +0.20 |
-| tt | nom | TOPN | 0.12519 | 0.12525 | +0.15 | +0.20 |
-| ss_cold | high | TOPP | 0.12473 | 0.12478 | -0.22 | -0.17 |
-| ss_cold | high | TOPN | 0.12473 | 0.12478 | -0.22 | -0.17 |
-| ff_hot | low | TOPP | 0.12589 | 0.12595 | +0.72 | +0.76 |
-| ff_hot | low | TOPN | 0.12589 | 0.12595 | +0.72 | +0.76 |
+| tt | nom | TOPP | 0.12570 | 0.12575 | +0.56 | +0.60 |
+| tt | nom | TOPN | 0.12570 | 0.12575 | +0.56 | +0.60 |
+| ss_cold | high | TOPP | 0.12517 | 0.12523 | +0.13 | +0.18 |
+| ss_cold | high | TOPN | 0.12517 | 0.12523 | +0.13 | +0.18 |
+| ff_hot | low | TOPP | 0.12648 | 0.12653 | +1.19 | +1.23 |
+| ff_hot | low | TOPN | 0.12648 | 0.12653 | +1.19 | +1.23 |
 
 ## Reset of the bridge node
 
@@ -167,7 +167,7 @@ At the end of a conversion the bridge node can sit up to 0.92 V from VCM. If a f
 | Figure | Value | Source |
 |---|---|---|
 | Largest residual fraction a | 0.148 | hand, 1 - 0.92 / (1.98 - 0.9) |
-| Bridge node at cap high, switch excluded | 112.382 fF | extraction |
+| Bridge node at cap high, switch excluded | 112.472 fF | extraction |
 | Bridge node after 5 ns from 1.98 V | 0.9001 V | ngspice ss at -20 C, nfet_01v8 8/0.15 um, gate at 1.8 V |
-| Residual fraction a | 7.04e-05 | ngspice ss at -20 C |
+| Residual fraction a | 7.13e-05 | ngspice ss at -20 C |
 | Peak of the bridge node | 1.820 V | hand, from the simulated a |
