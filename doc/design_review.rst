@@ -17,8 +17,11 @@ cap_array_bridge7 (``make fixtures``).
 The cells unit_cap, via_stack, ptap_ring, reset_switch, cap_array_bridge7 and
 dac are built and checked by ``signoff run signoff/sar_adc8.toml`` (drc, lvs
 and pex), and the report Capacitor DAC sizing (``make sizing``) holds the hand
-sizing of the DAC with a simulation beside each figure. No transistor-level
-bench of the converter exists yet. Every bench or row in the last column that
+sizing of the DAC with a simulation beside each figure. The weights bench
+(``python3 -m hadtile.weights``, run by signoff at five corners and 30
+mismatch samples) measures the extracted dac for rows dnl, inl,
+dnl_mismatch and inl_mismatch. No transistor-level bench of the whole
+converter exists yet. Every bench or row in the last column that
 is marked "not built yet" is on the pending list that CI prints.
 
 .. list-table::
