@@ -18,4 +18,4 @@ Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20. Th
 | signoff goals and lock | 0.1 |
 | whole .ci/run | 112 |
 
-Every ngspice run of the tests and benches uses one thread. signoff runs the 35 weights runs side by side, so on two cores the spec line grows to about 35 s.
+Every ngspice run of the tests and benches uses one thread. signoff runs the 35 weights runs side by side; on two cores the spec line would grow to about 35 s (35 runs of about 2 s, estimated, not timed).
