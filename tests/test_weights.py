@@ -172,6 +172,12 @@ def test_a_netlist_without_the_dac_ports_is_refused(tmp_path):
         weights.plan(extraction.load(netlist))
 
 
+def tt_header(folder):
+    header = folder / "header.spice"
+    header.write_text("\n".join(sizing.corner_header(sizing.TT)) + "\n")
+    return header
+
+
 def run_main(tmp_path, netlist, header):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     return subprocess.run([sys.executable, "-m", "hadtile.weights", "--header", str(header), "--netlist",
@@ -188,8 +194,7 @@ def test_a_missing_netlist_fails(tmp_path):
 
 
 def test_a_garbled_netlist_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join(sizing.corner_header(sizing.TT)) + "\n")
+    header = tt_header(tmp_path)
     netlist = tmp_path / "dac.spice"
     text = sizing.DAC_NETLIST.read_text()
     netlist.write_text(text.replace("sky130_fd_pr__cap_mim_m3_1 l=2 w=2", "sky130_fd_pr__cap_mim_m3_1 l=2 w", 1))
@@ -200,8 +205,7 @@ def test_a_garbled_netlist_fails(tmp_path):
 
 
 def test_a_truncated_netlist_fails_in_ngspice(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("\n".join(sizing.corner_header(sizing.TT)) + "\n")
+    header = tt_header(tmp_path)
     netlist = tmp_path / "dac.spice"
     lines = sizing.DAC_NETLIST.read_text().splitlines()
     netlist.write_text("\n".join(line for line in lines if not line.startswith(".ends")) + "\n")
@@ -215,8 +219,7 @@ def test_a_truncated_netlist_fails_in_ngspice(tmp_path):
 @pytest.fixture(scope="module")
 def tt_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("weights")
-    header = folder / "header.spice"
-    header.write_text("\n".join(sizing.corner_header(sizing.TT)) + "\n")
+    header = tt_header(folder)
     result = run_main(folder, sizing.DAC_NETLIST, header)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
