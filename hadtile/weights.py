@@ -1,12 +1,4 @@
-"""Weights bench of the extracted DAC
-
-Steps every bottom plate of the extracted dac by VREF in turn, with both top
-nodes floating and the bridge nodes open after a reset, reads the step of the
-two top nodes in ngspice, and runs the SAR loop on those weights. Run by
-signoff as the command bench "weights", or directly on a netlist:
-
-    python3 -m hadtile.weights --header H.spice --netlist dac.spice --folder build/weights/tt
-"""
+"""Weights bench of the extracted DAC"""
 
 from __future__ import annotations
 
