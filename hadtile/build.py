@@ -17,6 +17,7 @@ CELLS = {
     "ptap_ring": rings.ptap_ring,
     "reset_switch": switches.reset_switch,
     "dac": dac.dac,
+    "nwell_ring": rings.nwell_ring,
 }
 
 # characterisation cells, built on request and never signed off

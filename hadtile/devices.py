@@ -17,6 +17,7 @@ TCL = ROOT / "magic" / "gencell.tcl"
 BUILD = Path("build") / "devices"
 MIM_MODEL = "sky130_fd_pr__cap_mim_m3_1"
 NFET_MODEL = "sky130_fd_pr__nfet_01v8"
+PFET_MODEL = "sky130_fd_pr__pfet_01v8"
 
 
 @dataclass(frozen=True)
@@ -50,25 +51,38 @@ def mim(width_um: float, length_um: float) -> Device:
 
 def nfet(width_um: float, length_um: float) -> Device:
     """One 1.8 V nfet finger with gate contacts at both ends and no guard ring of Magic's."""
-    width = tech.size_nm(width_um, "nfet width")
-    length = tech.size_nm(length_um, "nfet length")
+    return _finger("nfet", NFET_MODEL, width_um, length_um)
+
+
+def pfet(width_um: float, length_um: float) -> Device:
+    """One 1.8 V pfet finger with gate contacts at both ends and no guard ring of Magic's."""
+    return _finger("pfet", PFET_MODEL, width_um, length_um)
+
+
+def _finger(kind: str, model: str, width_um: float, length_um: float) -> Device:
+    width = tech.size_nm(width_um, f"{kind} width")
+    length = tech.size_nm(length_um, f"{kind} length")
     if width < tech.nm(tech.rule("difftap.2")):
-        raise ValueError(f"nfet width {width_um} um is below difftap.2 ({tech.rule('difftap.2')} um)")
+        raise ValueError(f"{kind} width {width_um} um is below difftap.2 ({tech.rule('difftap.2')} um)")
     if length < tech.nm(tech.rule("poly.1a")):
-        raise ValueError(f"nfet length {length_um} um is below poly.1a ({tech.rule('poly.1a')} um)")
-    name = f"nfet_w{width_um:g}_l{length_um:g}".replace(".", "p")
-    # The cell's own p-tap ring is the body tie, so Magic's guard ring is left out.
+        raise ValueError(f"{kind} length {length_um} um is below poly.1a ({tech.rule('poly.1a')} um)")
+    name = f"{kind}_w{width_um:g}_l{length_um:g}".replace(".", "p")
+    # The cell's own tap ring is the body tie, so Magic's guard ring is left out.
     return Device(
         name,
-        NFET_MODEL,
+        model,
         {"w": f"{width_um:g}", "l": f"{length_um:g}", "nf": 1, "guard": 0, "topc": 1, "botc": 1},
-        NFET_MODEL,
+        model,
     )
 
 
 def registry() -> list[Device]:
     """Every distinct device that the primitives draw."""
-    return [mim(2, 2), nfet(8, 0.15)]
+    return [mim(2, 2), nfet(8, 0.15)] + COMPARATOR_FINGERS
+
+
+# fingers of the comparator's rows
+COMPARATOR_FINGERS = [nfet(2, 0.15), nfet(1, 0.15), pfet(1, 0.15)]
 
 
 def generate(devices: list[Device], out: Path = BUILD) -> list[Path]:

@@ -121,6 +121,14 @@ RULES: dict[str, float] = {
     "capm.5": 0.14,
     "capm.8.magic": 0.1,
     "capm.11.magic": 1.34,
+    # n-well and n-tap
+    "difftap.8": 0.18,
+    "difftap.10": 0.18,
+    "nsd.1": 0.38,
+    "nsd.2": 0.38,
+    "nsd.5b": 0.125,
+    "nwell.1": 0.84,
+    "nwell.2a": 1.27,
 }
 
 

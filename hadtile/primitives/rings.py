@@ -15,13 +15,15 @@ class Band:
     """One closed loop on a layer, by the kit's rule names.
 
     grow is the rule by which the band encloses the ring's footprint on both
-    edges (an implant or a well); None draws it on the footprint itself.
+    edges (an implant or a well); None draws it on the footprint itself. A
+    filled band also covers the inner box, as a well under the devices does.
     """
 
     layer: str
     width: str
     space: str
     grow: str | None = None
+    filled: bool = False
 
     def grow_nm(self) -> int:
         return tech.nm(tech.rule(self.grow)) if self.grow else 0
@@ -38,13 +40,14 @@ class RingKind:
         """Width of the footprint: every cut row with its enclosures, every band's width."""
         width = max(row.smallest_nm() for row in self.cuts)
         for band in self.bands:
-            width = max(width, tech.nm(tech.rule(band.width)) - 2 * band.grow_nm())
+            if not band.filled:
+                width = max(width, tech.nm(tech.rule(band.width)) - 2 * band.grow_nm())
         return tech.snap_up(width)
 
     def smallest_inner_nm(self) -> tuple[int, str]:
         """The smallest inner side: every band's hole keeps its spacing rule."""
         limits = []
-        for band in self.bands:
+        for band in (band for band in self.bands if not band.filled):
             grow = band.grow_nm()
             rules = band.space + (f" + 2 x {band.grow}" if band.grow else "")
             limits.append((tech.nm(tech.rule(band.space)) + 2 * grow, rules))
@@ -66,6 +69,21 @@ PTAP = RingKind(
     labels=("met1", "li"),
 )
 
+# A loop of n-well around a small box would leave a hole narrower than
+# nwell.2a, so the well is one plate under the ring and the inner box.
+NTAP = RingKind(
+    net="VDD",
+    bands=(
+        Band("tap", "difftap.1", "difftap.3"),
+        Band("nsdm", "nsd.1", "nsd.2", grow="nsd.5b"),
+        Band("li", "li.1", "li.3"),
+        Band("met1", "m1.1", "m1.2"),
+        Band("nwell", "nwell.1", "nwell.2a", grow="difftap.10", filled=True),
+    ),
+    cuts=PTAP.cuts,
+    labels=("met1", "li"),
+)
+
 
 def draw_ring(draw: Drawing, kind: RingKind, inner: db.Box) -> dict:
     """Draw a ring of kind around inner; returns its shapes' facts.
@@ -79,6 +97,9 @@ def draw_ring(draw: Drawing, kind: RingKind, inner: db.Box) -> dict:
     for band in kind.bands:
         grow = band.grow_nm()
         out = outer.enlarged(grow, grow)
+        if band.filled:
+            draw.box(band.layer, out.left, out.bottom, out.right, out.top)
+            continue
         hole = inner.enlarged(-grow, -grow)
         draw.box(band.layer, out.left, out.bottom, out.right, hole.bottom)
         draw.box(band.layer, out.left, hole.top, out.right, out.top)
@@ -130,3 +151,9 @@ def ptap_ring(inner_width_um: float = 1.0, inner_height_um: float = 1.0,
               name: str = "ptap_ring") -> Cell:
     """A closed p-tap ring (tap, psdm, licon, li, mcon, met1) tied to VSS around an inner box."""
     return ring_cell(PTAP, inner_width_um, inner_height_um, name)
+
+
+def nwell_ring(inner_width_um: float = 1.0, inner_height_um: float = 1.0,
+               name: str = "nwell_ring") -> Cell:
+    """A closed n-tap ring (tap, nsdm, licon, li, mcon, met1) tied to VDD on an n-well plate."""
+    return ring_cell(NTAP, inner_width_um, inner_height_um, name)
