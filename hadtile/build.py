@@ -8,7 +8,7 @@ from pathlib import Path
 
 from hadtile.blocks import dac
 from hadtile.layout import BUILD
-from hadtile.primitives import capacitors, rings, switches, via_stack
+from hadtile.primitives import capacitors, pairs, rings, switches, via_stack
 
 CELLS = {
     "unit_cap": capacitors.unit_cap,
@@ -18,6 +18,9 @@ CELLS = {
     "reset_switch": switches.reset_switch,
     "dac": dac.dac,
     "nwell_ring": rings.nwell_ring,
+    "input_pair": pairs.input_pair,
+    "latch_pair": pairs.latch_pair,
+    "latch_pair_p": pairs.latch_pair_p,
 }
 
 # characterisation cells, built on request and never signed off
