@@ -6,7 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from hadtile.blocks import dac
+from hadtile.blocks import comparator, dac
 from hadtile.layout import BUILD
 from hadtile.primitives import capacitors, pairs, rings, switches, via_stack
 
@@ -21,6 +21,7 @@ CELLS = {
     "input_pair": pairs.input_pair,
     "latch_pair": pairs.latch_pair,
     "latch_pair_p": pairs.latch_pair_p,
+    "comparator": comparator.comparator,
 }
 
 # characterisation cells, built on request and never signed off

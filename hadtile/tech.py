@@ -129,6 +129,9 @@ RULES: dict[str, float] = {
     "nsd.5b": 0.125,
     "nwell.1": 0.84,
     "nwell.2a": 1.27,
+    # poly contacts to diffusion and tap
+    "licon.9": 0.11,
+    "licon.14": 0.19,
 }
 
 

@@ -183,8 +183,9 @@ def other_sizes(tmp_path_factory, monkeypatch):
     """Magic draws the fingers outside the registry into a folder of their own."""
     folder = tmp_path_factory.getbasetemp() / "other_sizes"
     if not (folder / "build" / "devices" / "nfet_w0p78_l0p15.gds").is_file():
-        print("drawing nfet 1.5/0.2 and 0.78/0.15 with Magic")
-        devices.generate([devices.nfet(1.5, 0.2), devices.nfet(0.78, 0.15)], folder / "build" / "devices")
+        print("drawing nfets of 1.5/0.2, 1.3/0.15, 1.29/0.15 and 0.78/0.15 um with Magic")
+        sizes = [(1.5, 0.2), (1.3, 0.15), (1.29, 0.15), (0.78, 0.15)]
+        devices.generate([devices.nfet(*size) for size in sizes], folder / "build" / "devices")
     monkeypatch.chdir(folder)
 
 
@@ -233,9 +234,18 @@ def test_bad_sizes_are_refused(maker, width, length, message):
 
 
 def test_row_minimum_is_just_met(other_sizes):
-    cell = pairs.input_pair(width_um=0.78, name="narrow_pair")
-    print("0.78 um fingers:", cell.size_um())
+    cell = pairs.latch_pair(width_um=0.78, name="narrow_pair")
+    print("0.78 um latch fingers:", cell.size_um())
     assert min(box.height() for box in placed_fingers(cell)) == 780
+
+
+def test_shared_source_minimum_is_just_met(other_sizes):
+    cell = pairs.input_pair(width_um=1.3, name="narrow_input_pair")
+    print("1.3 um input fingers:", cell.size_um())
+    assert min(box.height() for box in placed_fingers(cell)) == 1300
+    print("1.29 um input fingers are refused")
+    with pytest.raises(ValueError, match="at least 1.3 um"):
+        pairs.input_pair(width_um=1.29)
 
 
 def test_bad_rows_are_refused():
@@ -248,8 +258,8 @@ def test_bad_rows_are_refused():
         (lambda: pairs.finger_row("row", "nfet", 1, 0.15,
                                   [dummy, one, pairs.Finger("M2", "D", "H", "S"),
                                    pairs.Finger("M3", "D", "K", "S"), dummy]), "two gate nets"),
-        (lambda: pairs.finger_row("row", "nfet", 1, 0.15,
-                                  [dummy, one, pairs.Finger("M2", "S", "G", "X"), dummy]), "above and below"),
+        (lambda: pairs.finger_row("row", "nfet", 2, 0.15,
+                                  [dummy, one, pairs.Finger("M2", "S", "G", "D"), dummy]), "above and below"),
         (lambda: pairs.finger_row("row", "nfet", 1, 0.15,
                                   [dummy, one, pairs.Finger("M1", "D", "G", "X"), dummy]), "same nets"),
         (lambda: pairs.finger_row("row", "nfet", 1, 0.15, [dummy, one, dummy], ports=["D", "G"]), "ports"),

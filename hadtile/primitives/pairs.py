@@ -57,26 +57,48 @@ class Terminals:
     top: db.Box  # met1 gate pads
     bottom: db.Box
 
-    def up_strip(self) -> db.Box:
-        return self.right
-
-    def down_strip(self) -> db.Box:
-        return self.left
+    def strips(self, finger: Finger) -> tuple[db.Box, db.Box]:
+        """The strips that leave upward and downward; a flipped finger is the mirror image of one that is not."""
+        return (self.left, self.right) if finger.flipped else (self.right, self.left)
 
 
 @dataclass(frozen=True)
 class Bus:
     net: str
+    side: str  # "up" above the row, lifted at the left dummy, or "down" below it, at the right one
     box: db.Box  # met1
-    column: int  # x of the edge column that lifts it to its track
+    column: int
+
+
+@dataclass(frozen=True)
+class Track:
+    """A met3 track across the cell: above the row, below it, or over the middle of the fingers."""
+
+    net: str
+    side: str
+    bottom: int
+    top: int
 
 
 @dataclass(frozen=True)
 class Plan:
-    """Where each net runs: a met3 track (bottom, top) and the two gate buses."""
-
-    tracks: dict[str, tuple[int, int]]
+    tracks: tuple[Track, ...]
     buses: tuple[Bus, ...]
+
+    def bus(self, finger: Finger, gates: list[str]) -> Bus:
+        side = _gate_side(finger, gates)
+        for bus in self.buses:
+            if (bus.net, bus.side) == (finger.gate, side):
+                return bus
+        raise RuntimeError(f"no bus of {finger.gate} {side}")
+
+    def find(self, net: str, sides: tuple[str, ...]) -> Track:
+        """The track of net on the first of sides that has one."""
+        for side in sides:
+            for track in self.tracks:
+                if track.net == net and track.side == side:
+                    return track
+        raise RuntimeError(f"no track of {net} on {', '.join(sides)}")
 
 
 def _spacing(name: str) -> int:
@@ -85,6 +107,8 @@ def _spacing(name: str) -> int:
 
 LANDING = smallest_side_nm("met1", "met2")[0]  # met1 to met2 over a strip or a bus
 VERTICAL = smallest_side_nm("met2", "met3")[0]  # met2 riser and its via2 landing
+# A track holds a via2 from below and a via3 from above.
+TRACK = max(VERTICAL, smallest_side_nm("met3", "met4")[0])
 TRACK_SPACE = _spacing("m3.2")
 
 
@@ -143,8 +167,8 @@ def widen_pads(draw: Drawing, fingers: list[Finger], terminals: list[Terminals],
     for finger, spot in zip(fingers, terminals):
         if finger.dummy:
             continue
-        idle = [spot.bottom] if finger.gate == routes.buses[0].net else [spot.top]
-        for pad in idle:
+        gates = list(dict.fromkeys(item.gate for item in fingers if not item.dummy))
+        for pad in [spot.bottom if routes.bus(finger, gates).side == "up" else spot.top]:
             width = tech.snap_up(-(-area // pad.height()))
             width += width % (2 * tech.GRID_NM)
             if width > pad.width():
@@ -152,43 +176,74 @@ def widen_pads(draw: Drawing, fingers: list[Finger], terminals: list[Terminals],
                 draw.box("met1", x - width // 2, pad.bottom, x + width // 2, pad.top)
 
 
+def _gate_side(finger: Finger, gates: list[str]) -> str:
+    """The first gate net's bus is above the row and the second's below. In a
+    row of one gate net, flipped fingers take a bus below, so that a row drawn
+    symmetric stays so."""
+    if len(gates) == 2:
+        return "up" if finger.gate == gates[0] else "down"
+    return "down" if finger.flipped else "up"
+
+
+def _gate_sides(active: list[Finger], gates: list[str]) -> list[tuple[str, str]]:
+    return list(dict.fromkeys((finger.gate, _gate_side(finger, gates)) for finger in active))
+
+
 # plan the tracks and gate buses
 def plan(fingers: list[Finger], terminals: list[Terminals], supply: str) -> Plan:
-    """Drain nets above the row, source nets and the supply below it, gates on two met1 buses.
+    """Up nets above the row, down nets below it, gates on two met1 buses.
 
-    The first tracks sit over the strips' ends, so a landing and its via2 stack
-    there. Gate nets without a strip get tracks above the drains.
+    Drains take the innermost tracks, which sit over the strips' ends, so that a
+    drain's landing stacks straight onto its track. A net that is both up and
+    down (a shared source) runs over the middle of the fingers instead. The
+    first gate's track, when it has none yet, goes above, the second's below.
+    The supply's own rails lie on the ring and are not planned here.
     """
     active = [finger for finger in fingers if not finger.dummy]
     gates = list(dict.fromkeys(finger.gate for finger in active))
     if len(gates) > 2:
         raise ValueError(f"a row has at most two gate nets, not {', '.join(gates)}")
-    up = list(dict.fromkeys(finger.up for finger in active))
-    down = list(dict.fromkeys(finger.down for finger in active))
-    up += [net for net in gates if net not in up and net not in down]
-    if supply not in up and supply not in down:
-        down.append(supply)
+    drains = {finger.drain for finger in active}
+    up = sorted(dict.fromkeys(finger.up for finger in active), key=lambda net: net not in drains)
+    down = sorted(dict.fromkeys(finger.down for finger in active), key=lambda net: net not in drains)
+    middle = [net for net in up if net in down and net != supply]
+    if len(middle) > 1:
+        raise ValueError(f"nets {', '.join(middle)} would each run both above and below the row")
+    up = [net for net in up if net not in middle]
+    down = [net for net in down if net not in middle]
+    sides = _gate_sides(active, gates)
+    strips = set(up + down + middle)
+    for net, side in sides:
+        if net not in strips:
+            (up if side == "up" else down).append(net)
 
     diff = terminals[0].diff
-    pitch = VERTICAL + TRACK_SPACE
-    first = max(diff.top - VERTICAL, TRACK_SPACE // 2)
-    tracks = {}
-    for index, net in enumerate(up):
-        bottom = first + index * pitch
-        tracks.setdefault(net, (bottom, bottom + VERTICAL))
-    first = min(diff.bottom + VERTICAL, -(TRACK_SPACE // 2))
-    for index, net in enumerate(down):
-        top = first - index * pitch
-        if net in tracks:
-            raise ValueError(f"net {net} would run both above and below the row")
-        tracks[net] = (top - VERTICAL, top)
+    tracks = []
+    inner = TRACK_SPACE // 2
+    if middle:
+        centre = diff.center().y // tech.GRID_NM * tech.GRID_NM
+        track = Track(middle[0], "middle", centre - TRACK // 2, centre - TRACK // 2 + TRACK)
+        clear = diff.top - LANDING - track.top
+        if clear < _spacing("m2.2"):
+            least = 2 * (LANDING + _spacing("m2.2")) + TRACK
+            raise ValueError(f"a shared source over the middle needs fingers of at least {least / 1000:g} um")
+        tracks.append(track)
+        inner = track.top + TRACK_SPACE
 
-    # gate buses: the first gate net above the row, lifted at the left dummy
+    pitch = TRACK + TRACK_SPACE
+    first = max(diff.top - TRACK, inner)
+    tracks += [Track(net, "up", first + index * pitch, first + index * pitch + TRACK) for index, net in enumerate(up)]
+    first = min(diff.bottom + TRACK, -inner + 2 * diff.center().y)
+    tracks += [Track(net, "down", first - index * pitch - TRACK, first - index * pitch)
+               for index, net in enumerate(down)]
+
+    # gate buses above the row lift at the left dummy, those below at the right one
     gap = _spacing("m1.2")
     buses = []
-    for index, net in enumerate(gates):
-        users = [spot for spot, finger in zip(terminals, fingers) if not finger.dummy and finger.gate == net]
-        if index == 0:
+    for net, side in sides:
+        users = [spot for spot, finger in zip(terminals, fingers)
+                 if not finger.dummy and (finger.gate, _gate_side(finger, gates)) == (net, side)]
+        if side == "up":
             pad = users[0].top
             column = terminals[0].diff.center().x
             box = db.Box(column - VERTICAL // 2, pad.top + gap,
@@ -198,8 +253,8 @@ def plan(fingers: list[Finger], terminals: list[Terminals], supply: str) -> Plan
             column = terminals[-1].diff.center().x
             box = db.Box(min(spot.bottom.left for spot in users), pad.bottom - gap - LANDING,
                          column + VERTICAL // 2, pad.bottom - gap)
-        buses.append(Bus(net, box, column))
-    return Plan(tracks, tuple(buses))
+        buses.append(Bus(net, side, box, column))
+    return Plan(tuple(tracks), tuple(buses))
 
 
 def _via(draw: Drawing, box: db.Box, layer: str) -> None:
@@ -209,15 +264,15 @@ def _via(draw: Drawing, box: db.Box, layer: str) -> None:
     draw.cuts(layer, inside, via.size_nm(), via.space_nm())
 
 
-def _rise(draw: Drawing, x: int, start: db.Box, track: tuple[int, int]) -> None:
+def _rise(draw: Drawing, x: int, start: db.Box, track: Track) -> None:
     """A met2 riser at x from a landing to its track, with via2 on the track.
 
     The track's own met3 meets m3.6, so the via2 is drawn without a stack of
     its own, which would be too small on its own.
     """
     left, right = x - VERTICAL // 2, x + VERTICAL // 2
-    draw.box("met2", left, min(start.bottom, track[0]), right, max(start.top, track[1]))
-    _via(draw, db.Box(left, track[0], right, track[1]), "via2")
+    draw.box("met2", left, min(start.bottom, track.bottom), right, max(start.top, track.top))
+    _via(draw, db.Box(left, track.bottom, right, track.top), "via2")
 
 
 # route drains and sources
@@ -226,31 +281,43 @@ def route_strips(draw: Drawing, fingers: list[Finger], terminals: list[Terminals
     for finger, spot in zip(fingers, terminals):
         if finger.dummy:
             continue
-        for strip, net, upward in ((spot.up_strip(), finger.up, True), (spot.down_strip(), finger.down, False)):
+        upper, lower = spot.strips(finger)
+        for strip, net, side in ((upper, finger.up, "up"), (lower, finger.down, "down")):
             x = strip.center().x
-            if upward:
+            track = routes.find(net, (side, "middle"))
+            if track.side == "middle":
+                landing = db.Box(x - VERTICAL // 2, track.bottom, x + VERTICAL // 2, track.top)
+            elif side == "up":
                 landing = db.Box(x - VERTICAL // 2, strip.top - LANDING, x + VERTICAL // 2, strip.top)
             else:
                 landing = db.Box(x - VERTICAL // 2, strip.bottom, x + VERTICAL // 2, strip.bottom + LANDING)
             draw_stack(draw, landing, "met1", "met2", name=f"{net} landing")
-            _rise(draw, x, landing, routes.tracks[net])
+            _rise(draw, x, landing, track)
 
 
 # route the gates
 def route_gates(draw: Drawing, fingers: list[Finger], terminals: list[Terminals], routes: Plan) -> None:
     """Stub each gate pad to its bus, and lift each bus to its track at an end column."""
-    for index, bus in enumerate(routes.buses):
+    gates = list(dict.fromkeys(finger.gate for finger in fingers if not finger.dummy))
+    for bus in routes.buses:
         draw.box("met1", bus.box.left, bus.box.bottom, bus.box.right, bus.box.top)
         for finger, spot in zip(fingers, terminals):
-            if finger.dummy or finger.gate != bus.net:
+            if finger.dummy or routes.bus(finger, gates) != bus:
                 continue
-            if index == 0:
+            if bus.side == "up":
                 draw.box("met1", spot.top.left, spot.top.top, spot.top.right, bus.box.bottom)
             else:
                 draw.box("met1", spot.bottom.left, bus.box.top, spot.bottom.right, spot.bottom.bottom)
         landing = db.Box(bus.column - VERTICAL // 2, bus.box.bottom, bus.column + VERTICAL // 2, bus.box.top)
         draw_stack(draw, landing, "met1", "met2", name=f"{bus.net} bus landing")
-        _rise(draw, bus.column, landing, routes.tracks[bus.net])
+        if bus.side == "up":
+            _rise(draw, bus.column, landing, routes.find(bus.net, ("up", "middle", "down")))
+            continue
+        # A lower bus also joins its net's tracks above the row, so that a gate
+        # net with a track on each side is one net inside the cell.
+        for track in routes.tracks:
+            if track.net == bus.net:
+                _rise(draw, bus.column, landing, track)
 
 
 # tie the dummies
@@ -280,9 +347,13 @@ def ring(draw: Drawing, kind: rings.RingKind, routes: Plan) -> dict:
     grown = _region(draw, "diff").sized(_spacing("difftap.3"))
     grown += _region(draw, "poly").sized(_spacing("poly.5"))
     grown += _region(draw, "met1").sized(_spacing("m1.2"))
+    # Magic keeps a poly contact licon.9 + psd.5a from a tap, which is more
+    # than licon.14 and decides where a row has no bus on one side.
+    contact = max(_spacing("licon.14"), _spacing("licon.9") + _spacing("psd.5a"))
+    grown += _region(draw, "licon").interacting(_region(draw, "poly")).sized(contact)
     inner = grown.bbox()
-    for bottom, top in routes.tracks.values():
-        inner += db.Box(inner.left, bottom, inner.right, top)
+    for track in routes.tracks:
+        inner += db.Box(inner.left, track.bottom - TRACK_SPACE, inner.right, track.top + TRACK_SPACE)
     inner = db.Box(-tech.snap_up(-inner.left), -tech.snap_up(-inner.bottom),
                    tech.snap_up(inner.right), tech.snap_up(inner.top))
     facts = rings.draw_ring(draw, kind, inner)
@@ -290,26 +361,44 @@ def ring(draw: Drawing, kind: rings.RingKind, routes: Plan) -> dict:
     return facts
 
 
-# draw the tracks and the supply ties
-def draw_tracks(draw: Drawing, routes: Plan, ring_facts: dict, supply: str) -> dict[str, db.Box]:
-    """Run every track across the cell and stack the supply's onto both sides of the ring."""
+# draw the tracks and the supply rails
+def draw_tracks(draw: Drawing, routes: Plan, ring_facts: dict, supply: str) -> list[tuple[str, db.Box]]:
+    """Run every track across the cell, and a supply rail over the ring's top and bottom bands.
+
+    A supply track inside the ring is tied to both side bands.
+    """
     edge, inner, outer = ring_facts["edge"], ring_facts["inner"], ring_facts["outer"]
-    tracks = {}
-    for net, (bottom, top) in routes.tracks.items():
-        tracks[net] = draw.box("met3", edge.left, bottom, edge.right, top)
-        if net != supply:
+    drawn = []
+    for track in routes.tracks:
+        drawn.append((track.net, draw.box("met3", edge.left, track.bottom, edge.right, track.top)))
+        if track.net != supply:
             continue
-        for side in (db.Box(outer.left, bottom, inner.left, top), db.Box(inner.right, bottom, outer.right, top)):
+        for side in (db.Box(outer.left, track.bottom, inner.left, track.top),
+                     db.Box(inner.right, track.bottom, outer.right, track.top)):
             draw.box("met2", side.left, side.bottom, side.right, side.top)
             _via(draw, side, "via")
             _via(draw, side, "via2")
-    return tracks
+
+    # rails centred on the bands, with vias along them
+    margin = (ring_facts["width_nm"] - TRACK) // 2 // tech.GRID_NM * tech.GRID_NM
+    for bottom in (inner.top + margin, outer.bottom + margin):
+        band = db.Box(outer.left, bottom, outer.right, bottom + TRACK)
+        draw.box("met2", band.left, band.bottom, band.right, band.top)
+        _via(draw, band, "via")
+        _via(draw, band, "via2")
+        drawn.append((supply, draw.box("met3", edge.left, band.bottom, edge.right, band.top)))
+    return drawn
 
 
 # label the ports
-def label(draw: Drawing, tracks: dict[str, db.Box]) -> None:
-    for net, box in tracks.items():
-        draw.label("met3", net, box.center().x, box.center().y)
+def label(draw: Drawing, tracks: list[tuple[str, db.Box]]) -> dict[str, tuple[str, db.Box]]:
+    """Label each net once, on its lowest track."""
+    pins = {}
+    for net, box in sorted(tracks, key=lambda item: item[1].bottom):
+        if net not in pins:
+            pins[net] = ("met3", box)
+            draw.label("met3", net, box.center().x, box.center().y)
+    return pins
 
 
 # write the netlist
@@ -366,11 +455,12 @@ def finger_row(name: str, model: str, width_um: float, length_um: float, fingers
     ring_facts = ring(draw, kind, routes)
     tie_dummies(draw, plates, terminals, ring_facts["inner"])
     tracks = draw_tracks(draw, routes, ring_facts, supply)
-    label(draw, tracks)
+    pins = label(draw, tracks)
 
     box = cell.bbox()
     facts = {
-        "pins": {net: ("met3", track) for net, track in tracks.items()},
+        "pins": pins,
+        "tracks": tracks,
         "fingers": [(finger, spot.diff) for finger, spot in zip(fingers, terminals)],
         "buses": routes.buses,
         "size_nm": (box.width(), box.height()),
@@ -385,12 +475,15 @@ def matched_pair(name: str, model: str, width_um: float, length_um: float, finge
     """Two devices drawn common-centroid in one row, a dummy at each end.
 
     a and b are (device, drain, gate, source). The dummies' terminals are all
-    on the ring's supply.
+    on the ring's supply. The row is drawn mirror-symmetric about its
+    horizontal axis with A and B exchanged: A's drain and gate bus above, B's
+    below, and a shared source over the middle.
     """
     order = common_centroid(fingers)
     supply = MODELS[model][1].net if model in MODELS else ""
     dummy = Finger("", supply, supply, supply)
-    row = [dummy] + [Finger(*(a if role == "A" else b)) for role in order] + [dummy]
+    # B is flipped, so that its drain runs below the row as A's runs above it
+    row = [dummy] + [Finger(*a) if role == "A" else Finger(*b, flipped=True) for role in order] + [dummy]
     return finger_row(name, model, width_um, length_um, row)
 
 

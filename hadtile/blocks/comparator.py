@@ -1,0 +1,292 @@
+"""StrongARM comparator"""
+
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from hadtile import devices, tech
+from hadtile.blocks.dac import strip_labels
+from hadtile.layout import Cell, Drawing, Netlist, new_cell
+from hadtile.primitives import pairs
+from hadtile.primitives.pairs import Finger
+from hadtile.primitives.via_stack import VIAS, smallest_side_nm
+
+PORTS = ["CLK", "INP", "INN", "OUTP", "OUTN", "VALID", "VDD", "VSS"]
+
+
+@dataclass(frozen=True)
+class Size:
+    model: str
+    fingers: int
+    width_um: float
+
+
+# Device sizes, fingers x width (um), all at pairs.LENGTH_UM
+SIZES = {
+    "MT": Size("nfet", 2, 2.0),
+    "M1": Size("nfet", 4, 2.0),
+    "M2": Size("nfet", 4, 2.0),
+    "M3": Size("nfet", 2, 1.0),
+    "M4": Size("nfet", 2, 1.0),
+    "M5": Size("pfet", 2, 1.0),
+    "M6": Size("pfet", 2, 1.0),
+    "M7": Size("pfet", 1, 1.0),
+    "M8": Size("pfet", 1, 1.0),
+    "M9": Size("pfet", 1, 1.0),
+    "M10": Size("pfet", 1, 1.0),
+    "M11": Size("pfet", 1, 1.0),
+    "M12": Size("pfet", 1, 1.0),
+    "M13": Size("nfet", 1, 1.0),
+    "M14": Size("nfet", 1, 1.0),
+}
+
+# Terminals: drain, gate, source; the body is the supply of the model
+NETS = {
+    "MT": ("TAIL", "CLK", "VSS"),
+    "M1": ("DP", "INP", "TAIL"),
+    "M2": ("DN", "INN", "TAIL"),
+    "M3": ("OUTN", "OUTP", "DP"),
+    "M4": ("OUTP", "OUTN", "DN"),
+    "M5": ("OUTN", "OUTP", "VDD"),
+    "M6": ("OUTP", "OUTN", "VDD"),
+    "M7": ("OUTN", "CLK", "VDD"),
+    "M8": ("OUTP", "CLK", "VDD"),
+    "M9": ("DP", "CLK", "VDD"),
+    "M10": ("DN", "CLK", "VDD"),
+    "M11": ("VALID", "OUTP", "VDD"),
+    "M12": ("VALID", "OUTN", "VDD"),
+    "M13": ("VALID", "OUTP", "MID"),
+    "M14": ("MID", "OUTN", "VSS"),
+}
+
+BODY = {"nfet": "VSS", "pfet": "VDD"}
+
+# met4 columns, in column pitches left (-) or right (+) of the centre line.
+# Each differential pair sits symmetric about the line, and supply columns on
+# both sides shield DP and DN from VALID and the inputs.
+COLUMNS = {
+    "TAIL": (0,), "CLK": (0,),
+    "OUTP": (-1,), "OUTN": (1,),
+    "DP": (-2,), "DN": (2,),
+    "VSS": (-3, 3), "VDD": (-3, 3),
+    "VALID": (-4,),
+}
+INPUT_PAD = 760  # width of the INP and INN met4 pads at the top edge
+
+# rows placed upside down
+MIRRORED = ("comparator_tail",)
+
+LANDING = smallest_side_nm("met3", "met4")[0]
+COLUMN_PITCH = LANDING + tech.nm(tech.rule("m4.2"))
+
+
+def _check(sizes: dict[str, Size]) -> None:
+    if set(sizes) != set(SIZES):
+        raise ValueError(f"sizes must name exactly {', '.join(SIZES)}")
+    for name, size in sizes.items():
+        if size.model != SIZES[name].model:
+            raise ValueError(f"{name} must be a {SIZES[name].model}, not {size.model}")
+        if isinstance(size.fingers, bool) or not isinstance(size.fingers, int) or size.fingers < 1:
+            raise ValueError(f"{name} needs a whole number of fingers, not {size.fingers!r}")
+    for group in (("M1", "M2"), ("M3", "M4"), ("M5", "M6")):
+        first, second = (sizes[name] for name in group)
+        if first != second:
+            raise ValueError(f"{group[0]} and {group[1]} are a matched pair and must be the same size")
+
+
+def _row(name: str, sizes: dict[str, Size], order: list[str], flipped: tuple[str, ...] = ()) -> Cell:
+    """A finger row of the named devices, each device's fingers side by side, in one size."""
+    models = {sizes[device].model for device in order}
+    widths = {sizes[device].width_um for device in order}
+    if len(models) != 1 or len(widths) != 1:
+        raise ValueError(f"the devices of row {name} ({', '.join(order)}) must share one model and width")
+    model, width = models.pop(), widths.pop()
+    supply = BODY[model]
+    dummy = Finger("", supply, supply, supply)
+    fingers = [dummy]
+    for device in order:
+        drain, gate, source = NETS[device]
+        fingers += [Finger(device, drain, gate, source, device in flipped)] * sizes[device].fingers
+    fingers.append(dummy)
+    return pairs.finger_row(name, model, width, pairs.LENGTH_UM, fingers)
+
+
+# build the rows
+def rows(sizes: dict[str, Size]) -> list[Cell]:
+    """The rows from the top edge down: NMOS, then PMOS."""
+    pair = sizes["M1"]
+    latch = sizes["M3"]
+    latch_p = sizes["M5"]
+    return [
+        pairs.input_pair(pair.fingers, pair.width_um, pairs.LENGTH_UM, name="comparator_input_pair"),
+        _row("comparator_tail", sizes, ["MT"]),
+        pairs.latch_pair(latch.fingers, latch.width_um, pairs.LENGTH_UM, name="comparator_latch_pair"),
+        # M14 is flipped so that MID, its drain and M13's source, runs below the row
+        _row("comparator_nand_n", sizes, ["M13", "M14"], flipped=("M14",)),
+        _row("comparator_nand_p", sizes, ["M11", "M12"]),
+        pairs.latch_pair_p(latch_p.fingers, latch_p.width_um, pairs.LENGTH_UM,
+                           name="comparator_latch_pair_p"),
+        # M10 and M8 are flipped, so that DN and OUTP run below the row as DP
+        # and OUTN run above it, each pair the same distance from CLK
+        _row("comparator_precharge", sizes, ["M9", "M7", "M10", "M8"], flipped=("M10", "M8")),
+    ]
+
+
+# stack the rows
+def stack(layout: db.Layout, cell: db.Cell, built: list[Cell]) -> list[db.Trans]:
+    """Stack the rows centred on x = 0, their edges nsd.2 apart, and unlabel them.
+
+    The tail row is turned upside down, so that its TAIL track faces the input
+    pair and its CLK track the rows below, and both share the centre column.
+    """
+    gap = tech.nm(tech.rule("nsd.2"))
+    top = 0
+    placed = []
+    for row in built:
+        child = layout.create_cell(row.name)
+        child.copy_tree(row.cell)
+        strip_labels(layout, child)
+        turn = db.Trans(db.Trans.M0 if row.name in MIRRORED else db.Trans.R0, 0, 0)
+        box = row.cell.bbox().transformed(turn)
+        shift = (box.left + box.right) // 2 // tech.GRID_NM * tech.GRID_NM
+        trans = db.Trans(-shift, top - box.top) * turn
+        cell.insert(db.CellInstArray(child.cell_index(), trans))
+        placed.append(trans)
+        top = top - box.height() - gap
+    return placed
+
+
+# merge the n-wells
+def merge_wells(draw: Drawing, built: list[Cell], placed: list[db.Trans]) -> db.Box | None:
+    """Cover the PMOS rows with one n-well, because their plates stand closer than nwell.2a."""
+    well = db.Box()
+    for row, trans in zip(built, placed):
+        plate = db.Region(row.cell.begin_shapes_rec(row.layout.layer(*tech.LAYERS["nwell"]))).bbox()
+        if not plate.empty():
+            well += plate.transformed(trans)
+    if well.empty():
+        return None
+    draw.box("nwell", well.left, well.bottom, well.right, well.top)
+    return well
+
+
+def _tracks(built: list[Cell], placed: list[db.Trans]) -> dict[str, list[db.Box]]:
+    found: dict[str, list[db.Box]] = {}
+    for row, trans in zip(built, placed):
+        for net, box in row.facts["tracks"]:
+            found.setdefault(net, []).append(box.transformed(trans))
+    return found
+
+
+def _via3(draw: Drawing, box: db.Box) -> None:
+    (via,) = [via for via in VIAS if via.layer == "via3"]
+    inside = box.enlarged(-via.enclosure_nm(), -via.enclosure_nm())
+    draw.cuts("via3", inside, via.size_nm(), via.space_nm())
+
+
+def _column_x(pitches: int) -> int:
+    return pitches * COLUMN_PITCH
+
+
+# route the columns
+def route_columns(draw: Drawing, tracks: dict[str, list[db.Box]]) -> dict[str, list[db.Box]]:
+    """Join every row's track of a net with met4 columns and a via3 on each track.
+
+    A track that stops short of a column is run on in met3 to reach it.
+    """
+    lines: dict[str, list[db.Box]] = {}
+    for net, positions in COLUMNS.items():
+        if net not in tracks:
+            raise RuntimeError(f"no row has a track of {net}")
+        xs = [_column_x(position) for position in positions]
+        reach = db.Box(min(xs) - LANDING // 2, 0, max(xs) + LANDING // 2, 0)
+        boxes = tracks[net]
+        for box in boxes:
+            if box.left > reach.left or box.right < reach.right:
+                draw.box("met3", min(box.left, reach.left), box.bottom, max(box.right, reach.right), box.top)
+            for x in xs:
+                _via3(draw, db.Box(x - LANDING // 2, box.bottom, x + LANDING // 2, box.top))
+        bottom = min(box.bottom for box in boxes)
+        top = max(box.top for box in boxes)
+        lines[net] = [draw.box("met4", x - LANDING // 2, bottom, x + LANDING // 2, top) for x in xs]
+
+    # columns that share a position must stand apart in y
+    space = tech.nm(tech.rule("m4.2"))
+    drawn = [(net, line) for net, group in lines.items() for line in group]
+    for index, (net, line) in enumerate(drawn):
+        for other, second in drawn[index + 1:]:
+            if line.enlarged(space - 1, space - 1).overlaps(second):
+                raise RuntimeError(f"the {net} and {other} columns are within m4.2 at x = {line.center().x}")
+    return lines
+
+
+# bring the inputs to the top edge
+def route_inputs(draw: Drawing, tracks: dict[str, list[db.Box]], edge: int) -> dict[str, db.Box]:
+    """A met4 pad for INP left of the centre line and INN right of it, outside the supply columns.
+
+    Both pads run from the lower input track to the top edge, so that they
+    cross the same tracks of the input pair.
+    """
+    (inp,), (inn,) = tracks["INP"], tracks["INN"]
+    bottom = min(inp.bottom, inn.bottom)
+    offset = _column_x(max(COLUMNS["VSS"])) + LANDING // 2 + tech.nm(tech.rule("m4.2")) + INPUT_PAD // 2
+    pads = {}
+    for net, track, sign in (("INP", inp, -1), ("INN", inn, 1)):
+        left, right = sign * offset - INPUT_PAD // 2, sign * offset + INPUT_PAD // 2
+        if track.left > left or track.right < right:
+            raise RuntimeError(f"the {net} pad at x = {sign * offset} misses its track {track}")
+        _via3(draw, db.Box(left, track.bottom, right, track.top))
+        pads[net] = draw.box("met4", left, bottom, right, edge)
+    return pads
+
+
+# label the ports
+def label(draw: Drawing, lines: dict[str, list[db.Box]], pads: dict[str, db.Box],
+          tracks: dict[str, list[db.Box]]) -> dict[str, tuple[str, db.Box]]:
+    pins = {}
+    for net in ("CLK", "OUTP", "OUTN", "VALID"):
+        pins[net] = ("met4", lines[net][0])
+    for net in ("INP", "INN"):
+        pins[net] = ("met4", pads[net])
+    for net in ("VDD", "VSS"):
+        pins[net] = ("met3", max(tracks[net], key=lambda box: box.width()))
+    for net, (layer, box) in pins.items():
+        draw.label(layer, net, box.center().x, box.center().y)
+    return pins
+
+
+# write the netlist
+def netlist(name: str, sizes: dict[str, Size]) -> Netlist:
+    result = Netlist(name, PORTS)
+    for device, size in sizes.items():
+        spec = (devices.nfet if size.model == "nfet" else devices.pfet)(size.width_um, pairs.LENGTH_UM)
+        drain, gate, source = NETS[device]
+        result.device(device, [drain, gate, source, BODY[size.model]], spec.model,
+                      w=spec.parameters["w"], l=spec.parameters["l"], m=size.fingers)
+    return result
+
+
+def comparator(sizes: dict[str, Size] | None = None, name: str = "comparator") -> Cell:
+    """NMOS-input StrongARM latch with a NAND valid output, rows stacked in one column."""
+    tech.cell_name(name)
+    sizes = dict(SIZES if sizes is None else sizes)
+    _check(sizes)
+    layout, cell, draw = new_cell(name)
+    built = rows(sizes)
+    placed = stack(layout, cell, built)
+    well = merge_wells(draw, built, placed)
+    tracks = _tracks(built, placed)
+    lines = route_columns(draw, tracks)
+    pads = route_inputs(draw, tracks, cell.bbox().top)
+    pins = label(draw, lines, pads, tracks)
+
+    box = cell.bbox()
+    facts = {
+        "pins": pins,
+        "rows": {row.name: (row, trans) for row, trans in zip(built, placed)},
+        "well": well,
+        "size_nm": (box.width(), box.height()),
+    }
+    return Cell(layout, cell, netlist(name, sizes), facts)
