@@ -73,6 +73,7 @@ COLUMNS = {
     "VSS": (-3, 3), "VDD": (-3, 3),
     "VALID": (-4,),
 }
+DIFFERENTIAL = (("DP", "DN"), ("OUTP", "OUTN"))
 INPUT_PAD = 760  # width of the INP and INN met4 pads at the top edge
 
 # rows placed upside down
@@ -196,10 +197,18 @@ def route_columns(draw: Drawing, tracks: dict[str, list[db.Box]]) -> dict[str, l
 
     A track that stops short of a column is run on in met3 to reach it.
     """
-    lines: dict[str, list[db.Box]] = {}
-    for net, positions in COLUMNS.items():
+    for net in COLUMNS:
         if net not in tracks:
             raise RuntimeError(f"no row has a track of {net}")
+
+    # each column of a differential pair spans both, so that the two are equally long
+    spans = {net: (min(box.bottom for box in boxes), max(box.top for box in boxes)) for net, boxes in tracks.items()}
+    for first, second in DIFFERENTIAL:
+        both = (min(spans[first][0], spans[second][0]), max(spans[first][1], spans[second][1]))
+        spans[first] = spans[second] = both
+
+    lines: dict[str, list[db.Box]] = {}
+    for net, positions in COLUMNS.items():
         xs = [_column_x(position) for position in positions]
         reach = db.Box(min(xs) - LANDING // 2, 0, max(xs) + LANDING // 2, 0)
         boxes = tracks[net]
@@ -208,8 +217,7 @@ def route_columns(draw: Drawing, tracks: dict[str, list[db.Box]]) -> dict[str, l
                 draw.box("met3", min(box.left, reach.left), box.bottom, max(box.right, reach.right), box.top)
             for x in xs:
                 _via3(draw, db.Box(x - LANDING // 2, box.bottom, x + LANDING // 2, box.top))
-        bottom = min(box.bottom for box in boxes)
-        top = max(box.top for box in boxes)
+        bottom, top = spans[net]
         lines[net] = [draw.box("met4", x - LANDING // 2, bottom, x + LANDING // 2, top) for x in xs]
 
     # columns that share a position must stand apart in y
