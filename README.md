@@ -14,6 +14,11 @@ Magic's device generators draw every transistor and MiM capacitor in batch Tcl. 
 | unit_cap | One 2 x 2 um cap_mim_m3_1 inside a ring of eight VSS dummies | 14.78 x 9.48 |
 | via_stack | met1 to met4 stack, 1 x 1 um by default | 1.00 x 1.00 |
 | ptap_ring | Closed p-tap ring (tap, li1, met1) around a 1 x 1 um box by default | 2.07 x 2.07 |
+| nwell_ring | Closed n-tap ring (tap, li1, met1) on an n-well plate, around a 1 x 1 um box by default | 2.18 x 2.18 |
+| input_pair | M1 and M2 of the comparator, 4 x 2 um fingers each, common-centroid in a p-tap ring | 11.34 x 5.05 |
+| latch_pair | M3 and M4, the cross-coupled nfets, 2 x 1 um fingers each, in a p-tap ring | 7.34 x 4.09 |
+| latch_pair_p | M5 and M6, the cross-coupled pfets, 2 x 1 um fingers each, in an n-well ring | 7.45 x 4.25 |
+| comparator | StrongARM comparator with a NAND valid output, rows of fingers stacked in one column | 11.34 x 36.27 |
 
 Sizes are those printed by `make` on 2026-12-20.
 
@@ -77,6 +82,53 @@ The DAC has one reset switch on each side. It is a single sky130_fd_pr__nfet_01v
 VCM and RESET reach both side edges, so the switches of the two sides are joined by straight met2 lines. Two switches must not simply abut, because their taps would then be 0.25 um apart, under difftap.3 (0.27 um). Either overlap the rings by one band or leave room for the tap and implant spacing.
 
 The drain is stacked to met4 under the BRIDGE pad only, because a stack along the whole finger added 6 fF to the bridge node. The drain's own capacitance is 5.6 fF at 0.9 V (junction and overlap, from the device model).
+
+### nwell_ring
+
+The n-well ring is the body tie of every PMOS group. Its n-tap, nsdm, li1 and met1 each form one closed loop, labelled VDD on met1 and li1, with the same contacts as ptap_ring. The n-well is one plate under the ring and the inner box, overlapping the tap by 0.18 um (difftap.10). A loop of n-well around a small box would leave a hole narrower than the n-well spacing (nwell.2a, 1.27 um), and the PMOS devices need the well under them anyway. The smallest inner box is 0.63 um, set by the nsdm hole.
+
+| Port | Layer | Function |
+|---|---|---|
+| VDD | met1 and li1, the ring | Well and tap |
+
+### Matched pairs and finger rows
+
+Every transistor of the comparator is a row of single-finger Magic devices of one size, W along y, placed side by side with their diffusions 0.27 um apart on a 1.0 um pitch. A dummy finger stands at each end, with its gate, drain and source joined in met1 and tied to the ring. Each row sits inside the tap ring of its model, a p-tap ring for nfets and an n-well ring for pfets, and every net runs on a met3 track across the whole cell. The supply has a met3 rail over the ring's top and bottom bands in addition. Drains and sources land on their tracks through met2 risers from the strip ends, and gates are joined by a met1 bus above or below the row that rises to its track at a dummy.
+
+A matched pair orders its fingers A B B A, repeated (A B B A A B B A for four fingers each), so A and B share one centroid. B is drawn as the mirror image of A about the row's horizontal axis: A's drain track and gate bus lie above the row and B's below it, and a shared source runs over the middle of the fingers. In the extracted input_pair DP and DN both carry 5.95 fF of wiring, and each drain couples 1.58 to 1.59 fF to its own gate and under 0.08 fF to the other gate (`signoff extract`, 2026-12-20).
+
+The generator takes the model, finger width and length, the fingers of each device and the drain, gate and source nets of A and B (`matched_pair` in hadtile/primitives/pairs.py). The finger count must be even. A finger must be at least 0.78 um wide, so that the drain and source landings of one finger stay m2.2 apart, and at least 1.3 um when a shared source runs over the middle. Both limits were run through drc and lvs at their smallest width.
+
+The netlist gives each device once, with m set to its fingers (`XM1 DP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4`). Signoff's LVS merges the parallel fingers, drops the shorted dummies and multiplies by m, so a wrong m fails (m=3 was reported as W 6 against 8 um). It also accepts four separate devices, or one device of the total width.
+
+| Cell | Port | Layer | Function |
+|---|---|---|---|
+| input_pair | INP, INN | met3, outermost track above and below the row | Gates of M1 and M2 |
+| | DP, DN | met3, innermost track above and below the row | Drains of M1 and M2 |
+| | TAIL | met3, over the middle of the fingers | Both sources |
+| | VSS | met3 rails on the ring's top and bottom bands, and the ring | Body and dummies |
+| latch_pair | OUTN, OUTP | met3, innermost track above and below the row | Drains of M3 and M4, and the gates of M4 and M3 |
+| | DN, DP | met3, outer track above and below the row | Sources of M4 and M3 |
+| | VSS | met3 rails and the ring | Body and dummies |
+| latch_pair_p | OUTN, OUTP | met3, innermost track above and below the row | Drains of M5 and M6, and the gates of M6 and M5 |
+| | VDD | met3, outer track on each side, rails and the ring | Sources, body and dummies |
+
+### comparator
+
+The comparator is an NMOS-input StrongARM latch whose outputs are precharged high while CLK is low, with a NAND of the outputs as VALID. OUTP stays high and OUTN falls when INP is above INN. Its seven rows are stacked in one column, centred on the cell's vertical axis and 0.38 um apart: input_pair at the top edge, the tail (MT, drawn upside down), latch_pair, the NAND pull-downs (M13, M14), the NAND pull-ups (M11, M12), latch_pair_p and the precharge pfets (M9, M7, M10, M8). The three PMOS rows share one n-well. Device sizes follow the comparator's device table and are a parameter (`SIZES` in hadtile/blocks/comparator.py). The devices of one row must share one width.
+
+Nets join the rows on met4 columns that drop a via3 onto each row's track of their net. The columns of DP and DN, and of OUTP and OUTN, are mirror images about the axis and equally long, with CLK and TAIL on the axis and VSS and VDD columns on both sides. In the extracted comparator DP and DN carry 20.70 and 20.68 fF, and OUTP and OUTN 25.46 and 24.78 fF, the difference being the NAND's own asymmetry (`signoff extract`, 2026-12-20).
+
+| Port | Layer | Position | Function |
+|---|---|---|---|
+| INP, INN | met4 | pads 0.76 um wide at the top edge, centred 2.91 um left and right of the axis | Inputs, where the DAC's top-plate buses land |
+| CLK | met4 | column on the axis | Clock, high to compare |
+| OUTP, OUTN | met4 | columns 0.68 um left and right of the axis | Outputs, high while CLK is low |
+| VALID | met4 | column 2.72 um left of the axis | High once either output has fallen |
+| VSS | met3 | rails of the NMOS rows, labelled on the top one | Ground |
+| VDD | met3 | rails of the PMOS rows | Supply |
+
+The LVS schematic is the netlist that hadtile.blocks.comparator writes to build/netlist/comparator.spice until the xschem schematic is in. The cell is 11.34 um wide, so it does not fit the dac's 4 um centre gap as drawn.
 
 ## Benches
 
@@ -150,7 +202,7 @@ make test
 
 ## Open items
 
-`signoff/pending` lists every specification row not yet met and every cell, bench, view and fault not yet built, and CI prints it. Two rows start with `tool:`. Signoff's LVS refuses a schematic that holds no device, so via_stack and ptap_ring cannot pass it. Their own tests check their cuts, metals and closed loops instead. Five rows list tests that fail and stay in: the bit capacitance against the hand figure of 5 %, every bit at the array's centre, bit 16 at the MSB block's centre, every unit of the dac within 0.05 fF of its block's mean, and the pair model's range against the unit study.
+`signoff/pending` lists every specification row not yet met and every cell, bench, view and fault not yet built, and CI prints it. Three rows start with `tool:`. Signoff's LVS refuses a schematic that holds no device, so via_stack, ptap_ring and nwell_ring cannot pass it. Their own tests check their cuts, metals and closed loops instead. Five rows list tests that fail and stay in: the bit capacitance against the hand figure of 5 %, every bit at the array's centre, bit 16 at the MSB block's centre, every unit of the dac within 0.05 fF of its block's mean, and the pair model's range against the unit study.
 
 The fault mim_spacing_cut (tests/faults/mim_spacing_cut.patch) cuts the row pitch of every MiM grid so that the capm spacing falls to 1.0 um. Signoff plants it in a copy, and drc must fail on the dac. The weights bench's three faults are described under Benches.
 
