@@ -174,3 +174,19 @@ def test_missing_device_is_refused():
     del sizes["M14"]
     with pytest.raises(ValueError, match="exactly"):
         comparator.comparator(sizes)
+
+
+def test_colliding_columns_are_refused(monkeypatch):
+    columns = {**comparator.COLUMNS, "VALID": (0,)}
+    monkeypatch.setattr(comparator, "COLUMNS", columns)
+    print("VALID moved onto the CLK column")
+    with pytest.raises(RuntimeError, match="within m4.2"):
+        comparator.comparator()
+
+
+def test_input_pad_over_a_column_is_refused(monkeypatch):
+    columns = {**comparator.COLUMNS, "TAIL": (-4,)}
+    monkeypatch.setattr(comparator, "COLUMNS", columns)
+    print("TAIL moved under the INP pad")
+    with pytest.raises(RuntimeError, match="INP pad .* is within m4.2 of the TAIL column"):
+        comparator.comparator()

@@ -23,15 +23,16 @@ class Size:
     width_um: float
 
 
-# Device sizes, fingers x width (um), all at pairs.LENGTH_UM
+# Device sizes, fingers x width (um), all at pairs.LENGTH_UM. The matched
+# pairs take the sizes of their own cells.
 SIZES = {
     "MT": Size("nfet", 2, 2.0),
-    "M1": Size("nfet", 4, 2.0),
-    "M2": Size("nfet", 4, 2.0),
-    "M3": Size("nfet", 2, 1.0),
-    "M4": Size("nfet", 2, 1.0),
-    "M5": Size("pfet", 2, 1.0),
-    "M6": Size("pfet", 2, 1.0),
+    "M1": Size("nfet", *pairs.INPUT_PAIR),
+    "M2": Size("nfet", *pairs.INPUT_PAIR),
+    "M3": Size("nfet", *pairs.LATCH_PAIR),
+    "M4": Size("nfet", *pairs.LATCH_PAIR),
+    "M5": Size("pfet", *pairs.LATCH_PAIR_P),
+    "M6": Size("pfet", *pairs.LATCH_PAIR_P),
     "M7": Size("pfet", 1, 1.0),
     "M8": Size("pfet", 1, 1.0),
     "M9": Size("pfet", 1, 1.0),
@@ -231,7 +232,8 @@ def route_columns(draw: Drawing, tracks: dict[str, list[db.Box]]) -> dict[str, l
 
 
 # bring the inputs to the top edge
-def route_inputs(draw: Drawing, tracks: dict[str, list[db.Box]], edge: int) -> dict[str, db.Box]:
+def route_inputs(draw: Drawing, tracks: dict[str, list[db.Box]], lines: dict[str, list[db.Box]],
+                 edge: int) -> dict[str, db.Box]:
     """A met4 pad for INP left of the centre line and INN right of it, outside the supply columns.
 
     Both pads run from the lower input track to the top edge, so that they
@@ -240,13 +242,17 @@ def route_inputs(draw: Drawing, tracks: dict[str, list[db.Box]], edge: int) -> d
     (inp,), (inn,) = tracks["INP"], tracks["INN"]
     bottom = min(inp.bottom, inn.bottom)
     offset = _column_x(max(COLUMNS["VSS"])) + LANDING // 2 + tech.nm(tech.rule("m4.2")) + INPUT_PAD // 2
+    space = tech.nm(tech.rule("m4.2"))
     pads = {}
     for net, track, sign in (("INP", inp, -1), ("INN", inn, 1)):
-        left, right = sign * offset - INPUT_PAD // 2, sign * offset + INPUT_PAD // 2
-        if track.left > left or track.right < right:
-            raise RuntimeError(f"the {net} pad at x = {sign * offset} misses its track {track}")
-        _via3(draw, db.Box(left, track.bottom, right, track.top))
-        pads[net] = draw.box("met4", left, bottom, right, edge)
+        pad = db.Box(sign * offset - INPUT_PAD // 2, bottom, sign * offset + INPUT_PAD // 2, edge)
+        if track.left > pad.left or track.right < pad.right:
+            raise RuntimeError(f"the {net} pad {pad} misses its track {track}")
+        for other, group in lines.items():
+            if any(pad.enlarged(space - 1, space - 1).overlaps(line) for line in group):
+                raise RuntimeError(f"the {net} pad {pad} is within m4.2 of the {other} column")
+        _via3(draw, db.Box(pad.left, track.bottom, pad.right, track.top))
+        pads[net] = draw.box("met4", pad.left, pad.bottom, pad.right, pad.top)
     return pads
 
 
@@ -287,7 +293,7 @@ def comparator(sizes: dict[str, Size] | None = None, name: str = "comparator") -
     well = merge_wells(draw, built, placed)
     tracks = _tracks(built, placed)
     lines = route_columns(draw, tracks)
-    pads = route_inputs(draw, tracks, cell.bbox().top)
+    pads = route_inputs(draw, tracks, lines, cell.bbox().top)
     pins = label(draw, lines, pads, tracks)
 
     box = cell.bbox()

@@ -164,10 +164,10 @@ def place(draw: Drawing, device: db.Cell, count: int) -> list[Terminals]:
 def widen_pads(draw: Drawing, fingers: list[Finger], terminals: list[Terminals], routes: Plan) -> None:
     """Widen every gate pad that no stub joins until it meets m1.6 on its own."""
     area = int(round(tech.rule("m1.6") * 1e6))
+    gates = list(dict.fromkeys(finger.gate for finger in fingers if not finger.dummy))
     for finger, spot in zip(fingers, terminals):
         if finger.dummy:
             continue
-        gates = list(dict.fromkeys(item.gate for item in fingers if not item.dummy))
         for pad in [spot.bottom if routes.bus(finger, gates).side == "up" else spot.top]:
             width = tech.snap_up(-(-area // pad.height()))
             width += width % (2 * tech.GRID_NM)
@@ -177,9 +177,12 @@ def widen_pads(draw: Drawing, fingers: list[Finger], terminals: list[Terminals],
 
 
 def _gate_side(finger: Finger, gates: list[str]) -> str:
-    """The first gate net's bus is above the row and the second's below. In a
-    row of one gate net, flipped fingers take a bus below, so that a row drawn
-    symmetric stays so."""
+    """The side of a finger's gate bus.
+
+    The first gate net's bus is above the row and the second's below. In a row
+    of one gate net, flipped fingers take a bus below, so that a row drawn
+    symmetric stays so.
+    """
     if len(gates) == 2:
         return "up" if finger.gate == gates[0] else "down"
     return "down" if finger.flipped else "up"
@@ -267,8 +270,8 @@ def _via(draw: Drawing, box: db.Box, layer: str) -> None:
 def _rise(draw: Drawing, x: int, start: db.Box, track: Track) -> None:
     """A met2 riser at x from a landing to its track, with via2 on the track.
 
-    The track's own met3 meets m3.6, so the via2 is drawn without a stack of
-    its own, which would be too small on its own.
+    A via2 stack of its own would fail m3.6, so only the cuts are drawn and the
+    track's met3 covers them.
     """
     left, right = x - VERTICAL // 2, x + VERTICAL // 2
     draw.box("met2", left, min(start.bottom, track.bottom), right, max(start.top, track.top))
@@ -424,7 +427,7 @@ def finger_row(name: str, model: str, width_um: float, length_um: float, fingers
     """A row of single-finger devices of one size inside the model's tap ring.
 
     The ends must be dummies. Every net runs on a met3 track across the whole
-    cell, and the ring's supply also on its own track.
+    cell, and the supply also on rails over the ring's top and bottom bands.
     """
     tech.cell_name(name)
     if model not in MODELS:
