@@ -102,7 +102,8 @@ def test_pmos_rows_lie_in_one_nwell_and_nmos_rows_outside_it(built):
     for name, finger, box in row_devices(built):
         row, _ = built.facts["rows"][name]
         if row.facts["device"].startswith("pfet"):
-            assert (db.Region(box.enlarged(180, 180)) - well).is_empty(), name
+            overlap = tech.nm(tech.rule("difftap.8"))
+            assert (db.Region(box.enlarged(overlap, overlap)) - well).is_empty(), name
         else:
             # diff/tap.9: n-diffusion keeps 0.34 um from any n-well
             assert (db.Region(box.enlarged(340, 340)) & well).is_empty(), name

@@ -146,8 +146,9 @@ def test_nwell_covers_the_pfets(built):
     well = region(cell, "nwell")
     print("nwell:", well.bbox(), "polygons", well.count())
     assert well.count() == 1
+    overlap = tech.nm(tech.rule("difftap.8"))
     for box in placed_fingers(cell):
-        assert (db.Region(box.enlarged(180, 180)) - well).is_empty()
+        assert (db.Region(box.enlarged(overlap, overlap)) - well).is_empty()
     assert region(built["input_pair"], "nwell").is_empty()
 
 

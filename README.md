@@ -117,7 +117,7 @@ The netlist gives each device once, with m set to its fingers (`XM1 DP INP TAIL 
 
 The comparator is an NMOS-input StrongARM latch whose outputs are precharged high while CLK is low, with a NAND of the outputs as VALID. OUTP stays high and OUTN falls when INP is above INN. Its seven rows are stacked in one column, centred on the cell's vertical axis and 0.38 um apart: input_pair at the top edge, the tail (MT, drawn upside down), latch_pair, the NAND pull-downs (M13, M14), the NAND pull-ups (M11, M12), latch_pair_p and the precharge pfets (M9, M7, M10, M8). The three PMOS rows share one n-well. Device sizes follow the comparator's device table and are a parameter (`SIZES` in hadtile/blocks/comparator.py). The devices of one row must share one width.
 
-Nets join the rows on met4 columns that drop a via3 onto each row's track of their net. The columns of DP and DN, and of OUTP and OUTN, are mirror images about the axis and equally long, with CLK and TAIL on the axis and VSS and VDD columns on both sides. In the extracted comparator DP and DN carry 20.70 and 20.68 fF, and OUTP and OUTN 25.46 and 24.78 fF, the difference being the NAND's own asymmetry (`signoff extract`, 2026-12-20).
+Nets join the rows on met4 columns that drop a via3 onto each row's track of their net. The columns of DP and DN, and of OUTP and OUTN, are mirror images about the axis and equally long, with CLK and TAIL on the axis and VSS and VDD columns on both sides. In the extracted comparator DP and DN carry 20.70 and 20.68 fF of wiring, and OUTP and OUTN 25.46 and 24.78 fF (`signoff extract`, 2026-12-20). The outputs differ in their coupling to VALID (0.82 and 0.19 fF), MID (0.12 and 0.70 fF) and VSS (4.46 and 3.83 fF), because the NAND's two inputs are not alike.
 
 | Port | Layer | Position | Function |
 |---|---|---|---|
