@@ -1,0 +1,157 @@
+"""Kickback bench"""
+
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from hadtile import sar
+from hadtile.comparator_bench import COMMON_MODES_V, LEVELS, comparator_nodes, instance, run, values
+from hadtile.sizing import DAC_NETLIST, LSB_V, VDD, VCM
+from hadtile.weights import TOP_OHMS
+
+# signoff gives a command the netlist of its own cell only. The dac's committed
+# extraction is read, because build/extracted/dac.spice is written by signoff
+# extract alone, which neither make nor make test runs.
+DAC = DAC_NETLIST
+
+RESET_FALL_PS = 500
+STROBE_PS = 1000
+EDGE_PS = 20
+# CLK stays high for 1 ns and the next strobe follows 4.5 ns after the first,
+# the bit cycle of the timing budget
+HIGH_PS = 1000
+CYCLE_PS = 4500
+READ_BEFORE_PS = 10
+STEP_PS = 10
+# Differential inputs, applied through the top nodes' bias resistors
+INPUTS_V = (1e-3, -1e-3)
+
+
+def dac_nodes() -> dict[str, str]:
+    nodes = {}
+    for side in sar.DAC:
+        nodes[side.top] = "inp" if side is sar.DAC[0] else "inn"
+        nodes[side.bridge] = side.bridge.lower()
+        for _, high, low in side.bits:
+            nodes[high] = high.lower()
+            if low:
+                nodes[low] = low.lower()
+    nodes.update({"VCM": "vcm", "RESET": "reset", "VSS": "0"})
+    return nodes
+
+
+def plates() -> list[str]:
+    """Bottom plates held at their tracking levels: H halves at VREF, the rest at VSS."""
+    lines = []
+    for side in sar.DAC:
+        for _, high, low in side.bits:
+            level = sar.VREF if low else 0.0
+            lines.append(f"Vk_{high.lower()} {high.lower()} 0 {level:g}")
+            if low:
+                lines.append(f"Vk_{low.lower()} {low.lower()} 0 0")
+    return lines
+
+
+def deck(header: Path, netlist: Path, dac: Path, extra: list[str] | None = None) -> str:
+    lines = ["* kickback bench: comparator on the extracted dac",
+             f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}",
+             f".include {Path(dac).resolve()}",
+             f"Vdd vdd 0 {VDD:g}",
+             f"Vvcm vcm 0 {VCM:g}",
+             f"Vreset reset 0 pwl(0 {VDD:g} {RESET_FALL_PS}p {VDD:g} {RESET_FALL_PS + EDGE_PS}p 0)",
+             f"Vclk clk 0 dc 0 pulse(0 {VDD:g} {STROBE_PS}p {EDGE_PS}p {EDGE_PS}p {HIGH_PS - EDGE_PS}p {CYCLE_PS}p)",
+             # the top nodes float on their bias resistors, which set their DC only
+             f"Vbp biasp 0 {COMMON_MODES_V[0]:g}",
+             f"Vbn biasn 0 {COMMON_MODES_V[0]:g}",
+             f"Rbp inp biasp {TOP_OHMS:g}",
+             f"Rbn inn biasn {TOP_OHMS:g}"]
+    lines += plates() + (extra or [])
+    lines += [instance(dac, "Xdac", dac_nodes()), instance(netlist, "Xc", comparator_nodes()),
+              ".control", "set num_threads=1"]
+    before = (STROBE_PS - READ_BEFORE_PS) // STEP_PS
+    after = (STROBE_PS + CYCLE_PS - READ_BEFORE_PS) // STEP_PS
+    decided = (STROBE_PS + HIGH_PS - READ_BEFORE_PS) // STEP_PS
+    for level, common_mode in enumerate(COMMON_MODES_V):
+        for sign, differential in enumerate(INPUTS_V):
+            key = f"{level}_{sign}"
+            lines += [f"alter Vbp dc = {common_mode + differential / 2:.9g}",
+                      f"alter Vbn dc = {common_mode - differential / 2:.9g}",
+                      f"tran {STEP_PS}p {STROBE_PS + CYCLE_PS + STEP_PS}p 0 {STEP_PS}p",
+                      "linearize v(inp) v(inn) v(outp) v(outn)",
+                      "let top = v(inp) - v(inn)",
+                      f"let kick = top[{after}] - top[{before}]",
+                      f"let peak = maximum(abs(top - top[{before}]))",
+                      f"let decided = v(outp)[{decided}] - v(outn)[{decided}]"]
+            lines += [f'echo "bench {name}_{key} $&{name}"' for name in ("kick", "peak", "decided")]
+            lines += ["destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def wanted() -> list[str]:
+    return [f"{kind}_{level}_{sign}" for level in range(len(COMMON_MODES_V)) for sign in range(len(INPUTS_V))
+            for kind in ("kick", "peak", "decided")]
+
+
+def largest(kicks: dict[str, float]) -> tuple[str, float]:
+    """The kick of largest magnitude, either sign."""
+    key = max(kicks, key=lambda name: abs(kicks[name]))
+    return key, kicks[key]
+
+
+def figures(found: dict[str, float]) -> dict[str, float]:
+    kicks = {}
+    for level, name in enumerate(LEVELS):
+        for sign, differential in enumerate(INPUTS_V):
+            key = f"{level}_{sign}"
+            if abs(found[f"decided_{key}"]) < VDD / 2:
+                raise ValueError(f"the strobe at the {name} common mode and {differential * 1e3:+g} mV "
+                                 f"did not decide: outputs {found[f'decided_{key}']:+.3f} V apart")
+            kicks[f"{name}_{'plus' if differential > 0 else 'minus'}"] = found[f"kick_{key}"]
+    _, worst = largest(kicks)
+    result = {"lsb_mv": LSB_V * 1e3}
+    for key, value in kicks.items():
+        result[f"kick_{key}_mv"] = value * 1e3
+    result["kick_peak_mv"] = max(found[key] for key in found if key.startswith("peak_")) * 1e3
+    result["kickback_lsb"] = abs(worst) / LSB_V
+    return result
+
+
+def measure(header: Path, netlist: Path, dac: Path, folder: Path) -> dict[str, float]:
+    text = run(deck(header, netlist, dac), folder, "kickback")
+    return figures(values(text, wanted()))
+
+
+def main(argv: list[str] | None = None) -> int:
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--dac", default=str(DAC), help=f"extracted dac netlist; default {DAC}")
+    arguments = parser.parse_args(argv)
+    for name in ("header", "netlist", "folder"):
+        if not getattr(arguments, name):
+            parser.error(f"no {name}: give --{name} or run under signoff")
+    for name in ("header", "netlist", "dac"):
+        if not Path(getattr(arguments, name)).is_file():
+            print(f"kickback: no {name} file {getattr(arguments, name)}", file=sys.stderr)
+            return 1
+
+    print(f"kickback: dac netlist {arguments.dac}", file=sys.stderr)
+    try:
+        result = measure(Path(arguments.header), Path(arguments.netlist), Path(arguments.dac), Path(arguments.folder))
+    except (ValueError, RuntimeError) as error:
+        print(f"kickback: {error}", file=sys.stderr)
+        return 1
+
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,375 @@
+"""Comparator and kickback benches"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import stats
+
+from hadtile import comparator_bench as bench
+from hadtile import kickback_bench, sizing
+from hadtile.sizing import LSB_V, VDD
+
+ROOT = Path(__file__).resolve().parent.parent
+STAND_IN = ROOT / "tests" / "cases" / "comparator.schematic.spice"
+# Mismatch sample whose offset lies near 10 mV at both common modes
+SEED = 3
+
+
+@pytest.fixture(scope="module")
+def headers(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("headers")
+    paths = {}
+    for name, lines in (("tt", bench.header_lines(sizing.TT)), ("seed", bench.header_lines(sizing.TT, SEED))):
+        paths[name] = folder / f"{name}.spice"
+        paths[name].write_text("\n".join(lines) + "\n")
+    return paths
+
+
+@pytest.fixture(scope="module")
+def tt_run(headers, tmp_path_factory):
+    print("comparator bench on the stand-in at tt")
+    return bench.measure(headers["tt"], STAND_IN, tmp_path_factory.mktemp("tt"))
+
+
+@pytest.fixture(scope="module")
+def seed_run(headers, tmp_path_factory):
+    print(f"comparator bench on the stand-in at tt, sample {SEED}")
+    return bench.measure(headers["seed"], STAND_IN, tmp_path_factory.mktemp("seed"))
+
+
+def printed(found: dict[str, float]) -> str:
+    return "".join(f"bench {name} {value:g}\n" for name, value in found.items())
+
+
+def some_values(**changes) -> dict[str, float]:
+    found = {"below_0": -1.8, "above_0": 1.8, "offset_0": 1e-3, "balance_0": 0.01, "noise_0": 2e-3,
+             "below_1": -1.8, "above_1": 1.8, "offset_1": 1.5e-3, "balance_1": -0.01, "noise_1": 3e-3}
+    found.update(changes)
+    return found
+
+
+# Reading ngspice's output
+
+def test_every_printed_figure_is_read():
+    text = "Note: simulation\n" + printed(some_values())
+    assert bench.values(text, bench.wanted()) == some_values()
+
+
+def test_a_missing_figure_fails():
+    found = some_values()
+    del found["offset_1"]
+    with pytest.raises(ValueError, match="printed no offset_1"):
+        bench.values(printed(found), bench.wanted())
+
+
+@pytest.mark.parametrize("value, match", [("nan", "not finite"), ("-inf", "not finite"),
+                                          ("1.0e-3x", "unreadable"), ("", "unreadable")])
+def test_a_garbled_figure_fails(value, match):
+    text = printed(some_values()).replace("bench noise_1 0.003", f"bench noise_1 {value}")
+    with pytest.raises(ValueError, match=match):
+        bench.values(text, bench.wanted())
+
+
+# Noise
+
+def test_noise_is_the_larger_of_the_two_in_both_orders():
+    first = bench.figures(some_values(noise_0=2e-3, noise_1=3e-3))
+    second = bench.figures(some_values(noise_0=3e-3, noise_1=2e-3))
+    for result in (first, second):
+        assert result["noise_lsb"] == pytest.approx(3e-3 / LSB_V)
+    assert first["noise_low_mv"] == pytest.approx(2.0)
+    assert second["noise_low_mv"] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("balance, refused", [(bench.BALANCE_V * 1.001, True), (-bench.BALANCE_V * 1.001, True),
+                                              (bench.BALANCE_V * 0.999, False), (VDD, True)])
+def test_a_latched_static_case_is_refused(balance, refused):
+    found = some_values(balance_1=balance)
+    if refused:
+        with pytest.raises(ValueError, match="high common mode is latched"):
+            bench.figures(found)
+    else:
+        bench.figures(found)
+
+
+def test_a_noise_that_is_not_positive_is_refused():
+    with pytest.raises(ValueError, match="not positive"):
+        bench.figures(some_values(noise_0=0.0))
+
+
+def test_noise_of_two_resistors_against_the_hand_figure(tmp_path):
+    # two 1 kOhm resistors in series with the outputs: sqrt(8 k T R) over the band
+    netlist = tmp_path / "resistors.spice"
+    netlist.write_text(".subckt comparator CLK INP INN OUTP OUTN VALID VDD VSS\n"
+                       "R1 INP OUTP 1k\nR2 INN OUTN 1k\nR3 CLK VSS 1meg\nR4 VALID VSS 1meg\nR5 VDD VSS 1meg\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text(f".option temp={sizing.TT.celsius:g}\n")
+    text = bench.run(bench.deck(header, netlist, offset=False), tmp_path, "resistors")
+    result = bench.noise_figures(bench.values(text, bench.wanted(offset=False)))
+    hand = math.sqrt(8 * sizing.BOLTZMANN * sizing.NOISE_KELVIN * 1e3 * (bench.NOISE_STOP_HZ - bench.NOISE_START_HZ))
+    print(f"noise {result['noise_low_mv']:.5f} mV, hand {hand * 1e3:.5f} mV")
+    assert result["noise_low_mv"] == pytest.approx(hand * 1e3, rel=0.01)
+    assert result["noise_lsb"] == pytest.approx(hand / LSB_V, rel=0.01)
+
+
+# Offset
+
+def test_offset_shift_is_absolute_in_both_orders():
+    for low, high in ((1e-3, 3e-3), (3e-3, 1e-3), (-3e-3, -1e-3), (-1e-3, -3e-3), (1e-3, -1e-3)):
+        result = bench.figures(some_values(offset_0=low, offset_1=high))
+        assert result["offset_shift_lsb"] == pytest.approx(abs(high - low) / LSB_V)
+        assert result["offset_low_mv"] == pytest.approx(low * 1e3)
+        assert result["offset_high_mv"] == pytest.approx(high * 1e3)
+
+
+@pytest.mark.parametrize("below, above, refused", [
+    (-VDD, -VDD, True), (VDD, VDD, True), (VDD, -VDD, True),
+    (-VDD, VDD / 2 * 0.999, True), (-VDD / 2 * 0.999, VDD, True),
+    (-VDD / 2 * 1.001, VDD / 2 * 1.001, False)])
+def test_the_ends_must_give_full_and_opposite_decisions(below, above, refused):
+    found = some_values(below_0=below, above_0=above)
+    if refused:
+        with pytest.raises(ValueError, match="does not bracket the offset at the low common mode"):
+            bench.figures(found)
+    else:
+        bench.figures(found)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("scale, refused", [(0.995, True), (1.005, False)])
+def test_bisection_with_the_offset_just_outside_and_just_inside_the_bracket(
+        headers, seed_run, tmp_path, monkeypatch, scale, refused):
+    # the larger offset of the sample sets the bracket; two halvings are enough to reach the check
+    largest = max(abs(seed_run["offset_low_mv"]), abs(seed_run["offset_high_mv"])) * 1e-3
+    monkeypatch.setattr(bench, "BRACKET_V", largest * scale)
+    monkeypatch.setattr(bench, "HALVINGS", 2)
+    print(f"bracket {largest * scale * 1e3:.4f} mV against an offset of {largest * 1e3:.4f} mV")
+    if refused:
+        with pytest.raises(ValueError, match="does not bracket the offset"):
+            bench.measure(headers["seed"], STAND_IN, tmp_path)
+    else:
+        bench.measure(headers["seed"], STAND_IN, tmp_path)
+
+
+# Second method: a slow ramp over the differential input, strobed once a nanosecond
+RAMP_PERIOD_PS = 1000
+RAMP_RISE_PS = 305
+RAMP_WIDTH_PS = 380
+RAMP_READ_PS = 700
+RAMP_FROM_V = 0.0
+RAMP_TO_V = 0.02
+RAMP_STROBES = 100
+
+
+def ramp_deck(header: Path, netlist: Path) -> str:
+    stop = RAMP_STROBES * RAMP_PERIOD_PS
+    lines = ["* comparator offset by a slow ramp",
+             f".include {header}", f".include {netlist}",
+             f"Vd vd 0 pwl(0 {RAMP_FROM_V:g} {stop}p {RAMP_TO_V:g})"]
+    lines += bench.inputs(bench.COMMON_MODES_V[0])
+    lines += [f"Vclk clk 0 dc 0 pulse(0 {VDD:g} {RAMP_RISE_PS}p {bench.EDGE_PS}p {bench.EDGE_PS}p "
+              f"{RAMP_WIDTH_PS}p {RAMP_PERIOD_PS}p)",
+              bench.instance(netlist, "Xc", bench.comparator_nodes()), ".control", "set num_threads=1"]
+    for level, common_mode in enumerate(bench.COMMON_MODES_V):
+        lines += [f"alter Vcm dc = {common_mode:g}", f"tran 10p {stop}p 0 40p",
+                  "linearize v(outp) v(outn)", "let out = v(outp) - v(outn)"]
+        for strobe in range(RAMP_STROBES):
+            lines += [f"let decision = out[{(strobe * RAMP_PERIOD_PS + RAMP_READ_PS) // 10}]",
+                      f'echo "bench ramp_{level}_{strobe} $&decision"']
+        lines += ["destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ramp_input(strobe: int) -> float:
+    """The ramp's value at the end of the strobe's rising edge."""
+    time = strobe * RAMP_PERIOD_PS + RAMP_RISE_PS + bench.EDGE_PS
+    return RAMP_FROM_V + (RAMP_TO_V - RAMP_FROM_V) * time / (RAMP_STROBES * RAMP_PERIOD_PS)
+
+
+@pytest.mark.ngspice
+def test_bisection_against_a_slow_ramp(headers, seed_run, tmp_path):
+    text = bench.run(ramp_deck(headers["seed"], STAND_IN), tmp_path, "ramp")
+    names = [f"ramp_{level}_{strobe}" for level in range(2) for strobe in range(RAMP_STROBES)]
+    found = bench.values(text, names)
+    step = (RAMP_TO_V - RAMP_FROM_V) / RAMP_STROBES
+    for level, name in enumerate(bench.LEVELS):
+        ones = [found[f"ramp_{level}_{strobe}"] > 0 for strobe in range(RAMP_STROBES)]
+        flips = [strobe for strobe in range(1, RAMP_STROBES) if ones[strobe] != ones[strobe - 1]]
+        assert len(flips) == 1 and not ones[0] and ones[-1], flips
+        ramp = (ramp_input(flips[0] - 1) + ramp_input(flips[0])) / 2
+        searched = seed_run[f"offset_{name}_mv"] * 1e-3
+        print(f"{name} common mode: ramp {ramp * 1e3:.3f} mV, bisection {searched * 1e3:.3f} mV")
+        # half a ramp step of quantisation and as much again for the ramp's slope
+        assert searched == pytest.approx(ramp, abs=step)
+        assert abs(searched) > 20 * step
+
+
+# Bench command
+
+def test_a_missing_netlist_fails(tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    code = bench.main(["--header", str(header), "--netlist", str(tmp_path / "none.spice"), "--folder", str(tmp_path)])
+    assert code != 0
+    assert "no netlist file" in capsys.readouterr().err
+
+
+def test_a_netlist_without_the_comparator_ports_is_refused(tmp_path, headers, capsys):
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text(STAND_IN.read_text().replace(" VALID VDD VSS", " VDD VSS", 1))
+    code = bench.main(["--header", str(headers["tt"]), "--netlist", str(netlist), "--folder", str(tmp_path)])
+    assert code != 0
+    assert "lacks the ports VALID" in capsys.readouterr().err
+
+
+def test_a_netlist_without_its_end_is_refused(tmp_path):
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text(STAND_IN.read_text().replace(".ends", ""))
+    with pytest.raises(ValueError, match="no .ends"):
+        bench.subcircuit(netlist)
+
+
+@pytest.mark.ngspice
+def test_an_unknown_device_fails_in_ngspice(tmp_path, headers, capsys):
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text(STAND_IN.read_text().replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_nokit", 1))
+    code = bench.main(["--header", str(headers["tt"]), "--netlist", str(netlist), "--folder", str(tmp_path)])
+    assert code != 0
+    assert "ngspice" in capsys.readouterr().err
+
+
+def test_ports_are_tied_by_name_in_any_order(tmp_path):
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text(".subckt comparator VSS OUTN INP VDD CLK VALID INN OUTP\n.ends\n")
+    assert bench.instance(netlist, "Xc", bench.comparator_nodes()) == "Xc 0 outn inp vdd clk valid inn outp comparator"
+
+
+def test_header_of_a_sample_turns_mismatch_on():
+    nominal, sample = bench.header_lines(sizing.TT), bench.header_lines(sizing.TT, 7)
+    assert ".param MC_MM_SWITCH=0" in nominal and ".param MC_MM_SWITCH=1" in sample
+    assert nominal[-1].endswith("seed=1") and sample[-1].endswith("seed=7")
+    for line in sample:
+        if line.startswith(".include"):
+            assert Path(line.split()[1]).is_file(), line
+    assert any("parameters_cap_high" in line for line in bench.header_lines(sizing.SS_COLD))
+
+
+def test_header_of_an_unknown_section_is_refused():
+    with pytest.raises(ValueError, match="no section nokit"):
+        bench.header_lines(sizing.Corner("nokit", "nokit", "nom", 27.0))
+
+
+@pytest.mark.ngspice
+def test_bench_figures_at_tt(tt_run):
+    print(" ".join(f"{key}={value:.4g}" for key, value in tt_run.items()))
+    assert set(tt_run) == {"lsb_mv", "noise_low_mv", "noise_high_mv", "noise_lsb", "offset_low_mv",
+                           "offset_high_mv", "offset_shift_lsb"}
+    assert tt_run["noise_lsb"] == pytest.approx(max(tt_run["noise_low_mv"], tt_run["noise_high_mv"]) / (LSB_V * 1e3))
+
+
+# S-curve
+
+def test_fit_recovers_a_known_gaussian():
+    levels = [-3e-3, -2e-3, -1e-3, 0.0, 1e-3, 2e-3, 3e-3]
+    strobes = 100000
+    ones = [int(round(strobes * stats.norm.cdf((level - 0.4e-3) / 1.5e-3))) for level in levels]
+    curve = bench.fit(bench.SCurve(levels, ones, strobes))
+    assert curve.mean_v == pytest.approx(0.4e-3, abs=1e-6)
+    assert curve.sigma_v == pytest.approx(1.5e-3, rel=1e-3)
+
+
+def test_fit_refuses_a_curve_without_a_transition():
+    with pytest.raises(ValueError, match="no transition"):
+        bench.fit(bench.SCurve([0.0, 1e-3], [10, 10], 10))
+    with pytest.raises(ValueError, match="no transition"):
+        bench.fit(bench.SCurve([0.0, 1e-3], [0, 0], 10))
+
+
+@pytest.mark.ngspice
+def test_scurve_sigma_against_the_noise_figure(headers, tt_run, tmp_path):
+    # ngspice's trnoise does not repeat from run to run, so the sigma scatters by about 8 %
+    level = max(range(len(bench.LEVELS)), key=lambda index: tt_run[f"noise_{bench.LEVELS[index]}_mv"])
+    name = bench.LEVELS[level]
+    noise_v = tt_run[f"noise_{name}_mv"] * 1e-3
+    curve = bench.scurve(headers["tt"], STAND_IN, tmp_path, bench.COMMON_MODES_V[level],
+                         tt_run[f"offset_{name}_mv"] * 1e-3, noise_v)
+    ratio = curve.sigma_v / noise_v
+    print(f"ones {curve.ones} of {curve.strobes}; S-curve sigma {curve.sigma_v * 1e3:.3f} mV, "
+          f"mean {curve.mean_v * 1e3:+.3f} mV; .noise {noise_v * 1e3:.3f} mV; ratio {ratio:.3f}")
+    assert abs(ratio - 1) < bench.SCURVE_TOLERANCE
+
+
+def test_trnoise_amplitude_covers_the_interpolation():
+    # the variance of (1 - u) a + u b over u in [0, 1) averages 2/3
+    phases = np.linspace(0, 1, 100001)
+    mean = float(np.mean((1 - phases) ** 2 + phases ** 2))
+    assert bench.trnoise_rms(1.0) == pytest.approx(1 / math.sqrt(mean), rel=1e-4)
+
+
+# Kickback
+
+def test_the_largest_kick_either_sign_in_both_orders():
+    assert kickback_bench.largest({"a": 1e-6, "b": -3e-6}) == ("b", -3e-6)
+    assert kickback_bench.largest({"b": -3e-6, "a": 1e-6}) == ("b", -3e-6)
+    assert kickback_bench.largest({"a": 3e-6, "b": -1e-6}) == ("a", 3e-6)
+
+
+def kicks(**changes) -> dict[str, float]:
+    found = {name: 0.0 for name in kickback_bench.wanted()}
+    for key in found:
+        if key.startswith("decided_"):
+            found[key] = VDD if key.endswith("_0") else -VDD
+    found.update(changes)
+    return found
+
+
+def test_kickback_is_the_largest_magnitude_in_lsb():
+    result = kickback_bench.figures(kicks(kick_0_0=1e-5, kick_1_1=-4e-5, peak_1_0=2e-3))
+    assert result["kickback_lsb"] == pytest.approx(4e-5 / LSB_V)
+    assert result["kick_high_minus_mv"] == pytest.approx(-0.04)
+    assert result["kick_peak_mv"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("decided, refused", [(VDD / 2 * 0.999, True), (VDD / 2 * 1.001, False)])
+def test_a_strobe_that_does_not_decide_is_refused(decided, refused):
+    found = kicks(decided_1_0=decided)
+    if refused:
+        with pytest.raises(ValueError, match="did not decide"):
+            kickback_bench.figures(found)
+    else:
+        kickback_bench.figures(found)
+
+
+def test_kickback_missing_dac_fails(tmp_path, headers, capsys):
+    code = kickback_bench.main(["--header", str(headers["tt"]), "--netlist", str(STAND_IN),
+                                "--folder", str(tmp_path), "--dac", str(tmp_path / "none.spice")])
+    assert code != 0
+    assert "no dac file" in capsys.readouterr().err
+
+
+@pytest.mark.ngspice
+def test_kickback_at_tt(headers, tmp_path):
+    result = kickback_bench.measure(headers["tt"], STAND_IN, kickback_bench.DAC, tmp_path)
+    print(" ".join(f"{key}={value:.4g}" for key, value in result.items()))
+    assert 0 <= result["kickback_lsb"] * LSB_V * 1e3 < result["kick_peak_mv"]
+
+
+@pytest.mark.ngspice
+def test_kickback_reads_an_injected_charge_against_the_hand_figure(headers, tmp_path):
+    # 1 fC into TOPP while CLK is low, against the MSB node's capacitance of the
+    # hand model; the comparator's own input adds a few fF that the model lacks
+    charge = 1e-15
+    injection = [f"Ik 0 inp pulse(0 1u 2500p 10p 10p 990p {100 * kickback_bench.CYCLE_PS}p)"]
+    result = kickback_bench.figures(kickback_bench.values(
+        kickback_bench.run(kickback_bench.deck(headers["tt"], STAND_IN, kickback_bench.DAC, injection),
+                           tmp_path, "kickback"), kickback_bench.wanted()))
+    sides = sizing.sides_in(kickback_bench.DAC)
+    drain = sizing.drain_capacitance(sizing.reset_switch(sides[0]), sizing.VCM)["total"]
+    hand = charge / sizing.msb_node_capacitance(sides[0], drain)
+    for key in ("kick_low_plus_mv", "kick_low_minus_mv", "kick_high_plus_mv", "kick_high_minus_mv"):
+        print(f"{key}: {result[key]:.4f} mV, hand {hand * 1e3:.4f} mV")
+        assert result[key] * 1e-3 == pytest.approx(hand, rel=0.1)
+    assert result["kickback_lsb"] == pytest.approx(hand / LSB_V, rel=0.1)
