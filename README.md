@@ -114,6 +114,58 @@ The header holds the models and corner (signoff's own, or `hadtile.sizing.corner
 
 Three planted faults test the bench: msb_unit_dropped (one unit of bit 64 taken out) fails row dnl, and bridge_large (a second bridge unit) fails rows dnl and inl, as the entries bridge_large_dnl and bridge_large_inl.
 
+### comparator
+
+The comparator bench measures the comparator at the lowest and the highest common mode of its decisions, 0.900 V and 0.957 V. The offset is found by bisection over the differential input, from -60 mV to +60 mV in 16 halvings, which leaves a bracket of 1.8 uV. Every step strobes the comparator once from its precharged operating point and reads the sign of OUTP - OUTN 1 ns after the CLK edge. Only the input sources change between steps (ngspice `alter`), so a mismatch sample stays the same through the run. The noise comes from .noise on a static case: CLK high, both inputs at the common mode, and the latch at its balance point, where a node set of VDD/2 on both outputs starts ngspice. The input-referred noise of the differential output is integrated from 100 kHz to 10 GHz (`NOISE_START_HZ`, `NOISE_STOP_HZ`). Below 100 kHz, about the length of one 256-sample record, noise acts as an offset within the record, and 10 GHz is the noise bandwidth of a 50 ps integration, the time that DP took to fall 0.5 V after the CLK edge on the stand-in at ss_cold.
+
+signoff runs it as the command bench `comparator` on the comparator's extracted netlist, at the five corners for the stretch row comparator_noise and at 30 mismatch samples of tt for row offset_shift. The bench exits non-zero when ngspice fails, a figure is missing or unreadable, an end of the bisection does not give a full decision of its own sign, or the static case has latched (outputs more than 0.1 V apart).
+
+| Figure | Printed as | Meaning |
+|---|---|---|
+| Offset | offset_low_mv, offset_high_mv | Differential input at which the decision changes, at 0.900 V and 0.957 V |
+| Offset shift | offset_shift_lsb | Difference of the two offsets, absolute |
+| Noise | noise_low_mv, noise_high_mv | Input-referred rms noise at each common mode |
+| Worst noise | noise_lsb | The larger of the two |
+| LSB | lsb_mv | 12.7 mV, the LSB of both figures above |
+
+Until the comparator is drawn, the benches run on tests/cases/comparator.schematic.spice, a netlist written from the comparator's interface table. Results of `python3 -m hadtile.comparator_bench` on that netlist on 2026-12-20:
+
+| Run | Offset at 0.900 V (mV) | Offset at 0.957 V (mV) | Shift (LSB) | Noise (LSB) |
+|---|---|---|---|---|
+| tt | -0.012 | +0.089 | 0.008 | 1.31 |
+| ss_cold | +0.070 | +0.151 | 0.006 | 2.24 |
+| ss_hot | -0.001 | +0.087 | 0.007 | 1.26 |
+| ff_cold | -0.056 | +0.054 | 0.009 | 1.33 |
+| ff_hot | -0.298 | -0.206 | 0.007 | 0.94 |
+| tt, seeds 1 to 30 | 9.6 rms, largest -25.3 (seed 18) | | 0.030 rms, largest 0.073 (seed 21) | 1.16 to 1.45 |
+
+The noise figures lie far above the 0.25 LSB of row comparator_noise, because this static case is not the comparator's integration phase. At the balance point with CLK high the input pair sits in triode with its drains at 28 mV, and the gain from the input to the differential output is only 0.09, so the latch's own noise dominates. Replace it with the static case of the comparator's hand sizing once that is written.
+
+The converter bench models the comparator's noise with a trnoise source at its input. trnoise draws a value every step (100 ps, because a 20 ps step stopped ngspice) and is linear in between, so at moments spread evenly over a step its variance is 2/3 of the amplitude squared. Size the amplitude with `trnoise_rms(noise)`, the noise figure times the square root of 3/2. tests/test_comparator_bench.py checks this on the stand-in at tt. It strobes the comparator 60 times at each of nine levels from -2 to +2 noise figures about the offset, with that source at the input, fits a Gaussian to the fraction of ones, and requires its sigma within 40 % of the .noise figure. Seven runs of 40 strobes at 0.957 V gave 0.76 to 0.92 of the figure, because the comparator's own integration averages the 100 ps steps a little further. Note that trnoise does not repeat from one ngspice run to the next, so the fitted sigma scatters by about 8 %.
+
+### kickback
+
+The kickback bench hangs the comparator on the top nodes of the extracted dac. The bottom plates are held at their tracking levels (H halves at VREF, the rest at VSS), the bridge nodes are reset to VCM and opened at 0.5 ns, and the top nodes float on 1 GOhm at a decision common mode with a differential input of +1 mV or -1 mV. CLK rises at 1 ns and stays high for 1 ns. The bench reads the differential top-node voltage 4.5 ns later, just before the next strobe of a bit cycle, less its value just before the first strobe. It runs at both decision common modes and both input signs and prints the largest change as kickback_lsb, for the stretch row kickback.
+
+signoff gives a command bench only the netlist of its own cell, so the bench reads the dac from tests/cases/dac.extracted.spice, which is committed with the layout and renewed by `make fixtures`. build/extracted/dac.spice is written only by `signoff extract`, which neither `make` nor `make test` runs. Give `--dac` to use another extraction.
+
+| Figure | Printed as | Meaning |
+|---|---|---|
+| Kickback | kickback_lsb | Largest differential top-node change left at the next strobe |
+| Each case | kick_low_plus_mv, kick_low_minus_mv, kick_high_plus_mv, kick_high_minus_mv | The change at each common mode and input sign |
+| Peak | kick_peak_mv | Largest differential excursion during the strobes |
+
+On the stand-in (`python3 -m hadtile.kickback_bench`, 2026-12-20) kickback_lsb is 0.0004 at tt, 0.0002 to 0.0006 at the five corners, and at most 0.0066 over seeds 1 to 30 of tt (seed 24). The peak during a decision is 3.0 to 4.9 mV, and the precharge takes almost all of it back. A charge of 1 fC put on TOPP between the strobes reads 5.43 mV, 4 % under the 5.65 mV of the hand model's 176.9 fF MSB node, which lacks the comparator's input capacitance.
+
+To run either bench yourself:
+
+```
+python3 -m hadtile.comparator_bench --header H.spice --netlist comparator.spice --folder build/comparator/tt
+python3 -m hadtile.kickback_bench --header H.spice --netlist comparator.spice --folder build/kickback/tt
+```
+
+The header can be signoff's own or the lines of `hadtile.comparator_bench.header_lines(corner, seed)`, which write the kit's library section out as plain includes and turn mismatch on for a seed. ngspice reads every section of sky130.lib.spice on a `.lib` line, which takes about 10 s, against under 1 s for the includes. The bisection deck gave the same offset at seed 3 with both. Until `comparator` is in the library, `signoff sim` refuses both benches, and `signoff run` reports row offset_shift as an error under its pending row.
+
 ## Setting up
 
 You need the machine's EDA tools (Magic 8.3, KLayout 0.30, ngspice 45, netgen, xschem 3.4) with the sky130A kit under `$PDK_ROOT`, Python 3.11, and the `signoff` command. The project needs signoff and does not contain it. Install the Python packages with:
