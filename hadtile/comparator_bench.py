@@ -14,6 +14,8 @@ from pathlib import Path
 from hadtile import kit
 from hadtile.sizing import LSB_V, VDD, Corner
 
+CELL = "comparator"
+
 # Lowest and highest common mode of the decisions under split-capacitor switching
 COMMON_MODES_V = (0.900, 0.957)
 LEVELS = ("low", "high")
@@ -44,8 +46,8 @@ OUTPUT = re.compile(r"^bench (\S+) (\S*)\s*$", re.M)
 
 # Netlist
 
-def subcircuit(path: Path) -> tuple[str, list[str]]:
-    """Name and ports of the first subcircuit in a netlist."""
+def subcircuit(path: Path, cell: str) -> list[str]:
+    """Ports of one subcircuit of a netlist."""
     lines: list[str] = []
     for line in Path(path).read_text().splitlines():
         if line.startswith("+") and lines:
@@ -54,18 +56,18 @@ def subcircuit(path: Path) -> tuple[str, list[str]]:
             lines.append(line)
     heads = [line.split() for line in lines if line.split()]
     for words in heads:
-        if words[0].lower() == ".subckt":
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
             if len(words) < 3:
-                raise ValueError(f"{path}: garbled .subckt line: {' '.join(words)}")
+                raise ValueError(f"{path}: {cell} has no ports")
             if not any(other[0].lower() == ".ends" for other in heads):
                 raise ValueError(f"{path}: no .ends")
-            return words[1], [word for word in words[2:] if "=" not in word]
-    raise ValueError(f"{path}: no subcircuit")
+            return [word for word in words[2:] if "=" not in word]
+    raise ValueError(f"{path}: no subcircuit {cell}")
 
 
-def instance(path: Path, name: str, nodes: dict[str, str]) -> str:
-    """One instance of the netlist's subcircuit, its ports tied by name."""
-    cell, ports = subcircuit(path)
+def instance(path: Path, cell: str, name: str, nodes: dict[str, str]) -> str:
+    """One instance of a subcircuit, its ports tied by name."""
+    ports = subcircuit(path, cell)
     missing = [port for port in nodes if port not in ports]
     if missing:
         raise ValueError(f"{cell} lacks the ports {', '.join(missing)}")
@@ -137,7 +139,7 @@ def deck(header: Path, netlist: Path, offset: bool = True) -> str:
              "Vd vd 0 dc 0 ac 1"]
     lines += inputs(COMMON_MODES_V[0])
     lines += [f"Vclk clk 0 dc 0 pulse(0 {VDD:g} {STROBE_PS}p {EDGE_PS}p {EDGE_PS}p 10n 20n)",
-              instance(netlist, "Xc", comparator_nodes()),
+              instance(netlist, CELL, "Xc", comparator_nodes()),
               # start the static case's Newton iteration at the balance point, away from both latched states
               f".nodeset v(outp)={VDD / 2:g} v(outn)={VDD / 2:g}",
               ".control", "set num_threads=1"]
@@ -286,7 +288,7 @@ def scurve_deck(header: Path, netlist: Path, common_mode: float, levels_v: list[
     lines += inputs(common_mode)
     lines += [f"Vclk clk 0 dc 0 pulse(0 {VDD:g} {SCURVE_RISE_PS}p {EDGE_PS}p {EDGE_PS}p "
               f"{SCURVE_WIDTH_PS}p {SCURVE_PERIOD_PS}p)",
-              instance(netlist, "Xc", comparator_nodes()),
+              instance(netlist, CELL, "Xc", comparator_nodes()),
               ".control", "set num_threads=1",
               f"tran {SCURVE_GRID_PS}p {stop}p 0 {SCURVE_MAX_STEP_PS}p",
               "linearize v(outp) v(outn)",

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from hadtile import sar
-from hadtile.comparator_bench import COMMON_MODES_V, LEVELS, comparator_nodes, instance, run, values
+from hadtile.comparator_bench import CELL, COMMON_MODES_V, LEVELS, comparator_nodes, instance, run, values
 from hadtile.sizing import DAC_NETLIST, LSB_V, VDD, VCM
 from hadtile.weights import TOP_OHMS
 
@@ -70,7 +70,7 @@ def deck(header: Path, netlist: Path, dac: Path, extra: list[str] | None = None)
              f"Rbp inp biasp {TOP_OHMS:g}",
              f"Rbn inn biasn {TOP_OHMS:g}"]
     lines += plates() + (extra or [])
-    lines += [instance(dac, "Xdac", dac_nodes()), instance(netlist, "Xc", comparator_nodes()),
+    lines += [instance(dac, "dac", "Xdac", dac_nodes()), instance(netlist, CELL, "Xc", comparator_nodes()),
               ".control", "set num_threads=1"]
     before = (STROBE_PS - READ_BEFORE_PS) // STEP_PS
     after = (STROBE_PS + CYCLE_PS - READ_BEFORE_PS) // STEP_PS

@@ -171,7 +171,7 @@ def ramp_deck(header: Path, netlist: Path) -> str:
     lines += bench.inputs(bench.COMMON_MODES_V[0])
     lines += [f"Vclk clk 0 dc 0 pulse(0 {VDD:g} {RAMP_RISE_PS}p {bench.EDGE_PS}p {bench.EDGE_PS}p "
               f"{RAMP_WIDTH_PS}p {RAMP_PERIOD_PS}p)",
-              bench.instance(netlist, "Xc", bench.comparator_nodes()), ".control", "set num_threads=1"]
+              bench.instance(netlist, bench.CELL, "Xc", bench.comparator_nodes()), ".control", "set num_threads=1"]
     for level, common_mode in enumerate(bench.COMMON_MODES_V):
         lines += [f"alter Vcm dc = {common_mode:g}", f"tran 10p {stop}p 0 40p",
                   "linearize v(outp) v(outn)", "let out = v(outp) - v(outn)"]
@@ -229,7 +229,14 @@ def test_a_netlist_without_its_end_is_refused(tmp_path):
     netlist = tmp_path / "comparator.spice"
     netlist.write_text(STAND_IN.read_text().replace(".ends", ""))
     with pytest.raises(ValueError, match="no .ends"):
-        bench.subcircuit(netlist)
+        bench.subcircuit(netlist, bench.CELL)
+
+
+def test_a_netlist_of_another_cell_is_refused(tmp_path):
+    netlist = tmp_path / "comparator.spice"
+    netlist.write_text(STAND_IN.read_text().replace(".subckt comparator", ".subckt other"))
+    with pytest.raises(ValueError, match="no subcircuit comparator"):
+        bench.subcircuit(netlist, bench.CELL)
 
 
 @pytest.mark.ngspice
@@ -244,7 +251,7 @@ def test_an_unknown_device_fails_in_ngspice(tmp_path, headers, capsys):
 def test_ports_are_tied_by_name_in_any_order(tmp_path):
     netlist = tmp_path / "comparator.spice"
     netlist.write_text(".subckt comparator VSS OUTN INP VDD CLK VALID INN OUTP\n.ends\n")
-    assert bench.instance(netlist, "Xc", bench.comparator_nodes()) == "Xc 0 outn inp vdd clk valid inn outp comparator"
+    assert bench.instance(netlist, bench.CELL, "Xc", bench.comparator_nodes()) == "Xc 0 outn inp vdd clk valid inn outp comparator"
 
 
 def test_header_of_a_sample_turns_mismatch_on():
@@ -290,7 +297,7 @@ def test_fit_refuses_a_curve_without_a_transition():
 
 @pytest.mark.ngspice
 def test_scurve_sigma_against_the_noise_figure(headers, tt_run, tmp_path):
-    # ngspice's trnoise does not repeat from run to run, so the sigma scatters by about 8 %
+    # ngspice's trnoise does not repeat from run to run, so the sigma scatters by about 6 %
     level = max(range(len(bench.LEVELS)), key=lambda index: tt_run[f"noise_{bench.LEVELS[index]}_mv"])
     name = bench.LEVELS[level]
     noise_v = tt_run[f"noise_{name}_mv"] * 1e-3

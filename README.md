@@ -141,7 +141,7 @@ Until the comparator is drawn, the benches run on tests/cases/comparator.schemat
 
 The noise figures lie far above the 0.25 LSB of row comparator_noise, because this static case is not the comparator's integration phase. At the balance point with CLK high the input pair sits in triode with its drains at 28 mV, and the gain from the input to the differential output is only 0.09, so the latch's own noise dominates. Replace it with the static case of the comparator's hand sizing once that is written.
 
-The converter bench models the comparator's noise with a trnoise source at its input. trnoise draws a value every step (100 ps, because a 20 ps step stopped ngspice) and is linear in between, so at moments spread evenly over a step its variance is 2/3 of the amplitude squared. Size the amplitude with `trnoise_rms(noise)`, the noise figure times the square root of 3/2. tests/test_comparator_bench.py checks this on the stand-in at tt. It strobes the comparator 60 times at each of nine levels from -2 to +2 noise figures about the offset, with that source at the input, fits a Gaussian to the fraction of ones, and requires its sigma within 40 % of the .noise figure. Seven runs of 40 strobes at 0.957 V gave 0.76 to 0.92 of the figure, because the comparator's own integration averages the 100 ps steps a little further. Note that trnoise does not repeat from one ngspice run to the next, so the fitted sigma scatters by about 8 %.
+The converter bench models the comparator's noise with a trnoise source at its input. trnoise draws a value every step (100 ps, because a 20 ps step stopped ngspice) and is linear in between, so at moments spread evenly over a step its variance is 2/3 of the amplitude squared. Size the amplitude with `trnoise_rms(noise)`, the noise figure times the square root of 3/2. tests/test_comparator_bench.py checks this on the stand-in at tt. It strobes the comparator 60 times at each of nine levels from -2 to +2 noise figures about the offset, with that source at the input, fits a Gaussian to the fraction of ones, and requires its sigma within 40 % of the .noise figure. Eight runs at 0.957 V gave 0.75 to 0.90 of the figure, 0.85 on average, because the comparator's own integration averages the 100 ps steps a little further. Note that trnoise does not repeat from one ngspice run to the next, so the fitted sigma scatters by about 6 %.
 
 ### kickback
 
