@@ -47,3 +47,10 @@ weights: cells
 
 clean:
 	rm -rf build
+
+# Schematic netlists written by xschem into build/netlist/
+.PHONY: schematics
+all: schematics
+
+schematics:
+	$(PYTHON) -m hadtile.schematics

@@ -1,0 +1,40 @@
+v {xschem version=3.4.7 file_version=1.2
+}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -60 -60 60 -60 {}
+L 4 -60 60 60 60 {}
+L 4 -60 -60 -60 60 {}
+L 4 60 -60 60 60 {}
+L 4 -80 -40 -60 -40 {}
+L 4 -80 0 -60 0 {}
+L 4 -80 40 -60 40 {}
+L 4 60 -40 80 -40 {}
+L 4 60 0 80 0 {}
+L 4 60 40 80 40 {}
+L 4 0 -80 0 -60 {}
+L 4 0 60 0 80 {}
+B 5 -82.5 -42.5 -77.5 -37.5 {name=CLK dir=in}
+B 5 -82.5 -2.5 -77.5 2.5 {name=INP dir=in}
+B 5 -82.5 37.5 -77.5 42.5 {name=INN dir=in}
+B 5 77.5 -42.5 82.5 -37.5 {name=OUTP dir=out}
+B 5 77.5 -2.5 82.5 2.5 {name=OUTN dir=out}
+B 5 77.5 37.5 82.5 42.5 {name=VALID dir=out}
+B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
+B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
+T {@symname} -45 -7 0 0 0.25 0.25 {}
+T {@name} 65 -80 0 0 0.2 0.2 {}
+T {CLK} -55 -47 0 0 0.2 0.2 {}
+T {INP} -55 -7 0 0 0.2 0.2 {}
+T {INN} -55 33 0 0 0.2 0.2 {}
+T {OUTP} 55 -47 0 1 0.2 0.2 {}
+T {OUTN} 55 -7 0 1 0.2 0.2 {}
+T {VALID} 55 33 0 1 0.2 0.2 {}
+T {VDD} 5 -57 0 0 0.2 0.2 {}
+T {VSS} 5 45 0 0 0.2 0.2 {}
