@@ -49,8 +49,12 @@ clean:
 	rm -rf build
 
 # Schematic netlists written by xschem into build/netlist/
-.PHONY: schematics
+.PHONY: schematics comparator-sizing
 all: schematics
 
 schematics:
 	$(PYTHON) -m hadtile.schematics
+
+# Hand sizing of the comparator, rewrites doc/comparator_sizing.md (about 25 s)
+comparator-sizing: schematics
+	$(PYTHON) -m hadtile.comparator_sizing

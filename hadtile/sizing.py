@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
+from typing import Callable
 from pathlib import Path
 
 import klayout.db as db
@@ -134,12 +135,13 @@ def corner_header(corner: Corner) -> list[str]:
     return lines
 
 
-def run_ngspice(name: str, corner: Corner, benches: list[Bench]) -> dict[str, float]:
+def run_ngspice(name: str, corner: Corner, benches: list[Bench],
+                header: Callable[[Corner], list[str]] = corner_header) -> dict[str, float]:
     """One ngspice run of several benches; each prints RESULT lines that are read back."""
     BUILD.mkdir(parents=True, exist_ok=True)
     deck = BUILD / f"{name}.cir"
     lines = [f"* {name}: {', '.join(bench.name for bench in benches)} at {corner.name}"]
-    lines += corner_header(corner)
+    lines += header(corner)
     for bench in benches:
         lines += [f"* {bench.name}"] + bench.netlist
     lines += [".control", "set num_threads=1"]
@@ -150,7 +152,7 @@ def run_ngspice(name: str, corner: Corner, benches: list[Bench]) -> dict[str, fl
 
     print(f"ngspice {name} at {corner.name}: {', '.join(bench.name for bench in benches)}", flush=True)
     # ngspice leaves model-check files in its working folder
-    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, timeout=900, cwd=BUILD)
+    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=BUILD)
     log = BUILD / f"{name}.log"
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
