@@ -75,7 +75,11 @@ is marked "not built yet" is on the pending list that CI prints.
        sizing report computes the conversion time at ss with the tail at half
        width. If the timing bench does not catch the fault, it stays on the
        open list with its measured shift, for the reason given here.
-     - Not built yet (sizing report, timing bench, fault tail_half_width).
+     - The report Comparator sizing (``make comparator-sizing``): at ss and
+       -20 C the half-width tail adds 0.12 ns a decision, and the
+       conversion goes from 34.6 to 35.6 ns against 45 ns, so the
+       conversion time cannot catch the fault. Not built yet (timing
+       bench, fault tail_half_width).
    * - 4
      - medium
      - In the bootstrapped switch's discharge stack the middle node floats

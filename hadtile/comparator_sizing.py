@@ -473,6 +473,19 @@ def static_bench(tag: str, vcm: float) -> Bench:
     return Bench(f"integration at VCM {vcm:g} V", netlist, control, keys)
 
 
+def balanced_bench(tag: str, vcm: float) -> Bench:
+    """CLK high and both inputs at vcm with nothing held: the DC point is the latch's balanced point."""
+    netlist = supplies(tag, vcm) + [f"V{tag}clk {tag}clk 0 {VDD:g}", f"V{tag}d {tag}d 0 dc 0 ac 1"]
+    netlist += differential(tag, f"{tag}d") + [comparator(tag)]
+    values = {"vds": inner(tag, "M1", "vds"), "gm": inner(tag, "M1", "gm")}
+    control = []
+    for key, vector in values.items():
+        control += [f"let {tag}_{key} = {vector}", result_line(f"{tag}_{key}", f"{tag}_{key}")]
+    control += [f"noise v({tag}outp, {tag}outn) V{tag}d dec 20 1k $noise_band",
+                result_line(f"{tag}_noise", "inoise_total")]
+    return Bench(f"balanced latch at VCM {vcm:g} V", netlist, control, [f"{tag}_vds", f"{tag}_gm", f"{tag}_noise"])
+
+
 def latch_threshold_bench(tag: str = "vt") -> Bench:
     """M3 alone with gate and drain at VDD and its source at VDD/2, near where it starts to conduct."""
     latch = device("M3")
@@ -735,7 +748,7 @@ def static_run(*, path: Path = NETLIST) -> dict[str, float]:
     band = typical_run(path=path)["tt_band"]
     benches = [schematic(path=path), static_bench("slo", VCM_LOW), static_bench("shi", VCM_HIGH),
                Bench("noise band", [], [f"set noise_band = {band:.6e}"], []),
-               noise_bench("slo", VCM_LOW), noise_bench("shi", VCM_HIGH)]
+               noise_bench("slo", VCM_LOW), noise_bench("shi", VCM_HIGH), balanced_bench("sba", VCM_LOW)]
     return run("comparator_static", TT, benches)
 
 
@@ -918,6 +931,7 @@ def noise_figures(path: Path) -> dict:
     return {"drop": drop, "capacitance": capacitance, "cp": cp,
             "time_hand": integration_time(cp, drop, low["id"]), "time_sim": typical["tt_integration"],
             "band": typical["tt_band"], "rows": rows, "amplitude": amplitude, "strobes": strobes, "ones": ones,
+            "balanced": {key: static[f"sba_{key}"] for key in ("vds", "gm", "noise")},
             "scurve": scurve_sigma((amplitude, -amplitude), ones, strobes)}
 
 
@@ -1075,8 +1089,10 @@ def noise_section(found: dict) -> list[str]:
             "its drains, and nothing else on them does. The inductors set the DC point and are open across the "
             "band, so they add no noise. The output is V(DP) - V(DN), referred to a differential input source "
             "and integrated from 1 kHz to 1/(2T), with T the simulated integration time. The balanced point of "
-            "the whole latch with CLK high is no model of the decision, because the input pair sits in triode "
-            "there and its input-referred noise is ten times larger.", ""] + sizing.table(
+            "the whole latch, with CLK high and nothing held, is no model of the decision: the input pair sits "
+            f"in triode there (Vds {noise['balanced']['vds'] * 1e3:.0f} mV, gm {noise['balanced']['gm'] * 1e3:.2f} mS), "
+            f"and .noise of V(OUTP) - V(OUTN) over the same band gives {mV(noise['balanced']['noise'], 2)} mV "
+            "in the same run.", ""] + sizing.table(
         ["Figure", "Value (mV rms)", "Source"], figures) + [
         f"The .noise figure is the design value. It lies above the hand figure because the kit's model gives "
         f"the input devices a white noise of gamma = {low['gamma']:.2f} at the band edge, and flicker noise adds "

@@ -292,6 +292,10 @@ def test_noise_hand_against_noise_analysis(found):
         # the kit's excess channel noise and flicker noise put .noise 10 to 20 % above the hand figure
         assert row["hand"]["total"] == pytest.approx(row["noise"], rel=0.3)
         assert row["noise"] < sizing.NOISE_TARGET_V
+    balanced = found["noise"]["balanced"]
+    print(f"balanced latch: Vds of M1 {balanced['vds'] * 1e3:.1f} mV, .noise {balanced['noise'] * 1e3:.2f} mV")
+    # at the balanced point the input pair is in triode, far from the decision's bias
+    assert balanced["vds"] < 0.1 and balanced["noise"] > 5 * found["noise"]["rows"][sizing.VCM_LOW]["noise"]
 
 
 @pytest.mark.ngspice
@@ -319,8 +323,8 @@ def test_latch_weight_against_probe(found):
         print(f"VCM {vcm}: weight of M3 hand {hand:.4f}, probe {simulated:.4f}")
         assert hand == pytest.approx(simulated, rel=0.15)
     assert abs(offset["simulated"]["M1"][0]) == pytest.approx(1.0, abs=0.01)
-    # the sense: a higher threshold of M1 needs a higher INP
-    assert offset["simulated"]["M1"][0] < 0
+    # a source that lifts M1's gate acts as a lower threshold of M1, so the comparator trips at a lower INP
+    assert offset["simulated"]["M1"][0] < 0 and offset["simulated"]["M3"][0] < 0
 
 
 @pytest.mark.ngspice

@@ -155,3 +155,44 @@ make test
 The fault mim_spacing_cut (tests/faults/mim_spacing_cut.patch) cuts the row pitch of every MiM grid so that the capm spacing falls to 1.0 um. Signoff plants it in a copy, and drc must fail on the dac. The weights bench's three faults are described under Benches.
 
 The plan's review findings and what covers each are in doc/design_review.rst, and the time of each CI step is in doc/ci_time.md. The hand sizing of the capacitor DAC, each figure with the simulation that checks it, is in the report Capacitor DAC sizing, which `make sizing` writes. Rerun it after every change to the array, and commit the report with the change. The tests marked ngspice in tests/test_sizing.py run in CI like every other test.
+
+## Comparator
+
+The comparator is an NMOS-input StrongARM latch with its outputs precharged high and a NAND of the outputs as its valid signal. It is drawn in xschem/comparator.sch with the kit's nfet_01v8 and pfet_01v8 symbols, and `make` writes its netlist, build/netlist/comparator.spice, with xschem in batch (hadtile/schematics.py). The port order comes from xschem/comparator.sym.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | Low precharges the latch, the rising edge starts a decision |
+| INP, INN | input | DAC top nodes |
+| OUTP, OUTN | output | Both high while CLK is low. OUTN falls when INP is above INN, OUTP when it is below |
+| VALID | output | NAND of OUTP and OUTN, rises once the decision is made |
+| VDD, VSS | supply | 1.8 V and ground, also the wells' and substrate's ties |
+
+Every device has L = 0.15 um and is drawn as single-finger devices in parallel. The schematic gives each device as one instance with mult set to its finger count, so the netlist carries m = fingers, and the kit's mismatch model scales with mult as it does for separate fingers. Matched pairs are placed common-centroid with a dummy finger at each end, and the schematic holds no dummy.
+
+| Device | Type | Fingers x W (um) | D | G | S | B | Role |
+|---|---|---|---|---|---|---|---|
+| MT | nfet | 2 x 2 | TAIL | CLK | VSS | VSS | tail |
+| M1, M2 | nfet | 4 x 2 | DP, DN | INP, INN | TAIL | VSS | input pair |
+| M3, M4 | nfet | 2 x 2 | OUTN, OUTP | OUTP, OUTN | DP, DN | VSS | NMOS latch |
+| M5, M6 | pfet | 2 x 1 | OUTN, OUTP | OUTP, OUTN | VDD | VDD | PMOS latch |
+| M7, M8 | pfet | 1 x 1 | OUTN, OUTP | CLK | VDD | VDD | output precharge |
+| M9, M10 | pfet | 1 x 1 | DP, DN | CLK | VDD | VDD | input-pair drain precharge |
+| M11, M12 | pfet | 1 x 1 | VALID | OUTP, OUTN | VDD | VDD | NAND pull-up |
+| M13 | nfet | 1 x 1 | VALID | OUTP | MID | VSS | NAND pull-down |
+| M14 | nfet | 1 x 1 | MID | OUTN | VSS | VSS | NAND pull-down |
+
+The hand sizing is code in hadtile/comparator_sizing.py, and `make comparator-sizing` (or `python3 -m hadtile.comparator_sizing`) reruns it and rewrites the report Comparator sizing (doc/comparator_sizing.md), which sets each hand figure beside its ngspice run. Rerun it after every change to the schematic, and commit the report with the change. The figures below are from that report as committed. The NMOS latch is 2 x 2 um rather than 2 x 1 um because its threshold difference makes nearly all of the offset shift, and the narrow fingers gave 0.39 mV of shift sigma.
+
+| Figure | Value | Run |
+|---|---|---|
+| Input-referred noise, .noise of the static case at 0.9 V | 0.553 mV (0.043 LSB), hand 0.463 mV | comparator_static, tt |
+| Offset sigma at 0.9 V | 7.74 mV, hand 8.01 mV | comparator_mm, 30 samples of tt_mm |
+| Offset shift from 0.9 V to 0.957 V, sigma | 0.264 mV, Pelgrom estimate 0.218 mV | comparator_mm and comparator_probe |
+| Largest offset shift of 30 samples | 0.713 mV (0.056 LSB), limit 0.1 LSB | comparator_mm |
+| Decision at 0.5 LSB, ss_cold and ss_hot | 0.441 ns and 0.369 ns | comparator_ss_cold, comparator_ss_hot |
+| Conversion at ss_cold, tail at full and at half width | 34.62 ns and 35.55 ns, limit 45 ns | plan's timing with the decisions above |
+| Energy a decision at tt | 180 fJ (28.8 uW at 20 MS/s), hand 148 fJ | comparator_tt |
+| Kickback left at the next strobe | 0.05 uV | comparator_tt |
+
+One LSB is 12.83 mV, the weights bench's figure at tt. The half-width tail adds less than 1 ns to a conversion at ss, so the conversion time cannot catch the tail_half_width fault, and the design is not slowed down to catch it (design review row 3). The NAND loads OUTP through the upper device of its stack and OUTN through the lower one, which gives the comparator a threshold of -0.17 mV without mismatch and 0.08 mV of the shift.

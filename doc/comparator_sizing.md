@@ -37,7 +37,7 @@ The decision is taken while the input pair integrates its drain current on Cp, u
 | Integration time T = Cp dV1 / Id | 40.3 ps | hand |
 | Integration time, DP falling from 0.1 dV1 to dV1 | 46.2 ps (+15 %) | comparator_tt (tt, 26.85 C) |
 
-The static case for .noise is the start of the integration: CLK high, both inputs at the common mode, and DP, DN, OUTP and OUTN held at VDD through 1 MH inductors. The input pair conducts into its drains, and nothing else on them does. The inductors set the DC point and are open across the band, so they add no noise. The output is V(DP) - V(DN), referred to a differential input source and integrated from 1 kHz to 1/(2T), with T the simulated integration time. The balanced point of the whole latch with CLK high is no model of the decision, because the input pair sits in triode there and its input-referred noise is ten times larger.
+The static case for .noise is the start of the integration: CLK high, both inputs at the common mode, and DP, DN, OUTP and OUTN held at VDD through 1 MH inductors. The input pair conducts into its drains, and nothing else on them does. The inductors set the DC point and are open across the band, so they add no noise. The output is V(DP) - V(DN), referred to a differential input source and integrated from 1 kHz to 1/(2T), with T the simulated integration time. The balanced point of the whole latch, with CLK high and nothing held, is no model of the decision: the input pair sits in triode there (Vds 20 mV, gm 0.27 mS), and .noise of V(OUTP) - V(OUTN) over the same band gives 6.23 mV in the same run.
 
 | Figure | Value (mV rms) | Source |
 |---|---|---|
@@ -49,11 +49,11 @@ The static case for .noise is the start of the integration: CLK high, both input
 | kT/C of DP and DN through the gain (gm/Id) dV1, at 0.957 V | 0.115 | hand |
 | Total at 0.957 V | 0.490 (0.038 LSB) | hand |
 | .noise of the static case at 0.957 V, 1 kHz to 10.81 GHz | 0.529 (0.041 LSB, +8 %) | comparator_static (tt, 26.85 C) |
-| S-curve with trnoise of 0.553 mV | 0.566 (+2 % against the .noise figure) | comparator_scurve (tt, 26.85 C) |
+| S-curve with trnoise of 0.553 mV | 0.502 (-9 % against the .noise figure) | comparator_scurve (tt, 26.85 C) |
 
 The .noise figure is the design value. It lies above the hand figure because the kit's model gives the input devices a white noise of gamma = 1.26 at the band edge, and flicker noise adds about 0.288 mV rms from 1 kHz up. It is 0.043 LSB, against the design target of 1.6 mV and the stretch goal of 0.25 LSB.
 
-ngspice adds no device noise to a transient, so the S-curve checks the trnoise source that the converter bench will use. Two copies of the comparator decide at plus and minus the .noise figure over 120 strobes each (108 and 30 high), with trnoise of that amplitude on each input, and the inverse normal of both shares gives the sigma. The noise steps once a strobe period (1 ns) and every strobe falls 50 ps before a step, so each decision sees one sample at its full amplitude. Where strobes fall anywhere within a step, as in an asynchronous converter, a decision sees (1 - a) n1 + a n2, whose variance averages 2/3 of the amplitude squared, so raise the amplitude there by sqrt(3/2) or keep the strobes on the step grid.
+ngspice adds no device noise to a transient, so the S-curve checks the trnoise source that the converter bench will use. Two copies of the comparator decide at plus and minus the .noise figure over 120 strobes each (109 and 23 high), with trnoise of that amplitude on each input, and the inverse normal of both shares gives the sigma. The noise steps once a strobe period (1 ns) and every strobe falls 50 ps before a step, so each decision sees one sample at its full amplitude. Where strobes fall anywhere within a step, as in an asynchronous converter, a decision sees (1 - a) n1 + a n2, whose variance averages 2/3 of the amplitude squared, so raise the amplitude there by sqrt(3/2) or keep the strobes on the step grid.
 
 ## Offset
 
