@@ -968,6 +968,11 @@ def offset_figures(path: Path, noise: dict) -> dict:
             "resolution": MISMATCH_SEARCH.resolution()}
 
 
+def slowest_corner(rows: dict[str, dict]) -> str:
+    """The corner whose conversion with the half-width tail is longest."""
+    return max(rows, key=lambda name: rows[name]["half"]["conversion"])
+
+
 def timing_figures(path: Path) -> dict:
     rows = {}
     for corner in (SS_COLD, SS_HOT):
@@ -978,7 +983,7 @@ def timing_figures(path: Path) -> dict:
         rows[corner.name] = {variant: {"decision": values[f"{variant}_decision"] * 1e9,
                                        "conversion": conversion_time(values[f"{variant}_decision"] * 1e9)}
                              for variant in ("full", "half")}
-    slowest = max(rows, key=lambda name: rows[name]["half"]["conversion"])
+    slowest = slowest_corner(rows)
     return {"rows": rows, "slowest": slowest,
             "caught": not meets_conversion_limit(rows[slowest]["half"]["conversion"]),
             "decision_limit": (CONVERSION_LIMIT_NS - FIRST_STROBE_NS) / DECISIONS - LOOP_DELAY_NS}

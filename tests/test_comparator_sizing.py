@@ -254,6 +254,26 @@ def test_scurve_sigma_inverts_the_normal():
             sizing.scurve_sigma(levels, bad, 100)
 
 
+def test_slowest_corner_in_either_order():
+    fast, slow = {"half": {"conversion": 34.9}}, {"half": {"conversion": 35.5}}
+    assert sizing.slowest_corner({"ss_cold": slow, "ss_hot": fast}) == "ss_cold"
+    assert sizing.slowest_corner({"ss_hot": slow, "ss_cold": fast}) == "ss_hot"
+
+
+def test_swapped_sense_fails(monkeypatch):
+    def fake(corner, *, path=sizing.NETLIST):
+        return {"full_decision": 0.4e-9, "full_sense": 1.8, "half_decision": 0.5e-9, "half_sense": 0.0}
+    monkeypatch.setattr(sizing, "slow_run", fake)
+    with pytest.raises(ValueError, match="OUTP fell for INP above INN"):
+        sizing.timing_figures(sizing.NETLIST)
+
+
+def test_missing_xschem_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(FileNotFoundError, match="xschem"):
+        schematics.netlist("comparator", tmp_path / "out")
+
+
 def test_threshold_on_its_bracket_edge_fails():
     search = sizing.Search(half_low=40e-3, steps_low=12, half_high=2.5e-3, steps_high=8)
     values = {"x_atlow0": 1e-3, "x_athigh0": 1.2e-3, "x_atlow1": -2e-3, "x_athigh1": -2.1e-3}
