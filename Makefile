@@ -48,9 +48,8 @@ weights: cells
 clean:
 	rm -rf build
 
-# Schematic netlists written by xschem into build/netlist/
+# Schematic netlists written by xschem into build/netlist/ (make cells writes them too)
 .PHONY: schematics comparator-sizing
-all: schematics
 
 schematics:
 	$(PYTHON) -m hadtile.schematics

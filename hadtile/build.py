@@ -6,6 +6,7 @@ import argparse
 import sys
 from pathlib import Path
 
+from hadtile import schematics
 from hadtile.blocks import comparator, dac
 from hadtile.layout import BUILD
 from hadtile.primitives import capacitors, pairs, rings, switches, via_stack
@@ -45,6 +46,10 @@ def main(argv: list[str] | None = None) -> int:
     for name in args.cells or CELLS:
         cell = known[name]()
         gds, spice = cell.write(args.build)
+        if name in schematics.SCHEMATICS:
+            # LVS checks the layout against xschem's netlist; the drawn one stays beside it
+            spice = spice.replace(spice.with_suffix(".layout.spice"))
+            schematics.netlist(name, args.build / "netlist")
         width, height = cell.size_um()
         print(f"cell {name}: {width:.2f} x {height:.2f} um -> {gds}, {spice}")
     return 0

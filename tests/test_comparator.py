@@ -5,7 +5,7 @@ from dataclasses import replace
 import klayout.db as db
 import pytest
 
-from hadtile import devices, tech
+from hadtile import devices, schematics, tech
 from hadtile.blocks import comparator
 from hadtile.blocks.comparator import SIZES, Size
 
@@ -126,8 +126,8 @@ def test_netlist_follows_the_device_table(built):
         "XMT": "TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2",
         "XM1": "DP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4",
         "XM2": "DN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4",
-        "XM3": "OUTN OUTP DP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2",
-        "XM4": "OUTP OUTN DN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2",
+        "XM3": "OUTN OUTP DP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2",
+        "XM4": "OUTP OUTN DN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2",
         "XM5": "OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2",
         "XM6": "OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2",
         "XM7": "OUTN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1",
@@ -191,3 +191,29 @@ def test_input_pad_over_a_column_is_refused(monkeypatch):
     print("TAIL moved under the INP pad")
     with pytest.raises(RuntimeError, match="INP pad .* is within m4.2 of the TAIL column"):
         comparator.comparator()
+
+
+def devices_of(text):
+    """Each device's terminals, model, width and count from a SPICE netlist, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    found = {}
+    for line in joined:
+        words = line.split()
+        if not words[0].upper().startswith("XM"):
+            continue
+        values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        found[words[0].upper()] = (tuple(words[1:5]), words[5], float(values["w"]), int(float(values["m"])))
+    return found
+
+
+def test_drawn_netlist_matches_the_xschem_schematic(built, tmp_path):
+    drawn = devices_of(built.netlist.text())
+    schematic = devices_of(schematics.netlist("comparator", tmp_path).read_text())
+    print(f"{len(drawn)} drawn devices, {len(schematic)} in the schematic")
+    assert len(drawn) == 15
+    assert drawn == schematic

@@ -8,7 +8,7 @@ from hadtile.primitives import pairs
 
 CELLS = {
     "input_pair": (pairs.input_pair, "nfet", 4, 2000, ["INP", "INN", "DP", "DN", "TAIL", "VSS"]),
-    "latch_pair": (pairs.latch_pair, "nfet", 2, 1000, ["OUTP", "OUTN", "DP", "DN", "VSS"]),
+    "latch_pair": (pairs.latch_pair, "nfet", 2, 2000, ["OUTP", "OUTN", "DP", "DN", "VSS"]),
     "latch_pair_p": (pairs.latch_pair_p, "pfet", 2, 1000, ["OUTP", "OUTN", "VDD"]),
 }
 
@@ -165,8 +165,8 @@ def test_netlist_text(built, name):
         ],
         "latch_pair": [
             ".subckt latch_pair OUTP OUTN DP DN VSS",
-            "XM3 OUTN OUTP DP VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2",
-            "XM4 OUTP OUTN DN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=2",
+            "XM3 OUTN OUTP DP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2",
+            "XM4 OUTP OUTN DN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2",
             ".ends latch_pair",
         ],
         "latch_pair_p": [

@@ -16,7 +16,7 @@ MODELS = {"nfet": (devices.nfet, rings.PTAP), "pfet": (devices.pfet, rings.NTAP)
 # Sizes of the comparator's pairs, fingers x width (um)
 LENGTH_UM = 0.15
 INPUT_PAIR = (4, 2.0)
-LATCH_PAIR = (2, 1.0)
+LATCH_PAIR = (2, 2.0)
 LATCH_PAIR_P = (2, 1.0)
 
 
