@@ -14,13 +14,16 @@ calculations, a numpy model and small ngspice decks. The figures in rows 1 to
 this project's layouts. Row 11 comes from this project's own extraction of
 cap_array_bridge7 (``make fixtures``).
 
-The cells unit_cap, via_stack, ptap_ring, reset_switch, cap_array_bridge7 and
-dac are built and checked by ``signoff run signoff/sar_adc8.toml`` (drc, lvs
-and pex), and the report Capacitor DAC sizing (``make sizing``) holds the hand
-sizing of the DAC with a simulation beside each figure. The weights bench
+The cells unit_cap, via_stack, ptap_ring, nwell_ring, reset_switch,
+cap_array_bridge7, dac, input_pair, latch_pair, latch_pair_p and comparator
+are built and checked by ``signoff run signoff/sar_adc8.toml`` (drc, lvs and
+pex). The reports Capacitor DAC sizing (``make sizing``) and Comparator sizing
+(``make comparator-sizing``) hold the hand sizing with a simulation beside
+each figure. The weights bench
 (``python3 -m hadtile.weights``, run by signoff at five corners and 30
 mismatch samples) measures the extracted dac for rows dnl, inl,
-dnl_mismatch and inl_mismatch. No transistor-level bench of the whole
+dnl_mismatch and inl_mismatch, and the comparator and kickback benches
+measure the extracted comparator. No transistor-level bench of the whole
 converter exists yet. Every bench or row in the last column that
 is marked "not built yet" is on the pending list that CI prints.
 
@@ -47,8 +50,12 @@ is marked "not built yet" is on the pending list that CI prints.
        input common mode. The offset change must stay within 0.1 LSB over 30
        samples (row offset_shift), with .noise run at both ends of the
        decision common mode.
-     - Not built yet (comparator bench for row offset_shift, carry bench for
-       row dnl_carry).
+     - Comparator bench on the extracted comparator (``signoff run``,
+       2026-12-20): offset shift from 0.900 to 0.957 V at most 0.051 LSB
+       over 30 samples of tt (sample 9), and .noise of the static case at
+       both common modes, at most 0.036 LSB (ff_hot). The NMOS latch was
+       widened to 2 x 2 um for this row (report Comparator sizing). Not
+       built yet: the carry bench for row dnl_carry.
    * - 2
      - high
      - CI cannot finish in time. A 605-transistor stand-in with 988 parasitic
@@ -78,8 +85,10 @@ is marked "not built yet" is on the pending list that CI prints.
      - The report Comparator sizing (``make comparator-sizing``): at ss and
        -20 C the half-width tail adds 0.12 ns a decision, and the
        conversion goes from 34.6 to 35.6 ns against 45 ns, so the
-       conversion time cannot catch the fault. Not built yet (timing
-       bench, fault tail_half_width).
+       conversion time cannot catch the fault. On the extracted
+       comparator a 0.5 LSB decision takes 0.946 ns at ss_cold (comparator
+       bench, same run as row 1), which by the same count gives 38.7 ns.
+       Not built yet (timing bench, fault tail_half_width).
    * - 4
      - medium
      - In the bootstrapped switch's discharge stack the middle node floats

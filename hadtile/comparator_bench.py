@@ -8,10 +8,9 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
-from hadtile import kit
+from hadtile import comparator_sizing, kit
 from hadtile.sizing import LSB_V, VDD, Corner
 
 CELL = "comparator"
@@ -30,16 +29,14 @@ STEP_PS = 10
 BRACKET_V = 0.06
 HALVINGS = 16
 
-# Static case: CLK high, inputs at the common mode, outputs at the latch's
-# balance point. The band starts near the length of one 256-sample record at
-# 20 MS/s, below which noise is a fixed offset within the record. It ends at
-# 1 / (2 x 50 ps), the noise bandwidth of a 50 ps integration, the time that DP
-# took to fall 0.5 V after the CLK edge on the stand-in at ss_cold.
-NOISE_START_HZ = 1e5
-NOISE_STOP_HZ = 1e10
+# Static case of the sizing report: CLK high, inputs at the common mode, and
+# DP, DN and both outputs held at VDD through inductors that are open across
+# the band, so that only the input pair drives its drains. The band ends at
+# 1 / (2 T), T the integration time of a 0.5 LSB decision in the same corner.
+NOISE_START_HZ = 1e3
 NOISE_POINTS = 20
-# A latched output pair has almost no gain, so its noise figure means nothing
-BALANCE_V = 0.1
+INDUCTOR_H = comparator_sizing.INDUCTOR_H
+HELD = ("dp", "dn")
 
 OUTPUT = re.compile(r"^bench (\S+) (\S*)\s*$", re.M)
 
@@ -119,37 +116,56 @@ def search(level: int) -> list[str]:
     return lines
 
 
-def noise(level: int) -> list[str]:
-    return [f"alter Vcm dc = {COMMON_MODES_V[level]:g}",
-            "alter Vd dc = 0",
-            f"alter Vclk dc = {VDD:g}",
-            "op",
-            f"let balance_{level} = v(outp) - v(outn)",
-            f'echo "bench balance_{level} $&balance_{level}"',
-            f"noise v(outp,outn) Vd dec {NOISE_POINTS} {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
-            f'echo "bench noise_{level} $&inoise_total"',
-            "destroy all",
-            "alter Vclk dc = 0"]
-
-
-def deck(header: Path, netlist: Path, offset: bool = True) -> str:
-    lines = ["* comparator bench: offset at two common modes and .noise",
+def deck(header: Path, netlist: Path) -> str:
+    lines = ["* comparator bench: offset at two common modes",
              f".include {Path(header).resolve()}",
              f".include {Path(netlist).resolve()}",
-             "Vd vd 0 dc 0 ac 1"]
+             "Vd vd 0 dc 0"]
     lines += inputs(COMMON_MODES_V[0])
     lines += [f"Vclk clk 0 dc 0 pulse(0 {VDD:g} {STROBE_PS}p {EDGE_PS}p {EDGE_PS}p 10n 20n)",
               instance(netlist, CELL, "Xc", comparator_nodes()),
-              # start the static case's Newton iteration at the balance point, away from both latched states
-              f".nodeset v(outp)={VDD / 2:g} v(outn)={VDD / 2:g}",
               ".control", "set num_threads=1"]
-    if offset:
-        for level in range(len(COMMON_MODES_V)):
-            lines += search(level)
     for level in range(len(COMMON_MODES_V)):
-        lines += noise(level)
+        lines += search(level)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def timing_deck(header: Path, netlist: Path) -> str:
+    """The sizing report's decision at 0.5 LSB, which gives the integration time."""
+    benches = [comparator_sizing.latch_threshold_bench("vt"),
+               comparator_sizing.timing_bench("tt", LSB_V / 2, integration=True)]
+    lines = ["* comparator bench: integration time", f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}"]
+    for part in benches:
+        lines += [f"* {part.name}"] + part.netlist
+    lines += [".control", "set num_threads=1"]
+    for part in benches:
+        lines += part.control
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def static_deck(header: Path, netlist: Path, band_hz: float) -> str:
+    """One static case at each common mode, and .noise of V(DP) - V(DN) over the band."""
+    lines = ["* comparator bench: .noise of the static case", f".include {Path(header).resolve()}",
+             f".include {Path(netlist).resolve()}", f"Vdd vdd 0 {VDD:g}", f"Vclk clk 0 {VDD:g}"]
+    control = [".control", "set num_threads=1"]
+    for level, common_mode in enumerate(COMMON_MODES_V):
+        tag = f"s{level}"
+        nodes = dict(comparator_nodes(), INP=f"inp{level}", INN=f"inn{level}", OUTP=f"outp{level}",
+                     OUTN=f"outn{level}", VALID=f"valid{level}")
+        lines += [f"Vcm{level} cm{level} 0 {common_mode:g}", f"Vd{level} vd{level} 0 dc 0 ac 1",
+                  f"Ep{level} inp{level} cm{level} vd{level} 0 0.5",
+                  f"En{level} inn{level} cm{level} vd{level} 0 -0.5",
+                  instance(netlist, CELL, f"X{tag}", nodes)]
+        lines += [f"L{tag}{node} x{tag}.{node} vdd {INDUCTOR_H:g}" for node in HELD]
+        lines += [f"L{tag}{node} {node}{level} vdd {INDUCTOR_H:g}" for node in ("outp", "outn")]
+    for level in range(len(COMMON_MODES_V)):
+        control += [f"noise v(xs{level}.dp, xs{level}.dn) Vd{level} dec {NOISE_POINTS} {NOISE_START_HZ:g} "
+                    f"{band_hz:.6e}",
+                    f'echo "bench noise_{level} $&inoise_total"', "destroy all"]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
 # Run and read
@@ -187,9 +203,29 @@ def run(text: str, folder: Path, name: str) -> str:
     return result.stdout
 
 
-def wanted(offset: bool = True) -> list[str]:
-    kinds = ("below", "above", "offset", "balance", "noise") if offset else ("balance", "noise")
-    return [f"{kind}_{level}" for level in range(len(COMMON_MODES_V)) for kind in kinds]
+def wanted() -> list[str]:
+    return [f"{kind}_{level}" for level in range(len(COMMON_MODES_V)) for kind in ("below", "above", "offset")]
+
+
+def results(text: str, keys: list[str]) -> dict[str, float]:
+    """RESULT lines of the sizing report's benches; a missing or non-finite one is an error."""
+    found = {}
+    for key, value in re.findall(r"^RESULT (\S+) (\S*)\s*$", text, re.M):
+        try:
+            found[key] = float(value)
+        except ValueError:
+            raise ValueError(f"unreadable {key}: {value!r}") from None
+    missing = [key for key in keys if key not in found or not math.isfinite(found[key])]
+    if missing:
+        raise ValueError(f"ngspice printed no finite {', '.join(missing)}")
+    return {key: found[key] for key in keys}
+
+
+def band(integration: float) -> float:
+    """The upper edge of the noise band from the integration time."""
+    if not 1e-12 < integration < 1e-9:
+        raise ValueError(f"integration time {integration:g} s is not between 1 ps and 1 ns")
+    return 0.5 / integration
 
 
 def bracketed(below: float, above: float, level: str) -> None:
@@ -203,9 +239,7 @@ def bracketed(below: float, above: float, level: str) -> None:
 def noise_figures(found: dict[str, float]) -> dict[str, float]:
     result = {}
     for level, name in enumerate(LEVELS):
-        balance, value = found[f"balance_{level}"], found[f"noise_{level}"]
-        if abs(balance) > BALANCE_V:
-            raise ValueError(f"the static case at the {name} common mode is latched: outputs {balance:+.3f} V apart")
+        value = found[f"noise_{level}"]
         if not value > 0:
             raise ValueError(f"noise at the {name} common mode is not positive: {value:g}")
         result[f"noise_{name}_mv"] = value * 1e3
@@ -225,123 +259,18 @@ def figures(found: dict[str, float]) -> dict[str, float]:
 
 
 def measure(header: Path, netlist: Path, folder: Path) -> dict[str, float]:
-    return figures(values(run(deck(header, netlist), folder, "comparator"), wanted()))
+    found = values(run(deck(header, netlist), folder, "comparator"), wanted())
+    integration = results(run(timing_deck(header, netlist), folder, "integration"),
+                          ["tt_integration", "tt_decision"])
+    upper = band(integration["tt_integration"])
+    found.update(values(run(static_deck(header, netlist, upper), folder, "static"),
+                        [f"noise_{level}" for level in range(len(COMMON_MODES_V))]))
+    result = figures(found)
+    result["decision_ns"] = integration["tt_decision"] * 1e9
+    result["integration_ps"] = integration["tt_integration"] * 1e12
+    result["noise_band_ghz"] = upper * 1e-9
+    return result
 
-
-# S-curve under transient noise
-
-# The trnoise step of the converter bench. A 20 ps step stopped ngspice with
-# "timestep too small".
-TRNOISE_STEP_PS = 100
-# The strobe period is no multiple of the noise step, so the strobes fall at ten
-# phases spread evenly over it, as the asynchronous strobes of a conversion do.
-# Every clock and level edge lies 5 ps off the noise grid, and the time step is
-# held to 20 ps, because a clock edge on a noise breakpoint, or a 10 ps limit,
-# stopped ngspice with "timestep too small".
-SCURVE_PERIOD_PS = 530
-SCURVE_RISE_PS = 205
-SCURVE_WIDTH_PS = 250
-SCURVE_READ_PS = 465
-SCURVE_LEVEL_PS = 105
-SCURVE_GRID_PS = 10
-SCURVE_MAX_STEP_PS = 20
-SCURVE_SIGMAS = (-2.0, -1.5, -1.0, -0.5, 0.0, 0.5, 1.0, 1.5, 2.0)
-SCURVE_STROBES = 60
-# A factor of 2 either way falls outside
-SCURVE_TOLERANCE = 0.4
-
-
-def trnoise_rms(noise_v: float) -> float:
-    """trnoise amplitude for a decision noise of noise_v.
-
-    The source is linear between its draws, so at moments spread evenly over a
-    step its variance is 2/3 of the amplitude squared.
-    """
-    return noise_v * math.sqrt(3 / 2)
-
-
-@dataclass
-class SCurve:
-    levels_v: list[float]
-    ones: list[int]
-    strobes: int
-    mean_v: float = 0.0
-    sigma_v: float = 0.0
-
-
-def scurve_deck(header: Path, netlist: Path, common_mode: float, levels_v: list[float],
-                trnoise_v: float, strobes: int = SCURVE_STROBES) -> str:
-    hold = strobes * SCURVE_PERIOD_PS
-    stop = len(levels_v) * hold
-
-    # step each level in while the clock is low
-    points = [f"0 {levels_v[0]:.9g}"]
-    for index in range(1, len(levels_v)):
-        start = index * hold + SCURVE_LEVEL_PS
-        points += [f"{start}p {levels_v[index - 1]:.9g}", f"{start + EDGE_PS}p {levels_v[index]:.9g}"]
-
-    lines = ["* comparator S-curve under transient noise",
-             f".include {Path(header).resolve()}",
-             f".include {Path(netlist).resolve()}",
-             f"Vlevel level 0 pwl({' '.join(points)})",
-             f"Vnoise vd level dc 0 trnoise({trnoise_v:.6g} {TRNOISE_STEP_PS}p 0 0)"]
-    lines += inputs(common_mode)
-    lines += [f"Vclk clk 0 dc 0 pulse(0 {VDD:g} {SCURVE_RISE_PS}p {EDGE_PS}p {EDGE_PS}p "
-              f"{SCURVE_WIDTH_PS}p {SCURVE_PERIOD_PS}p)",
-              instance(netlist, CELL, "Xc", comparator_nodes()),
-              ".control", "set num_threads=1",
-              f"tran {SCURVE_GRID_PS}p {stop}p 0 {SCURVE_MAX_STEP_PS}p",
-              "linearize v(outp) v(outn)",
-              "let out = v(outp) - v(outn)"]
-
-    # count the ones of each level
-    for index in range(len(levels_v)):
-        lines += ["let ones = 0", "let strobe = 0", f"while strobe < {strobes}",
-                  f"let at = floor(((strobe + {index * strobes}) * {SCURVE_PERIOD_PS} + {SCURVE_READ_PS})"
-                  f" / {SCURVE_GRID_PS} + 0.5)",
-                  "if out[at] > 0", "let ones = ones + 1", "end",
-                  "let strobe = strobe + 1", "end",
-                  f'echo "bench ones_{index} $&ones"']
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def fit(curve: SCurve) -> SCurve:
-    """Mean and sigma of the Gaussian whose distribution gives the fraction of ones, by maximum likelihood."""
-    import numpy as np
-    from scipy import optimize, stats
-
-    levels = np.array(curve.levels_v)
-    ones = np.array(curve.ones, dtype=float)
-    if not 0 < ones.sum() < curve.strobes * len(levels):
-        raise ValueError("the S-curve holds no transition")
-    scale = float(np.ptp(levels)) or 1.0
-
-    def cost(point):
-        mean, log_sigma = point
-        chance = stats.norm.cdf((levels / scale - mean) / math.exp(log_sigma))
-        chance = np.clip(chance, 1e-12, 1 - 1e-12)
-        return -float(np.sum(ones * np.log(chance) + (curve.strobes - ones) * np.log(1 - chance)))
-
-    best = optimize.minimize(cost, [float(np.mean(levels)) / scale, math.log(0.25)], method="Nelder-Mead",
-                             options={"xatol": 1e-6, "fatol": 1e-9})
-    if not best.success:
-        raise ValueError(f"the S-curve fit failed: {best.message}")
-    curve.mean_v = float(best.x[0] * scale)
-    curve.sigma_v = float(math.exp(best.x[1]) * scale)
-    return curve
-
-
-def scurve(header: Path, netlist: Path, folder: Path, common_mode: float, offset_v: float,
-           noise_v: float, strobes: int = SCURVE_STROBES) -> SCurve:
-    """Fraction of ones at levels about the offset, under trnoise sized from noise_v."""
-    levels = [offset_v + sigmas * noise_v for sigmas in SCURVE_SIGMAS]
-    text = run(scurve_deck(header, netlist, common_mode, levels, trnoise_rms(noise_v), strobes), folder, "scurve")
-    found = values(text, [f"ones_{index}" for index in range(len(levels))])
-    return fit(SCurve(levels, [int(found[f"ones_{index}"]) for index in range(len(levels))], strobes))
-
-
-# Header for runs outside signoff
 
 def header_lines(corner: Corner, seed: int | None = None) -> list[str]:
     """The kit's library section as plain includes, with mismatch when a seed is given.

@@ -20,14 +20,14 @@ DAC = DAC_NETLIST
 RESET_FALL_PS = 500
 STROBE_PS = 1000
 EDGE_PS = 20
-# CLK stays high for 1 ns and the next strobe follows 4.5 ns after the first,
+# CLK stays high for 1.5 ns and the next strobe follows 4.5 ns after the first,
 # the bit cycle of the timing budget
-HIGH_PS = 1000
+HIGH_PS = 1500
 CYCLE_PS = 4500
 READ_BEFORE_PS = 10
 STEP_PS = 10
 # Differential inputs, applied through the top nodes' bias resistors
-INPUTS_V = (1e-3, -1e-3)
+INPUTS_V = (LSB_V / 2, -LSB_V / 2)
 
 
 def dac_nodes() -> dict[str, str]:

@@ -3,18 +3,20 @@
 import math
 from pathlib import Path
 
-import numpy as np
 import pytest
-from scipy import stats
 
 from hadtile import comparator_bench as bench
-from hadtile import kickback_bench, sizing
+from hadtile import kickback_bench, schematics, sizing
 from hadtile.sizing import LSB_V, VDD
 
-ROOT = Path(__file__).resolve().parent.parent
-STAND_IN = ROOT / "tests" / "cases" / "comparator.schematic.spice"
-# Mismatch sample whose offset lies near 10 mV at both common modes
-SEED = 3
+# Mismatch sample whose offset lies near 12 mV at both common modes
+SEED = 6
+
+
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    print("xschem netlist of the comparator")
+    return schematics.netlist("comparator", tmp_path_factory.mktemp("netlist"))
 
 
 @pytest.fixture(scope="module")
@@ -28,15 +30,15 @@ def headers(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def tt_run(headers, tmp_path_factory):
-    print("comparator bench on the stand-in at tt")
-    return bench.measure(headers["tt"], STAND_IN, tmp_path_factory.mktemp("tt"))
+def tt_run(headers, netlist, tmp_path_factory):
+    print("comparator bench on the schematic at tt")
+    return bench.measure(headers["tt"], netlist, tmp_path_factory.mktemp("tt"))
 
 
 @pytest.fixture(scope="module")
-def seed_run(headers, tmp_path_factory):
-    print(f"comparator bench on the stand-in at tt, sample {SEED}")
-    return bench.measure(headers["seed"], STAND_IN, tmp_path_factory.mktemp("seed"))
+def seed_run(headers, netlist, tmp_path_factory):
+    print(f"comparator bench on the schematic at tt, sample {SEED}")
+    return bench.measure(headers["seed"], netlist, tmp_path_factory.mktemp("seed"))
 
 
 def printed(found: dict[str, float]) -> str:
@@ -44,8 +46,8 @@ def printed(found: dict[str, float]) -> str:
 
 
 def some_values(**changes) -> dict[str, float]:
-    found = {"below_0": -1.8, "above_0": 1.8, "offset_0": 1e-3, "balance_0": 0.01, "noise_0": 2e-3,
-             "below_1": -1.8, "above_1": 1.8, "offset_1": 1.5e-3, "balance_1": -0.01, "noise_1": 3e-3}
+    found = {"below_0": -1.8, "above_0": 1.8, "offset_0": 1e-3, "noise_0": 2e-3,
+             "below_1": -1.8, "above_1": 1.8, "offset_1": 1.5e-3, "noise_1": 3e-3}
     found.update(changes)
     return found
 
@@ -54,7 +56,7 @@ def some_values(**changes) -> dict[str, float]:
 
 def test_every_printed_figure_is_read():
     text = "Note: simulation\n" + printed(some_values())
-    assert bench.values(text, bench.wanted()) == some_values()
+    assert bench.values(text, bench.wanted() + ["noise_0", "noise_1"]) == some_values()
 
 
 def test_a_missing_figure_fails():
@@ -69,7 +71,29 @@ def test_a_missing_figure_fails():
 def test_a_garbled_figure_fails(value, match):
     text = printed(some_values()).replace("bench noise_1 0.003", f"bench noise_1 {value}")
     with pytest.raises(ValueError, match=match):
-        bench.values(text, bench.wanted())
+        bench.values(text, ["noise_1"])
+
+
+@pytest.mark.parametrize("text, match", [("RESULT tt_integration 4.6e-11\n", None),
+                                         ("RESULT tt_integration nan\n", "no finite"),
+                                         ("RESULT tt_integration 4.6e-11x\n", "unreadable"),
+                                         ("RESULT tt_band 1e10\n", "no finite tt_integration")])
+def test_integration_time_is_read_or_refused(text, match):
+    if match is None:
+        assert bench.results(text, ["tt_integration"]) == {"tt_integration": 4.6e-11}
+    else:
+        with pytest.raises(ValueError, match=match):
+            bench.results(text, ["tt_integration"])
+
+
+@pytest.mark.parametrize("integration, refused", [(1e-12 * 0.999, True), (1e-12 * 1.001, False),
+                                                  (1e-9 * 0.999, False), (1e-9 * 1.001, True)])
+def test_band_from_the_integration_time(integration, refused):
+    if refused:
+        with pytest.raises(ValueError, match="not between"):
+            bench.band(integration)
+    else:
+        assert bench.band(integration) == pytest.approx(0.5 / integration)
 
 
 # Noise
@@ -83,32 +107,23 @@ def test_noise_is_the_larger_of_the_two_in_both_orders():
     assert second["noise_low_mv"] == pytest.approx(3.0)
 
 
-@pytest.mark.parametrize("balance, refused", [(bench.BALANCE_V * 1.001, True), (-bench.BALANCE_V * 1.001, True),
-                                              (bench.BALANCE_V * 0.999, False), (VDD, True)])
-def test_a_latched_static_case_is_refused(balance, refused):
-    found = some_values(balance_1=balance)
-    if refused:
-        with pytest.raises(ValueError, match="high common mode is latched"):
-            bench.figures(found)
-    else:
-        bench.figures(found)
-
-
 def test_a_noise_that_is_not_positive_is_refused():
     with pytest.raises(ValueError, match="not positive"):
         bench.figures(some_values(noise_0=0.0))
 
 
 def test_noise_of_two_resistors_against_the_hand_figure(tmp_path):
-    # two 1 kOhm resistors in series with the outputs: sqrt(8 k T R) over the band
+    # a 1 kOhm resistor from each input to its held drain node: sqrt(8 k T R) over the band
     netlist = tmp_path / "resistors.spice"
     netlist.write_text(".subckt comparator CLK INP INN OUTP OUTN VALID VDD VSS\n"
-                       "R1 INP OUTP 1k\nR2 INN OUTN 1k\nR3 CLK VSS 1meg\nR4 VALID VSS 1meg\nR5 VDD VSS 1meg\n.ends\n")
+                       "R1 INP dp 1k\nR2 INN dn 1k\nR3 CLK VSS 1meg\nR4 VALID VSS 1meg\nR5 VDD VSS 1meg\n"
+                       "R6 OUTP VSS 1meg\nR7 OUTN VSS 1meg\n.ends\n")
     header = tmp_path / "header.spice"
     header.write_text(f".option temp={sizing.TT.celsius:g}\n")
-    text = bench.run(bench.deck(header, netlist, offset=False), tmp_path, "resistors")
-    result = bench.noise_figures(bench.values(text, bench.wanted(offset=False)))
-    hand = math.sqrt(8 * sizing.BOLTZMANN * sizing.NOISE_KELVIN * 1e3 * (bench.NOISE_STOP_HZ - bench.NOISE_START_HZ))
+    upper = 1e10
+    text = bench.run(bench.static_deck(header, netlist, upper), tmp_path, "resistors")
+    result = bench.noise_figures(bench.values(text, ["noise_0", "noise_1"]))
+    hand = math.sqrt(8 * sizing.BOLTZMANN * sizing.NOISE_KELVIN * 1e3 * (upper - bench.NOISE_START_HZ))
     print(f"noise {result['noise_low_mv']:.5f} mV, hand {hand * 1e3:.5f} mV")
     assert result["noise_low_mv"] == pytest.approx(hand * 1e3, rel=0.01)
     assert result["noise_lsb"] == pytest.approx(hand / LSB_V, rel=0.01)
@@ -140,7 +155,7 @@ def test_the_ends_must_give_full_and_opposite_decisions(below, above, refused):
 @pytest.mark.ngspice
 @pytest.mark.parametrize("scale, refused", [(0.995, True), (1.005, False)])
 def test_bisection_with_the_offset_just_outside_and_just_inside_the_bracket(
-        headers, seed_run, tmp_path, monkeypatch, scale, refused):
+        headers, netlist, seed_run, tmp_path, monkeypatch, scale, refused):
     # the larger offset of the sample sets the bracket; two halvings are enough to reach the check
     largest = max(abs(seed_run["offset_low_mv"]), abs(seed_run["offset_high_mv"])) * 1e-3
     monkeypatch.setattr(bench, "BRACKET_V", largest * scale)
@@ -148,9 +163,9 @@ def test_bisection_with_the_offset_just_outside_and_just_inside_the_bracket(
     print(f"bracket {largest * scale * 1e3:.4f} mV against an offset of {largest * 1e3:.4f} mV")
     if refused:
         with pytest.raises(ValueError, match="does not bracket the offset"):
-            bench.measure(headers["seed"], STAND_IN, tmp_path)
+            bench.measure(headers["seed"], netlist, tmp_path)
     else:
-        bench.measure(headers["seed"], STAND_IN, tmp_path)
+        bench.measure(headers["seed"], netlist, tmp_path)
 
 
 # Second method: a slow ramp over the differential input, strobed once a nanosecond
@@ -190,8 +205,8 @@ def ramp_input(strobe: int) -> float:
 
 
 @pytest.mark.ngspice
-def test_bisection_against_a_slow_ramp(headers, seed_run, tmp_path):
-    text = bench.run(ramp_deck(headers["seed"], STAND_IN), tmp_path, "ramp")
+def test_bisection_against_a_slow_ramp(headers, netlist, seed_run, tmp_path):
+    text = bench.run(ramp_deck(headers["seed"], netlist), tmp_path, "ramp")
     names = [f"ramp_{level}_{strobe}" for level in range(2) for strobe in range(RAMP_STROBES)]
     found = bench.values(text, names)
     step = (RAMP_TO_V - RAMP_FROM_V) / RAMP_STROBES
@@ -217,33 +232,33 @@ def test_a_missing_netlist_fails(tmp_path, capsys):
     assert "no netlist file" in capsys.readouterr().err
 
 
-def test_a_netlist_without_the_comparator_ports_is_refused(tmp_path, headers, capsys):
-    netlist = tmp_path / "comparator.spice"
-    netlist.write_text(STAND_IN.read_text().replace(" VALID VDD VSS", " VDD VSS", 1))
-    code = bench.main(["--header", str(headers["tt"]), "--netlist", str(netlist), "--folder", str(tmp_path)])
+def test_a_netlist_without_the_comparator_ports_is_refused(tmp_path, headers, netlist, capsys):
+    broken = tmp_path / "comparator.spice"
+    broken.write_text(netlist.read_text().replace(" VALID VDD VSS", " VDD VSS", 1))
+    code = bench.main(["--header", str(headers["tt"]), "--netlist", str(broken), "--folder", str(tmp_path)])
     assert code != 0
     assert "lacks the ports VALID" in capsys.readouterr().err
 
 
-def test_a_netlist_without_its_end_is_refused(tmp_path):
-    netlist = tmp_path / "comparator.spice"
-    netlist.write_text(STAND_IN.read_text().replace(".ends", ""))
+def test_a_netlist_without_its_end_is_refused(tmp_path, netlist):
+    broken = tmp_path / "comparator.spice"
+    broken.write_text(netlist.read_text().replace(".ends", ""))
     with pytest.raises(ValueError, match="no .ends"):
-        bench.subcircuit(netlist, bench.CELL)
+        bench.subcircuit(broken, bench.CELL)
 
 
-def test_a_netlist_of_another_cell_is_refused(tmp_path):
-    netlist = tmp_path / "comparator.spice"
-    netlist.write_text(STAND_IN.read_text().replace(".subckt comparator", ".subckt other"))
+def test_a_netlist_of_another_cell_is_refused(tmp_path, netlist):
+    broken = tmp_path / "comparator.spice"
+    broken.write_text(netlist.read_text().replace(".subckt comparator", ".subckt other"))
     with pytest.raises(ValueError, match="no subcircuit comparator"):
-        bench.subcircuit(netlist, bench.CELL)
+        bench.subcircuit(broken, bench.CELL)
 
 
 @pytest.mark.ngspice
-def test_an_unknown_device_fails_in_ngspice(tmp_path, headers, capsys):
-    netlist = tmp_path / "comparator.spice"
-    netlist.write_text(STAND_IN.read_text().replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_nokit", 1))
-    code = bench.main(["--header", str(headers["tt"]), "--netlist", str(netlist), "--folder", str(tmp_path)])
+def test_an_unknown_device_fails_in_ngspice(tmp_path, headers, netlist, capsys):
+    broken = tmp_path / "comparator.spice"
+    broken.write_text(netlist.read_text().replace("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_nokit", 1))
+    code = bench.main(["--header", str(headers["tt"]), "--netlist", str(broken), "--folder", str(tmp_path)])
     assert code != 0
     assert "ngspice" in capsys.readouterr().err
 
@@ -273,47 +288,18 @@ def test_header_of_an_unknown_section_is_refused():
 def test_bench_figures_at_tt(tt_run):
     print(" ".join(f"{key}={value:.4g}" for key, value in tt_run.items()))
     assert set(tt_run) == {"lsb_mv", "noise_low_mv", "noise_high_mv", "noise_lsb", "offset_low_mv",
-                           "offset_high_mv", "offset_shift_lsb"}
+                           "offset_high_mv", "offset_shift_lsb", "decision_ns", "integration_ps", "noise_band_ghz"}
     assert tt_run["noise_lsb"] == pytest.approx(max(tt_run["noise_low_mv"], tt_run["noise_high_mv"]) / (LSB_V * 1e3))
 
 
-# S-curve
-
-def test_fit_recovers_a_known_gaussian():
-    levels = [-3e-3, -2e-3, -1e-3, 0.0, 1e-3, 2e-3, 3e-3]
-    strobes = 100000
-    ones = [int(round(strobes * stats.norm.cdf((level - 0.4e-3) / 1.5e-3))) for level in levels]
-    curve = bench.fit(bench.SCurve(levels, ones, strobes))
-    assert curve.mean_v == pytest.approx(0.4e-3, abs=1e-6)
-    assert curve.sigma_v == pytest.approx(1.5e-3, rel=1e-3)
-
-
-def test_fit_refuses_a_curve_without_a_transition():
-    with pytest.raises(ValueError, match="no transition"):
-        bench.fit(bench.SCurve([0.0, 1e-3], [10, 10], 10))
-    with pytest.raises(ValueError, match="no transition"):
-        bench.fit(bench.SCurve([0.0, 1e-3], [0, 0], 10))
-
-
-@pytest.mark.ngspice
-def test_scurve_sigma_against_the_noise_figure(headers, tt_run, tmp_path):
-    # ngspice's trnoise does not repeat from run to run, so the sigma scatters by about 6 %
-    level = max(range(len(bench.LEVELS)), key=lambda index: tt_run[f"noise_{bench.LEVELS[index]}_mv"])
-    name = bench.LEVELS[level]
-    noise_v = tt_run[f"noise_{name}_mv"] * 1e-3
-    curve = bench.scurve(headers["tt"], STAND_IN, tmp_path, bench.COMMON_MODES_V[level],
-                         tt_run[f"offset_{name}_mv"] * 1e-3, noise_v)
-    ratio = curve.sigma_v / noise_v
-    print(f"ones {curve.ones} of {curve.strobes}; S-curve sigma {curve.sigma_v * 1e3:.3f} mV, "
-          f"mean {curve.mean_v * 1e3:+.3f} mV; .noise {noise_v * 1e3:.3f} mV; ratio {ratio:.3f}")
-    assert abs(ratio - 1) < bench.SCURVE_TOLERANCE
-
-
-def test_trnoise_amplitude_covers_the_interpolation():
-    # the variance of (1 - u) a + u b over u in [0, 1) averages 2/3
-    phases = np.linspace(0, 1, 100001)
-    mean = float(np.mean((1 - phases) ** 2 + phases ** 2))
-    assert bench.trnoise_rms(1.0) == pytest.approx(1 / math.sqrt(mean), rel=1e-4)
+def test_bench_noise_against_the_sizing_report(tt_run):
+    # the same static case and band as doc/comparator_sizing.md, on the same schematic
+    from hadtile import comparator_sizing
+    report = comparator_sizing.static_run()
+    for level, name in enumerate(bench.LEVELS):
+        tag = ("slo", "shi")[level]
+        print(f"{name}: bench {tt_run[f'noise_{name}_mv']:.4f} mV, report {report[f'{tag}_noise'] * 1e3:.4f} mV")
+        assert tt_run[f"noise_{name}_mv"] * 1e-3 == pytest.approx(report[f"{tag}_noise"], rel=0.05)
 
 
 # Kickback
@@ -350,28 +336,28 @@ def test_a_strobe_that_does_not_decide_is_refused(decided, refused):
         kickback_bench.figures(found)
 
 
-def test_kickback_missing_dac_fails(tmp_path, headers, capsys):
-    code = kickback_bench.main(["--header", str(headers["tt"]), "--netlist", str(STAND_IN),
+def test_kickback_missing_dac_fails(tmp_path, headers, netlist, capsys):
+    code = kickback_bench.main(["--header", str(headers["tt"]), "--netlist", str(netlist),
                                 "--folder", str(tmp_path), "--dac", str(tmp_path / "none.spice")])
     assert code != 0
     assert "no dac file" in capsys.readouterr().err
 
 
 @pytest.mark.ngspice
-def test_kickback_at_tt(headers, tmp_path):
-    result = kickback_bench.measure(headers["tt"], STAND_IN, kickback_bench.DAC, tmp_path)
+def test_kickback_at_tt(headers, netlist, tmp_path):
+    result = kickback_bench.measure(headers["tt"], netlist, kickback_bench.DAC, tmp_path)
     print(" ".join(f"{key}={value:.4g}" for key, value in result.items()))
     assert 0 <= result["kickback_lsb"] * LSB_V * 1e3 < result["kick_peak_mv"]
 
 
 @pytest.mark.ngspice
-def test_kickback_reads_an_injected_charge_against_the_hand_figure(headers, tmp_path):
+def test_kickback_reads_an_injected_charge_against_the_hand_figure(headers, netlist, tmp_path):
     # 1 fC into TOPP while CLK is low, against the MSB node's capacitance of the
     # hand model; the comparator's own input adds a few fF that the model lacks
     charge = 1e-15
     injection = [f"Ik 0 inp pulse(0 1u 2500p 10p 10p 990p {100 * kickback_bench.CYCLE_PS}p)"]
     result = kickback_bench.figures(kickback_bench.values(
-        kickback_bench.run(kickback_bench.deck(headers["tt"], STAND_IN, kickback_bench.DAC, injection),
+        kickback_bench.run(kickback_bench.deck(headers["tt"], netlist, kickback_bench.DAC, injection),
                            tmp_path, "kickback"), kickback_bench.wanted()))
     sides = sizing.sides_in(kickback_bench.DAC)
     drain = sizing.drain_capacitance(sizing.reset_switch(sides[0]), sizing.VCM)["total"]

@@ -16,9 +16,9 @@ Magic's device generators draw every transistor and MiM capacitor in batch Tcl. 
 | ptap_ring | Closed p-tap ring (tap, li1, met1) around a 1 x 1 um box by default | 2.07 x 2.07 |
 | nwell_ring | Closed n-tap ring (tap, li1, met1) on an n-well plate, around a 1 x 1 um box by default | 2.18 x 2.18 |
 | input_pair | M1 and M2 of the comparator, 4 x 2 um fingers each, common-centroid in a p-tap ring | 11.34 x 5.05 |
-| latch_pair | M3 and M4, the cross-coupled nfets, 2 x 1 um fingers each, in a p-tap ring | 7.34 x 4.09 |
+| latch_pair | M3 and M4, the cross-coupled nfets, 2 x 2 um fingers each, in a p-tap ring | 7.34 x 5.05 |
 | latch_pair_p | M5 and M6, the cross-coupled pfets, 2 x 1 um fingers each, in an n-well ring | 7.45 x 4.25 |
-| comparator | StrongARM comparator with a NAND valid output, rows of fingers stacked in one column | 11.34 x 36.27 |
+| comparator | StrongARM comparator with a NAND valid output, rows of fingers stacked in one column | 11.34 x 37.23 |
 
 Sizes are those printed by `make` on 2026-12-20.
 
@@ -117,7 +117,7 @@ The netlist gives each device once, with m set to its fingers (`XM1 DP INP TAIL 
 
 The comparator is an NMOS-input StrongARM latch whose outputs are precharged high while CLK is low, with a NAND of the outputs as VALID. OUTP stays high and OUTN falls when INP is above INN. Its seven rows are stacked in one column, centred on the cell's vertical axis and 0.38 um apart: input_pair at the top edge, the tail (MT, drawn upside down), latch_pair, the NAND pull-downs (M13, M14), the NAND pull-ups (M11, M12), latch_pair_p and the precharge pfets (M9, M7, M10, M8). The three PMOS rows share one n-well. Device sizes follow the comparator's device table and are a parameter (`SIZES` in hadtile/blocks/comparator.py). The devices of one row must share one width.
 
-Nets join the rows on met4 columns that drop a via3 onto each row's track of their net. The columns of DP and DN, and of OUTP and OUTN, are mirror images about the axis and equally long, with CLK and TAIL on the axis and VSS and VDD columns on both sides. In the extracted comparator DP and DN carry 20.70 and 20.68 fF of wiring, and OUTP and OUTN 25.46 and 24.78 fF (`signoff extract`, 2026-12-20). The outputs differ in their coupling to VALID (0.82 and 0.19 fF), MID (0.12 and 0.70 fF) and VSS (4.46 and 3.83 fF), because the NAND's two inputs are not alike.
+Nets join the rows on met4 columns that drop a via3 onto each row's track of their net. The columns of DP and DN, and of OUTP and OUTN, are mirror images about the axis and equally long, with CLK and TAIL on the axis and VSS and VDD columns on both sides. In the extracted comparator DP and DN carry 21.55 and 21.54 fF of wiring, and OUTP and OUTN 26.28 and 25.58 fF (`signoff extract`, 2026-12-20, NMOS latch 2 x 2 um). The outputs differ in their coupling to VALID (0.82 and 0.19 fF), MID (0.12 and 0.70 fF) and VSS (4.73 and 4.21 fF), because the NAND's two inputs are not alike.
 
 | Port | Layer | Position | Function |
 |---|---|---|---|
@@ -128,7 +128,38 @@ Nets join the rows on met4 columns that drop a via3 onto each row's track of the
 | VSS | met3 | rails of the NMOS rows, labelled on the top one | Ground |
 | VDD | met3 | rails of the PMOS rows | Supply |
 
-The LVS schematic is the netlist that hadtile.blocks.comparator writes to build/netlist/comparator.spice until the xschem schematic is in. The cell is 11.34 um wide, so it does not fit the dac's 4 um centre gap as drawn.
+The LVS schematic is xschem/comparator.sch. `make` writes its netlist, build/netlist/comparator.spice, with xschem in batch (hadtile/schematics.py), and the port order comes from xschem/comparator.sym. The netlist that the layout code draws from is kept beside it as comparator.layout.spice, and tests/test_comparator.py requires the two to hold the same devices. The cell is 11.34 x 37.23 um, so it does not fit the dac's 4 um centre gap as drawn.
+
+Every device has L = 0.15 um and is drawn as single-finger devices in parallel. The schematic gives each device as one instance with mult set to its finger count, so the netlist carries m = fingers, and the kit's mismatch model scales with mult as it does for separate fingers. Matched pairs are placed common-centroid with a dummy finger at each end, and the schematic holds no dummy.
+
+| Device | Type | Fingers x W (um) | D | G | S | B | Role |
+|---|---|---|---|---|---|---|---|
+| MT | nfet | 2 x 2 | TAIL | CLK | VSS | VSS | tail |
+| M1, M2 | nfet | 4 x 2 | DP, DN | INP, INN | TAIL | VSS | input pair |
+| M3, M4 | nfet | 2 x 2 | OUTN, OUTP | OUTP, OUTN | DP, DN | VSS | NMOS latch |
+| M5, M6 | pfet | 2 x 1 | OUTN, OUTP | OUTP, OUTN | VDD | VDD | PMOS latch |
+| M7, M8 | pfet | 1 x 1 | OUTN, OUTP | CLK | VDD | VDD | output precharge |
+| M9, M10 | pfet | 1 x 1 | DP, DN | CLK | VDD | VDD | input-pair drain precharge |
+| M11, M12 | pfet | 1 x 1 | VALID | OUTP, OUTN | VDD | VDD | NAND pull-up |
+| M13 | nfet | 1 x 1 | VALID | OUTP | MID | VSS | NAND pull-down |
+| M14 | nfet | 1 x 1 | MID | OUTN | VSS | VSS | NAND pull-down |
+
+The hand sizing is code in hadtile/comparator_sizing.py, and `make comparator-sizing` (or `python3 -m hadtile.comparator_sizing`) reruns it and rewrites the report Comparator sizing (doc/comparator_sizing.md), which sets each hand figure beside its ngspice run. Rerun it after every change to the schematic, and commit the report with the change. The figures below are from that report as committed, on the schematic. The NMOS latch is 2 x 2 um rather than 2 x 1 um because its threshold difference makes nearly all of the offset shift, and the narrow fingers gave 0.39 mV of shift sigma.
+
+| Figure | Value | Run |
+|---|---|---|
+| Input-referred noise, .noise of the static case at 0.9 V | 0.553 mV (0.043 LSB), hand 0.463 mV | comparator_static, tt |
+| Offset sigma at 0.9 V | 7.74 mV, hand 8.01 mV | comparator_mm, 30 samples of tt_mm |
+| Offset shift from 0.9 V to 0.957 V, sigma | 0.264 mV, Pelgrom estimate 0.218 mV | comparator_mm and comparator_probe |
+| Largest offset shift of 30 samples | 0.713 mV (0.056 LSB), limit 0.1 LSB | comparator_mm |
+| Decision at 0.5 LSB, ss_cold and ss_hot | 0.441 ns and 0.369 ns | comparator_ss_cold, comparator_ss_hot |
+| Conversion at ss_cold, tail at full and at half width | 34.62 ns and 35.55 ns, limit 45 ns | plan's timing with the decisions above |
+| Energy a decision at tt | 180 fJ (28.8 uW at 20 MS/s), hand 148 fJ | comparator_tt |
+| Kickback left at the next strobe | 0.05 uV | comparator_tt |
+
+One LSB is 12.83 mV, the weights bench's figure at tt. The half-width tail adds less than 1 ns to a conversion at ss, so the conversion time cannot catch the tail_half_width fault, and the design is not slowed down to catch it (design review row 3). The NAND loads OUTP through the upper device of its stack and OUTN through the lower one, which gives the comparator a threshold of -0.17 mV without mismatch and 0.08 mV of the shift.
+
+
 
 ## Benches
 
@@ -168,9 +199,11 @@ Three planted faults test the bench: msb_unit_dropped (one unit of bit 64 taken 
 
 ### comparator
 
-The comparator bench measures the comparator at the lowest and the highest common mode of its decisions, 0.900 V and 0.957 V. The offset is found by bisection over the differential input, from -60 mV to +60 mV in 16 halvings, which leaves a bracket of 1.8 uV. Every step strobes the comparator once from its precharged operating point and reads the sign of OUTP - OUTN 1 ns after the CLK edge. Only the input sources change between steps (ngspice `alter`), so a mismatch sample stays the same through the run. The noise comes from .noise on a static case: CLK high, both inputs at the common mode, and the latch at its balance point, where a node set of VDD/2 on both outputs starts ngspice. The input-referred noise of the differential output is integrated from 100 kHz to 10 GHz (`NOISE_START_HZ`, `NOISE_STOP_HZ`). Below 100 kHz, about the length of one 256-sample record, noise acts as an offset within the record, and 10 GHz is the noise bandwidth of a 50 ps integration, the time that DP took to fall 0.5 V after the CLK edge on the stand-in at ss_cold.
+The comparator bench measures the extracted comparator at the lowest and the highest common mode of its decisions, 0.900 V and 0.957 V. The offset is found by bisection over the differential input, from -60 mV to +60 mV in 16 halvings, which leaves a bracket of 1.8 uV. Every step strobes the comparator once from its precharged operating point and reads the sign of OUTP - OUTN 1 ns after the CLK edge. Only the input sources change between steps (ngspice `alter`), so a mismatch sample stays the same through the run.
 
-signoff runs it as the command bench `comparator` on the comparator's extracted netlist, at the five corners for the stretch row comparator_noise and at 30 mismatch samples of tt for row offset_shift. The bench exits non-zero when ngspice fails, a figure is missing or unreadable, an end of the bisection does not give a full decision of its own sign, or the static case has latched (outputs more than 0.1 V apart).
+The noise comes from .noise on the static case of the report Comparator sizing: CLK high, both inputs at the common mode, and DP, DN and both outputs held at VDD through 1 MH inductors, which are open across the band. Only the input pair drives its drains then, as at the start of a decision. The input-referred noise of V(DP) - V(DN) is integrated from 1 kHz to 1/(2T), where T is the integration time of a 0.5 LSB decision simulated in the same corner by the report's timing bench. The bench reads DP and DN inside the extracted subcircuit, so the layout must keep those net names.
+
+signoff runs it as the command bench `comparator`, at the five corners for the stretch row comparator_noise and at 30 mismatch samples of tt for row offset_shift. The bench exits non-zero when ngspice fails, a figure is missing or unreadable, an end of the bisection does not give a full decision of its own sign, or the integration time is not between 1 ps and 1 ns.
 
 | Figure | Printed as | Meaning |
 |---|---|---|
@@ -178,26 +211,25 @@ signoff runs it as the command bench `comparator` on the comparator's extracted 
 | Offset shift | offset_shift_lsb | Difference of the two offsets, absolute |
 | Noise | noise_low_mv, noise_high_mv | Input-referred rms noise at each common mode |
 | Worst noise | noise_lsb | The larger of the two |
-| LSB | lsb_mv | 12.7 mV, the LSB of both figures above |
+| Decision | decision_ns, integration_ps, noise_band_ghz | Strobe to VALID at 0.5 LSB, the integration time T and the band's upper edge |
+| LSB | lsb_mv | 12.7 mV, the LSB of the figures above |
 
-Until the comparator is drawn, the benches run on tests/cases/comparator.schematic.spice, a netlist written from the comparator's interface table. Results of `python3 -m hadtile.comparator_bench` on that netlist on 2026-12-20:
+Results of `signoff run signoff/sar_adc8.toml` on 2026-12-20, on the extracted comparator:
 
-| Run | Offset at 0.900 V (mV) | Offset at 0.957 V (mV) | Shift (LSB) | Noise (LSB) |
+| Run | Offset at 0.900 / 0.957 V (mV) | Shift (LSB) | Noise (LSB) | Decision (ns) |
 |---|---|---|---|---|
-| tt | -0.012 | +0.089 | 0.008 | 1.31 |
-| ss_cold | +0.070 | +0.151 | 0.006 | 2.24 |
-| ss_hot | -0.001 | +0.087 | 0.007 | 1.26 |
-| ff_cold | -0.056 | +0.054 | 0.009 | 1.33 |
-| ff_hot | -0.298 | -0.206 | 0.007 | 0.94 |
-| tt, seeds 1 to 30 | 9.6 rms, largest -25.3 (seed 18) | | 0.030 rms, largest 0.073 (seed 21) | 1.16 to 1.45 |
+| tt | +0.144 / +0.237 | 0.0074 | 0.032 | 0.635 |
+| ss_cold | +0.184 / +0.263 | 0.0062 | 0.028 | 0.946 |
+| ss_hot | +0.168 / +0.265 | 0.0076 | 0.033 | 0.780 |
+| ff_cold | +0.098 / +0.184 | 0.0068 | 0.031 | 0.504 |
+| ff_hot | -0.010 / +0.070 | 0.0063 | 0.036 | 0.473 |
+| tt, 30 samples | 7.9 rms, largest -19.8 | 0.051 largest (sample 9), 0.023 rms | 0.031 to 0.033 | |
 
-The noise figures lie far above the 0.25 LSB of row comparator_noise, because this static case is not the comparator's integration phase. At the balance point with CLK high the input pair sits in triode with its drains at 28 mV, and the gain from the input to the differential output is only 0.09, so the latch's own noise dominates. Replace it with the static case of the comparator's hand sizing once that is written.
-
-The converter bench models the comparator's noise with a trnoise source at its input. trnoise draws a value every step (100 ps, because a 20 ps step stopped ngspice) and is linear in between, so at moments spread evenly over a step its variance is 2/3 of the amplitude squared. Size the amplitude with `trnoise_rms(noise)`, the noise figure times the square root of 3/2. tests/test_comparator_bench.py checks this on the stand-in at tt. It strobes the comparator 60 times at each of nine levels from -2 to +2 noise figures about the offset, with that source at the input, fits a Gaussian to the fraction of ones, and requires its sigma within 40 % of the .noise figure. Eight runs at 0.957 V gave 0.75 to 0.90 of the figure, 0.85 on average, because the comparator's own integration averages the 100 ps steps a little further. Note that trnoise does not repeat from one ngspice run to the next, so the fitted sigma scatters by about 6 %.
+The limit of row offset_shift is 0.1 LSB, and the stretch row comparator_noise allows 0.25 LSB. The extracted comparator decides more slowly than its schematic (0.946 ns against 0.441 ns at ss_cold), because DP, DN and the outputs carry 20 to 25 fF of wiring. Its noise is lower for the same reason. The report Comparator sizing compares the .noise figure once with a transient S-curve under trnoise, on the schematic.
 
 ### kickback
 
-The kickback bench hangs the comparator on the top nodes of the extracted dac. The bottom plates are held at their tracking levels (H halves at VREF, the rest at VSS), the bridge nodes are reset to VCM and opened at 0.5 ns, and the top nodes float on 1 GOhm at a decision common mode with a differential input of +1 mV or -1 mV. CLK rises at 1 ns and stays high for 1 ns. The bench reads the differential top-node voltage 4.5 ns later, just before the next strobe of a bit cycle, less its value just before the first strobe. It runs at both decision common modes and both input signs and prints the largest change as kickback_lsb, for the stretch row kickback.
+The kickback bench hangs the comparator on the top nodes of the extracted dac. The bottom plates are held at their tracking levels (H halves at VREF, the rest at VSS), the bridge nodes are reset to VCM and opened at 0.5 ns, and the top nodes float on 1 GOhm at a decision common mode with a differential input of +0.5 LSB or -0.5 LSB. CLK rises at 1 ns and stays high for 1.5 ns, long enough for the extracted comparator to decide at ss_cold. The bench reads the differential top-node voltage 4.5 ns later, just before the next strobe of a bit cycle, less its value just before the first strobe. It runs at both decision common modes and both input signs and prints the largest change as kickback_lsb, for the stretch row kickback.
 
 signoff gives a command bench only the netlist of its own cell, so the bench reads the dac from tests/cases/dac.extracted.spice, which is committed with the layout and renewed by `make fixtures`. build/extracted/dac.spice is written only by `signoff extract`, which neither `make` nor `make test` runs. Give `--dac` to use another extraction.
 
@@ -207,7 +239,7 @@ signoff gives a command bench only the netlist of its own cell, so the bench rea
 | Each case | kick_low_plus_mv, kick_low_minus_mv, kick_high_plus_mv, kick_high_minus_mv | The change at each common mode and input sign |
 | Peak | kick_peak_mv | Largest differential excursion during the strobes |
 
-On the stand-in (`python3 -m hadtile.kickback_bench`, 2026-12-20) kickback_lsb is 0.0004 at tt, 0.0002 to 0.0006 at the five corners, and at most 0.0066 over seeds 1 to 30 of tt (seed 24). The peak during a decision is 3.0 to 4.9 mV, and the precharge takes almost all of it back. A charge of 1 fC put on TOPP between the strobes reads 5.43 mV, 4 % under the 5.65 mV of the hand model's 176.9 fF MSB node, which lacks the comparator's input capacitance.
+In the same signoff run kickback_lsb is 0.0028 at tt and 0.0012 to 0.0042 at the five corners (ff_hot largest), against 0.05 LSB for the stretch row. The peak during a decision is 6.9 to 10.1 mV, and the precharge takes almost all of it back. tests/test_comparator_bench.py puts a charge of 1 fC on TOPP between the strobes and requires the top-node step within 10 % of the hand model's charge over the 176.9 fF MSB node.
 
 To run either bench yourself:
 
@@ -216,7 +248,7 @@ python3 -m hadtile.comparator_bench --header H.spice --netlist comparator.spice 
 python3 -m hadtile.kickback_bench --header H.spice --netlist comparator.spice --folder build/kickback/tt
 ```
 
-The header can be signoff's own or the lines of `hadtile.comparator_bench.header_lines(corner, seed)`, which write the kit's library section out as plain includes and turn mismatch on for a seed. ngspice reads every section of sky130.lib.spice on a `.lib` line, which takes about 10 s, against under 1 s for the includes. The bisection deck gave the same offset at seed 3 with both. Until `comparator` is in the library, `signoff sim` refuses both benches, and `signoff run` reports row offset_shift as an error under its pending row.
+The header can be signoff's own or the lines of `hadtile.comparator_bench.header_lines(corner, seed)`, which write the kit's library section out as plain includes and turn mismatch on for a seed. ngspice reads every section of sky130.lib.spice on a `.lib` line, which takes about 10 s, against under 1 s for the includes.
 
 ## Setting up
 
@@ -259,44 +291,3 @@ make test
 The fault mim_spacing_cut (tests/faults/mim_spacing_cut.patch) cuts the row pitch of every MiM grid so that the capm spacing falls to 1.0 um. Signoff plants it in a copy, and drc must fail on the dac. The weights bench's three faults are described under Benches.
 
 The plan's review findings and what covers each are in doc/design_review.rst, and the time of each CI step is in doc/ci_time.md. The hand sizing of the capacitor DAC, each figure with the simulation that checks it, is in the report Capacitor DAC sizing, which `make sizing` writes. Rerun it after every change to the array, and commit the report with the change. The tests marked ngspice in tests/test_sizing.py run in CI like every other test.
-
-## Comparator
-
-The comparator is an NMOS-input StrongARM latch with its outputs precharged high and a NAND of the outputs as its valid signal. It is drawn in xschem/comparator.sch with the kit's nfet_01v8 and pfet_01v8 symbols, and `make` writes its netlist, build/netlist/comparator.spice, with xschem in batch (hadtile/schematics.py). The port order comes from xschem/comparator.sym.
-
-| Port | Direction | Function |
-|---|---|---|
-| CLK | input | Low precharges the latch, the rising edge starts a decision |
-| INP, INN | input | DAC top nodes |
-| OUTP, OUTN | output | Both high while CLK is low. OUTN falls when INP is above INN, OUTP when it is below |
-| VALID | output | NAND of OUTP and OUTN, rises once the decision is made |
-| VDD, VSS | supply | 1.8 V and ground, also the wells' and substrate's ties |
-
-Every device has L = 0.15 um and is drawn as single-finger devices in parallel. The schematic gives each device as one instance with mult set to its finger count, so the netlist carries m = fingers, and the kit's mismatch model scales with mult as it does for separate fingers. Matched pairs are placed common-centroid with a dummy finger at each end, and the schematic holds no dummy.
-
-| Device | Type | Fingers x W (um) | D | G | S | B | Role |
-|---|---|---|---|---|---|---|---|
-| MT | nfet | 2 x 2 | TAIL | CLK | VSS | VSS | tail |
-| M1, M2 | nfet | 4 x 2 | DP, DN | INP, INN | TAIL | VSS | input pair |
-| M3, M4 | nfet | 2 x 2 | OUTN, OUTP | OUTP, OUTN | DP, DN | VSS | NMOS latch |
-| M5, M6 | pfet | 2 x 1 | OUTN, OUTP | OUTP, OUTN | VDD | VDD | PMOS latch |
-| M7, M8 | pfet | 1 x 1 | OUTN, OUTP | CLK | VDD | VDD | output precharge |
-| M9, M10 | pfet | 1 x 1 | DP, DN | CLK | VDD | VDD | input-pair drain precharge |
-| M11, M12 | pfet | 1 x 1 | VALID | OUTP, OUTN | VDD | VDD | NAND pull-up |
-| M13 | nfet | 1 x 1 | VALID | OUTP | MID | VSS | NAND pull-down |
-| M14 | nfet | 1 x 1 | MID | OUTN | VSS | VSS | NAND pull-down |
-
-The hand sizing is code in hadtile/comparator_sizing.py, and `make comparator-sizing` (or `python3 -m hadtile.comparator_sizing`) reruns it and rewrites the report Comparator sizing (doc/comparator_sizing.md), which sets each hand figure beside its ngspice run. Rerun it after every change to the schematic, and commit the report with the change. The figures below are from that report as committed. The NMOS latch is 2 x 2 um rather than 2 x 1 um because its threshold difference makes nearly all of the offset shift, and the narrow fingers gave 0.39 mV of shift sigma.
-
-| Figure | Value | Run |
-|---|---|---|
-| Input-referred noise, .noise of the static case at 0.9 V | 0.553 mV (0.043 LSB), hand 0.463 mV | comparator_static, tt |
-| Offset sigma at 0.9 V | 7.74 mV, hand 8.01 mV | comparator_mm, 30 samples of tt_mm |
-| Offset shift from 0.9 V to 0.957 V, sigma | 0.264 mV, Pelgrom estimate 0.218 mV | comparator_mm and comparator_probe |
-| Largest offset shift of 30 samples | 0.713 mV (0.056 LSB), limit 0.1 LSB | comparator_mm |
-| Decision at 0.5 LSB, ss_cold and ss_hot | 0.441 ns and 0.369 ns | comparator_ss_cold, comparator_ss_hot |
-| Conversion at ss_cold, tail at full and at half width | 34.62 ns and 35.55 ns, limit 45 ns | plan's timing with the decisions above |
-| Energy a decision at tt | 180 fJ (28.8 uW at 20 MS/s), hand 148 fJ | comparator_tt |
-| Kickback left at the next strobe | 0.05 uV | comparator_tt |
-
-One LSB is 12.83 mV, the weights bench's figure at tt. The half-width tail adds less than 1 ns to a conversion at ss, so the conversion time cannot catch the tail_half_width fault, and the design is not slowed down to catch it (design review row 3). The NAND loads OUTP through the upper device of its stack and OUTN through the lower one, which gives the comparator a threshold of -0.17 mV without mismatch and 0.08 mV of the shift.
