@@ -2,15 +2,12 @@
 
 from __future__ import annotations
 
-import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from hadtile import comparator_sizing, kit
+from hadtile import benches, comparator_sizing, kit, sizing
 from hadtile.sizing import LSB_V, VDD, Corner
 
 CELL = "comparator"
@@ -135,15 +132,8 @@ def timing_deck(header: Path, netlist: Path) -> str:
     """The sizing report's decision at 0.5 LSB, which gives the integration time."""
     benches = [comparator_sizing.latch_threshold_bench("vt"),
                comparator_sizing.timing_bench("tt", LSB_V / 2, integration=True)]
-    lines = ["* comparator bench: integration time", f".include {Path(header).resolve()}",
-             f".include {Path(netlist).resolve()}"]
-    for part in benches:
-        lines += [f"* {part.name}"] + part.netlist
-    lines += [".control", "set num_threads=1"]
-    for part in benches:
-        lines += part.control
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return sizing.deck_text("comparator bench: integration time",
+                            [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"], benches)
 
 
 def static_deck(header: Path, netlist: Path, band_hz: float) -> str:
@@ -187,38 +177,8 @@ def values(text: str, wanted: list[str]) -> dict[str, float]:
     return {name: found[name] for name in wanted}
 
 
-def run(text: str, folder: Path, name: str) -> str:
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.cir"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=folder)
-    log = folder / f"{name}.ngspice.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}; see {log}")
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*Error", line, re.I) or "aborted" in line or "failed!" in line]
-    if errors:
-        raise RuntimeError(f"ngspice: {errors[0].strip()}; see {log}")
-    return result.stdout
-
-
 def wanted() -> list[str]:
     return [f"{kind}_{level}" for level in range(len(COMMON_MODES_V)) for kind in ("below", "above", "offset")]
-
-
-def results(text: str, keys: list[str]) -> dict[str, float]:
-    """RESULT lines of the sizing report's benches; a missing or non-finite one is an error."""
-    found = {}
-    for key, value in re.findall(r"^RESULT (\S+) (\S*)\s*$", text, re.M):
-        try:
-            found[key] = float(value)
-        except ValueError:
-            raise ValueError(f"unreadable {key}: {value!r}") from None
-    missing = [key for key in keys if key not in found or not math.isfinite(found[key])]
-    if missing:
-        raise ValueError(f"ngspice printed no finite {', '.join(missing)}")
-    return {key: found[key] for key in keys}
 
 
 def band(integration: float) -> float:
@@ -259,11 +219,11 @@ def figures(found: dict[str, float]) -> dict[str, float]:
 
 
 def measure(header: Path, netlist: Path, folder: Path) -> dict[str, float]:
-    found = values(run(deck(header, netlist), folder, "comparator"), wanted())
-    integration = results(run(timing_deck(header, netlist), folder, "integration"),
-                          ["tt_integration", "tt_decision"])
+    found = values(benches.ngspice(deck(header, netlist), folder, "comparator"), wanted())
+    integration = sizing.read_results(benches.ngspice(timing_deck(header, netlist), folder, "integration"),
+                                      ["tt_integration", "tt_decision"])
     upper = band(integration["tt_integration"])
-    found.update(values(run(static_deck(header, netlist, upper), folder, "static"),
+    found.update(values(benches.ngspice(static_deck(header, netlist, upper), folder, "static"),
                         [f"noise_{level}" for level in range(len(COMMON_MODES_V))]))
     result = figures(found)
     result["decision_ns"] = integration["tt_decision"] * 1e9
@@ -297,18 +257,9 @@ def header_lines(corner: Corner, seed: int | None = None) -> list[str]:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description="Offset at two common modes and .noise of the comparator")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args(argv)
-    for name in ("header", "netlist", "folder"):
-        if not getattr(arguments, name):
-            parser.error(f"no {name}: give --{name} or run under signoff")
-    for name in ("header", "netlist"):
-        if not Path(getattr(arguments, name)).is_file():
-            print(f"comparator: no {name} file {getattr(arguments, name)}", file=sys.stderr)
-            return 1
+    arguments = benches.arguments("comparator_bench", argv)
+    if arguments is None:
+        return 1
 
     print(f"comparator: ngspice on {arguments.netlist}", file=sys.stderr, flush=True)
     try:
@@ -316,10 +267,7 @@ def main(argv: list[str] | None = None) -> int:
     except (ValueError, RuntimeError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 1
-
-    for key, value in result.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return benches.report(result)
 
 
 if __name__ == "__main__":

@@ -2,13 +2,11 @@
 
 from __future__ import annotations
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
-from hadtile import sar
-from hadtile.comparator_bench import CELL, COMMON_MODES_V, LEVELS, comparator_nodes, instance, run, values
+from hadtile import benches, sar
+from hadtile.comparator_bench import CELL, COMMON_MODES_V, LEVELS, comparator_nodes, instance, values
 from hadtile.sizing import DAC_NETLIST, LSB_V, VDD, VCM
 from hadtile.weights import TOP_OHMS
 
@@ -122,24 +120,15 @@ def figures(found: dict[str, float]) -> dict[str, float]:
 
 
 def measure(header: Path, netlist: Path, dac: Path, folder: Path) -> dict[str, float]:
-    text = run(deck(header, netlist, dac), folder, "kickback")
+    text = benches.ngspice(deck(header, netlist, dac), folder, "kickback")
     return figures(values(text, wanted()))
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--dac", default=str(DAC), help=f"extracted dac netlist; default {DAC}")
-    arguments = parser.parse_args(argv)
-    for name in ("header", "netlist", "folder"):
-        if not getattr(arguments, name):
-            parser.error(f"no {name}: give --{name} or run under signoff")
-    for name in ("header", "netlist", "dac"):
-        if not Path(getattr(arguments, name)).is_file():
-            print(f"kickback: no {name} file {getattr(arguments, name)}", file=sys.stderr)
-            return 1
+    arguments = benches.arguments("kickback_bench", argv, files=("header", "netlist", "dac"),
+                                  dac={"default": str(DAC), "help": f"extracted dac netlist; default {DAC}"})
+    if arguments is None:
+        return 1
 
     print(f"kickback: dac netlist {arguments.dac}", file=sys.stderr)
     try:
@@ -147,10 +136,7 @@ def main(argv: list[str] | None = None) -> int:
     except (ValueError, RuntimeError) as error:
         print(f"kickback: {error}", file=sys.stderr)
         return 1
-
-    for key, value in result.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return benches.report(result)
 
 
 if __name__ == "__main__":

@@ -135,20 +135,42 @@ def corner_header(corner: Corner) -> list[str]:
     return lines
 
 
-def run_ngspice(name: str, corner: Corner, benches: list[Bench],
-                header: Callable[[Corner], list[str]] = corner_header) -> dict[str, float]:
-    """One ngspice run of several benches; each prints RESULT lines that are read back."""
-    BUILD.mkdir(parents=True, exist_ok=True)
-    deck = BUILD / f"{name}.cir"
-    lines = [f"* {name}: {', '.join(bench.name for bench in benches)} at {corner.name}"]
-    lines += header(corner)
+def deck_text(title: str, header: list[str], benches: list[Bench]) -> str:
+    """One deck of several benches, their netlists first and their control lines in order."""
+    lines = [f"* {title}"] + header
     for bench in benches:
         lines += [f"* {bench.name}"] + bench.netlist
     lines += [".control", "set num_threads=1"]
     for bench in benches:
         lines += bench.control
     lines += [".endc", ".end"]
-    deck.write_text("\n".join(lines) + "\n")
+    return "\n".join(lines) + "\n"
+
+
+def read_results(text: str, wanted: list[str]) -> dict[str, float]:
+    """The RESULT lines of the wanted keys; a missing, unreadable or non-finite one is an error."""
+    values = {}
+    for match in re.finditer(r"^RESULT (\S+) (\S*)\s*$", text, re.M):
+        try:
+            values[match.group(1)] = float(match.group(2))
+        except ValueError:
+            continue
+    missing = [key for key in wanted if key not in values]
+    if missing:
+        raise ValueError(f"ngspice printed no {', '.join(missing[:4])}")
+    broken = [key for key in wanted if not math.isfinite(values[key])]
+    if broken:
+        raise ValueError(f"ngspice printed {', '.join(broken[:4])} as not finite")
+    return {key: values[key] for key in wanted}
+
+
+def run_ngspice(name: str, corner: Corner, benches: list[Bench],
+                header: Callable[[Corner], list[str]] = corner_header) -> dict[str, float]:
+    """One ngspice run of several benches; each prints RESULT lines that are read back."""
+    BUILD.mkdir(parents=True, exist_ok=True)
+    deck = BUILD / f"{name}.cir"
+    title = f"{name}: {', '.join(bench.name for bench in benches)} at {corner.name}"
+    deck.write_text(deck_text(title, header(corner), benches))
 
     print(f"ngspice {name} at {corner.name}: {', '.join(bench.name for bench in benches)}", flush=True)
     # ngspice leaves model-check files in its working folder
@@ -157,20 +179,10 @@ def run_ngspice(name: str, corner: Corner, benches: list[Bench],
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"ngspice exited with {result.returncode}; see {log}")
-    values = {}
-    for match in re.finditer(r"^RESULT (\S+) (\S+)\s*$", result.stdout, re.M):
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    wanted = [key for bench in benches for key in bench.keys]
-    missing = [key for key in wanted if key not in values]
-    if missing:
-        raise RuntimeError(f"ngspice printed no {', '.join(missing[:4])}; see {log}")
-    broken = [key for key in wanted if not math.isfinite(values[key])]
-    if broken:
-        raise RuntimeError(f"ngspice printed {', '.join(broken[:4])} as not finite; see {log}")
-    return values
+    try:
+        return read_results(result.stdout, [key for bench in benches for key in bench.keys])
+    except ValueError as error:
+        raise RuntimeError(f"{error}; see {log}") from None
 
 
 def result_line(key: str, vector: str) -> str:
@@ -1245,7 +1257,6 @@ def spread_section(found: dict) -> list[str]:
                        f"{(high - block['mean']) * 1e18:+.0f} ({site(high_site)})",
                        f"{block['range'] * 1e18:.0f}", f"{block['paired_range'] * 1e18:.0f}",
                        f"{block['paired_error'] * 1e18:+.0f}"])
-    term = spread["beside"] - spread["alone"]
     return ["## Unit spread", "",
             f"{shown(spread['netlist'])} is the extraction of dac_units, one side of the dac drawn by the same "
             "generator with every unit's bottom plate on a net of its own, so that each unit's capacitance "

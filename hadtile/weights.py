@@ -2,19 +2,17 @@
 
 from __future__ import annotations
 
-import argparse
 import json
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from hadtile import extraction, sar
+from hadtile import benches, extraction, sar
 
 VCM = 0.9
 VDD = 1.8
@@ -152,19 +150,7 @@ def weights(found: dict[tuple[str, str], float], bench: Plan) -> tuple[sar.Weigh
 
 
 def simulate(bench: Plan, header: Path, netlist: Path, folder: Path) -> dict[tuple[str, str], float]:
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "weights.cir"
-    path.write_text(deck(bench, header, netlist))
-    result = subprocess.run(["ngspice", "-b", path.name], capture_output=True, text=True, cwd=folder)
-    log = folder / "weights.ngspice.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}; see {log}")
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.match(r"\s*Error", line, re.I) or "aborted" in line or "failed!" in line]
-    if errors:
-        raise RuntimeError(f"ngspice: {errors[0].strip()}; see {log}")
-    return steps(result.stdout, bench)
+    return steps(benches.ngspice(deck(bench, header, netlist), folder, "weights"), bench)
 
 
 # Weights file
@@ -211,19 +197,10 @@ def label(environment: dict[str, str]) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--weights", help="weights file; default build/weights/CORNER[_sample_SEED].json")
-    arguments = parser.parse_args(argv)
-    for name in ("header", "netlist", "folder"):
-        if not getattr(arguments, name):
-            parser.error(f"no {name}: give --{name} or run under signoff")
-    for name in ("header", "netlist"):
-        if not Path(getattr(arguments, name)).is_file():
-            print(f"weights: no {name} file {getattr(arguments, name)}", file=sys.stderr)
-            return 1
+    arguments = benches.arguments("weights", argv, weights={
+        "help": "weights file; default build/weights/CORNER[_sample_SEED].json"})
+    if arguments is None:
+        return 1
 
     try:
         extracted = extraction.load(Path(arguments.netlist))
@@ -241,9 +218,7 @@ def main(argv: list[str] | None = None) -> int:
     target = Path(arguments.weights) if arguments.weights else WEIGHTS_FOLDER / f"{name}.json"
     for path in (target, Path(arguments.folder) / "weights.json"):
         write(path, sides, about)
-    for key, value in values.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return benches.report(values)
 
 
 if __name__ == "__main__":

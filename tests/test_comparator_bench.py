@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from hadtile import comparator_bench as bench
-from hadtile import kickback_bench, schematics, sizing
+from hadtile import benches, kickback_bench, schematics, sizing
 from hadtile.sizing import LSB_V, VDD
 
 # Mismatch sample whose offset lies near 12 mV at both common modes
@@ -75,15 +75,15 @@ def test_a_garbled_figure_fails(value, match):
 
 
 @pytest.mark.parametrize("text, match", [("RESULT tt_integration 4.6e-11\n", None),
-                                         ("RESULT tt_integration nan\n", "no finite"),
-                                         ("RESULT tt_integration 4.6e-11x\n", "unreadable"),
-                                         ("RESULT tt_band 1e10\n", "no finite tt_integration")])
+                                         ("RESULT tt_integration nan\n", "not finite"),
+                                         ("RESULT tt_integration 4.6e-11x\n", "printed no tt_integration"),
+                                         ("RESULT tt_band 1e10\n", "printed no tt_integration")])
 def test_integration_time_is_read_or_refused(text, match):
     if match is None:
-        assert bench.results(text, ["tt_integration"]) == {"tt_integration": 4.6e-11}
+        assert sizing.read_results(text, ["tt_integration"]) == {"tt_integration": 4.6e-11}
     else:
         with pytest.raises(ValueError, match=match):
-            bench.results(text, ["tt_integration"])
+            sizing.read_results(text, ["tt_integration"])
 
 
 @pytest.mark.parametrize("integration, refused", [(1e-12 * 0.999, True), (1e-12 * 1.001, False),
@@ -121,7 +121,7 @@ def test_noise_of_two_resistors_against_the_hand_figure(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text(f".option temp={sizing.TT.celsius:g}\n")
     upper = 1e10
-    text = bench.run(bench.static_deck(header, netlist, upper), tmp_path, "resistors")
+    text = benches.ngspice(bench.static_deck(header, netlist, upper), tmp_path, "resistors")
     result = bench.noise_figures(bench.values(text, ["noise_0", "noise_1"]))
     hand = math.sqrt(8 * sizing.BOLTZMANN * sizing.NOISE_KELVIN * 1e3 * (upper - bench.NOISE_START_HZ))
     print(f"noise {result['noise_low_mv']:.5f} mV, hand {hand * 1e3:.5f} mV")
@@ -206,7 +206,7 @@ def ramp_input(strobe: int) -> float:
 
 @pytest.mark.ngspice
 def test_bisection_against_a_slow_ramp(headers, netlist, seed_run, tmp_path):
-    text = bench.run(ramp_deck(headers["seed"], netlist), tmp_path, "ramp")
+    text = benches.ngspice(ramp_deck(headers["seed"], netlist), tmp_path, "ramp")
     names = [f"ramp_{level}_{strobe}" for level in range(2) for strobe in range(RAMP_STROBES)]
     found = bench.values(text, names)
     step = (RAMP_TO_V - RAMP_FROM_V) / RAMP_STROBES
@@ -357,7 +357,7 @@ def test_kickback_reads_an_injected_charge_against_the_hand_figure(headers, netl
     charge = 1e-15
     injection = [f"Ik 0 inp pulse(0 1u 2500p 10p 10p 990p {100 * kickback_bench.CYCLE_PS}p)"]
     result = kickback_bench.figures(kickback_bench.values(
-        kickback_bench.run(kickback_bench.deck(headers["tt"], netlist, kickback_bench.DAC, injection),
+        benches.ngspice(kickback_bench.deck(headers["tt"], netlist, kickback_bench.DAC, injection),
                            tmp_path, "kickback"), kickback_bench.wanted()))
     sides = sizing.sides_in(kickback_bench.DAC)
     drain = sizing.drain_capacitance(sizing.reset_switch(sides[0]), sizing.VCM)["total"]
