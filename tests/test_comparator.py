@@ -8,6 +8,7 @@ import pytest
 from hadtile import devices, schematics, tech
 from hadtile.blocks import comparator
 from hadtile.blocks.comparator import SIZES, Size
+from shapes import labels, region
 
 LAYERS = {"CLK": "met4", "INP": "met4", "INN": "met4", "OUTP": "met4", "OUTN": "met4",
           "VALID": "met4", "VDD": "met3", "VSS": "met3"}
@@ -17,20 +18,6 @@ LAYERS = {"CLK": "met4", "INP": "met4", "INN": "met4", "OUTP": "met4", "OUTN": "
 def built():
     print("building comparator")
     return comparator.comparator()
-
-
-def region(cell, name):
-    return db.Region(cell.cell.begin_shapes_rec(cell.layout.layer(*tech.LAYERS[name]))).merged()
-
-
-def labels(cell, name):
-    found = {}
-    shapes = cell.cell.begin_shapes_rec(cell.layout.layer(*tech.LAYERS[name + ".label"]))
-    while not shapes.at_end():
-        text = shapes.shape().text.transformed(shapes.trans())
-        found.setdefault(text.string, []).append(db.Point(text.x, text.y))
-        shapes.next()
-    return found
 
 
 def row_devices(cell):

@@ -5,6 +5,7 @@ import pytest
 
 from hadtile import devices, tech
 from hadtile.primitives import pairs
+from shapes import labels, region
 
 CELLS = {
     "input_pair": (pairs.input_pair, "nfet", 4, 2000, ["INP", "INN", "DP", "DN", "TAIL", "VSS"]),
@@ -20,20 +21,6 @@ def built():
         print(f"building {name}")
         cells[name] = maker()
     return cells
-
-
-def region(cell, name):
-    return db.Region(cell.cell.begin_shapes_rec(cell.layout.layer(*tech.LAYERS[name]))).merged()
-
-
-def labels(cell, name):
-    found = {}
-    shapes = cell.cell.begin_shapes_rec(cell.layout.layer(*tech.LAYERS[name + ".label"]))
-    while not shapes.at_end():
-        text = shapes.shape().text.transformed(shapes.trans())
-        found.setdefault(text.string, []).append(db.Point(text.x, text.y))
-        shapes.next()
-    return found
 
 
 def placed_fingers(cell):

@@ -5,6 +5,7 @@ import pytest
 
 from hadtile import devices, tech
 from hadtile.primitives.switches import reset_switch
+from shapes import labels, region
 
 LAYERS = {"BRIDGE": "met5", "RESET": "met2", "VCM": "met2", "VSS": "met3"}
 
@@ -13,20 +14,6 @@ LAYERS = {"BRIDGE": "met5", "RESET": "met2", "VCM": "met2", "VSS": "met3"}
 def switch():
     print("building reset_switch")
     return reset_switch()
-
-
-def region(cell, name):
-    return db.Region(cell.cell.begin_shapes_rec(cell.layout.layer(*tech.LAYERS[name]))).merged()
-
-
-def labels(cell, name):
-    found = {}
-    shapes = cell.cell.begin_shapes_rec(cell.layout.layer(*tech.LAYERS[name + ".label"]))
-    while not shapes.at_end():
-        text = shapes.shape().text.transformed(shapes.trans())
-        found.setdefault(text.string, []).append(db.Point(text.x, text.y))
-        shapes.next()
-    return found
 
 
 def test_magic_draws_the_nfet(tmp_path):
