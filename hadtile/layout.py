@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -64,7 +65,17 @@ class Cell:
         options.select_cell(self.cell.cell_index())
         self.layout.write(str(gds), options)
         spice.write_text(self.netlist.text())
+        self.write_rings(build)
         return gds, spice
+
+    def write_rings(self, build: Path) -> None:
+        """Write the declared rings and shields for the ring check, or remove a stale file."""
+        path = build / "rings" / f"{self.name}.json"
+        if "rings" not in self.facts:
+            path.unlink(missing_ok=True)
+            return
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(self.facts["rings"], indent=1) + "\n")
 
 
 @dataclass(frozen=True)

@@ -9,7 +9,7 @@ import klayout.db as db
 from hadtile import devices, tech
 from hadtile.blocks.dac import strip_labels
 from hadtile.layout import Cell, Drawing, Netlist, new_cell
-from hadtile.primitives import pairs
+from hadtile.primitives import pairs, rings
 from hadtile.primitives.pairs import Finger
 from hadtile.primitives.via_stack import VIAS, smallest_side_nm
 
@@ -271,6 +271,16 @@ def label(draw: Drawing, lines: dict[str, list[db.Box]], pads: dict[str, db.Box]
     return pins
 
 
+# declare the rows' rings
+def declare(built: list[Cell], placed: list[db.Trans]) -> list[dict]:
+    """Each row's tap ring, named after its row."""
+    entries = []
+    for row, trans in zip(built, placed):
+        prefix = row.name.removeprefix("comparator_") + "_"
+        entries += rings.moved(row.facts["rings"], trans, prefix=prefix)
+    return entries
+
+
 # write the netlist
 def netlist(name: str, sizes: dict[str, Size]) -> Netlist:
     result = Netlist(name, PORTS)
@@ -302,5 +312,6 @@ def comparator(sizes: dict[str, Size] | None = None, name: str = "comparator") -
         "rows": {row.name: (row, trans) for row, trans in zip(built, placed)},
         "well": well,
         "size_nm": (box.width(), box.height()),
+        "rings": declare(built, placed),
     }
     return Cell(layout, cell, netlist(name, sizes), facts)

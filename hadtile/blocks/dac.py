@@ -6,7 +6,7 @@ import klayout.db as db
 
 from hadtile import devices, tech
 from hadtile.layout import Cell, Drawing, Netlist, new_cell
-from hadtile.primitives import cap_grid, capacitors, switches
+from hadtile.primitives import cap_grid, capacitors, rings, switches
 
 SIDES = ("P", "N")
 SHARED = ["VCM", "RESET", "VSS"]
@@ -95,6 +95,16 @@ def join_switches(draw: Drawing, switch: Cell, offset: db.Trans, transforms: dic
         draw.label("met2", net, line.center().x, line.center().y)
 
 
+def declare(grid: cap_grid.Grid, switch: Cell, offset: db.Trans, transforms: dict[str, db.Trans]) -> list[dict]:
+    """The dummy ring and the switch's p-tap ring of each side."""
+    entries = []
+    for letter, trans in transforms.items():
+        suffix = "_" + letter.lower()
+        entries += rings.moved(cap_grid.declare(grid), trans, suffix=suffix)
+        entries += rings.moved(switch.facts["rings"], trans * offset, prefix="switch_", suffix=suffix)
+    return entries
+
+
 def netlist(name: str, grid: cap_grid.Grid) -> Netlist:
     result = Netlist(name, ports())
     device = devices.nfet(switches.WIDTH_UM, switches.LENGTH_UM)
@@ -116,7 +126,8 @@ def dac(trim_nm: int | None = None, name: str = "dac") -> Cell:
     join_switches(draw, switch, offset, transforms)
     for letter, trans in transforms.items():
         cap_grid.label(grid, side_names(letter), draw, trans)
-    facts = {"grid": cap_grid.facts(grid, "dac_side"), "trim_nm": trim_nm, "transforms": transforms}
+    facts = {"grid": cap_grid.facts(grid, "dac_side"), "trim_nm": trim_nm, "transforms": transforms,
+             "rings": declare(grid, switch, offset, transforms)}
     return Cell(layout, cell, netlist(name, grid), facts)
 
 

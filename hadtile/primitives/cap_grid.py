@@ -9,6 +9,7 @@ import klayout.db as db
 from hadtile import devices, tech
 from hadtile.devices import MIM_MODEL
 from hadtile.layout import Cell, Drawing, Netlist, new_cell
+from hadtile.primitives import rings
 
 VSS = "VSS"
 
@@ -507,7 +508,17 @@ def facts(grid: Grid, device_name: str) -> dict:
         "units": units,
         "tracks": grid.tracks,
         "device": device_name,
+        "rings": declare(grid),
     }
+
+
+def declare(grid: Grid) -> list[dict]:
+    """The dummy ring's met3 loop for the ring check, between the ring's outer and inner met3 edges."""
+    outer = grid.outline()
+    met3 = grid.shape.met3
+    low, high = grid.centre(0, 0), grid.centre(grid.last_row, grid.last_column)
+    inner = db.Box(low.x + met3.right, low.y + met3.top, high.x + met3.left, high.y + met3.bottom)
+    return [rings.loop("dummy_ring", VSS, ["met3"], outer, inner)]
 
 
 def draw_grid(name: str, draw: Drawing, sites: list[list[Unit | None]], bottom_order: list[str],

@@ -469,6 +469,7 @@ def finger_row(name: str, model: str, width_um: float, length_um: float, fingers
         "size_nm": (box.width(), box.height()),
         "ring": ring_facts,
         "device": spec.name,
+        "rings": [rings.declare(kind, ring_facts)],
     }
     return Cell(layout, cell, netlist(name, ports, fingers, spec, supply), facts)
 

@@ -35,6 +35,7 @@ class RingKind:
     bands: tuple[Band, ...]
     cuts: tuple[Cut, ...]
     labels: tuple[str, ...]  # layers labelled with the net
+    name: str = "ring"  # name of its declaration
 
     def width_nm(self) -> int:
         """Width of the footprint: every cut row with its enclosures, every band's width."""
@@ -67,6 +68,7 @@ PTAP = RingKind(
         Cut("mcon", "ct.1", "ct.2", ("m1.4", "m1.5")),
     ),
     labels=("met1", "li"),
+    name="ptap_ring",
 )
 
 # A loop of n-well around a small box would leave a hole narrower than
@@ -82,6 +84,7 @@ NTAP = RingKind(
     ),
     cuts=PTAP.cuts,
     labels=("met1", "li"),
+    name="nwell_ring",
 )
 
 
@@ -131,6 +134,36 @@ def draw_ring(draw: Drawing, kind: RingKind, inner: db.Box) -> dict:
     return {"width_nm": width, "inner": inner, "outer": outer, "cuts": counts}
 
 
+def loop(name: str, net: str, layers: list[str], outer: db.Box, inner: db.Box) -> dict:
+    """A loop declaration for the ring check, in nm."""
+    return {"kind": "loop", "name": name, "net": net, "layers": list(layers),
+            "outer": [outer.left, outer.bottom, outer.right, outer.top],
+            "inner": [inner.left, inner.bottom, inner.right, inner.top]}
+
+
+def declare(kind: RingKind, facts: dict) -> dict:
+    """The loop of every band of a ring drawn by draw_ring, over its footprint.
+
+    An implant band and a filled well reach past the footprint, so the part of
+    them inside it is a loop as well.
+    """
+    layers = [band.layer for band in kind.bands]
+    return loop(kind.name, kind.net, layers, facts["outer"], facts["inner"])
+
+
+def moved(entries: list[dict], trans: db.Trans, prefix: str = "", suffix: str = "") -> list[dict]:
+    """Declarations of a placed cell in its parent's frame, renamed."""
+    result = []
+    for entry in entries:
+        entry = dict(entry, name=prefix + entry["name"] + suffix)
+        for key in ("outer", "inner", "box"):
+            if key in entry:
+                box = db.Box(*entry[key]).transformed(trans)
+                entry[key] = [box.left, box.bottom, box.right, box.top]
+        result.append(entry)
+    return result
+
+
 def ring_cell(kind: RingKind, inner_width_um: float, inner_height_um: float, name: str) -> Cell:
     """A cell of one ring of kind; the inner box's lower left corner is the origin."""
     tech.cell_name(name)
@@ -144,6 +177,7 @@ def ring_cell(kind: RingKind, inner_width_um: float, inner_height_um: float, nam
             )
     layout, cell, draw = new_cell(name)
     facts = draw_ring(draw, kind, db.Box(0, 0, inner_width, inner_height))
+    facts["rings"] = [declare(kind, facts)]
     return Cell(layout, cell, Netlist(name, [kind.net]), facts)
 
 

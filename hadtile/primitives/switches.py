@@ -206,5 +206,6 @@ def reset_switch(width_um: float = WIDTH_UM, length_um: float = LENGTH_UM,
         "bbox": box,
         "ring": ring_facts,
         "device": device_spec.name,
+        "rings": [rings.declare(rings.PTAP, ring_facts)],
     }
     return Cell(layout, cell, netlist(name, device_spec), facts)

@@ -116,5 +116,5 @@ def via_stack(width_um: float = 1.0, height_um: float = 1.0, name: str = "via_st
     draw.label("met4", NET, centre.x, centre.y)
 
     netlist = Netlist(name, [NET])
-    facts = {"size_nm": (width, height), "cuts": cuts}
+    facts = {"size_nm": (width, height), "cuts": cuts, "rings": []}
     return Cell(layout, cell, netlist, facts)
