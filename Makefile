@@ -19,7 +19,7 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: pytest check-rings signoff
 
 extract: cells
 	signoff extract $(CONFIG)
@@ -57,3 +57,10 @@ schematics:
 # Hand sizing of the comparator, rewrites doc/comparator_sizing.md (about 25 s)
 comparator-sizing: schematics
 	$(PYTHON) -m hadtile.comparator_sizing
+
+# Rings, shields and floating metal of the built cells. It reads build/ as it
+# stands and never rebuilds, so that a fault can damage a built GDS first.
+.PHONY: check-rings
+
+check-rings:
+	$(PYTHON) -m hadtile.check_rings
