@@ -86,7 +86,8 @@ def check_declaration(entry, seen: set[str]) -> dict:
     if kind == "loop":
         outer = _box(entry["outer"], f"{name} outer")
         inner = _box(entry["inner"], f"{name} inner")
-        if not outer.contains(inner.p1) or not outer.contains(inner.p2) or outer == inner:
+        if not (outer.left < inner.left and outer.bottom < inner.bottom
+                and inner.right < outer.right and inner.top < outer.top):
             raise CheckError(f"{name}: inner box {entry['inner']} is not inside outer box {entry['outer']}")
     else:
         _box(entry["box"], f"{name} box")

@@ -258,6 +258,7 @@ GARBLED = {
     "no layers": json.dumps([loop(layers=())]),
     "fractional nm": json.dumps([loop(outer=[0, 0, 10000.5, 10000])]),
     "inner outside": json.dumps([loop(inner=[1000, 1000, 11000, 9000])]),
+    "inner on the outer edge": json.dumps([loop(inner=[0, 1000, 9000, 9000])]),
     "empty box": json.dumps([cover(box=(2000, 2000, 2000, 8000))]),
     "name used twice": json.dumps([loop(), loop()]),
     "no net": json.dumps([loop(net="")]),
