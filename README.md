@@ -250,6 +250,68 @@ python3 -m hadtile.kickback_bench --header H.spice --netlist comparator.spice --
 
 The header can be signoff's own or the lines of `hadtile.comparator_bench.header_lines(corner, seed)`, which write the kit's library section out as plain includes and turn mismatch on for a seed. ngspice reads every section of sky130.lib.spice on a `.lib` line, which takes about 10 s, against under 1 s for the includes.
 
+## Ring check
+
+The dummy rings of the capacitor arrays and the tap rings of the devices must be closed, and no metal may float beside the comparator's input nodes. lvs drops shorted dummies and sees no device in floating metal, so the project checks both itself. Every generator declares the rings and shields of its cell in `cell.facts["rings"]`, and `make` writes the list beside the GDS as build/rings/CELL.json. The ring check (hadtile/check_rings.py) reads build/gds/CELL.gds with klayout.db and checks each cell for three things:
+
+- Every declared loop is closed on each of its layers and joined to its net.
+- Every declared cover is complete and drawn on its net.
+- Every piece of li1 and met1 to met5 reaches a label or a device terminal.
+
+Pieces are joined through mcon, via, via2, via3 and via4. A via3 over capm lands on the MiM top plate, never on the met3 under it. A device terminal is a diffusion or tap reached through licon, poly, a capm top plate or the met3 under a capm (a bottom plate). A cell with an empty list still gets the floating-metal check.
+
+To check every built cell, or only some:
+
+```
+make check-rings
+python3 -m hadtile.check_rings unit_cap dac
+```
+
+The check reads build/ as it stands and never rebuilds, so run `make` first. It prints one line for each declaration, each floating piece and each cell, and exits non-zero when any of them fails. A missing GDS, a declared layer that the layout does not hold, a built cell without its json, and an unreadable or malformed json each fail the cell. It takes under a second for the eleven cells.
+
+### Declarations
+
+Each declaration is a plain dict, with coordinates in nm in the cell's own frame.
+
+| Key | Loop | Cover |
+|---|---|---|
+| kind | `"loop"` | `"cover"` |
+| name | Unique in the cell | Unique in the cell |
+| net | Net whose label the shapes must reach | The same |
+| layers | Layer names of hadtile.tech | The same |
+| outer, inner | [left, bottom, right, top] of the ring's band | |
+| box | | [left, bottom, right, top] to be covered |
+
+On each layer of a loop, the shapes inside the band between the outer and the inner box must merge into one polygon with a hole that holds the inner box. A gap of one 5 nm grid step opens it, and so do corners that only touch. Implant and well layers (psdm, nsdm, nwell) are checked for closure only, because they carry no net. On each layer of a cover, shapes of the named net must cover the box completely.
+
+```
+{"kind": "loop", "name": "dummy_ring", "net": "VSS", "layers": ["met3"],
+ "outer": [-1200, -1200, 12660, 8280], "inner": [2660, 1200, 8800, 5880]}
+```
+
+The shared parts are `cap_grid.declare` for a grid's dummy ring, `rings.declare` for a ring drawn by `draw_ring`, and `rings.moved` for the declarations of a placed cell in its parent's frame.
+
+| Cell | Declarations |
+|---|---|
+| unit_cap, cap_array_bridge7 | dummy_ring (VSS, met3) |
+| dac | dummy_ring_p and dummy_ring_n (VSS, met3), switch_ptap_ring_p and switch_ptap_ring_n (VSS, tap, psdm, li, met1) |
+| reset_switch, ptap_ring, input_pair, latch_pair | ptap_ring (VSS, tap, psdm, li, met1) |
+| nwell_ring, latch_pair_p | nwell_ring (VDD, tap, nsdm, li, met1, nwell) |
+| comparator | One ring for each row: input_pair_ptap_ring, tail_ptap_ring, latch_pair_ptap_ring and nand_n_ptap_ring like ptap_ring, nand_p_nwell_ring, latch_pair_p_nwell_ring and precharge_nwell_ring like nwell_ring |
+| via_stack | None |
+
+### Faults
+
+Five planted faults test the check, each with `make check-rings` as its command. The first four damage a copy of a built GDS after `make` (scripts under tests/faults/). guard_ring_removed is a patch of the comparator's generator.
+
+| Fault | Damage | Line that catches it |
+|---|---|---|
+| unit_cap_dummy_deleted | The middle dummy of unit_cap's bottom ring row deleted | `FAIL unit_cap: floating met4` (and the ring open) |
+| unit_cap_ring_cut | The lowest met3 link of unit_cap's left ring column deleted | `FAIL unit_cap: loop dummy_ring (VSS) open on met3` |
+| bridge7_edge_dummy_deleted | The bottom ring dummy below the MSB unit of B64L deleted | `FAIL cap_array_bridge7: loop dummy_ring (VSS) open on met3` (and its strap floating) |
+| bridge7_landing_floating | The via4 of the MSB node's lowest landing in the rightmost column deleted | `FAIL cap_array_bridge7: floating met4` |
+| guard_ring_removed | The tap, contacts, li and met1 of the input pair's p-tap ring deleted in the comparator | `FAIL comparator: loop input_pair_ptap_ring (VSS) open on tap, li, met1` |
+
 ## Setting up
 
 You need the machine's EDA tools (Magic 8.3, KLayout 0.30, ngspice 45, netgen, xschem 3.4) with the sky130A kit under `$PDK_ROOT`, Python 3.11, and the `signoff` command. The project needs signoff and does not contain it. Install the Python packages with:
@@ -272,13 +334,14 @@ Run the tests and sign-off with:
 make test
 ```
 
-`make test` runs pytest and then `signoff run signoff/sar_adc8.toml`. The run ends in `SIGNOFF OPEN` while `signoff/pending` holds rows. Every item on that list is still run and printed.
+`make test` runs pytest, the ring check and then `signoff run signoff/sar_adc8.toml`. The run ends in `SIGNOFF OPEN` while `signoff/pending` holds rows. Every item on that list is still run and printed.
 
 | Command | Does |
 |---|---|
 | `make devices` | Draws each distinct device once with Magic into build/devices/ |
 | `make` | Builds every cell into build/gds/ and build/netlist/ |
-| `make test` | Runs pytest, then signoff |
+| `make test` | Runs pytest, the ring check, then signoff |
+| `make check-rings` | Checks the rings, shields and floating metal of every built cell |
 | `make extract` | Writes each cell's extracted netlist into build/extracted/ |
 | `make fixtures` | Renews the committed extractions in tests/cases/ (cap_array_bridge7, dac, and the studies dac_units, unit_alone and unit_beside through signoff/studies.toml) |
 | `make sizing` | Reruns the hand sizing of the capacitor DAC and rewrites doc/capacitor_sizing.md (about a minute) |

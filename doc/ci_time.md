@@ -12,11 +12,14 @@ Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20. Th
 | of which tests/test_comparator_sizing.py (its report's ngspice runs) | 26.5 |
 | of which tests/test_comparator_bench.py (comparator and kickback benches) | 16.3 |
 | of which tests/test_weights.py (two ngspice runs of the weights bench) | 15.4 |
+| of which tests/test_check_rings.py (40 tests, `python3 -m pytest -q tests/test_check_rings.py` alone) | 1.1 |
 | signoff drc (KLayout and Magic, eleven cells) | 10.9 |
 | signoff lvs (eleven cells) | 2.5 |
 | signoff pex (eleven cells) | 2.5 |
 | signoff spec (weights and comparator benches at 5 corners and 30 samples, kickback at 5 corners, in parallel) | 43.6 |
 | signoff faults (four: mim_spacing_cut, msb_unit_dropped, bridge_large_dnl, bridge_large_inl) | 14.9 |
+| make check-rings (eleven cells, timed alone at 2f97768) | 0.75 |
+| signoff faults, each of the five ring-check faults from its build to the end of its command, side by side in `signoff run --only faults` at 2f97768 | 3.3 to 4.5 |
 | signoff goals and lock | 0.1 |
 | whole .ci/run | 201 |
 
