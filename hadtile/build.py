@@ -23,6 +23,7 @@ CELLS = {
     "latch_pair": pairs.latch_pair,
     "latch_pair_p": pairs.latch_pair_p,
     "comparator": comparator.comparator,
+    "cap_array_binary6": capacitors.cap_array_binary6,
 }
 
 # characterisation cells, built on request and never signed off

@@ -6,7 +6,8 @@ from hadtile.layout import Cell
 from hadtile.primitives.cap_grid import DUMMY, VSS, Geometry, Unit, cap_grid
 
 __all__ = ["DUMMY", "VSS", "Geometry", "Unit", "cap_grid", "unit_cap", "cap_array_bridge7",
-           "bridge_sites", "bridge_units"]
+           "bridge_sites", "bridge_units", "cap_array_binary6", "binary_sites", "binary_units",
+           "dummy_ring"]
 
 
 def unit_cap() -> Cell:
@@ -81,3 +82,61 @@ def bridge_units() -> dict[str, tuple[str, int]]:
                 top, count = counts.get(unit.bottom, (unit.top, 0))
                 counts[unit.bottom] = (top, count + 1)
     return {net: counts[net] for net in BRIDGE_BITS}
+
+
+# Binary array of 32, 16, 8, 4, 2 and 1 units on one top node. Bits 32, 16
+# and 8 have 4, 2 and 1 units in every row and column, and the other eight
+# sites take one site a row and column. Every bit but B1 is point-symmetric,
+# and B1 and the inner dummy are each other's images next to the centre, so
+# every other centroid lies exactly at the centre. A bottom-plate track
+# couples to the top node at each column gap that it crosses on its way to
+# the buses, so bits 32 and 16 start every row as far left as their column
+# counts allow. Rows count from the bottom.
+BINARY_NODE = "TOP"
+BINARY_BITS = ["B32", "B16", "B8", "B4", "B2", "B1"]
+BINARY_PLAN = [
+    ["B32", "B16", "B4", "B8", "B32", "B32", "B32", "B16"],
+    ["B32", "B2", "B32", "B16", "B16", "B32", "B32", "B8"],
+    ["B32", "B8", "B16", "B32", "B32", "B16", "B32", "B4"],
+    ["B16", "B32", "B8", "B32", "B1", "B32", "B16", "B32"],
+    ["B32", "B16", "B32", None, "B32", "B8", "B32", "B16"],
+    ["B4", "B32", "B16", "B32", "B32", "B16", "B8", "B32"],
+    ["B8", "B32", "B32", "B16", "B16", "B32", "B2", "B32"],
+    ["B16", "B32", "B32", "B32", "B8", "B4", "B16", "B32"],
+]
+
+
+def binary_sites() -> list[list[Unit | None]]:
+    return [[Unit(BINARY_NODE, net) if net else None for net in row] for row in BINARY_PLAN]
+
+
+def cap_array_binary6() -> Cell:
+    """Common-centroid binary array of 32, 16, 8, 4, 2 and 1 units in a ring of dummies."""
+    cell = cap_grid("cap_array_binary6", binary_sites(), BINARY_BITS, [BINARY_NODE])
+    cell.facts["rings"] = [dummy_ring(cell)]
+    return cell
+
+
+def binary_units() -> dict[str, tuple[str, int]]:
+    """Each bottom-plate net of the binary array: its top node and unit count."""
+    counts = {net: 0 for net in BINARY_BITS}
+    for row in BINARY_PLAN:
+        for net in row:
+            if net:
+                counts[net] += 1
+    return {net: (BINARY_NODE, counts[net]) for net in BINARY_BITS}
+
+
+def dummy_ring(cell: Cell) -> dict:
+    """The met3 loop of a grid's dummy ring, from the ring sites' centres and the device's met3."""
+    met3 = Geometry.of(cell.layout, cell.layout.cell(cell.facts["device"])).met3
+    rows, columns = cell.facts["grid"]
+    centres = {(unit["row"], unit["column"]): (unit["x_nm"], unit["y_nm"])
+               for unit in cell.facts["units"]}
+    low_x, low_y = centres[(0, 0)]
+    high_x, high_y = centres[(rows - 1, columns - 1)]
+    return {
+        "kind": "loop", "name": "dummy_ring", "net": VSS, "layers": ["met3"],
+        "outer": [low_x + met3.left, low_y + met3.bottom, high_x + met3.right, high_y + met3.top],
+        "inner": [low_x + met3.right, low_y + met3.top, high_x + met3.left, high_y + met3.bottom],
+    }
