@@ -25,7 +25,7 @@ extract: cells
 	signoff extract $(CONFIG)
 
 # Committed extractions for the tests and the sizing report
-FIXTURES := cap_array_bridge7 dac
+FIXTURES := cap_array_bridge7 dac cap_array_binary6
 STUDIES := dac_units unit_alone unit_beside
 
 fixtures: cells

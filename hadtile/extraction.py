@@ -180,12 +180,45 @@ def bit_table(path: Path, units: dict[str, tuple[str, int]]) -> list[dict]:
     return rows
 
 
+def ratio_table(path: Path, units: dict[str, tuple[str, int]]) -> tuple[list[dict], float]:
+    """Each bit against its units times the mean unit of all bits, and that mean in fF."""
+    if not units or any(count < 1 for _, count in units.values()):
+        raise ValueError(f"{path}: every bit needs at least one unit")
+    rows = bit_table(path, units)
+    mean = sum(row["extracted_fF"] for row in rows) / sum(row["units"] for row in rows)
+    for row in rows:
+        row["ideal_fF"] = row["units"] * mean
+        row["ratio_pct"] = 100.0 * (row["extracted_fF"] / row["ideal_fF"] - 1.0)
+        row["error_units"] = (row["extracted_fF"] - row["ideal_fF"]) / mean
+    return rows, mean
+
+
+def worst_ratio(rows: list[dict]) -> dict:
+    return max(rows, key=lambda row: abs(row["ratio_pct"]))
+
+
+def print_ratios(path: Path, units: dict[str, tuple[str, int]]) -> None:
+    rows, mean = ratio_table(path, units)
+    print(f"mean unit {mean:.4f} fF")
+    print(f"{'net':6} {'units':>5} {'extracted fF':>13} {'units x mean':>13} {'ratio error %':>14} "
+          f"{'error units':>12}")
+    for row in rows:
+        print(f"{row['net']:6} {row['units']:5d} {row['extracted_fF']:13.3f} "
+              f"{row['ideal_fF']:13.3f} {row['ratio_pct']:14.3f} {row['error_units']:12.4f}")
+    worst = worst_ratio(rows)
+    print(f"worst ratio error {worst['ratio_pct']:+.3f} % ({worst['net']})")
+
+
 def main(argv: list[str] | None = None) -> int:
     from hadtile.primitives import capacitors
 
-    parser = argparse.ArgumentParser(description="Bit capacitances of an extracted bridge array")
+    parser = argparse.ArgumentParser(description="Bit capacitances of an extracted capacitor array")
     parser.add_argument("netlist", type=Path)
+    parser.add_argument("--array", choices=["bridge7", "binary6"], default="bridge7")
     args = parser.parse_args(argv)
+    if args.array == "binary6":
+        print_ratios(args.netlist, capacitors.binary_units())
+        return 0
     rows = bit_table(args.netlist, capacitors.bridge_units())
     print(f"{'net':6} {'top':7} {'units':>5} {'extracted fF':>13} {'hand fF':>8} {'error %':>8}  cross fF")
     for row in rows:
