@@ -19,6 +19,7 @@ Magic's device generators draw every transistor and MiM capacitor in batch Tcl. 
 | latch_pair | M3 and M4, the cross-coupled nfets, 2 x 2 um fingers each, in a p-tap ring | 7.34 x 5.05 |
 | latch_pair_p | M5 and M6, the cross-coupled pfets, 2 x 1 um fingers each, in an n-well ring | 7.45 x 4.25 |
 | comparator | StrongARM comparator with a NAND valid output, rows of fingers stacked in one column | 11.34 x 37.23 |
+| cap_array_binary6 | Common-centroid binary array of 32, 16, 8, 4, 2 and 1 units on one top node, in a ring of dummies | 52.18 x 34.26 |
 
 Sizes are those printed by `make` on 2026-12-20.
 
@@ -160,6 +161,45 @@ The hand sizing is code in hadtile/comparator_sizing.py, and `make comparator-si
 One LSB is 12.83 mV, the weights bench's figure at tt. The half-width tail adds less than 1 ns to a conversion at ss, so the conversion time cannot catch the tail_half_width fault, and the design is not slowed down to catch it (design review row 3). The NAND loads OUTP through the upper device of its stack and OUTN through the lower one, which gives the comparator a threshold of -0.17 mV without mismatch and 0.08 mV of the shift.
 
 
+### cap_array_binary6
+
+The array holds a 6-bit binary capacitor DAC on one top node, TOP. Its 63 units (32, 16, 8, 4, 2 and 1 for bits B32 to B1) and one inner dummy fill an 8 x 8 grid of the 2 x 2 um units of cap_array_bridge7, on the same 5.0 x 3.54 um pitch, inside a full ring of dummies tied to VSS. The grid code (hadtile/primitives/cap_grid.py) draws it exactly as it draws the bridge array, with one met5 line a column, a via4 landing in every row gap and the met5 stubs over the end pads of the right edge column. The plan is `BINARY_PLAN` in hadtile/primitives/capacitors.py. Rows are numbered from the bottom, and `--` is the inner dummy.
+
+```
+row 8   B16 B32 B32 B32  B8  B4 B16 B32
+row 7    B8 B32 B32 B16 B16 B32  B2 B32
+row 6    B4 B32 B16 B32 B32 B16  B8 B32
+row 5   B32 B16 B32  -- B32  B8 B32 B16
+row 4   B16 B32  B8 B32  B1 B32 B16 B32
+row 3   B32  B8 B16 B32 B32 B16 B32  B4
+row 2   B32  B2 B32 B16 B16 B32 B32  B8
+row 1   B32 B16  B4  B8 B32 B32 B32 B16
+column    1   2   3   4   5   6   7   8
+```
+
+Bits 32, 16 and 8 have 4, 2 and 1 units in every row and every column, so a systematic error of one row or one column moves each of them in proportion to its size. The remaining eight sites take one site in each row and column. Every bit except B1 is point-symmetric about the array's centre, and B1 and the inner dummy are each other's images next to the centre. Every centroid except that of B1 therefore lies exactly at the centre, and B1 lies half a pitch from it in row and column. Each row holds four bottom-plate nets (the row of the inner dummy holds a VSS track instead of a small bit), so four met2 tracks run under every row.
+
+| Port | Layer | Function |
+|---|---|---|
+| TOP | met5, top edge | Top plates of all units |
+| B32, B16, B8, B4, B2, B1 | met1, lower edge, right | Bottom plates, B32 nearest the array |
+| VSS | met3 | Dummy ring and the inner dummy |
+
+The ring's met3 is one closed loop, declared in `cell.facts["rings"]` by `dummy_ring` in capacitors.py. `signoff run signoff/sar_adc8.toml --only drc,lvs,pex` on 2026-12-20 passed drc, lvs and pex for the cell.
+
+The table below is read from `signoff extract signoff/sar_adc8.toml cap_array_binary6` (2026-12-20), which is committed as tests/cases/cap_array_binary6.extracted.spice and renewed by `make fixtures`. Each bit's capacitance to TOP, MiM and wiring, is set against its units times the mean unit of all 63 units, 10.085 fF. To read it yourself, run `python3 -m hadtile.extraction --array binary6 tests/cases/cap_array_binary6.extracted.spice`.
+
+| Bit | Units | To TOP (fF) | Units x mean (fF) | Ratio error (%) | Error (units) |
+|---|---|---|---|---|---|
+| B32 | 32 | 322.326 | 322.706 | -0.118 | -0.038 |
+| B16 | 16 | 161.315 | 161.353 | -0.024 | -0.004 |
+| B8 | 8 | 80.841 | 80.677 | +0.204 | +0.016 |
+| B4 | 4 | 40.514 | 40.338 | +0.437 | +0.018 |
+| B2 | 2 | 20.233 | 20.169 | +0.317 | +0.006 |
+| B1 | 1 | 10.098 | 10.085 | +0.129 | +0.001 |
+
+The worst ratio error is +0.44 % (B4). The largest error in units is that of B32, which makes the step from code 31 to code 32 0.075 of a unit short. The small bits are high because their tracks are longer per unit. A met2 track runs under its row from the bit's leftmost unit to the buses and couples to TOP where it crosses a column gap, and a bit with one unit in a row crosses more gaps per unit. The tracks of bits 8, 4, 2 and 1 cross 3.5 gaps per unit (3 for B1) and those of B32 1.6, and B8 extracts 0.033 fF a unit above B32, about 17 aF a gap. Bits 32 and 16 therefore start every row as far left as their column counts allow. TOP carries 24.3 fF to VSS and the substrate.
+
 
 ## Benches
 
@@ -280,7 +320,7 @@ make test
 | `make` | Builds every cell into build/gds/ and build/netlist/ |
 | `make test` | Runs pytest, then signoff |
 | `make extract` | Writes each cell's extracted netlist into build/extracted/ |
-| `make fixtures` | Renews the committed extractions in tests/cases/ (cap_array_bridge7, dac, and the studies dac_units, unit_alone and unit_beside through signoff/studies.toml) |
+| `make fixtures` | Renews the committed extractions in tests/cases/ (cap_array_bridge7, dac, cap_array_binary6, and the studies dac_units, unit_alone and unit_beside through signoff/studies.toml) |
 | `make sizing` | Reruns the hand sizing of the capacitor DAC and rewrites doc/capacitor_sizing.md (about a minute) |
 | `make weights` | Runs the weights bench at every corner and sample and writes build/weights/*.json |
 
