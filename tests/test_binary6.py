@@ -8,7 +8,6 @@ import klayout.db as db
 import pytest
 
 from hadtile import extraction
-from hadtile.layout import Cell
 from hadtile.primitives import capacitors
 from hadtile.primitives.capacitors import BINARY_BITS, Geometry
 from shapes import region
@@ -170,16 +169,9 @@ def test_dummy_ring_is_declared_as_one_met3_loop(binary):
 
 def test_dummy_ring_of_unit_cap_by_hand():
     # 3 x 3 sites on a 5000 x 3540 nm pitch, device met3 from (-1200, -1200) to (2660, 1200)
-    ring = capacitors.dummy_ring(capacitors.unit_cap())
+    ring = json.loads(json.dumps(capacitors.unit_cap().facts["rings"][0]))
     assert ring["outer"] == [-1200, -1200, 2 * 5000 + 2660, 2 * 3540 + 1200]
     assert ring["inner"] == [2660, 1200, 2 * 5000 - 1200, 2 * 3540 - 1200]
-
-
-def test_dummy_ring_needs_the_device(binary):
-    broken = Cell(binary.layout, binary.cell, binary.netlist,
-                             {key: value for key, value in binary.facts.items() if key != "device"})
-    with pytest.raises(KeyError):
-        capacitors.dummy_ring(broken)
 
 
 # netlist

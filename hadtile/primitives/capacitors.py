@@ -6,8 +6,7 @@ from hadtile.layout import Cell
 from hadtile.primitives.cap_grid import DUMMY, VSS, Geometry, Unit, cap_grid
 
 __all__ = ["DUMMY", "VSS", "Geometry", "Unit", "cap_grid", "unit_cap", "cap_array_bridge7",
-           "bridge_sites", "bridge_units", "cap_array_binary6", "binary_sites", "binary_units",
-           "dummy_ring"]
+           "bridge_sites", "bridge_units", "cap_array_binary6", "binary_sites", "binary_units"]
 
 
 def unit_cap() -> Cell:
@@ -112,9 +111,7 @@ def binary_sites() -> list[list[Unit | None]]:
 
 def cap_array_binary6() -> Cell:
     """Common-centroid binary array of 32, 16, 8, 4, 2 and 1 units in a ring of dummies."""
-    cell = cap_grid("cap_array_binary6", binary_sites(), BINARY_BITS, [BINARY_NODE])
-    cell.facts["rings"] = [dummy_ring(cell)]
-    return cell
+    return cap_grid("cap_array_binary6", binary_sites(), BINARY_BITS, [BINARY_NODE])
 
 
 def binary_units() -> dict[str, tuple[str, int]]:
@@ -125,18 +122,3 @@ def binary_units() -> dict[str, tuple[str, int]]:
             if net:
                 counts[net] += 1
     return {net: (BINARY_NODE, counts[net]) for net in BINARY_BITS}
-
-
-def dummy_ring(cell: Cell) -> dict:
-    """The met3 loop of a grid's dummy ring, from the ring sites' centres and the device's met3."""
-    met3 = Geometry.of(cell.layout, cell.layout.cell(cell.facts["device"])).met3
-    rows, columns = cell.facts["grid"]
-    centres = {(unit["row"], unit["column"]): (unit["x_nm"], unit["y_nm"])
-               for unit in cell.facts["units"]}
-    low_x, low_y = centres[(0, 0)]
-    high_x, high_y = centres[(rows - 1, columns - 1)]
-    return {
-        "kind": "loop", "name": "dummy_ring", "net": VSS, "layers": ["met3"],
-        "outer": [low_x + met3.left, low_y + met3.bottom, high_x + met3.right, high_y + met3.top],
-        "inner": [low_x + met3.right, low_y + met3.top, high_x + met3.left, high_y + met3.bottom],
-    }
