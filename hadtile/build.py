@@ -9,7 +9,7 @@ from pathlib import Path
 from hadtile import schematics
 from hadtile.blocks import comparator, dac
 from hadtile.layout import BUILD
-from hadtile.primitives import capacitors, pairs, rings, switches, via_stack
+from hadtile.primitives import bus, capacitors, pairs, rings, switches, via_stack
 
 CELLS = {
     "unit_cap": capacitors.unit_cap,
@@ -23,6 +23,7 @@ CELLS = {
     "latch_pair": pairs.latch_pair,
     "latch_pair_p": pairs.latch_pair_p,
     "comparator": comparator.comparator,
+    "topplate_bus": bus.topplate_bus,
 }
 
 # characterisation cells, built on request and never signed off
@@ -30,6 +31,7 @@ STUDIES = {
     "dac_units": dac.unit_study,
     "unit_alone": lambda: dac.pair_study(beside=False),
     "unit_beside": lambda: dac.pair_study(beside=True),
+    "topplate_bus_40": lambda: bus.topplate_bus(40.0, name="topplate_bus_40"),
 }
 
 
