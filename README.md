@@ -19,6 +19,7 @@ Magic's device generators draw every transistor and MiM capacitor in batch Tcl. 
 | latch_pair | M3 and M4, the cross-coupled nfets, 2 x 2 um fingers each, in a p-tap ring | 7.34 x 5.05 |
 | latch_pair_p | M5 and M6, the cross-coupled pfets, 2 x 1 um fingers each, in an n-well ring | 7.45 x 4.25 |
 | comparator | StrongARM comparator with a NAND valid output, rows of fingers stacked in one column | 11.34 x 37.23 |
+| topplate_bus | Shielded met4 bus from the array's met5 edge bus to a comparator input, 20 um long by default | 3.50 x 20.00 |
 
 Sizes are those printed by `make` on 2026-12-20.
 
@@ -160,6 +161,41 @@ The hand sizing is code in hadtile/comparator_sizing.py, and `make comparator-si
 One LSB is 12.83 mV, the weights bench's figure at tt. The half-width tail adds less than 1 ns to a conversion at ss, so the conversion time cannot catch the tail_half_width fault, and the design is not slowed down to catch it (design review row 3). The NAND loads OUTP through the upper device of its stack and OUTN through the lower one, which gives the comparator a threshold of -0.17 mV without mismatch and 0.08 mV of the shift.
 
 
+### topplate_bus
+
+The top-plate bus carries the MSB node of one array to a comparator input. It is a met4 line inside a closed VSS shield: a met4 wall on each side, a met3 floor below and a met5 roof above, joined into one net by via3 cuts under the walls and via4 cuts over them. The bus runs up along y. At the top end it widens into a met4 landing under one via4 cut and the met5 pad TOP, where the array's edge bus lands. The roof stops 1.6 um (m5.2) short of that pad, and a met4 end wall behind the landing closes the walls. At the bottom end the bus widens into IN, a met4 pad as wide as the comparator's INP and INN pads. IN reaches 0.3 um past the floor and the walls to the cell's bottom edge, so that the comparator's metal beyond that edge keeps its spacing. Place the cell with the middle of its bottom edge, which is its origin, on the middle of the comparator pad's top edge.
+
+| Port | Layer | Position | Function |
+|---|---|---|---|
+| TOP | met5 | 2 x 2 um pad, centred on the axis 2.07 um below the top edge | MSB node, where the array's edge bus lands |
+| IN | met4 | 0.76 x 0.76 um pad at the bottom edge, centred on the axis | To the comparator's INP or INN pad |
+| VSS | met3 | floor, labelled near the top left corner | Shield |
+
+The cross-section along the bus, with the defaults:
+
+| Layer | Shape | Width (um) | Set by |
+|---|---|---|---|
+| met4 | bus | 0.30 | m4.1 |
+| met4 | wall on each side, 0.30 um from the bus | 1.18 | one via4 cut with via4.4 on each side, space m4.2 |
+| met3 | floor under the walls and the bus | 3.26 | |
+| met5 | roof over the walls and the bus | 3.50 | m5.3 around the walls' via4 cuts |
+
+The generator takes the length (the cell's height), the bus width and the space to the walls (`topplate_bus` in hadtile/primitives/bus.py). The bus width and space default to the kit's least values and cannot go below them. The shortest bus is 7.03 um, which still leaves one via4 cut in each wall under the roof. The cell was run through drc at 7.03 um, at 30 um with a 0.5 um bus and 0.6 um spaces, and with a 1.5 um bus. A wider space saves little, because in Magic's model the fringe onto floor and roof grows as the side coupling shrinks: the hand figure below falls only from 0.327 to 0.314 fF/um when the space grows from 0.3 to 1.0 um.
+
+The netlist holds TOP and VSS only. IN is TOP's own metal, and signoff's pex refuses two ports on one net. Signoff's lvs refuses a schematic with no device, so tests/test_bus.py checks instead that TOP and IN are one net and VSS another, and that nothing else is drawn. The cell declares four covers for the ring check in `facts["rings"]`: the roof over the bus and both walls, the floor under them, and each wall beside the bus between IN and the drop. The fault shield_removed (tests/faults/shield_removed.patch) deletes the roof and leaves the cover declared.
+
+The figures below come from tests/cases/topplate_bus.extracted.spice and topplate_bus_40.extracted.spice, which `make bus-fixtures` writes with `signoff extract` at 20 and 40 um, as `make bus-figures` prints them (run on 2026-12-20). The per-um figure is the difference of the two lengths over 20 um. The hand figure uses Magic's own coefficients, with each edge's fringe onto floor and roof cut off at the wall as Magic does.
+
+| Figure | Value |
+|---|---|
+| TOP to VSS per um, extracted | 0.327 fF/um |
+| TOP to VSS per um, hand | 0.327 fF/um (walls 0.216, floor and roof under and over the bus 0.046, fringe in the gaps 0.065) |
+| TOP to VSS at 20 um | 6.94 fF |
+| TOP to VSS at 40 um | 13.48 fF |
+| TOP to the substrate, at both lengths | 0.277 fF |
+| TOP to anything else | nothing |
+
+The substrate coupling does not grow with length, so it comes from the ends, where the fringe of the TOP pad and of IN reaches past the floor. The substrate is tied to VSS in the tile, so it adds to the load like the shield does. Every um of bus adds 0.33 fF to its MSB node, so keep the bus short.
 
 ## Benches
 
@@ -286,7 +322,7 @@ make test
 
 ## Open items
 
-`signoff/pending` lists every specification row not yet met and every cell, bench, view and fault not yet built, and CI prints it. Three rows start with `tool:`. Signoff's LVS refuses a schematic that holds no device, so via_stack, ptap_ring and nwell_ring cannot pass it. Their own tests check their cuts, metals and closed loops instead. Five rows list tests that fail and stay in: the bit capacitance against the hand figure of 5 %, every bit at the array's centre, bit 16 at the MSB block's centre, every unit of the dac within 0.05 fF of its block's mean, and the pair model's range against the unit study.
+`signoff/pending` lists every specification row not yet met and every cell, bench, view and fault not yet built, and CI prints it. Four rows start with `tool:`. Signoff's LVS refuses a schematic that holds no device, so via_stack, ptap_ring, nwell_ring and topplate_bus cannot pass it. Their own tests check their cuts, metals, closed loops and nets instead. Five rows list tests that fail and stay in: the bit capacitance against the hand figure of 5 %, every bit at the array's centre, bit 16 at the MSB block's centre, every unit of the dac within 0.05 fF of its block's mean, and the pair model's range against the unit study.
 
 The fault mim_spacing_cut (tests/faults/mim_spacing_cut.patch) cuts the row pitch of every MiM grid so that the capm spacing falls to 1.0 um. Signoff plants it in a copy, and drc must fail on the dac. The weights bench's three faults are described under Benches.
 

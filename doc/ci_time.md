@@ -12,6 +12,7 @@ Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20. Th
 | of which tests/test_comparator_sizing.py (its report's ngspice runs) | 26.5 |
 | of which tests/test_comparator_bench.py (comparator and kickback benches) | 16.3 |
 | of which tests/test_weights.py (two ngspice runs of the weights bench) | 15.4 |
+| of which tests/test_bus.py (41 tests, timed alone on branch bus on 2026-12-20) | 1.4 |
 | signoff drc (KLayout and Magic, eleven cells) | 10.9 |
 | signoff lvs (eleven cells) | 2.5 |
 | signoff pex (eleven cells) | 2.5 |
