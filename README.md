@@ -20,6 +20,7 @@ Magic's device generators draw every transistor and MiM capacitor in batch Tcl. 
 | latch_pair_p | M5 and M6, the cross-coupled pfets, 2 x 1 um fingers each, in an n-well ring | 7.45 x 4.25 |
 | comparator | StrongARM comparator with a NAND valid output, rows of fingers stacked in one column | 11.34 x 37.23 |
 | cap_array_binary6 | Common-centroid binary array of 32, 16, 8, 4, 2 and 1 units on one top node, in a ring of dummies | 52.18 x 34.26 |
+| topplate_bus | Shielded met4 bus from the array's met5 edge bus to a comparator input, 20 um long by default | 3.50 x 20.00 |
 
 Sizes are those printed by `make` on 2026-12-20.
 
@@ -185,7 +186,7 @@ Bits 32, 16 and 8 have 4, 2 and 1 units in every row and every column, so a syst
 | B32, B16, B8, B4, B2, B1 | met1, lower edge, right | Bottom plates, B32 nearest the array |
 | VSS | met3 | Dummy ring and the inner dummy |
 
-The ring's met3 is one closed loop, declared in `cell.facts["rings"]` by `dummy_ring` in capacitors.py. `signoff run signoff/sar_adc8.toml --only drc,lvs,pex` on 2026-12-20 passed drc, lvs and pex for the cell.
+The ring's met3 is one closed loop, declared in `cell.facts["rings"]` by the grid code. `signoff run signoff/sar_adc8.toml --only drc,lvs,pex` on 2026-12-20 passed drc, lvs and pex for the cell.
 
 The table below is read from `signoff extract signoff/sar_adc8.toml cap_array_binary6` (2026-12-20), which is committed as tests/cases/cap_array_binary6.extracted.spice and renewed by `make fixtures`. Each bit's capacitance to TOP, MiM and wiring, is set against its units times the mean unit of all 63 units, 10.085 fF. To read it yourself, run `python3 -m hadtile.extraction --array binary6 tests/cases/cap_array_binary6.extracted.spice`.
 
@@ -200,6 +201,41 @@ The table below is read from `signoff extract signoff/sar_adc8.toml cap_array_bi
 
 The worst ratio error is +0.44 % (B4). The largest error in units is that of B32, which makes the step from code 31 to code 32 0.075 of a unit short. The small bits are high because their tracks are longer per unit. A met2 track runs under its row from the bit's leftmost unit to the buses and couples to TOP where it crosses a column gap, and a bit with one unit in a row crosses more gaps per unit. The tracks of bits 8, 4, 2 and 1 cross 3.5 gaps per unit (3 for B1) and those of B32 1.6, and B8 extracts 0.033 fF a unit above B32, about 17 aF a gap. Bits 32 and 16 therefore start every row as far left as their column counts allow. TOP carries 24.3 fF to VSS and the substrate.
 
+### topplate_bus
+
+The top-plate bus carries the MSB node of one array to a comparator input. It is a met4 line inside a closed VSS shield: a met4 wall on each side, a met3 floor below and a met5 roof above, joined into one net by via3 cuts under the walls and via4 cuts over them. The bus runs up along y. At the top end it widens into a met4 landing under one via4 cut and the met5 pad TOP, where the array's edge bus lands. The roof stops 1.6 um (m5.2) short of that pad, and a met4 end wall behind the landing closes the walls. At the bottom end the bus widens into IN, a met4 pad as wide as the comparator's INP and INN pads. IN reaches 0.3 um past the floor and the walls to the cell's bottom edge, so that the comparator's metal beyond that edge keeps its spacing. Place the cell with the middle of its bottom edge, which is its origin, on the middle of the comparator pad's top edge.
+
+| Port | Layer | Position | Function |
+|---|---|---|---|
+| TOP | met5 | 2 x 2 um pad, centred on the axis 2.07 um below the top edge | MSB node, where the array's edge bus lands |
+| IN | met4 | 0.76 x 0.76 um pad at the bottom edge, centred on the axis | To the comparator's INP or INN pad |
+| VSS | met3 | floor, labelled near the top left corner | Shield |
+
+The cross-section along the bus, with the defaults:
+
+| Layer | Shape | Width (um) | Set by |
+|---|---|---|---|
+| met4 | bus | 0.30 | m4.1 |
+| met4 | wall on each side, 0.30 um from the bus | 1.18 | one via4 cut with via4.4 on each side, space m4.2 |
+| met3 | floor under the walls and the bus | 3.26 | |
+| met5 | roof over the walls and the bus | 3.50 | m5.3 around the walls' via4 cuts |
+
+The generator takes the length (the cell's height), the bus width and the space to the walls (`topplate_bus` in hadtile/primitives/bus.py). The bus width and space default to the kit's least values and cannot go below them. The shortest bus is 7.03 um, which still leaves one via4 cut in each wall under the roof. The cell was run through drc at 7.03 um, at 30 um with a 0.5 um bus and 0.6 um spaces, and with a 1.5 um bus. A wider space saves little, because in Magic's model the fringe onto floor and roof grows as the side coupling shrinks: the hand figure below falls only from 0.327 to 0.314 fF/um when the space grows from 0.3 to 1.0 um.
+
+The netlist holds TOP and VSS only. IN is TOP's own metal, and signoff's pex refuses two ports on one net. Signoff's lvs refuses a schematic with no device, so tests/test_bus.py checks instead that TOP and IN are one net and VSS another, and that nothing else is drawn. The cell declares four covers for the ring check in `facts["rings"]`: the roof over the bus and both walls, the floor under them, and each wall beside the bus between IN and the drop. The fault shield_removed (tests/faults/shield_removed.patch) deletes the roof and leaves the cover declared.
+
+The figures below come from tests/cases/topplate_bus.extracted.spice and topplate_bus_40.extracted.spice, which `make bus-fixtures` writes with `signoff extract` at 20 and 40 um, as `make bus-figures` prints them (run on 2026-12-20). The per-um figure is the difference of the two lengths over 20 um. The hand figure uses Magic's own coefficients, with each edge's fringe onto floor and roof cut off at the wall as Magic does.
+
+| Figure | Value |
+|---|---|
+| TOP to VSS per um, extracted | 0.327 fF/um |
+| TOP to VSS per um, hand | 0.327 fF/um (walls 0.216, floor and roof under and over the bus 0.046, fringe in the gaps 0.065) |
+| TOP to VSS at 20 um | 6.94 fF |
+| TOP to VSS at 40 um | 13.48 fF |
+| TOP to the substrate, at both lengths | 0.277 fF |
+| TOP to anything else | nothing |
+
+The substrate coupling does not grow with length, so it comes from the ends, where the fringe of the TOP pad and of IN reaches past the floor. The substrate is tied to VSS in the tile, so it adds to the load like the shield does. Every um of bus adds 0.33 fF to its MSB node, so keep the bus short.
 
 ## Benches
 
@@ -389,7 +425,7 @@ make test
 
 ## Open items
 
-`signoff/pending` lists every specification row not yet met and every cell, bench, view and fault not yet built, and CI prints it. Three rows start with `tool:`. Signoff's LVS refuses a schematic that holds no device, so via_stack, ptap_ring and nwell_ring cannot pass it. Their own tests check their cuts, metals and closed loops instead. Five rows list tests that fail and stay in: the bit capacitance against the hand figure of 5 %, every bit at the array's centre, bit 16 at the MSB block's centre, every unit of the dac within 0.05 fF of its block's mean, and the pair model's range against the unit study.
+`signoff/pending` lists every specification row not yet met and every cell, bench, view and fault not yet built, and CI prints it. Four rows start with `tool:`. Signoff's LVS refuses a schematic that holds no device, so via_stack, ptap_ring, nwell_ring and topplate_bus cannot pass it. Their own tests check their cuts, metals, closed loops and nets instead. Five rows list tests that fail and stay in: the bit capacitance against the hand figure of 5 %, every bit at the array's centre, bit 16 at the MSB block's centre, every unit of the dac within 0.05 fF of its block's mean, and the pair model's range against the unit study.
 
 The fault mim_spacing_cut (tests/faults/mim_spacing_cut.patch) cuts the row pitch of every MiM grid so that the capm spacing falls to 1.0 um. Signoff plants it in a copy, and drc must fail on the dac. The weights bench's three faults are described under Benches.
 
