@@ -343,7 +343,7 @@ make check-rings
 python3 -m hadtile.check_rings unit_cap dac
 ```
 
-The check reads build/ as it stands and never rebuilds, so run `make` first. It prints one line for each declaration, each floating piece and each cell, and exits non-zero when any of them fails. A missing GDS, a declared layer that the layout does not hold, a built cell without its json, and an unreadable or malformed json each fail the cell. It takes under a second for the eleven cells.
+The check reads build/ as it stands and never rebuilds, so run `make` first. It prints one line for each declaration, each floating piece and each cell, and exits non-zero when any of them fails. A missing GDS, a declared layer that the layout does not hold, a built cell without its json, and an unreadable or malformed json each fail the cell. It takes under a second for the thirteen cells.
 
 ### Declarations
 
@@ -369,16 +369,17 @@ The shared parts are `cap_grid.declare` for a grid's dummy ring, `rings.declare`
 
 | Cell | Declarations |
 |---|---|
-| unit_cap, cap_array_bridge7 | dummy_ring (VSS, met3) |
+| unit_cap, cap_array_bridge7, cap_array_binary6 | dummy_ring (VSS, met3) |
 | dac | dummy_ring_p and dummy_ring_n (VSS, met3), switch_ptap_ring_p and switch_ptap_ring_n (VSS, tap, psdm, li, met1) |
 | reset_switch, ptap_ring, input_pair, latch_pair | ptap_ring (VSS, tap, psdm, li, met1) |
 | nwell_ring, latch_pair_p | nwell_ring (VDD, tap, nsdm, li, met1, nwell) |
 | comparator | One ring for each row: input_pair_ptap_ring, tail_ptap_ring, latch_pair_ptap_ring and nand_n_ptap_ring like ptap_ring, nand_p_nwell_ring, latch_pair_p_nwell_ring and precharge_nwell_ring like nwell_ring |
+| topplate_bus | bus_roof (VSS, met5), bus_floor (VSS, met3), bus_wall_left and bus_wall_right (VSS, met4), all covers |
 | via_stack | None |
 
 ### Faults
 
-Five planted faults test the check, each with `make check-rings` as its command. The first four damage a copy of a built GDS after `make` (scripts under tests/faults/). guard_ring_removed is a patch of the comparator's generator.
+Six planted faults test the check, each with `make check-rings` as its command. The first four damage a copy of a built GDS after `make` (scripts under tests/faults/). guard_ring_removed and shield_removed are patches of the generators.
 
 | Fault | Damage | Line that catches it |
 |---|---|---|
@@ -387,6 +388,7 @@ Five planted faults test the check, each with `make check-rings` as its command.
 | bridge7_edge_dummy_deleted | The bottom ring dummy below the MSB unit of B64L deleted | `FAIL cap_array_bridge7: loop dummy_ring (VSS) open on met3` (and its strap floating) |
 | bridge7_landing_floating | The via4 of the MSB node's lowest landing in the rightmost column deleted | `FAIL cap_array_bridge7: floating met4` |
 | guard_ring_removed | The tap, contacts, li and met1 of the input pair's p-tap ring deleted in the comparator | `FAIL comparator: loop input_pair_ptap_ring (VSS) open on tap, li, met1` |
+| shield_removed | The met5 roof of topplate_bus deleted | `FAIL topplate_bus: cover bus_roof (VSS) has a hole in met5` |
 
 ## Setting up
 
@@ -427,6 +429,6 @@ make test
 
 `signoff/pending` lists every specification row not yet met and every cell, bench, view and fault not yet built, and CI prints it. Four rows start with `tool:`. Signoff's LVS refuses a schematic that holds no device, so via_stack, ptap_ring, nwell_ring and topplate_bus cannot pass it. Their own tests check their cuts, metals, closed loops and nets instead. Five rows list tests that fail and stay in: the bit capacitance against the hand figure of 5 %, every bit at the array's centre, bit 16 at the MSB block's centre, every unit of the dac within 0.05 fF of its block's mean, and the pair model's range against the unit study.
 
-The fault mim_spacing_cut (tests/faults/mim_spacing_cut.patch) cuts the row pitch of every MiM grid so that the capm spacing falls to 1.0 um. Signoff plants it in a copy, and drc must fail on the dac. The weights bench's three faults are described under Benches.
+The fault mim_spacing_cut (tests/faults/mim_spacing_cut.patch) cuts the row pitch of every MiM grid so that the capm spacing falls to 1.0 um. Signoff plants it in a copy, and drc must fail on the dac. The weights bench's three faults are described under Benches, and the ring check's six under Ring check.
 
 The plan's review findings and what covers each are in doc/design_review.rst, and the time of each CI step is in doc/ci_time.md. The hand sizing of the capacitor DAC, each figure with the simulation that checks it, is in the report Capacitor DAC sizing, which `make sizing` writes. Rerun it after every change to the array, and commit the report with the change. The tests marked ngspice in tests/test_sizing.py run in CI like every other test.
