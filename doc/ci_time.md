@@ -1,27 +1,26 @@
 # CI time
 
-Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20. The whole-run, pytest and signoff lines are from `.ci/run` in a fresh clone of main (commit 5becd26) with a copy of ../shared beside it, the signoff lines as its report.json gives them. The three test-file lines were timed one by one in the working copy of the same commit. The packages and make lines are from the earlier fresh clones at 9205ad5 and 5775b9c, and so is the sizing report's share of pytest. Keep the table current when you add a cell, bench or fault. The whole run must end within 60 minutes, and the plan holds it under 45 minutes on two cores.
+Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20. The whole-run, pytest and signoff lines are from `.ci/run` in a fresh clone of main (commit 6b424cf) with a copy of ../shared beside it, the signoff lines as its report.json gives them. The test-file lines were timed one by one in working copies (the comparator and weights files at 5becd26, the ring-check and bus files on their branches). The packages and make lines are from the earlier fresh clones at 9205ad5 and 5775b9c, and so is the sizing report's share of pytest. Keep the table current when you add a cell, bench or fault. The whole run must end within 60 minutes, and the plan holds it under 45 minutes on two cores.
 
 | Step | Time (s) |
 |---|---|
 | packages (apt-get update and install, pip) | 7.8 |
 | make devices (Magic, two devices at 5775b9c, five now) | 1.3 |
-| make cells (six cells at 5775b9c, eleven now, and the comparator's xschem netlist) | 0.9 |
-| pytest (346 tests) | 128.8 |
+| make cells (six cells at 5775b9c, thirteen now, and the comparator's xschem netlist) | 0.9 |
+| pytest (462 tests) | 133.6 |
 | of which the DAC sizing report's rerun (test_committed_report_is_current), at 5775b9c | 42.3 |
 | of which tests/test_comparator_sizing.py (its report's ngspice runs) | 26.5 |
 | of which tests/test_comparator_bench.py (comparator and kickback benches) | 16.3 |
 | of which tests/test_weights.py (two ngspice runs of the weights bench) | 15.4 |
-| of which tests/test_check_rings.py (40 tests, `python3 -m pytest -q tests/test_check_rings.py` alone) | 1.1 |
-| of which tests/test_bus.py (41 tests, timed alone on branch bus on 2026-12-20) | 1.4 |
-| signoff drc (KLayout and Magic, eleven cells) | 10.9 |
-| signoff lvs (eleven cells) | 2.5 |
-| signoff pex (eleven cells) | 2.5 |
-| signoff spec (weights and comparator benches at 5 corners and 30 samples, kickback at 5 corners, in parallel) | 43.6 |
-| signoff faults (four: mim_spacing_cut, msb_unit_dropped, bridge_large_dnl, bridge_large_inl) | 14.9 |
+| of which tests/test_check_rings.py (40 tests) | 1.1 |
+| of which tests/test_bus.py (41 tests) | 1.4 |
 | make check-rings (eleven cells, timed alone at 2f97768) | 0.75 |
-| signoff faults, each of the five ring-check faults from its build to the end of its command, side by side in `signoff run --only faults` at 2f97768 | 3.3 to 4.5 |
-| signoff goals and lock | 0.1 |
-| whole .ci/run | 201 |
+| signoff drc (KLayout and Magic, thirteen cells) | 11.1 |
+| signoff lvs (thirteen cells) | 2.6 |
+| signoff pex (thirteen cells) | 2.7 |
+| signoff spec (weights and comparator benches at 5 corners and 30 samples, kickback at 5 corners, in parallel) | 43.7 |
+| signoff faults (ten, side by side: three bench faults rerun spec rows, six ring-check faults and mim_spacing_cut) | 21.6 |
+| signoff goals and lock | 0.2 |
+| whole .ci/run | 212 |
 
 Every ngspice run of the tests and benches uses one thread. signoff runs the 75 bench runs side by side. A weights run takes about 2 s and a comparator run about 5 s (three decks), so on two cores the spec line would grow to about 2.5 minutes (estimated from those run times, not timed).
