@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "xschem"
 BUILD = Path("build") / "netlist"
 SCHEMATICS = ("comparator",)
+SCHEMATICS += ("cmos_switch",)
 
 
 def xschemrc() -> Path:
