@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from hadtile import schematics
-from hadtile.blocks import comparator, dac
+from hadtile.blocks import comparator, dac, sampling
 from hadtile.layout import BUILD
 from hadtile.primitives import bus, capacitors, pairs, rings, switches, via_stack
 
@@ -26,6 +26,7 @@ CELLS = {
     "cap_array_binary6": capacitors.cap_array_binary6,
     "topplate_bus": bus.topplate_bus,
 }
+CELLS["cmos_switch"] = sampling.cmos_switch
 
 # characterisation cells, built on request and never signed off
 STUDIES = {

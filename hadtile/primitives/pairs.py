@@ -285,6 +285,16 @@ def route_strips(draw: Drawing, fingers: list[Finger], terminals: list[Terminals
         if finger.dummy:
             continue
         upper, lower = spot.strips(finger)
+        # A finger with both ends on the middle track (a dummy of a shorted
+        # device) lands once across both strips, because two landings side by
+        # side would stand closer than m1.2.
+        if finger.up == finger.down and routes.find(finger.up, ("up", "middle")).side == "middle":
+            track = routes.find(finger.up, ("middle",))
+            xs = (upper.center().x, lower.center().x)
+            landing = db.Box(min(xs) - VERTICAL // 2, track.bottom, max(xs) + VERTICAL // 2, track.top)
+            draw_stack(draw, landing, "met1", "met2", name=f"{finger.up} landing")
+            _via(draw, landing, "via2")
+            continue
         for strip, net, side in ((upper, finger.up, "up"), (lower, finger.down, "down")):
             x = strip.center().x
             track = routes.find(net, (side, "middle"))
@@ -413,10 +423,11 @@ def netlist(name: str, ports: list[str], fingers: list[Finger], device: devices.
         if not finger.dummy:
             grouped.setdefault(finger.device, []).append(finger)
     for device_name, members in grouped.items():
-        nets = {(finger.drain, finger.gate, finger.source) for finger in members}
-        if len(nets) != 1:
-            raise ValueError(f"fingers of {device_name} are not all on the same nets")
-        (drain, gate, source), = nets
+        # a finger with drain and source exchanged is the same device
+        drain, gate, source = members[0].drain, members[0].gate, members[0].source
+        for finger in members:
+            if (finger.drain, finger.gate, finger.source) not in ((drain, gate, source), (source, gate, drain)):
+                raise ValueError(f"fingers of {device_name} are not all on the same nets")
         result.device(device_name, [drain, gate, source, body], device.model,
                       w=device.parameters["w"], l=device.parameters["l"], m=len(members))
     return result
