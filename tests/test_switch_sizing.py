@@ -1,0 +1,196 @@
+"""CMOS switch sizing: worst cases, limits, THD, and hand figures against ngspice"""
+
+import math
+
+import numpy as np
+import pytest
+
+from hadtile import switch_sizing as sizing
+from hadtile.blocks.sampling import Size
+from hadtile.comparator_bench import header_lines
+from hadtile.sizing import SS_COLD, TT, Bench, run_ngspice
+from test_cmos_switch import devices_of
+
+
+def errors_with(values):
+    """Settling errors of every level and start, zero but for the given ones."""
+    errors = {(level, tag): 0.0 for level in sizing.levels() for tag in ("low", "high")}
+    errors.update(values)
+    return errors
+
+
+def test_levels_span_the_range_and_mirror_about_vcm():
+    levels = sizing.levels()
+    print("levels:", levels)
+    assert len(levels) == sizing.LEVELS
+    assert levels[0] == pytest.approx(0.09) and levels[-1] == pytest.approx(1.71)
+    assert all(round(2 * sizing.VCM - level, 4) in levels for level in levels)
+
+
+@pytest.mark.parametrize("first, second", [(1e-3, 2e-3), (2e-3, 1e-3)])
+def test_worst_differential_takes_the_larger_in_both_orders(first, second):
+    errors = errors_with({(0.99, "low"): -first, (0.45, "high"): second})
+    value, level, tag = sizing.worst_differential(errors)
+    print(f"errors {first}, {second}: worst {value} at {level} from {tag}")
+    assert value == pytest.approx(max(first, second))
+    assert (level, tag) in ([(0.99, "low"), (0.81, "high")] if first > second else [(0.45, "high"), (1.35, "low")])
+
+
+def test_worst_differential_adds_opposite_sides():
+    # P to 0.99 V from below settles low, N to 0.81 V from above settles high
+    errors = errors_with({(0.99, "low"): -1e-3, (0.81, "high"): 0.5e-3})
+    value, _, _ = sizing.worst_differential(errors)
+    print(f"worst {value}")
+    assert value == pytest.approx(1.5e-3)
+
+
+def test_worst_differential_needs_every_mirror():
+    errors = errors_with({})
+    del errors[(0.81, "high")]
+    with pytest.raises(ValueError, match="no mirror"):
+        sizing.worst_differential(errors)
+    with pytest.raises(ValueError, match="no settling"):
+        sizing.worst_differential({})
+
+
+def test_settling_limit_is_a_quarter_lsb():
+    limit = 0.25 * 12.7e-3
+    print(f"limit {limit * 1e3:.3f} mV")
+    assert sizing.settles(limit * 0.999) and sizing.settles(-limit * 0.999)
+    assert not sizing.settles(limit * 1.001) and not sizing.settles(-limit * 1.001)
+
+
+@pytest.mark.parametrize("first, second", [(1000.0, 2000.0), (2000.0, 1000.0)])
+def test_peak_takes_the_larger_in_both_orders(first, second):
+    value, level = sizing.peak({0.5: first, 1.0: second})
+    print(f"{first}, {second}: peak {value} at {level}")
+    assert value == max(first, second) and level == (0.5 if first > second else 1.0)
+
+
+def test_missing_or_bad_resistance_fails():
+    results = {f"r_on_{index}": 1000.0 for index in range(len(sizing.resistance_levels()))}
+    assert len(sizing.resistance(results)) == len(sizing.resistance_levels())
+    with pytest.raises(ValueError, match="on-resistance at"):
+        sizing.resistance({**results, "r_on_3": -5.0})
+    with pytest.raises(ValueError, match="on-resistance at"):
+        sizing.resistance({**results, "r_on_3": math.nan})
+    del results["r_on_0"]
+    with pytest.raises(KeyError):
+        sizing.resistance(results)
+    with pytest.raises(ValueError, match="no on-resistance"):
+        sizing.peak({})
+
+
+def test_hand_error_is_one_pole():
+    # 1 kOhm into 176.9 fF closed for 4.95 ns: 28 time constants
+    error = sizing.hand_error(1.0, 1000.0)
+    print(f"hand error {error:.3e} V")
+    assert error == pytest.approx(math.exp(-4.95e-9 / (1000.0 * 176.9e-15)))
+    assert sizing.hand_error(-0.5, 4000.0) == pytest.approx(0.5 * math.exp(-4.95e-9 / (4000.0 * 176.9e-15)))
+
+
+def tone(harmonic_db, order=3, count=256, cycles=77):
+    index = np.arange(count)
+    wave = np.sin(2 * np.pi * cycles * index / count)
+    return wave + 10 ** (harmonic_db / 20) * np.sin(2 * np.pi * order * cycles * index / count + 0.3)
+
+
+@pytest.mark.parametrize("order", [2, 3, 5, 9])
+def test_thd_reads_a_planted_harmonic(order):
+    value = sizing.thd_db(tone(-40.0, order))
+    print(f"harmonic {order} at -40 dBc reads {value:.3f} dBc")
+    assert value == pytest.approx(-40.0, abs=0.01)
+
+
+def test_thd_adds_harmonics():
+    record = tone(-40.0, 3) + tone(-40.0, 5) - tone(-400.0, 3)
+    value = sizing.thd_db(record)
+    print(f"two harmonics at -40 dBc read {value:.3f} dBc")
+    assert value == pytest.approx(-40.0 + 10 * math.log10(2), abs=0.02)
+
+
+def test_thd_refuses_a_garbled_record():
+    record = tone(-40.0)
+    record[5] = math.nan
+    for bad, message in ((record, "finite"), (tone(-40.0)[:10], "at least"), (np.zeros(256), "no tone"),
+                         (np.ones((16, 16)), "1-D")):
+        with pytest.raises(ValueError, match=message):
+            sizing.thd_db(bad)
+
+
+def test_size_option():
+    assert sizing.size_of("8x2") == Size(8, 2.0)
+    assert sizing.size_of("6X1.5") == Size(6, 1.5)
+    with pytest.raises(Exception, match="FINGERSxWIDTH"):
+        sizing.size_of("8 by 2")
+
+
+def test_bench_switch_is_the_schematic(tmp_path):
+    from hadtile import schematics
+    schematic = devices_of(schematics.netlist("cmos_switch", tmp_path).read_text())
+    bench = devices_of("\n".join(sizing.switch_lines()))
+    print(bench)
+    assert bench == schematic
+
+
+def test_coupling_reads_the_fixture():
+    wiring = sizing.coupling()
+    print({key: f"{value:.4g}" for key, value in wiring.items()})
+    assert 1e-15 < wiring["coupling_f"] < wiring["out_wiring_f"]
+
+
+def test_hand_feedthrough_is_the_divider():
+    assert sizing.hand_feedthrough(10e-15, 200e-15) == pytest.approx(0.05)
+    for coupling, total in ((0.0, 200e-15), (-1e-15, 200e-15), (300e-15, 200e-15)):
+        with pytest.raises(ValueError, match="must be positive"):
+            sizing.hand_feedthrough(coupling, total)
+
+
+def test_coupling_refuses_a_netlist_without_it(tmp_path):
+    path = tmp_path / "cut.spice"
+    lines = [line for line in sizing.EXTRACTED.read_text().splitlines()
+             if not (line.startswith("C") and set(line.split()[1:3]) == {"IN", "OUT"})]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="no capacitance between IN and OUT"):
+        sizing.coupling(path)
+    path.write_text(".subckt cmos_switch IN OUT\nC1 IN\n.ends\n")
+    with pytest.raises(ValueError, match="garbled"):
+        sizing.coupling(path)
+
+
+@pytest.mark.ngspice
+def test_settling_against_the_hand_pole():
+    """At ss_cold the slowest side settles within the one-pole figure at its final on-resistance, and not 2x better."""
+    figures = sizing.run_switch(SS_COLD, sizing.sampling.NMOS, sizing.sampling.PMOS, thd=False)
+    print({key: value for key, value in figures.items()})
+    assert sizing.settles(figures["settle_mv"] * 1e-3)
+    assert 0.1e3 < figures["r_peak"] < 20e3 and 0.8 < figures["r_level"] < 1.2
+    # the time constants left, simulated against hand
+    simulated = math.log(figures["side_step"] / (figures["side_mv"] * 1e-3))
+    hand = math.log(figures["side_step"] / (figures["hand_side_mv"] * 1e-3))
+    print(f"time constants: simulated {simulated:.2f}, hand {hand:.2f}")
+    assert hand <= simulated * 1.05 and simulated < 1.5 * hand
+
+
+@pytest.mark.ngspice
+def test_on_resistance_against_one_finger():
+    """The switch at tt is its fingers in parallel: one finger of each measured alone is 8 times the resistance."""
+    single = Bench("switch", sizing.switch_lines(Size(2, 2.0), Size(2, 4.0)), [], [])
+    full = Bench("switch", sizing.switch_lines(), [], [])
+    one = sizing.resistance(run_ngspice("switch_test_two", TT, [single, sizing.resistance_bench()],
+                                        header=header_lines))
+    all_ = sizing.resistance(run_ngspice("switch_test_full", TT, [full, sizing.resistance_bench()],
+                                         header=header_lines))
+    for level in (0.09, 0.9, 1.71):
+        print(f"{level} V: 2 fingers {one[level]:.0f} Ohm, 8 fingers {all_[level]:.0f} Ohm")
+        assert one[level] / all_[level] == pytest.approx(4.0, rel=0.02)
+
+
+@pytest.mark.ngspice
+def test_feedthrough_against_the_hand_divider():
+    """The open switch passes the extracted coupling over everything on OUT, measured by a known charge."""
+    results = run_ngspice("switch_test_feedthrough", TT, [sizing.feedthrough_bench()], header=header_lines)
+    hand = sizing.hand_feedthrough(sizing.coupling()["coupling_f"], results["f_total"])
+    print(f"feedthrough {results['f_ratio']:.4f}, hand {hand:.4f}, {results['f_total'] * 1e15:.1f} fF on OUT")
+    assert results["f_total"] > sizing.LOAD_F + sizing.coupling()["out_wiring_f"]
+    assert results["f_ratio"] == pytest.approx(hand, rel=0.1)
