@@ -18,7 +18,6 @@ from hadtile.sizing import SS_COLD, TT, Bench, Corner, result_line, run_ngspice
 ROOT = Path(__file__).resolve().parent.parent
 EXTRACTED = ROOT / "tests" / "cases" / "cmos_switch.extracted.spice"
 
-VDD = 1.8
 VCM = 0.9
 LOAD_F = 176.9e-15  # MSB node while tracking, dac table of the README
 TRACK_NS = 5.0
@@ -26,6 +25,8 @@ EDGE_NS = 0.1
 SWING_V = 0.81  # half the differential full scale, on each side
 LSB_V = 12.7e-3
 SETTLE_LSB = 0.25
+TAIL_NS = 1.0
+RESOLUTION_V = 1e-5
 LEVELS = 19  # final inputs of the settling bench, 0.09 V apart
 
 # THD estimate: the dynamic bench's tone, sampled 20 ns into each hold phase
@@ -113,7 +114,7 @@ def peak(curve: dict[float, float]) -> tuple[float, float]:
 
 # settling of the largest steps
 def settling_bench() -> Bench:
-    """Each final input from both ends of the range, read as the track phase ends."""
+    """Each final input from both ends of the range, read as the track phase ends and TAIL_NS before."""
     end = 1 + TRACK_NS
     netlist = ["Vs_vdd s_vdd 0 1.8",
                f"Vs_clks s_clks 0 PWL(0 0 1n 0 {1 + EDGE_NS:g}n 1.8 {end:g}n 1.8 {end + EDGE_NS:g}n 0)",
@@ -128,19 +129,19 @@ def settling_bench() -> Bench:
                         f"Xs_{index}_{tag} s_clks s_clksb s_in_{index}_{tag} {node} s_vdd 0 cmos_switch",
                         f"Cs_{index}_{tag} {node} 0 {LOAD_F:g}"]
             starts.append(f"v({node})={start:g}")
-            key = f"settle_{index}_{tag}"
-            control += [f"meas tran {key} find v({node}) at={end:g}n", result_line(key, key)]
-            keys.append(key)
+            for key, at in ((f"settle_{index}_{tag}", end), (f"early_{index}_{tag}", end - TAIL_NS)):
+                control += [f"meas tran {key} find v({node}) at={at:g}n", result_line(key, key)]
+                keys.append(key)
     netlist.append(".ic " + " ".join(starts))
     return Bench("settling", netlist, control, keys)
 
 
-def settling_errors(results: dict[str, float]) -> dict[tuple[float, str], float]:
+def settling_errors(results: dict[str, float], read: str = "settle") -> dict[tuple[float, str], float]:
     """Error of each final input and start, in V, positive when OUT is above IN."""
     errors = {}
     for index, level in enumerate(levels()):
         for tag in ("low", "high"):
-            errors[(level, tag)] = results[f"settle_{index}_{tag}"] - level
+            errors[(level, tag)] = results[f"{read}_{index}_{tag}"] - level
     return errors
 
 
@@ -163,45 +164,49 @@ def settles(error_v: float, lsb_v: float = LSB_V, limit_lsb: float = SETTLE_LSB)
     return abs(error_v) <= limit_lsb * lsb_v
 
 
-def hand_error(step_v: float, resistance: float, capacitance: float = LOAD_F,
-               track_ns: float = TRACK_NS, edge_ns: float = EDGE_NS) -> float:
-    """One pole at the final input's on-resistance, closed from the middle of the rising edge."""
-    tau = resistance * capacitance
-    return abs(step_v) * math.exp(-(track_ns - edge_ns / 2) * 1e-9 / tau)
+def tail(early: float, late: float, span_ns: float = TAIL_NS) -> float:
+    """Time constant of an error that falls from early to late in span_ns, in s."""
+    if not (early * late > 0 and abs(late) < abs(early)):
+        raise ValueError(f"an error of {early} V then {late} V does not decay")
+    return span_ns * 1e-9 / math.log(early / late)
 
 
-def hand_check(errors: dict[tuple[float, str], float], curve: dict[float, float]) -> dict[str, float]:
-    """The slowest side by simulation and by one pole at its final input's on-resistance."""
+def slowest(errors: dict[tuple[float, str], float], early: dict[tuple[float, str], float],
+            curve: dict[float, float]) -> dict[str, float]:
+    """The slowest side, the time constant of its last TAIL_NS, and its on-resistance at the final input."""
     (level, start), error = max(errors.items(), key=lambda item: abs(item[1]))
-    start_v = VCM - SWING_V if start == "low" else VCM + SWING_V
+    found = {"side_mv": abs(error) * 1e3, "side_level": level, "side_from": start}
+    # an error at the simulator's resolution has no tail to read
+    if abs(error) < RESOLUTION_V:
+        return found
     resistance_at = curve[min(curve, key=lambda key: abs(key - level))]
-    return {"side_mv": abs(error) * 1e3, "side_level": level, "side_step": abs(level - start_v),
-            "hand_side_mv": hand_error(level - start_v, resistance_at) * 1e3}
+    return found | {"tau": tail(early[(level, start)], error), "r_final": resistance_at}
 
 
 # distortion of the sampled tone
-def tone_hz() -> float:
-    return CYCLES / SAMPLES * RATE_HZ
+def tone_hz(samples: int = SAMPLES, cycles: int = CYCLES) -> float:
+    return cycles / samples * RATE_HZ
 
 
-def thd_bench() -> Bench:
+def thd_bench(samples: int = SAMPLES, cycles: int = CYCLES) -> Bench:
     """Both sides sampled from a differential tone; the held difference is read every period."""
     period = 1 / RATE_HZ
+    tone = tone_hz(samples, cycles)
     amplitude = AMPLITUDE * SWING_V
     high = TRACK_NS * 1e-9 - EDGE_NS * 1e-9
     netlist = ["Vt_vdd t_vdd 0 1.8",
                f"Vt_clks t_clks 0 PULSE(0 1.8 0 {EDGE_NS:g}n {EDGE_NS:g}n {high:g} {period:g})",
                f"Vt_clksb t_clksb 0 PULSE(1.8 0 0 {EDGE_NS:g}n {EDGE_NS:g}n {high:g} {period:g})",
-               f"Vt_inp t_inp 0 SIN({VCM:g} {amplitude:g} {tone_hz():g})",
-               f"Vt_inn t_inn 0 SIN({VCM:g} {-amplitude:g} {tone_hz():g})",
+               f"Vt_inp t_inp 0 SIN({VCM:g} {amplitude:g} {tone:g})",
+               f"Vt_inn t_inn 0 SIN({VCM:g} {-amplitude:g} {tone:g})",
                "Xt_p t_clks t_clksb t_inp t_outp t_vdd 0 cmos_switch",
                "Xt_n t_clks t_clksb t_inn t_outn t_vdd 0 cmos_switch",
                f"Ct_p t_outp 0 {LOAD_F:g}", f"Ct_n t_outn 0 {LOAD_F:g}"]
     # the first period only brings OUT to the tone
-    stop = (SAMPLES + 1) * period
+    stop = (samples + 1) * period
     control = [f"tran 20p {stop:g} 0 20p", "let held = v(t_outp) - v(t_outn)"]
     keys = []
-    for index in range(SAMPLES):
+    for index in range(samples):
         key = f"held_{index}"
         at = (index + 1) * period + HOLD_READ_NS * 1e-9
         control += [f"meas tran {key} find held at={at:g}", result_line(key, key)]
@@ -224,6 +229,24 @@ def thd_db(samples: np.ndarray, cycles: int = CYCLES) -> float:
         bin_ = order * cycles % count
         harmonics += power[min(bin_, count - bin_)]
     return 10 * math.log10(harmonics / tone)
+
+
+def hand_thd(curve: dict[float, float], capacitance: float, frequency: float = 0.0, samples: int = SAMPLES) -> float:
+    """THD of tracking alone: each side lags the tone by its on-resistance at the input times the capacitance.
+
+    The lag is slow against the 5 ns track phase, so each sample is the tone
+    less R(v) C dv/dt, read from the DC on-resistance. Charge injection is
+    left out.
+    """
+    levels = np.array(sorted(curve))
+    values = np.array([curve[level] for level in levels])
+    amplitude = AMPLITUDE * SWING_V
+    omega = 2 * math.pi * (frequency or tone_hz())
+    phase = 2 * np.pi * np.arange(samples) / samples
+    swing = amplitude * np.sin(phase)
+    lag = capacitance * omega * amplitude * np.cos(phase)
+    held = 2 * swing - lag * (np.interp(VCM + swing, levels, values) + np.interp(VCM - swing, levels, values))
+    return thd_db(held, cycles=1)
 
 
 # feedthrough of the open switch
@@ -270,8 +293,12 @@ def hand_feedthrough(coupling_f: float, total_f: float) -> float:
     return coupling_f / total_f
 
 
-def run_switch(corner: Corner, nmos: Size, pmos: Size, thd: bool) -> dict[str, float]:
-    """On-resistance and settling, with the THD estimate on request, at one corner and size."""
+def run_switch(corner: Corner, nmos: Size, pmos: Size, thd: bool, tracking_c: float = 0.0) -> dict[str, float]:
+    """On-resistance and settling, with the THD estimate on request, at one corner and size.
+
+    The hand THD takes the capacitance of this corner's settling tail, or
+    tracking_c where every step settled too far to read one.
+    """
     name = f"cmos_switch_{corner.name}_n{nmos.fingers}x{nmos.width_um:g}_p{pmos.fingers}x{pmos.width_um:g}"
     name = name.replace(".", "p")
     subckt = Bench("switch", switch_lines(nmos, pmos), [], [])
@@ -282,12 +309,17 @@ def run_switch(corner: Corner, nmos: Size, pmos: Size, thd: bool) -> dict[str, f
     r_peak, r_level = peak(curve)
     figures = {"r_peak": r_peak, "r_level": r_level,
                "settle_mv": worst * 1e3, "settle_level": level, "settle_from": start}
-    figures.update(hand_check(errors, curve))
+    figures.update(slowest(errors, settling_errors(results, "early"), curve))
 
     # The tone runs alone, because every instance of a deck shares its time steps.
     if thd:
         results = run_ngspice(f"{name}_thd", corner, [subckt, thd_bench()], header=header_lines)
         figures["thd_db"] = thd_db(np.array([results[f"held_{index}"] for index in range(SAMPLES)]))
+        if "tau" in figures:
+            tracking_c = figures["tau"] / figures["r_final"]
+        if tracking_c:
+            figures["tracking_c"] = tracking_c
+            figures["hand_thd_db"] = hand_thd(curve, tracking_c)
     return figures
 
 
@@ -310,19 +342,27 @@ def main(argv: list[str] | None = None) -> int:
     print(f"cmos_switch: MN {args.nmos.fingers} x {args.nmos.width_um:g} um, "
           f"MP {args.pmos.fingers} x {args.pmos.width_um:g} um, load {LOAD_F * 1e15:g} fF", flush=True)
     failed = False
+    tracking_c = 0.0
     for corner in (SS_COLD, TT):
-        figures = run_switch(corner, args.nmos, args.pmos, thd=not args.no_thd)
+        figures = run_switch(corner, args.nmos, args.pmos, thd=not args.no_thd, tracking_c=tracking_c)
+        tracking_c = figures.get("tracking_c", tracking_c)
         ok = settles(figures["settle_mv"] * 1e-3)
         failed |= not ok
         print(f"{corner.name}: on-resistance peak {figures['r_peak']:.0f} Ohm at {figures['r_level']:.2f} V")
         print(f"{corner.name}: worst differential settling error {figures['settle_mv']:.3f} mV "
               f"(P side to {figures['settle_level']:.2f} V from the {figures['settle_from']} end), "
               f"limit {SETTLE_LSB * LSB_V * 1e3:.2f} mV: {'ok' if ok else 'FAIL'}")
-        print(f"{corner.name}: slowest side {figures['side_mv']:.3f} mV at {figures['side_level']:.2f} V, "
-              f"hand one pole at its on-resistance {figures['hand_side_mv']:.3f} mV")
+        if "tau" in figures:
+            print(f"{corner.name}: slowest side {figures['side_mv']:.3f} mV to {figures['side_level']:.2f} V "
+                  f"from the {figures['side_from']} end, its last {TAIL_NS:g} ns with {figures['tau'] * 1e9:.3f} ns, "
+                  f"against {figures['r_final'] * LOAD_F * 1e9:.3f} ns for {figures['r_final']:.0f} Ohm "
+                  f"into the load alone")
         if "thd_db" in figures:
             print(f"{corner.name}: THD at {tone_hz() / 1e6:.3f} MHz, {AMPLITUDE:g} of full scale, "
                   f"held {HOLD_READ_NS - TRACK_NS:g} ns: {figures['thd_db']:.1f} dBc")
+        if "hand_thd_db" in figures:
+            print(f"{corner.name}: THD of tracking alone by hand, on-resistance into the "
+                  f"{figures['tracking_c'] * 1e15:.1f} fF of the ss_cold settling tail: {figures['hand_thd_db']:.1f} dBc")
 
     if EXTRACTED.is_file():
         wiring = coupling()

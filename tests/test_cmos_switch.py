@@ -185,3 +185,19 @@ def test_bad_sizes_are_refused(nmos, pmos, message):
     print(f"nmos {nmos}, pmos {pmos} raise '{message}'")
     with pytest.raises(ValueError, match=message):
         sampling.cmos_switch(nmos, pmos)
+
+
+def test_column_off_its_tracks_is_refused(monkeypatch):
+    monkeypatch.setattr(sampling, "COLUMN_PITCH", 20000)
+    print("columns 20 um apart")
+    with pytest.raises(RuntimeError, match="column at x = .* misses its track"):
+        sampling.cmos_switch()
+
+
+def test_net_without_a_track_in_each_row_is_refused():
+    from hadtile.layout import new_cell
+    _, _, draw = new_cell("lonely")
+    tracks = {net: [db.Box(-5000, 0, 5000, 380), db.Box(-5000, 1000, 5000, 1380)] for net in sampling.COLUMNS}
+    tracks["OUT"] = tracks["OUT"][:1]
+    with pytest.raises(RuntimeError, match="OUT needs a track in each row, found 1"):
+        sampling.route_columns(draw, tracks)

@@ -81,12 +81,33 @@ def test_missing_or_bad_resistance_fails():
         sizing.peak({})
 
 
-def test_hand_error_is_one_pole():
-    # 1 kOhm into 176.9 fF closed for 4.95 ns: 28 time constants
-    error = sizing.hand_error(1.0, 1000.0)
-    print(f"hand error {error:.3e} V")
-    assert error == pytest.approx(math.exp(-4.95e-9 / (1000.0 * 176.9e-15)))
-    assert sizing.hand_error(-0.5, 4000.0) == pytest.approx(0.5 * math.exp(-4.95e-9 / (4000.0 * 176.9e-15)))
+def test_tail_reads_the_time_constant():
+    tau = sizing.tail(-10e-3, -10e-3 * math.exp(-2.0))
+    print(f"two time constants in 1 ns: {tau * 1e9:.4f} ns")
+    assert tau == pytest.approx(0.5e-9)
+    assert sizing.tail(4e-3, 1e-3, 2.0) == pytest.approx(2e-9 / math.log(4))
+    for early, late in ((1e-3, 2e-3), (1e-3, -0.5e-3), (0.0, 0.0)):
+        with pytest.raises(ValueError, match="does not decay"):
+            sizing.tail(early, late)
+
+
+@pytest.mark.parametrize("first, second", [(-2e-3, 1e-3), (1e-3, -2e-3)])
+def test_slowest_takes_the_larger_in_both_orders(first, second):
+    errors = errors_with({(0.99, "low"): first, (0.45, "high"): second})
+    early = {key: 2 * value for key, value in errors.items()}
+    curve = {0.45: 1000.0, 0.99: 4000.0}
+    found = sizing.slowest(errors, early, curve)
+    print(found)
+    assert found["side_mv"] == pytest.approx(2.0)
+    assert found["side_level"] == (0.99 if abs(first) > abs(second) else 0.45)
+    assert found["r_final"] == (4000.0 if abs(first) > abs(second) else 1000.0)
+    assert found["tau"] == pytest.approx(1e-9 / math.log(2))
+
+
+def test_slowest_reads_no_tail_at_the_resolution():
+    found = sizing.slowest(errors_with({(0.99, "low"): 5e-6}), errors_with({}), {0.99: 1000.0})
+    print(found)
+    assert "tau" not in found and found["side_mv"] == pytest.approx(0.005)
 
 
 def tone(harmonic_db, order=3, count=256, cycles=77):
@@ -159,17 +180,49 @@ def test_coupling_refuses_a_netlist_without_it(tmp_path):
 
 
 @pytest.mark.ngspice
-def test_settling_against_the_hand_pole():
-    """At ss_cold the slowest side settles within the one-pole figure at its final on-resistance, and not 2x better."""
+def test_settling_tail_against_the_hand_pole():
+    """At ss_cold the last ns of the slowest side falls with its final on-resistance into the load and the switch.
+
+    The time constant must lie above R x load and below R x everything that
+    OUT carries while the switch is open (feedthrough bench, dummies on).
+    """
     figures = sizing.run_switch(SS_COLD, sizing.sampling.NMOS, sizing.sampling.PMOS, thd=False)
-    print({key: value for key, value in figures.items()})
+    print(figures)
     assert sizing.settles(figures["settle_mv"] * 1e-3)
-    assert 0.1e3 < figures["r_peak"] < 20e3 and 0.8 < figures["r_level"] < 1.2
-    # the time constants left, simulated against hand
-    simulated = math.log(figures["side_step"] / (figures["side_mv"] * 1e-3))
-    hand = math.log(figures["side_step"] / (figures["hand_side_mv"] * 1e-3))
-    print(f"time constants: simulated {simulated:.2f}, hand {hand:.2f}")
-    assert hand <= simulated * 1.05 and simulated < 1.5 * hand
+    assert 0.8 < figures["r_level"] < 1.2 and figures["r_peak"] >= figures["r_final"]
+    held = run_ngspice("switch_test_held", TT, [sizing.feedthrough_bench()], header=header_lines)["f_total"]
+    low, high = figures["r_final"] * sizing.LOAD_F, figures["r_final"] * held
+    print(f"tail {figures['tau'] * 1e9:.3f} ns between {low * 1e9:.3f} and {high * 1e9:.3f} ns")
+    assert low < figures["tau"] < high
+
+
+def test_hand_thd_of_a_flat_resistance_is_clean_and_of_a_peak_is_not():
+    flat = {0.0: 1000.0, 1.8: 1000.0}
+    peaked = {0.0: 1000.0, 0.9: 10000.0, 1.8: 1000.0}
+    clean, distorted = sizing.hand_thd(flat, 200e-15), sizing.hand_thd(peaked, 200e-15)
+    doubled = sizing.hand_thd(peaked, 400e-15)
+    print(f"flat {clean:.1f} dBc, peaked {distorted:.1f} dBc, twice the capacitance {doubled:.1f} dBc")
+    assert clean < -200 and distorted > -60
+    # the lag is linear in C, so its harmonics rise by 6 dB
+    assert doubled - distorted == pytest.approx(6.0, abs=0.3)
+
+
+@pytest.mark.ngspice
+def test_thd_at_ss_cold_against_tracking_by_hand():
+    """At ss_cold the sampled THD comes from tracking, so the hand figure lies within 3 dB of ngspice.
+
+    A shorter record (19 cycles in 64 samples) keeps the run short.
+    """
+    switch = Bench("switch", sizing.switch_lines(), [], [])
+    results = run_ngspice("switch_test_tail", SS_COLD, [switch, sizing.resistance_bench(), sizing.settling_bench()],
+                          header=header_lines)
+    curve = sizing.resistance(results)
+    found = sizing.slowest(sizing.settling_errors(results), sizing.settling_errors(results, "early"), curve)
+    held = run_ngspice("switch_test_thd", SS_COLD, [switch, sizing.thd_bench(64, 19)], header=header_lines)
+    simulated = sizing.thd_db(np.array([held[f"held_{index}"] for index in range(64)]), cycles=19)
+    hand = sizing.hand_thd(curve, found["tau"] / found["r_final"], sizing.tone_hz(64, 19))
+    print(f"THD at ss_cold: ngspice {simulated:.1f} dBc, tracking by hand {hand:.1f} dBc")
+    assert abs(simulated - hand) < 3.0
 
 
 @pytest.mark.ngspice

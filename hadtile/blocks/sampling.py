@@ -22,10 +22,10 @@ class Size:
     width_um: float
 
 
-# Switch sizes, fingers x width (um), at pairs.LENGTH_UM. At ss and -20 C the
-# gate is weakest near 1 V, where these sizes still settle a full-scale step
-# into the 176.9 fF MSB node within the 5 ns track phase; larger ones only add
-# charge injection (README, cmos_switch).
+# Switch sizes, fingers x width (um), at pairs.LENGTH_UM. The on-resistance
+# peaks near 1 V at ss and -20 C, where eight fingers settle the largest steps
+# into the 176.9 fF MSB node to half of 0.25 LSB in the 5 ns track phase. More
+# fingers add capacitance and charge on OUT without lowering the THD.
 NMOS = Size(8, 2.0)
 PMOS = Size(8, 4.0)
 
@@ -64,7 +64,7 @@ def row_fingers(model: str, size: Size) -> list[Finger]:
 
     Every other switch finger has drain and source exchanged and is flipped, so
     that neighbouring strips carry the same net and IN still leaves downward.
-    Alternating them took 5 fF off the IN to OUT coupling of the extracted rows.
+    Alternating them took 6.5 fF off the extracted IN to OUT coupling.
     """
     switch = "MN" if model == "nfet" else "MP"
     drain, gate, source = NETS[switch]

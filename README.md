@@ -21,6 +21,7 @@ Magic's device generators draw every transistor and MiM capacitor in batch Tcl. 
 | comparator | StrongARM comparator with a NAND valid output, rows of fingers stacked in one column | 11.34 x 37.23 |
 | cap_array_binary6 | Common-centroid binary array of 32, 16, 8, 4, 2 and 1 units on one top node, in a ring of dummies | 52.18 x 34.26 |
 | topplate_bus | Shielded met4 bus from the array's met5 edge bus to a comparator input, 20 um long by default | 3.50 x 20.00 |
+| cmos_switch | Transmission gate from IN to OUT with half-size charge-cancelling dummies, a PMOS and an NMOS finger row | 15.45 x 12.68 |
 
 Sizes are those printed by `make` on 2026-12-20.
 
@@ -102,6 +103,8 @@ A matched pair orders its fingers A B B A, repeated (A B B A A B B A for four fi
 The generator takes the model, finger width and length, the fingers of each device and the drain, gate and source nets of A and B (`matched_pair` in hadtile/primitives/pairs.py). The finger count must be even. A finger must be at least 0.78 um wide, so that the drain and source landings of one finger stay m2.2 apart, and at least 1.3 um when a shared source runs over the middle. Both limits were run through drc and lvs at their smallest width.
 
 The netlist gives each device once, with m set to its fingers (`XM1 DP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4`). Signoff's LVS merges the parallel fingers, drops the shorted dummies and multiplies by m, so a wrong m fails (m=3 was reported as W 6 against 8 um). It also accepts four separate devices, or one device of the total width.
+
+A device may have drain and source exchanged on some of its fingers, and the netlist still gives it once. Flip such a finger, so that each net keeps leaving on its own side of the row. A finger whose drain and source are both on the middle track, such as a charge-cancelling dummy, lands once across both strips, because two landings side by side would stand closer than m1.2.
 
 | Cell | Port | Layer | Function |
 |---|---|---|---|
@@ -236,6 +239,53 @@ The figures below come from tests/cases/topplate_bus.extracted.spice and topplat
 | TOP to anything else | nothing |
 
 The substrate coupling does not grow with length, so it comes from the ends, where the fringe of the TOP pad and of IN reaches past the floor. The substrate is tied to VSS in the tile, so it adds to the load like the shield does. Every um of bus adds 0.33 fF to its MSB node, so keep the bus short.
+
+### cmos_switch
+
+The CMOS sampling switch is a transmission gate from IN to OUT. MN and MP conduct while CLKS is high, and the falling edge of CLKS samples. Drive CLKSB as the complement of CLKS. When the switch opens, MN and MP release their channel charge, and about half of it lands on OUT. The dummies MND and MPD are half the size of their switches, have drain and source on OUT and take the opposite phase, so they turn on as the switch turns off and draw that half back. Each dummy also has two gate edges on OUT against its switch's one, so their clock feedthrough cancels as well.
+
+| Port | Layer | Function |
+|---|---|---|
+| CLKS | met4 column | Clock, high to track. Gates MN and MPD |
+| CLKSB | met4 column | Complement of CLKS. Gates MP and MND |
+| IN | met4 column, left | Input |
+| OUT | met4 column, between CLKS and CLKSB | Sampled node, to the MSB node of the DAC |
+| VDD | met3 rail on the PMOS row's ring | n-well ring and PMOS bodies |
+| VSS | met3 rail on the NMOS row's ring | p-tap ring and NMOS bodies |
+
+| Device | Type | Fingers x W (um) | D | G | S | B | Role |
+|---|---|---|---|---|---|---|---|
+| MN | nfet | 8 x 2 | OUT | CLKS | IN | VSS | switch |
+| MP | pfet | 8 x 4 | OUT | CLKSB | IN | VDD | switch |
+| MND | nfet | 4 x 2 | OUT | CLKSB | OUT | VSS | charge-cancelling dummy |
+| MPD | pfet | 4 x 4 | OUT | CLKS | OUT | VDD | charge-cancelling dummy |
+
+Every device has L = 0.15 um. The PMOS row sits in an n-well ring above the NMOS row in a p-tap ring, and each row holds an end dummy, half of the charge-cancelling dummy's fingers, the switch's fingers, the other half and another end dummy. OUT runs over the middle of the fingers and IN below each row. Every other switch finger has drain and source exchanged, so that no IN strip stands beside an OUT strip of the next finger. This took the extracted IN to OUT coupling from 17.9 to 11.35 fF (`signoff extract`, 2026-12-21). Most of the rest lies inside the fingers, because Magic extracts 0.66 fF between the two strips of the 4 um pfet finger (build/devices/pfet_w4_l0p15.gds) drawn alone. IN, CLKS, OUT and CLKSB join the two rows on met4 columns, and OUT runs between the two clocks, so that their opposite edges couple into it alike. The sizes are parameters (`NMOS` and `PMOS` in hadtile/blocks/sampling.py). The finger count must be even, so that each dummy has exactly half, and a finger at least 1.3 um wide, because OUT runs over the middle of the fingers.
+
+The LVS schematic is xschem/cmos_switch.sch, netlisted by `make` with the ports in the order CLKS CLKSB IN OUT VDD VSS. `signoff run signoff/sar_adc8.toml --only drc,lvs,pex` on 2026-12-21 passed drc, lvs (4 devices and 6 ports match, the dummies included) and pex (73.03 fF of wiring) for the cell, and the ring check finds pmos_nwell_ring and nmos_ptap_ring closed.
+
+The switch is sized at ss_cold, where the gate drive is least near 1 V. The sizing bench (hadtile/switch_sizing.py) steps one side from either end of the input range (0.09 V or 1.71 V) to 19 final inputs across it, into 176.9 fF, with CLKS high for 5 ns and 0.1 ns edges. Each P-side step is paired with the N-side step mirrored about VCM from the other end, and the differential error as CLKS falls must stay within 0.25 LSB (3.17 mV). The THD estimate samples the dynamic bench's tone (6.016 MHz, 0.9 of full scale) differentially onto 176.9 fF a side with ideal clocks, reads the held difference 20 ns into each of 256 hold phases, and adds harmonics 2 to 9. The table gives runs of `python3 -m hadtile.switch_sizing --nmos Nx2 --pmos Nx4` on 2026-12-21.
+
+| Fingers of MN and MP | Largest on-resistance, ss_cold (Ohm) | Settling error, ss_cold (mV) | THD, ss_cold (dBc) | THD, tt (dBc) |
+|---|---|---|---|---|
+| 4 | 9096 | 9.55 | -38.5 | -50.6 |
+| 6 | 6064 | 3.53 | -41.1 | -49.7 |
+| 8, drawn | 4548 | 1.51 | -42.2 | -47.8 |
+| 12 | 3032 | 0.38 | -42.5 | -44.6 |
+
+Eight fingers is the smallest size that settles, at half the limit, while six fingers miss it by 0.36 mV. A larger switch buys little THD. At ss_cold the THD comes from tracking, the on-resistance peak near 1 V lagging the tone, and it levels off near -42 dBc as the switch's own capacitance grows with the fingers. At tt it gets worse with size, because tracking alone would give -57 dBc there (the hand figure below) and the charge released as the switch opens takes over. Twelve fingers gain 0.3 dB at ss_cold, lose 3.2 dB at tt and add 37 fF to OUT while tracking, read from the settling tails. A transmission gate of any size therefore stays well above the -55 dBc that the converter's sampling switch must reach at 6 MHz, which is why the converter samples through the bootstrapped switch.
+
+`make switch-sizing` reruns the drawn size at ss_cold and tt, about two minutes, and prints the figures below (run on 2026-12-21). The feedthrough comes from the extracted switch, tests/cases/cmos_switch.extracted.spice, which `make fixtures` renews.
+
+| Figure | Value | Checked against |
+|---|---|---|
+| Largest on-resistance | 4548 Ohm at 0.98 V at ss_cold, 726 Ohm at tt | The settling tail below |
+| Differential settling error at ss_cold | 1.51 mV (0.12 LSB), P side to 0.81 V from 1.71 V | Limit 3.17 mV |
+| Last ns of the slowest side (to 0.99 V from 0.09 V) | time constant 1.121 ns | 4476 Ohm into 176.9 fF alone gives 0.792 ns, and into all 305.8 fF on OUT 1.369 ns |
+| THD estimate | -42.2 dBc at ss_cold, -47.8 dBc at tt | Tracking alone by hand, the on-resistance curve into the 250.5 fF that the ss_cold tail gives: -43.0 dBc at ss_cold, -57.2 dBc at tt |
+| IN to OUT, open, tt | 3.72 % of a step of IN | 11.35 fF of extracted coupling over 305.8 fF on OUT, 3.71 % |
+
+While the switch is open, OUT carries 305.8 fF: the 176.9 fF load, 22.85 fF of wiring and 106 fF of junctions, overlaps and the channels of the dummies, which are on while the switch is open. All of it loads the MSB node during a conversion, and 3.7 % of any move of IN appears on OUT, so an input that moves by 0.1 V during a conversion shifts the held sample by 3.7 mV (0.29 LSB).
 
 ## Benches
 
@@ -375,6 +425,7 @@ The shared parts are `cap_grid.declare` for a grid's dummy ring, `rings.declare`
 | nwell_ring, latch_pair_p | nwell_ring (VDD, tap, nsdm, li, met1, nwell) |
 | comparator | One ring for each row: input_pair_ptap_ring, tail_ptap_ring, latch_pair_ptap_ring and nand_n_ptap_ring like ptap_ring, nand_p_nwell_ring, latch_pair_p_nwell_ring and precharge_nwell_ring like nwell_ring |
 | topplate_bus | bus_roof (VSS, met5), bus_floor (VSS, met3), bus_wall_left and bus_wall_right (VSS, met4), all covers |
+| cmos_switch | pmos_nwell_ring like nwell_ring, nmos_ptap_ring like ptap_ring |
 | via_stack | None |
 
 ### Faults
@@ -424,6 +475,7 @@ make test
 | `make fixtures` | Renews the committed extractions in tests/cases/ (cap_array_bridge7, dac, cap_array_binary6, and the studies dac_units, unit_alone and unit_beside through signoff/studies.toml) |
 | `make sizing` | Reruns the hand sizing of the capacitor DAC and rewrites doc/capacitor_sizing.md (about a minute) |
 | `make weights` | Runs the weights bench at every corner and sample and writes build/weights/*.json |
+| `make switch-sizing` | Reruns the on-resistance, settling, THD estimate and feedthrough of cmos_switch (about two minutes) |
 
 ## Open items
 
