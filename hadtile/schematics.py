@@ -13,7 +13,7 @@ from hadtile import tech
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "xschem"
 BUILD = Path("build") / "netlist"
-SCHEMATICS = ("comparator",)
+SCHEMATICS = ("comparator", "bootstrap_switch")
 
 
 def xschemrc() -> Path:
