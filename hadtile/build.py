@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from hadtile import schematics
-from hadtile.blocks import comparator, dac
+from hadtile.blocks import bootstrap, comparator, dac
 from hadtile.layout import BUILD
 from hadtile.primitives import bus, capacitors, pairs, rings, switches, via_stack
 
@@ -25,6 +25,7 @@ CELLS = {
     "comparator": comparator.comparator,
     "cap_array_binary6": capacitors.cap_array_binary6,
     "topplate_bus": bus.topplate_bus,
+    "bootstrap_switch": bootstrap.bootstrap_switch,
 }
 
 # characterisation cells, built on request and never signed off

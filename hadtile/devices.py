@@ -79,10 +79,13 @@ def _finger(kind: str, model: str, width_um: float, length_um: float) -> Device:
 # fingers of the comparator's rows
 COMPARATOR_FINGERS = [nfet(2, 0.15), nfet(1, 0.15), pfet(1, 0.15)]
 
+# fingers of the bootstrapped switch's rows that the comparator does not use
+BOOTSTRAP_FINGERS = [nfet(2.5, 0.15), nfet(12, 2), pfet(2, 0.15)]
+
 
 def registry() -> list[Device]:
     """Every distinct device that the primitives draw."""
-    return [mim(2, 2), nfet(8, 0.15)] + COMPARATOR_FINGERS
+    return [mim(2, 2), nfet(8, 0.15)] + COMPARATOR_FINGERS + BOOTSTRAP_FINGERS
 
 
 def generate(devices: list[Device], out: Path = BUILD) -> list[Path]:

@@ -21,12 +21,12 @@ C {lab_pin.sym} 20 -370 0 1 {name=l2 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 20 -400 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 -400 0 0 {name=l4 sig_type=std_logic lab=GATE}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M2
-W=10
-L=3
+W=12
+L=2
 nf=1
-mult=4
-ad=2.9 as=2.9 pd=20.58 ps=20.58
-nrd=0.029 nrs=0.029
+mult=5
+ad=3.48 as=3.48 pd=24.58 ps=24.58
+nrd=0.0242 nrs=0.0242
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
