@@ -129,7 +129,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M9
 W=1
 L=0.15
 nf=1
-mult=1
+mult=3
 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0

@@ -34,7 +34,7 @@ SIZES = {
     "M6": Size("pfet", 1, 2.0),
     "M7": Size("pfet", 4, 2.0),
     "M8": Size("nfet", 1, 2.0),
-    "M9": Size("nfet", 1, 1.0),
+    "M9": Size("nfet", 3, 1.0),
     "M10": Size("pfet", 3, 1.0),
     "M11": Size("nfet", 2, 2.0),
     "M12": Size("nfet", 2, 2.0),
