@@ -83,3 +83,10 @@ bus-fixtures: cells
 # Bus capacitance per um and in total, against the hand figure
 bus-figures:
 	$(PYTHON) -m hadtile.bus_figures
+
+# Device voltages, settling and distortion of the bootstrapped switch on its
+# schematic, rewrites doc/bootstrap_sizing.md (about 8 minutes on two threads)
+.PHONY: bootstrap-sizing
+
+bootstrap-sizing: schematics
+	$(PYTHON) -m hadtile.bootstrap_sizing

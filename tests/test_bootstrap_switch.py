@@ -1,0 +1,261 @@
+"""bootstrap_switch: netlist, sizes, ports, rings, its voltage check and the boost capacitor's charge sharing"""
+
+from dataclasses import replace
+
+import klayout.db as db
+import numpy as np
+import pytest
+
+from hadtile import bootstrap_sizing as bench
+from hadtile import schematics, sizing, tech
+from hadtile.blocks import bootstrap
+from hadtile.blocks.bootstrap import NETS, SIZES, Size
+from shapes import labels, region
+
+LAYERS = {"CLKS": "met4", "CLKSB": "met4", "IN": "met4", "OUT": "met4", "VDD": "met3", "VSS": "met3"}
+
+
+@pytest.fixture(scope="module")
+def built():
+    print("building bootstrap_switch")
+    return bootstrap.bootstrap_switch()
+
+
+@pytest.fixture(scope="module")
+def schematic(tmp_path_factory):
+    return schematics.netlist("bootstrap_switch", tmp_path_factory.mktemp("netlist")).read_text()
+
+
+def devices_of(text):
+    """Each device's terminals, model, width, length and count, continuation lines joined."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    found = {}
+    for line in joined:
+        words = line.split()
+        if not words[0].upper().startswith("XM"):
+            continue
+        values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        found[words[0].upper()] = (tuple(words[1:5]), words[5], float(values["w"]), float(values["l"]),
+                                   int(float(values["m"])))
+    return found
+
+
+# Netlist
+
+def test_drawn_netlist_matches_the_xschem_schematic(built, schematic):
+    drawn = devices_of(built.netlist.text())
+    wanted = devices_of(schematic)
+    print(f"{len(drawn)} drawn devices, {len(wanted)} in the schematic")
+    assert len(drawn) == 15
+    assert drawn == wanted
+    assert built.netlist.text().splitlines()[1] == ".subckt bootstrap_switch CLKS CLKSB IN OUT VDD VSS"
+    assert ".subckt bootstrap_switch CLKS CLKSB IN OUT VDD VSS" in schematic
+
+
+def test_connections_follow_the_plan(schematic):
+    found = {name.removeprefix("X"): terminals for name, (terminals, *_) in devices_of(schematic).items()}
+    print(found)
+    # main switch, boost capacitor across TOP and BOTTOM, TOP-well pfets, stack and clamp
+    assert found["M1"] == ("OUT", "GATE", "IN", "VSS")
+    assert found["M2"] == ("BOTTOM", "TOP", "BOTTOM", "VSS")
+    assert found["M6"][3] == found["M7"][3] == "TOP"
+    assert found["M7"] == ("GATE", "ON", "TOP", "TOP")
+    assert found["M11"] == ("GATE", "GATE", "UPPER", "VSS")
+    assert found["M12"] == ("GATE", "VDD", "UPPER", "VSS")
+    assert found["M13"] == ("UPPER", "VDD", "LOWER", "VSS")
+    assert found["M14"] == ("LOWER", "CLKSB", "VSS", "VSS")
+    assert found["M15"] == ("LOWER", "CLKSB", "VDD", "VDD")
+    assert found == NETS
+
+
+# Sizes
+
+@pytest.mark.parametrize("change, message", [
+    ({"M1": Size("pfet", 2, 2.5)}, "must be a nfet"),
+    ({"M3": Size("nfet", 0, 1.0)}, "whole number"),
+    ({"M3": Size("nfet", True, 1.0)}, "whole number"),
+    ({"M12": Size("nfet", 2, 1.5)}, "one model and size"),
+    ({"M7": Size("pfet", 4, 2.0, 0.5)}, "one model and size"),
+    ({"M4": Size("pfet", 4, 0.7), "M10": Size("pfet", 3, 0.7), "M15": Size("pfet", 1, 0.7)}, "below 0.78 um"),
+])
+def test_bad_sizes_are_refused(change, message):
+    sizes = {**SIZES, **change}
+    print(f"sizes with {change} raise '{message}'")
+    with pytest.raises(ValueError, match=message):
+        bootstrap.bootstrap_switch(sizes)
+
+
+def test_missing_device_is_refused():
+    sizes = dict(SIZES)
+    del sizes["M15"]
+    with pytest.raises(ValueError, match="exactly"):
+        bootstrap.bootstrap_switch(sizes)
+
+
+def test_rows_hold_every_finger(built):
+    counts = {}
+    for name, (row, _) in built.facts["rows"].items():
+        fingers = [finger for finger, _ in row.facts["fingers"]]
+        assert fingers[0].dummy and fingers[-1].dummy, name
+        for finger in fingers:
+            if not finger.dummy:
+                counts[finger.device] = counts.get(finger.device, 0) + 1
+    print("fingers:", counts)
+    assert counts == {name: size.fingers for name, size in SIZES.items()}
+
+
+def test_sizes_are_parameters():
+    sizes = {**SIZES, "M1": replace(SIZES["M1"], fingers=3)}
+    cell = bootstrap.bootstrap_switch(sizes, name="bootstrap_switch_wide")
+    print(f"three switch fingers: {cell.size_um()}")
+    assert "XM1 OUT GATE IN VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=3" in cell.netlist.text()
+
+
+# Ports and wells
+
+def test_every_port_is_labelled_on_its_layer(built):
+    pins = built.facts["pins"]
+    found = {}
+    for layer in ("li", "met1", "met2", "met3", "met4", "met5"):
+        for text, points in labels(built, layer).items():
+            found.setdefault(text, []).append((layer, points))
+    print("labels:", {text: [layer for layer, _ in places] for text, places in found.items()})
+    # TOP is labelled as well, so that the ring check finds the net of the TOP well's ring
+    assert set(found) == set(pins) | {"TOP"} and set(pins) == set(LAYERS)
+    for port, (layer, box) in pins.items():
+        assert layer == LAYERS[port]
+        assert (db.Region(box) - region(built, layer)).is_empty()
+        ((label_layer, points),) = found[port]
+        assert label_layer == layer and len(points) == 1 and box.contains(points[0])
+
+
+def test_the_two_wells_stay_apart(built):
+    wells = list(region(built, "nwell").each())
+    print("wells:", [polygon.bbox() for polygon in wells])
+    assert len(wells) == 2
+    first, second = (polygon.bbox() for polygon in wells)
+    gap = max(first.bottom - second.top, second.bottom - first.top)
+    assert gap >= tech.nm(tech.rule("nwell.2a"))
+
+
+def test_rings_are_declared(built):
+    entries = built.facts["rings"]
+    print([(entry["name"], entry["net"]) for entry in entries])
+    assert [entry["kind"] for entry in entries] == ["loop"] * 6
+    nets = {entry["name"]: entry["net"] for entry in entries}
+    assert nets["top_top_nwell_ring"] == "TOP"
+    assert nets["supply_nwell_ring"] == "VDD"
+    assert sorted(name for name, net in nets.items() if net == "VSS") == [
+        "capacitor_ptap_ring", "clock_ptap_ring", "stack_ptap_ring", "switch_row_ptap_ring"]
+    for entry in entries:
+        outer, inner = db.Box(*entry["outer"]), db.Box(*entry["inner"])
+        assert outer.contains(inner.p1) and outer.contains(inner.p2) and outer != inner
+
+
+# Device voltage check
+
+def device(model="nfet"):
+    return bench.Device("M", model, "D", "G", "S", "B", 1.0, 0.15, 1)
+
+
+def waves(drain, gate, source, body):
+    return {"D": np.array(drain), "G": np.array(gate), "S": np.array(source), "B": np.array(body)}
+
+
+def test_terminal_voltages_just_past_the_limit_fail():
+    inside = bench.stress(device(), waves([0.0, 1.0], [1.98, 1.0], [0.0, 0.0], [0.0, 0.0]))
+    past = bench.stress(device(), waves([0.0, 1.0], [1.99, 1.0], [0.0, 0.0], [0.0, 0.0]))
+    print(inside, past)
+    assert bench.violations({"M": inside}) == []
+    assert bench.violations({"M": past}) == ["M 1.990 V between terminals"]
+    drain = bench.stress(device(), waves([3.5, 3.5], [1.8, 1.8], [1.51, 1.51], [0.0, 0.0]))
+    assert drain.drain_source == pytest.approx(1.99) and bench.violations({"M": drain})
+
+
+def test_forward_junctions_just_past_the_limit_fail():
+    nfet = bench.stress(device(), waves([0.0, -0.31], [0.0, 0.0], [0.0, 0.0], [0.0, 0.0]))
+    pfet = bench.stress(device("pfet"), waves([1.8, 1.8], [1.8, 1.8], [2.1, 2.11], [1.8, 1.8]))
+    reverse = bench.stress(device("pfet"), waves([0.0, 0.0], [1.8, 1.8], [0.0, 0.0], [3.6, 3.6]))
+    print(nfet, pfet, reverse)
+    assert nfet.forward == pytest.approx(0.31)
+    assert pfet.forward == pytest.approx(0.31)
+    assert reverse.forward < 0 and bench.violations({"M": reverse}) == []
+    assert bench.violations({"M": nfet}) == ["M junction forward by 0.310 V"]
+    assert bench.violations({"M": pfet}) == ["M junction forward by 0.310 V"]
+
+
+def test_worst_picks_the_largest_in_either_order():
+    low, high = bench.Stress(1.0, 1.2, 0.5, 0.2), bench.Stress(1.9, 0.1, 0.3, 0.05)
+    for order in ({"A": low, "B": high}, {"B": high, "A": low}):
+        assert bench.worst(order) == ("B", 1.9, "A", 0.2)
+    with pytest.raises(ValueError):
+        bench.worst({})
+
+
+def test_missing_or_garbled_waveforms_fail(tmp_path):
+    with pytest.raises(RuntimeError):
+        bench.read_waves(tmp_path / "none.dat", ["IN"])
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("0 1 0 2\n1e-9 x 1e-9 3\n")
+    with pytest.raises(RuntimeError):
+        bench.read_waves(garbled, ["IN", "OUT"])
+    short = tmp_path / "short.dat"
+    short.write_text("0 1\n1e-9 1\n")
+    with pytest.raises(RuntimeError, match="columns"):
+        bench.read_waves(short, ["IN", "OUT"])
+    nan = tmp_path / "nan.dat"
+    nan.write_text("0 1\n1e-9 nan\n")
+    with pytest.raises(RuntimeError, match="finite"):
+        bench.read_waves(nan, ["IN"])
+
+
+def test_a_netlist_with_other_ports_is_refused(schematic):
+    with pytest.raises(ValueError, match="ports"):
+        bench.subcircuit(schematic.replace("CLKS CLKSB IN OUT", "CLKSB CLKS IN OUT", 1))
+    with pytest.raises(ValueError, match="no subcircuit"):
+        bench.subcircuit("* nothing\n")
+
+
+def test_thd_of_a_known_harmonic():
+    count, cycles = bench.SAMPLES, bench.CYCLES
+    phase = 2 * np.pi * cycles * np.arange(count) / count
+    samples = np.sin(phase) + 10 ** (-50 / 20) * np.sin(2 * phase + 0.3)
+    print(f"thd of a -50 dBc second harmonic: {bench.thd_dbc(samples):.2f}")
+    assert bench.thd_dbc(samples) == pytest.approx(-50.0, abs=0.01)
+    with pytest.raises(ValueError, match="coherent"):
+        bench.thd_dbc(samples, cycles=8)
+
+
+# Charge sharing of the boost capacitor
+
+@pytest.fixture(scope="module")
+def charge_sharing(schematic):
+    lines, devices = bench.subcircuit(schematic)
+    hand = bench.hand_charge_sharing(devices)
+    run = bench.voltage_run(lines, devices, sizing.TT, "in_0v")
+    print(f"hand: Cb {hand['boost_f'] * 1e15:.1f} fF, Cg {hand['gate_f'] * 1e15:.1f} fF, "
+          f"overdrive {hand['overdrive_v']:.4f} V; ngspice {run['overdrive_v']:.4f} V")
+    return hand, run
+
+
+def test_boost_capacitor_by_hand():
+    # channel of 5 fingers of 12 x 2 um at the oxide of toxe = 4.148 nm
+    capacitor = bench.Device("M2", "nfet", "BOTTOM", "TOP", "BOTTOM", "VSS", 12.0, 2.0, 5)
+    value = bench.channel_f(capacitor)
+    print(f"M2 channel {value * 1e15:.1f} fF")
+    assert value == pytest.approx(5 * 12 * (2 - 0.0198) * 8.325e-15, rel=0.01)
+
+
+@pytest.mark.ngspice
+def test_charge_sharing_loss_matches_the_simulation(charge_sharing):
+    hand, run = charge_sharing
+    loss = bench.VDD - run["overdrive_v"]
+    print(f"loss: hand {hand['loss_v'] * 1e3:.1f} mV, ngspice {loss * 1e3:.1f} mV")
+    # within 35 %, so that half or twice either capacitance fails
+    assert loss == pytest.approx(hand["loss_v"], rel=0.35)
+    assert run["violations"] == []
