@@ -97,3 +97,10 @@ switch-fixture: cells
 # On-resistance, settling, THD estimate and feedthrough of the CMOS switch (about 2 minutes)
 switch-sizing:
 	$(PYTHON) -m hadtile.switch_sizing
+
+# Device voltages, settling and distortion of the bootstrapped switch on its
+# schematic, rewrites doc/bootstrap_sizing.md (about 8 minutes on two threads)
+.PHONY: bootstrap-sizing
+
+bootstrap-sizing: schematics
+	$(PYTHON) -m hadtile.bootstrap_sizing

@@ -82,10 +82,13 @@ COMPARATOR_FINGERS = [nfet(2, 0.15), nfet(1, 0.15), pfet(1, 0.15)]
 # fingers of the CMOS sampling switch that the comparator does not use
 SWITCH_FINGERS = [pfet(4, 0.15)]
 
+# fingers of the bootstrapped switch's rows that the comparator does not use
+BOOTSTRAP_FINGERS = [nfet(2.5, 0.15), nfet(12, 2), pfet(2, 0.15)]
+
 
 def registry() -> list[Device]:
     """Every distinct device that the primitives draw."""
-    return [mim(2, 2), nfet(8, 0.15)] + COMPARATOR_FINGERS + SWITCH_FINGERS
+    return [mim(2, 2), nfet(8, 0.15)] + COMPARATOR_FINGERS + SWITCH_FINGERS + BOOTSTRAP_FINGERS
 
 
 def generate(devices: list[Device], out: Path = BUILD) -> list[Path]:
