@@ -83,3 +83,10 @@ bus-fixtures: cells
 # Bus capacitance per um and in total, against the hand figure
 bus-figures:
 	$(PYTHON) -m hadtile.bus_figures
+
+# On-resistance, THD and settling of both sampling switches at five corners,
+# rewrites doc/switches.md
+.PHONY: switch-study
+
+switch-study:
+	$(PYTHON) -m hadtile.switch_study
