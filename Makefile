@@ -104,10 +104,3 @@ switch-sizing:
 
 bootstrap-sizing: schematics
 	$(PYTHON) -m hadtile.bootstrap_sizing
-
-# On-resistance, THD and settling of both sampling switches at five corners,
-# rewrites doc/switches.md
-.PHONY: switch-study
-
-switch-study:
-	$(PYTHON) -m hadtile.switch_study
