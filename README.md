@@ -22,6 +22,7 @@ Magic's device generators draw every transistor and MiM capacitor in batch Tcl. 
 | cap_array_binary6 | Common-centroid binary array of 32, 16, 8, 4, 2 and 1 units on one top node, in a ring of dummies | 52.18 x 34.26 |
 | topplate_bus | Shielded met4 bus from the array's met5 edge bus to a comparator input, 20 um long by default | 3.50 x 20.00 |
 | cmos_switch | Transmission gate from IN to OUT with half-size charge-cancelling dummies, a PMOS and an NMOS finger row | 15.45 x 12.68 |
+| bootstrap_switch | Bootstrapped NMOS sampling switch with a MOS boost capacitor and a clamped discharge stack, six finger rows | 21.29 x 45.68 |
 
 Sizes are those printed by `make` on 2026-12-20.
 
@@ -287,6 +288,19 @@ Eight fingers is the smallest size that settles, at half the limit, while six fi
 
 While the switch is open, OUT carries 305.8 fF: the 176.9 fF load, 22.85 fF of wiring and 106 fF of junctions, overlaps and the channels of the dummies, which are on while the switch is open. All of it loads the MSB node during a conversion, and 3.7 % of any move of IN appears on OUT, so an input that moves by 0.1 V during a conversion shifts the held sample by 3.7 mV (0.29 LSB).
 
+### bootstrap_switch
+
+The bootstrapped switch connects IN to OUT while CLKS is high, with the main nfet's gate lifted to IN + VDD by a boost capacitor that is charged to VDD while CLKS is low. A cascoded stack pulls the gate down at the end of tracking, and a small PMOS clamps the stack's middle node to VDD while tracking (design review row 4). It is drawn in xschem/bootstrap_switch.sch, and `make` writes its LVS netlist with xschem. The layout stacks six finger rows in one column, NMOS rows in p-tap rings and PMOS rows in n-well rings. The boost capacitor is the channel of an nfet 12 x 2 um (989 fF by hand), chosen over MiM units for its area. drc, lvs and pex pass, and the ring check finds its rings closed (`signoff run` and `make check-rings`, 2026-12-21).
+
+| Port | Function |
+|---|---|
+| CLKS, CLKSB | Sample clock and its complement, high tracks |
+| IN | Input, VINP or VINN |
+| OUT | The MSB node of one DAC side |
+| VDD, VSS | Supply and ground |
+
+The report Bootstrapped switch sizing (doc/bootstrap_sizing.md, `make bootstrap-sizing`, on the schematic) gives its device voltages between gate, drain and source at every corner (largest 1.949 V, M7 at ss_cold), THD of -63.9 to -67.8 dBc at 6 MHz and 0.9 of full scale, and the boost capacitor's charge sharing against a hand figure (1.731 V by hand against 1.716 V simulated). The device voltage bench, which also counts the body, finds 3.34 to 3.36 V from the boost capacitor's gate to its body on the extracted cell at every corner, so row max_terminal_v is open.
+
 ## Benches
 
 ### weights
@@ -375,6 +389,12 @@ python3 -m hadtile.kickback_bench --header H.spice --netlist comparator.spice --
 ```
 
 The header can be signoff's own or the lines of `hadtile.comparator_bench.header_lines(corner, seed)`, which write the kit's library section out as plain includes and turn mismatch on for a seed. ngspice reads every section of sky130.lib.spice on a `.lib` line, which takes about 10 s, against under 1 s for the includes.
+
+### device_voltage
+
+The device voltage bench (hadtile/device_voltage.py, checks in hadtile/voltage_check.py) runs the extracted bootstrap_switch, one per side with 176.9 fF on OUT, with static inputs at the rails (VINP at 0 V and VINN at 1.8 V, and the reverse) and a full-scale step, and the extracted dac (tests/cases/dac.extracted.spice) at codes 0, 15, 240 and 255 with its bottom plates stepped through each code's SAR sequence. Every run starts with the shared bench header (hadtile/bench_header.py): CLKS low for one hold phase and one dummy conversion, and the bench measures from the next tracking phase (design review row 5). It reads every device and its terminals from the netlists and prints max_terminal_v, the largest voltage across any two terminals of any MOS (body included) or MiM, and max_forward_v, the largest forward bias of a source or drain junction or an n-well, with the device and case on stderr. The project's rows allow 1.98 V and 0.3 V.
+
+In `signoff run signoff/sar_adc8.toml --only spec` on 2026-12-21, max_forward_v is 0.180 to 0.184 V at the five corners and max_terminal_v 3.34 to 3.36 V, on the bootstrap switch's MOS boost capacitor (gate to body), so that row stays open. The dac's own devices reach 1.822 V at tt.
 
 ## Ring check
 
