@@ -580,15 +580,16 @@ def method_text(record: dict[str, Study]) -> list[str]:
 def rerun_text() -> list[str]:
     return [
         "## Rerunning", "",
-        "When a switch changes, run `make switch-study-fixtures` to extract both cells into tests/cases/switches/, "
+        "When both switches change, run `make switch-study-fixtures` to extract them into tests/cases/switches/, "
         "each with a first line that says where it came from. Then run `make switch-study`, which reruns every "
         f"corner of both switches, {JOBS} ngspice runs at a time, and rewrites tests/cases/switches/figures.json "
-        "and this report. Commit all four files together.", "",
-        "To rerun one switch alone, for example after the bootstrap_switch is redrawn, run "
+        "and this report. Commit the netlists, the figures file and the report together.", "",
+        "When one switch changes, for example after the bootstrap_switch is redrawn, renew its netlist alone "
+        "with `make switch-study-fixtures STUDY_SWITCHES=bootstrap_switch` and run "
         "`python3 -m hadtile.switch_study --switch bootstrap_switch`. The other switch's figures are then read "
-        "from tests/cases/switches/figures.json, and the study refuses to do so if that switch's netlist has "
-        "changed since its figures were made. To rewrite the figures and the report from the waveforms of the "
-        "last runs in build/switch_study/ without ngspice, add `--reread`.", ""]
+        "from tests/cases/switches/figures.json, and the study refuses to keep them if that switch's netlist "
+        "file has changed in any byte since they were made. To rewrite the figures and the report from the waveforms of the last runs in build/switch_study/ without ngspice, "
+        "add `--reread`.", ""]
 
 
 def render(record: dict[str, Study]) -> str:

@@ -25,3 +25,14 @@ Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20. Th
 | whole .ci/run | 297 |
 
 Every ngspice run of the tests and benches uses one thread. signoff runs the 75 bench runs side by side. A weights run takes about 2 s and a comparator run about 5 s (three decks), so on two cores the spec line would grow to about 2.5 minutes (estimated from those run times, not timed).
+
+## Switch study
+
+The switch study (`make switch-study`) is not a step of `.ci/run`. Its tests are, and tests/test_switch_study.py was timed alone on branch study on 2026-12-21, with the figures of commit fd8ecba. Three of its tests run ngspice: the two on-resistance-only runs at tt that test_on_resistance_against_the_hand_figure and test_committed_figures_are_current share, and the ideal sampler's run.
+
+| Step | Time (s) |
+|---|---|
+| tests/test_switch_study.py (58 tests) | 22.5 |
+| of which the two on-resistance-only runs | 20.8 |
+| `make switch-study`, not in CI (ten runs, three at a time, each cmos_switch run about 90 s and each bootstrap_switch run 340 to 440 s) | 980 |
+| `python3 -m hadtile.switch_study --switch bootstrap_switch`, not in CI (five runs, three at a time) | 746 |

@@ -70,6 +70,6 @@ At 0.1 V the pfet of cmos_switch is off, so its 8 nfet fingers of 2/0.15 um carr
 
 ## Rerunning
 
-When a switch changes, run `make switch-study-fixtures` to extract both cells into tests/cases/switches/, each with a first line that says where it came from. Then run `make switch-study`, which reruns every corner of both switches, 3 ngspice runs at a time, and rewrites tests/cases/switches/figures.json and this report. Commit all four files together.
+When both switches change, run `make switch-study-fixtures` to extract them into tests/cases/switches/, each with a first line that says where it came from. Then run `make switch-study`, which reruns every corner of both switches, 3 ngspice runs at a time, and rewrites tests/cases/switches/figures.json and this report. Commit the netlists, the figures file and the report together.
 
-To rerun one switch alone, for example after the bootstrap_switch is redrawn, run `python3 -m hadtile.switch_study --switch bootstrap_switch`. The other switch's figures are then read from tests/cases/switches/figures.json, and the study refuses to do so if that switch's netlist has changed since its figures were made. To rewrite the figures and the report from the waveforms of the last runs in build/switch_study/ without ngspice, add `--reread`.
+When one switch changes, for example after the bootstrap_switch is redrawn, renew its netlist alone with `make switch-study-fixtures STUDY_SWITCHES=bootstrap_switch` and run `python3 -m hadtile.switch_study --switch bootstrap_switch`. The other switch's figures are then read from tests/cases/switches/figures.json, and the study refuses to keep them if that switch's netlist file has changed in any byte since they were made. To rewrite the figures and the report from the waveforms of the last runs in build/switch_study/ without ngspice, add `--reread`.
