@@ -104,3 +104,10 @@ switch-sizing:
 
 bootstrap-sizing: schematics
 	$(PYTHON) -m hadtile.bootstrap_sizing
+
+# Device voltages of the bootstrapped switch with its nfet bodies moved into
+# isolated p-wells, rewrites doc/bootstrap_bodies.md (about 2 minutes on four threads)
+.PHONY: bootstrap-bodies
+
+bootstrap-bodies: schematics
+	$(PYTHON) -m hadtile.bootstrap_bodies

@@ -1,0 +1,72 @@
+"""Body variants of the bootstrapped switch"""
+
+import pytest
+
+from hadtile import bootstrap_bodies
+from hadtile.bootstrap_bodies import Variant, netlist, worst
+
+SOURCE = """* test switch
+.subckt bootstrap_switch CLKS CLKSB IN OUT VDD VSS
+XM1 OUT GATE IN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725
++ mult=2 m=2
+XM3 BOTTOM CLKS IN VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 mult=2 m=2
+XM4 BOTTOM CLKSB IN VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 mult=4 m=4
+.ends
+"""
+
+
+def devices(text):
+    return {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("XM")}
+
+
+def test_body_gate_and_size_edits():
+    print("editing bodies, gates and sizes")
+    found = devices(netlist(SOURCE, Variant("test", bodies={"XM1": "BOTTOM"}, gates={"XM3": "GATE"},
+                                            sizes={"XM3": (0.42, 0.5, 1)})))
+    assert found["XM1"][4] == "BOTTOM"
+    assert found["XM1"][-2:] == ["mult=2", "m=2"]
+    assert found["XM3"][2] == "GATE"
+    assert found["XM3"][-4:] == ["W=0.42", "L=0.5", "mult=1", "m=1"]
+    assert not any(word.startswith("W=1") for word in found["XM3"])
+
+
+def test_dropped_and_added_devices_go_inside_the_subcircuit():
+    print("dropping M4 and adding M16")
+    text = netlist(SOURCE, Variant("test", dropped=("XM4",), added=("XM16 A B C D sky130_fd_pr__nfet_01v8 W=1 L=1",)))
+    lines = text.splitlines()
+    assert "XM4" not in devices(text)
+    assert lines.index("XM16 A B C D sky130_fd_pr__nfet_01v8 W=1 L=1") == lines.index(".ends") - 1
+
+
+def test_missing_device_fails():
+    print("editing a device the netlist lacks")
+    with pytest.raises(ValueError, match="XM9"):
+        netlist(SOURCE, Variant("test", bodies={"XM9": "BOTTOM"}))
+
+
+def test_truncated_netlist_fails():
+    print("reading a netlist without .ends")
+    with pytest.raises(ValueError, match=".ends"):
+        netlist(SOURCE.replace(".ends\n", ""), Variant("test"))
+
+
+def test_every_variant_edits_the_drawn_schematic():
+    print("applying every variant to a netlist with M1 to M15")
+    lines = [".subckt bootstrap_switch CLKS CLKSB IN OUT VDD VSS"]
+    lines += [f"XM{index} A B C VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 mult=1 m=1" for index in range(1, 16)]
+    lines += [".ends"]
+    for name, variant in bootstrap_bodies.VARIANTS.items():
+        assert netlist("\n".join(lines) + "\n", variant).count(".ends") == 1, name
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_largest_in_either_order(order):
+    print("picking the worst of two corners")
+    runs = [{"variant": "v", "corner": "tt", "max_terminal_v": 1.90},
+            {"variant": "v", "corner": "ss_cold", "max_terminal_v": 1.99}][::order]
+    assert worst(runs, "v", "max_terminal_v")["corner"] == "ss_cold"
+
+
+def test_worst_without_runs_fails():
+    with pytest.raises(ValueError, match="no run"):
+        worst([], "v", "max_terminal_v")
