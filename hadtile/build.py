@@ -10,6 +10,7 @@ from hadtile import schematics
 from hadtile.blocks import bootstrap, comparator, dac, sampling
 from hadtile.layout import BUILD
 from hadtile.primitives import bus, capacitors, pairs, rings, switches, via_stack
+from hadtile.primitives import dnwell
 
 CELLS = {
     "unit_cap": capacitors.unit_cap,
@@ -28,6 +29,7 @@ CELLS = {
     "bootstrap_switch": bootstrap.bootstrap_switch,
 }
 CELLS["cmos_switch"] = sampling.cmos_switch
+CELLS["dnwell_ring"] = dnwell.dnwell_ring
 
 # characterisation cells, built on request and never signed off
 STUDIES = {

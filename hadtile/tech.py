@@ -132,6 +132,14 @@ RULES: dict[str, float] = {
     # poly contacts to diffusion and tap
     "licon.9": 0.11,
     "licon.14": 0.19,
+    # deep n-well and its n-well edge (nwell.6 as the KLayout deck names it, the rest as Magic does)
+    "dnwell.2": 3.0,
+    "dnwell.3": 6.3,
+    "nwell.5a": 0.4,
+    "nwell.6": 1.03,
+    "nwell.7": 4.5,
+    "difftap.9": 0.34,
+    "difftap.11": 0.13,
 }
 
 
