@@ -117,12 +117,16 @@ def draw_dnwell_ring(draw: Drawing, inner: db.Box, body: str = "VSS", well: str 
     """Wrap inner in an isolated p-well tapped to body, inside a deep n-well tied to well.
 
     Devices are placed first and kept at their spacing from the p-tap ring,
-    as for rings.PTAP. Magic's GDS reader draws the p-well only around
-    diffusion and tap, grown 0.13 um, and closes gaps under 0.84 um between the
-    grown shapes. An nfet's diffusion must therefore lie within 1.1 um of the
-    p-tap ring, or of another diffusion that does, or its body extracts as a
-    floating node. The deep n-well must stay dnwell.3 from any other, and
-    n-well on another net nwell.7 from it.
+    as for rings.PTAP. In a flat extraction by Magic an nfet's body is body
+    wherever the nfet stands in the inner box (run with its diffusion 0.27,
+    1.15 and 8 um from the p-tap), because Magic takes the p-well and the bare
+    substrate inside the deep n-well as one node. Extract flattened: without
+    flattening, the body came out as the device cell's own VSUBS. LU.2.1 keeps
+    every n-diffusion within 15 um of a p-tap, so an inner box wider than
+    about 30 um needs taps of its own inside.
+
+    The deep n-well must stay dnwell.3 from any other, and n-well on another
+    net nwell.7 from it.
     """
     check_nets(body, well)
     check_inner(inner, "dnwell ring")

@@ -23,6 +23,7 @@ Magic's device generators draw every transistor and MiM capacitor in batch Tcl. 
 | topplate_bus | Shielded met4 bus from the array's met5 edge bus to a comparator input, 20 um long by default | 3.50 x 20.00 |
 | cmos_switch | Transmission gate from IN to OUT with half-size charge-cancelling dummies, a PMOS and an NMOS finger row | 15.45 x 12.68 |
 | bootstrap_switch | Bootstrapped NMOS sampling switch with a MOS boost capacitor and a clamped discharge stack, six finger rows | 21.29 x 45.68 |
+| dnwell_ring | Isolated p-well's p-tap ring inside a deep n-well, with an n-well ring on the deep n-well's edge, around a 1 x 1 um box by default | 4.94 x 4.94 |
 
 Sizes are those printed by `make` on 2026-12-20.
 
@@ -94,6 +95,19 @@ The n-well ring is the body tie of every PMOS group. Its n-tap, nsdm, li1 and me
 | Port | Layer | Function |
 |---|---|---|
 | VDD | met1 and li1, the ring | Well and tap |
+
+### dnwell_ring
+
+The deep n-well ring isolates a p-well from the substrate, so that the nfets in it can have their body on a net other than VSS. The bootstrapped switch's high-side nfets need it, and so does the SAR logic. From the inner box outwards, it draws a p-tap ring on the body net, a gap of 0.13 um to the n-well (difftap.11), and an n-well band 1.43 um wide that carries an n-tap ring on the well net. The deep n-well ends under the band, 1.03 um inside its inner edge (nwell.6) and 0.4 um inside its outer edge (nwell.5a), and the n-tap lies wholly over it. Both tap rings have the contacts of ptap_ring.
+
+The ring adds 1.97 um to each side of the inner box, so the library cell (a 1 x 1 um box) is 4.94 x 4.94 um as `make` prints it. The smallest inner box is 0.63 um, set by the psdm hole. `draw_dnwell_ring(draw, inner, body, well)` in hadtile/primitives/dnwell.py wraps devices that a block has already placed, and `dnwell_ring(inner_width_um, inner_height_um, name, body, well)` draws the cell.
+
+| Port | Layer | Function |
+|---|---|---|
+| body (VSS by default) | met1 and li1, the inner ring | Isolated p-well |
+| well (VDD by default) | met1 and li1, the outer ring | N-well and deep n-well |
+
+Devices inside keep the same spacing from the p-tap as in ptap_ring. In a flat Magic extraction an nfet's body is the body net wherever the nfet stands in the inner box. tests/test_dnwell_ring.py extracts one nfet with its diffusion 0.27, 1.15 and 8 um from the p-tap, and each time the body is BODY and no other device appears. Without flattening, the body came out as the nfet cell's own VSUBS, so extract flattened. LU.2.1 keeps every n-diffusion within 15 um of a p-tap, so an inner box wider than about 30 um needs taps inside. Keep the deep n-well 6.3 um from any other (dnwell.3), and n-well on another net 4.5 um from it (nwell.7).
 
 ### Matched pairs and finger rows
 
@@ -443,6 +457,7 @@ The shared parts are `cap_grid.declare` for a grid's dummy ring, `rings.declare`
 | dac | dummy_ring_p and dummy_ring_n (VSS, met3), switch_ptap_ring_p and switch_ptap_ring_n (VSS, tap, psdm, li, met1) |
 | reset_switch, ptap_ring, input_pair, latch_pair | ptap_ring (VSS, tap, psdm, li, met1) |
 | nwell_ring, latch_pair_p | nwell_ring (VDD, tap, nsdm, li, met1, nwell) |
+| dnwell_ring | ptap_ring (body net, tap, psdm, li, met1), ntap_ring (well net, tap, nsdm, li, met1), nwell_band (well net, nwell, dnwell) |
 | comparator | One ring for each row: input_pair_ptap_ring, tail_ptap_ring, latch_pair_ptap_ring and nand_n_ptap_ring like ptap_ring, nand_p_nwell_ring, latch_pair_p_nwell_ring and precharge_nwell_ring like nwell_ring |
 | topplate_bus | bus_roof (VSS, met5), bus_floor (VSS, met3), bus_wall_left and bus_wall_right (VSS, met4), all covers |
 | cmos_switch | pmos_nwell_ring like nwell_ring, nmos_ptap_ring like ptap_ring |
@@ -499,7 +514,7 @@ make test
 
 ## Open items
 
-`signoff/pending` lists every specification row not yet met and every cell, bench, view and fault not yet built, and CI prints it. Four rows start with `tool:`. Signoff's LVS refuses a schematic that holds no device, so via_stack, ptap_ring, nwell_ring and topplate_bus cannot pass it. Their own tests check their cuts, metals, closed loops and nets instead. Five rows list tests that fail and stay in: the bit capacitance against the hand figure of 5 %, every bit at the array's centre, bit 16 at the MSB block's centre, every unit of the dac within 0.05 fF of its block's mean, and the pair model's range against the unit study.
+`signoff/pending` lists every specification row not yet met and every cell, bench, view and fault not yet built, and CI prints it. Five rows start with `tool:`. Signoff's LVS refuses a schematic that holds no device, so via_stack, ptap_ring, nwell_ring, dnwell_ring and topplate_bus cannot pass it. Their own tests check their cuts, metals, closed loops and nets instead. Five rows list tests that fail and stay in: the bit capacitance against the hand figure of 5 %, every bit at the array's centre, bit 16 at the MSB block's centre, every unit of the dac within 0.05 fF of its block's mean, and the pair model's range against the unit study.
 
 The fault mim_spacing_cut (tests/faults/mim_spacing_cut.patch) cuts the row pitch of every MiM grid so that the capm spacing falls to 1.0 um. Signoff plants it in a copy, and drc must fail on the dac. The weights bench's three faults are described under Benches, and the ring check's six under Ring check.
 
