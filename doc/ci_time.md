@@ -15,6 +15,7 @@ Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20. Th
 | of which tests/test_check_rings.py (40 tests) | 1.1 |
 | of which tests/test_bus.py (41 tests) | 1.4 |
 | of which tests/test_cmos_switch.py and tests/test_switch_sizing.py (48 tests, seven ngspice runs of the switch benches), timed on their branch on 2026-12-21 | 26.4 |
+| of which tests/test_dnwell_ring.py (32 tests, three Magic extractions), timed on its branch on 2026-12-21 | 3.0 |
 | make check-rings (eleven cells, timed alone at 2f97768) | 0.75 |
 | signoff drc (KLayout and Magic, fifteen cells) | 16.0 |
 | signoff lvs (fifteen cells) | 4.2 |
