@@ -23,3 +23,7 @@ The limits are 1.98 V between any two terminals of a device, the body included, 
 | three_wells_wide_m5 | 1.960 / 0.235 | 1.971 / 0.230 | 1.954 / 0.230 | 1.968 / 0.243 | 1.946 / 0.227 | 1.9708 V on xs_c0_p.XM10 (d-s), case code_0, at 150.030 ns (three_wells_wide_m5_ss_cold); 0.2426 V on xs_c0_p.XM6 (s-b), case code_0, at 150.030 ns (three_wells_wide_m5_ff_cold) |
 
 Each cell gives max_terminal_v / max_forward_v in volts.
+
+## Reading the table
+
+While the switch tracks, its gate sits near VIN + VDD, so the body of every nfet on GATE, TOP or UPPER must follow the input, or the gate-to-body voltage reaches 3.4 V. BOTTOM follows the input while tracking and sits at VSS while holding, so it is the natural body of M1, M2 and M8. It must not rise ahead of OUT after a full-scale step, though, or the drain junction of M1 opens. A weaker path from IN to BOTTOM keeps it behind OUT, but it then floats while TOP shares its charge with GATE at the start of tracking and is pulled below VSS. Holding BOTTOM with M5 until the sharing is over, through a local delay of CLKSB, removes that dip. The stack nodes UPPER and LOWER need wells of their own, because neither BOTTOM nor VSS stays within 1.98 V of them at every instant, and LOWER is held by a follower of UPPER so that it never sits more than 0.3 V above UPPER at a low input.
