@@ -100,7 +100,18 @@ is marked "not built yet" is on the pending list that CI prints.
        before that node at the end of tracking, and the gate's rise is
        limited. The voltage check adds static inputs at 0 V and 1.8 V and a
        full-scale step, at all five corners.
-     - Not built yet (device voltage bench).
+     - Device voltage bench (``python3 -m hadtile.device_voltage``, command
+       bench device_voltage of the project rows max_terminal_v and
+       max_forward_v), run by signoff at the five corners on the extracted
+       bootstrap_switch (CI of f3192ab, 2026-12-21). Between gate, drain
+       and source every device stays within 1.98 V, and no junction is
+       forward-biased by more than 0.184 V (ff_hot). The boost capacitor, the
+       switch nfet and the stack's upper nfets have their bodies on VSS,
+       though, and see 3.34 to 3.36 V gate to body, so max_terminal_v stays
+       on the pending list. Report Body terminals of the bootstrapped switch
+       (``make bootstrap-bodies``) moves those bodies into three isolated
+       p-wells on the schematic and meets both rows at every corner
+       (1.971 V and 0.243 V at worst). Not built yet: that switch's layout.
    * - 5
      - medium
      - A run that starts from its DC operating point with CLKS high has an
@@ -111,7 +122,11 @@ is marked "not built yet" is on the pending list that CI prints.
        conversion, and measures from the next. A self-test converts a static
        near-full-scale input twice in a row and requires equal codes at every
        corner.
-     - Not built yet (bench self-test).
+     - hadtile/bench_header.py drives CLKS low for a 45 ns hold phase and
+       one dummy conversion and measures from 95 ns
+       (tests/test_bench_header.py). The device voltage bench and the
+       switch study use it. Not built yet: the bench self-test, which needs
+       the converter.
    * - 6
      - high
      - The bridge node had no DC path. The ngspice operating point failed on
@@ -155,8 +170,9 @@ is marked "not built yet" is on the pending list that CI prints.
      - dac cell, signoff lvs (reset nfets BRIDGEP and BRIDGEN to VCM). The
        report Capacitor DAC sizing bounds the residual that repeated
        full-scale codes leave (a bridge-node peak of 1.820 V from the
-       simulated residual). Not built yet: the device voltage bench, which
-       measures the swing itself.
+       simulated residual). The device voltage bench (row 4) measures the
+       swing itself on the extracted dac: 0.22 to 1.70 V at codes 0 and 255
+       (ss_cold, CI of f3192ab).
    * - 10
      - medium
      - The sndr row can pass while the transistor-level converter is near
@@ -243,7 +259,10 @@ is marked "not built yet" is on the pending list that CI prints.
        254/255 (1.80 V at tt, 1.82 V at cap high), not at 240 and 15.
      - The device voltage bench adds codes 0 and 255 from differential
        over-range inputs.
-     - Not built yet (device voltage bench).
+     - Device voltage bench (row 4), codes 0, 15, 240 and 255 with the
+       bottom plates stepped through each code's SAR sequence: the bridge
+       nodes reach 1.664 V at tt and 1.699 V at ss_cold, 0.22 V at the
+       lowest, and the dac's devices stay within 1.825 V (CI of f3192ab).
 
 The reviewers also checked and found sound the one-eighth bridge weights and
 the bridge size Cb = Cu + Cpb / 7, the unit capacitance and its 0.22 % mismatch,

@@ -9,7 +9,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from hadtile import device_voltage, schematics
+import numpy as np
+
+from hadtile import device_voltage, schematics, waveforms
+from hadtile.bench_header import CLOCK
 from hadtile.bootstrap_sizing import CORNERS
 from hadtile.sizing import DAC_NETLIST, corner_header
 
@@ -19,7 +22,7 @@ NETLIST = ROOT / schematics.BUILD / "bootstrap_switch.spice"
 BUILD = Path("build") / "bootstrap_bodies"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
-LIMITS = {"max_terminal_v": 1.98, "max_forward_v": 0.3}
+LIMITS = {"max_terminal_v": 1.98, "max_forward_v": 0.3, "max_well_forward_v": 0.3}
 
 # Local delay of CLKSB for the bottom-plate pull-down: two inverters, the
 # second falling through a 1 um long nfet
@@ -33,6 +36,8 @@ DELAY = (
 FOLLOWER = f"XM15 VDD UPPER LOWER LOWER {NFET} W=1 L=0.15"
 WEAK_GATE = {"XM3": (0.42, 0.5, 1), "XM4": (0.42, 0.5, 1)}
 WELLS = {"XM1": "BOTTOM", "XM2": "BOTTOM", "XM8": "BOTTOM", "XM11": "UPPER", "XM12": "UPPER", "XM13": "LOWER"}
+# UPPER rises to about VIN + VDD - 0.5 V, so its deep n-well must sit on TOP
+DEEP_WELLS = {"BOTTOM": "VDD", "UPPER": "TOP", "LOWER": "VDD"}
 
 
 @dataclass(frozen=True)
@@ -45,29 +50,36 @@ class Variant:
     sizes: dict = field(default_factory=dict)
     dropped: tuple = ()
     added: tuple = ()
+    wells: dict = field(default_factory=dict)  # body net of an isolated p-well: net of its deep n-well
 
 
 VARIANTS = {
     "as_drawn": Variant("the schematic as drawn, every nfet body on VSS"),
     "bottom_well": Variant(
         "M1, M2, M3, M8, M9, M11, M12 and M13 in one p-well on BOTTOM",
-        bodies={name: "BOTTOM" for name in ("XM1", "XM2", "XM8", "XM9", "XM11", "XM12", "XM13")}),
+        bodies={name: "BOTTOM" for name in ("XM1", "XM2", "XM8", "XM9", "XM11", "XM12", "XM13")},
+        wells={"BOTTOM": "VDD"}),
     "gate_driven_m3": Variant(
         "as bottom_well, with M3 driven by GATE and M4 removed",
         bodies={name: "BOTTOM" for name in ("XM1", "XM2", "XM3", "XM8", "XM9", "XM11", "XM12", "XM13")},
-        gates={"XM3": "GATE"}, dropped=("XM4",)),
+        gates={"XM3": "GATE"}, dropped=("XM4",), wells={"BOTTOM": "VDD"}),
     "weak_gate": Variant(
         "as bottom_well with M3 on VSS, and M3 and M4 reduced to 0.42/0.5",
         bodies={name: "BOTTOM" for name in ("XM1", "XM2", "XM8", "XM9", "XM11", "XM12", "XM13")},
-        sizes=WEAK_GATE),
+        sizes=WEAK_GATE, wells={"BOTTOM": "VDD"}),
     "three_wells": Variant(
         "p-wells on BOTTOM (M1, M2, M8), UPPER (M11, M12) and LOWER (M13, M15); M3 and M4 reduced to 0.42/0.5; "
         "M5 driven by CLKSB through a local delay; LOWER held by an nfet follower of UPPER in place of the PMOS clamp",
-        bodies=WELLS, sizes=WEAK_GATE, gates={"XM5": "DELAY"}, dropped=("XM15",), added=DELAY + (FOLLOWER,)),
+        bodies=WELLS, sizes=WEAK_GATE, gates={"XM5": "DELAY"}, dropped=("XM15",), added=DELAY + (FOLLOWER,),
+        wells=DEEP_WELLS),
     "three_wells_wide_m5": Variant(
         "as three_wells, with M5 doubled to 8 fingers",
         bodies=WELLS, sizes={**WEAK_GATE, "XM5": (1, 0.15, 8)}, gates={"XM5": "DELAY"}, dropped=("XM15",),
-        added=DELAY + (FOLLOWER,)),
+        added=DELAY + (FOLLOWER,), wells=DEEP_WELLS),
+    "three_wells_wide_m5_vdd_wells": Variant(
+        "as three_wells_wide_m5, with every deep n-well on VDD",
+        bodies=WELLS, sizes={**WEAK_GATE, "XM5": (1, 0.15, 8)}, gates={"XM5": "DELAY"}, dropped=("XM15",),
+        added=DELAY + (FOLLOWER,), wells={body: "VDD" for body in DEEP_WELLS}),
 }
 
 GEOMETRY = re.compile(r"^(ad|as|pd|ps|nrd|nrs|mult|m|w|l)=", re.I)
@@ -120,6 +132,25 @@ def netlist(source: str, variant: Variant) -> str:
     return "\n".join(lines) + "\n"
 
 
+# Deep n-well junctions
+
+def well_forward(waves: waveforms.Waves, instances: list[str], wells: dict[str, str]) -> tuple[float, str]:
+    """The largest forward bias of an isolated p-well to its deep n-well over every switch instance.
+
+    A variant without isolated p-wells has no such junction and gives 0 V.
+    """
+    worst_value, worst_where = 0.0, "none"
+    for instance in instances:
+        for body, well in wells.items():
+            well_node = "vdd" if well == "VDD" else f"{instance}.{well.lower()}"
+            values = waves.voltage(f"{instance}.{body.lower()}") - waves.voltage(well_node)
+            at = int(np.argmax(values))
+            if values[at] > worst_value or worst_where == "none":
+                worst_value = float(values[at])
+                worst_where = f"{instance} {body} to {well} at {waves.time[at] * 1e9:.3f} ns"
+    return worst_value, worst_where
+
+
 # Runs
 
 def run(name: str, corner, folder: Path, source: str) -> dict:
@@ -130,8 +161,13 @@ def run(name: str, corner, folder: Path, source: str) -> dict:
     header = folder / "header.spice"
     header.write_text("\n".join(corner_header(corner)) + "\n")
     result, notes = device_voltage.measure(header, switch, DAC_NETLIST, folder)
+    instances = sorted({device.name.split(".")[0] for device in device_voltage.bench(switch, DAC_NETLIST).devices
+                        if device.name.startswith("xs_")})
+    waves = waveforms.read(folder / "device_voltage.raw").window(CLOCK.measure_ns * 1e-9)
+    result["max_well_forward_v"], where = well_forward(waves, instances, VARIANTS[name].wells)
+    notes = notes + [f"max_well_forward_v {result['max_well_forward_v']:.4f} V on {where}"]
     print(f"bootstrap bodies: {name} {corner.name} max_terminal_v {result['max_terminal_v']:.3f} "
-          f"max_forward_v {result['max_forward_v']:.3f}", flush=True)
+          f"max_forward_v {result['max_forward_v']:.3f} max_well_forward_v {result['max_well_forward_v']:.3f}", flush=True)
     return {"variant": name, "corner": corner.name, "run": str(folder), **result, "notes": notes}
 
 
@@ -160,22 +196,28 @@ def render(found: list[dict], names: list[str]) -> str:
              "corner. A run is named VARIANT_CORNER, and its deck, log and waveforms are left in "
              "build/bootstrap_bodies/VARIANT_CORNER/.", "",
              f"The limits are {LIMITS['max_terminal_v']:g} V between any two terminals of a device, the body "
-             f"included, and {LIMITS['max_forward_v']:g} V forward on a junction.", "",
-             "| Variant | Edits |", "|---|---|"]
-    lines += [f"| {name} | {VARIANTS[name].about} |" for name in names]
+             f"included, and {LIMITS['max_forward_v']:g} V forward on a junction, a p-well's junction to its deep "
+             "n-well included.", "",
+             "| Variant | Edits | Deep n-wells |", "|---|---|---|"]
+    lines += [f"| {name} | {VARIANTS[name].about} | "
+              f"{', '.join(f'{body} on {well}' for body, well in VARIANTS[name].wells.items()) or 'none'} |"
+              for name in names]
     lines += ["", "| Variant | " + " | ".join(corner.name for corner in CORNERS) + " | Worst device |",
               "|---|" + "---|" * (len(CORNERS) + 1)]
     for name in names:
         cells = []
         for corner in CORNERS:
             item = next(entry for entry in found if entry["variant"] == name and entry["corner"] == corner.name)
-            cells.append(f"{item['max_terminal_v']:.3f} / {item['max_forward_v']:.3f}")
+            cells.append(f"{item['max_terminal_v']:.3f} / {item['max_forward_v']:.3f} / {item['max_well_forward_v']:.3f}")
         terminal = worst(found, name, "max_terminal_v")
         forward = worst(found, name, "max_forward_v")
         worst_text = f"{terminal['notes'][0].split(' ', 1)[1]} ({terminal['variant']}_{terminal['corner']}); " \
                      f"{forward['notes'][1].split(' ', 1)[1]} ({forward['variant']}_{forward['corner']})"
         lines.append(f"| {name} | " + " | ".join(cells) + f" | {worst_text} |")
-    lines += ["", "Each cell gives max_terminal_v / max_forward_v in volts.", "",
+    lines += ["", "Each cell gives max_terminal_v / max_forward_v / max_well_forward_v in volts. The last is the "
+              "largest forward bias of an isolated p-well to its deep n-well, which the device voltage bench "
+              "does not see, because the extracted netlist holds no device for that junction. It reads 0 for a "
+              "variant without isolated p-wells.", "",
               "## Reading the table", "",
               "While the switch tracks, its gate sits near VIN + VDD, so the body of every nfet on GATE, TOP or "
               "UPPER must follow the input, or the gate-to-body voltage reaches 3.4 V. BOTTOM follows the input "
@@ -186,7 +228,9 @@ def render(found: list[dict], names: list[str]) -> str:
               "is over, through a local delay of CLKSB, removes that dip. The stack nodes UPPER and LOWER need "
               "wells of their own, because neither BOTTOM nor VSS stays within 1.98 V of them at every instant, "
               "and LOWER is held by a follower of UPPER so that it never sits more than 0.3 V above UPPER at a "
-              "low input."]
+              "low input. UPPER climbs to about 3 V while tracking, above VDD, so the deep n-well under M11 and "
+              "M12 must sit on TOP, which never falls below UPPER. On VDD that junction opens by more than 1 V "
+              "(variant three_wells_wide_m5_vdd_wells)."]
     return "\n".join(lines) + "\n"
 
 

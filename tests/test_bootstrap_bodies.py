@@ -70,3 +70,35 @@ def test_worst_takes_the_largest_in_either_order(order):
 def test_worst_without_runs_fails():
     with pytest.raises(ValueError, match="no run"):
         worst([], "v", "max_terminal_v")
+
+
+def waves_of(values):
+    import numpy as np
+    from hadtile.waveforms import Waves
+    time = np.array([0.0, 1e-9, 2e-9])
+    return Waves(time, {f"v({node})": np.array(points) for node, points in values.items()})
+
+
+def test_well_forward_just_past_the_limit():
+    print("p-well 0.31 V above its deep n-well")
+    waves = waves_of({"xs_a.upper": [0.0, 2.11, 1.0], "xs_a.top": [1.8, 1.8, 1.8], "vdd": [1.8, 1.8, 1.8]})
+    value, where = bootstrap_bodies.well_forward(waves, ["xs_a"], {"UPPER": "TOP"})
+    assert value == pytest.approx(0.31)
+    assert "xs_a UPPER to TOP at 1.000 ns" == where
+    assert value > bootstrap_bodies.LIMITS["max_well_forward_v"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_well_forward_takes_the_larger_instance_in_either_order(order):
+    print("two instances with unequal peaks")
+    waves = waves_of({"xs_a.bottom": [0.0, 1.9, 0.0], "xs_b.bottom": [0.0, 2.2, 0.0], "vdd": [1.8, 1.8, 1.8]})
+    value, where = bootstrap_bodies.well_forward(waves, ["xs_a", "xs_b"][::order], {"BOTTOM": "VDD"})
+    assert value == pytest.approx(0.4)
+    assert where.startswith("xs_b")
+
+
+def test_well_forward_without_the_node_fails():
+    print("a deep n-well node the waveforms lack")
+    waves = waves_of({"xs_a.upper": [0.0, 1.0, 0.0]})
+    with pytest.raises(ValueError, match="xs_a.top"):
+        bootstrap_bodies.well_forward(waves, ["xs_a"], {"UPPER": "TOP"})

@@ -315,6 +315,8 @@ The bootstrapped switch connects IN to OUT while CLKS is high, with the main nfe
 
 The report Bootstrapped switch sizing (doc/bootstrap_sizing.md, `make bootstrap-sizing`, on the schematic) gives its device voltages between gate, drain and source at every corner (largest 1.949 V, M7 at ss_cold), THD of -63.9 to -67.8 dBc at 6 MHz and 0.9 of full scale, and the boost capacitor's charge sharing against a hand figure (1.731 V by hand against 1.716 V simulated). The device voltage bench, which also counts the body, finds 3.34 to 3.36 V from the boost capacitor's gate to its body on the extracted cell at every corner, so row max_terminal_v is open.
 
+The report Body terminals of the bootstrapped switch (doc/bootstrap_bodies.md, `make bootstrap-bodies`, about 2 minutes) runs the device voltage bench on edits of the schematic that move nfet bodies off VSS. You can read there why each edit fails or holds. Variant three_wells_wide_m5 holds both rows at every corner on the schematic (1.971 V and 0.243 V at worst): M1, M2 and M8 in an isolated p-well on BOTTOM, M11 and M12 on UPPER, M13 and an nfet follower on LOWER (the deep n-well under UPPER on TOP, the others on VDD), the bottom-plate path from IN reduced to 0.42/0.5, and M5 widened and driven through a local delay of CLKSB. Its layout is not drawn yet.
+
 ## Benches
 
 ### weights

@@ -2,28 +2,30 @@
 
 This report is written from build/netlist/bootstrap_switch.spice, the netlist that xschem writes from xschem/bootstrap_switch.sch, and the sky130A models under $PDK_ROOT. Do not edit it by hand. Each variant below edits that netlist, and the device voltage bench (`python3 -m hadtile.device_voltage`) runs on the result with the extracted dac of tests/cases/ at every corner. A run is named VARIANT_CORNER, and its deck, log and waveforms are left in build/bootstrap_bodies/VARIANT_CORNER/.
 
-The limits are 1.98 V between any two terminals of a device, the body included, and 0.3 V forward on a junction.
+The limits are 1.98 V between any two terminals of a device, the body included, and 0.3 V forward on a junction, a p-well's junction to its deep n-well included.
 
-| Variant | Edits |
-|---|---|
-| as_drawn | the schematic as drawn, every nfet body on VSS |
-| bottom_well | M1, M2, M3, M8, M9, M11, M12 and M13 in one p-well on BOTTOM |
-| gate_driven_m3 | as bottom_well, with M3 driven by GATE and M4 removed |
-| weak_gate | as bottom_well with M3 on VSS, and M3 and M4 reduced to 0.42/0.5 |
-| three_wells | p-wells on BOTTOM (M1, M2, M8), UPPER (M11, M12) and LOWER (M13, M15); M3 and M4 reduced to 0.42/0.5; M5 driven by CLKSB through a local delay; LOWER held by an nfet follower of UPPER in place of the PMOS clamp |
-| three_wells_wide_m5 | as three_wells, with M5 doubled to 8 fingers |
+| Variant | Edits | Deep n-wells |
+|---|---|---|
+| as_drawn | the schematic as drawn, every nfet body on VSS | none |
+| bottom_well | M1, M2, M3, M8, M9, M11, M12 and M13 in one p-well on BOTTOM | BOTTOM on VDD |
+| gate_driven_m3 | as bottom_well, with M3 driven by GATE and M4 removed | BOTTOM on VDD |
+| weak_gate | as bottom_well with M3 on VSS, and M3 and M4 reduced to 0.42/0.5 | BOTTOM on VDD |
+| three_wells | p-wells on BOTTOM (M1, M2, M8), UPPER (M11, M12) and LOWER (M13, M15); M3 and M4 reduced to 0.42/0.5; M5 driven by CLKSB through a local delay; LOWER held by an nfet follower of UPPER in place of the PMOS clamp | BOTTOM on VDD, UPPER on TOP, LOWER on VDD |
+| three_wells_wide_m5 | as three_wells, with M5 doubled to 8 fingers | BOTTOM on VDD, UPPER on TOP, LOWER on VDD |
+| three_wells_wide_m5_vdd_wells | as three_wells_wide_m5, with every deep n-well on VDD | BOTTOM on VDD, UPPER on VDD, LOWER on VDD |
 
 | Variant | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst device |
 |---|---|---|---|---|---|---|
-| as_drawn | 3.459 / 0.173 | 3.448 / 0.168 | 3.464 / 0.176 | 3.455 / 0.170 | 3.471 / 0.176 | 3.4706 V on xs_c0_n.XM2 (g-b), case code_0, at 150.015 ns (as_drawn_ff_hot); 0.1765 V on xs_c0_p.XM6 (s-b), case code_0, at 145.140 ns (as_drawn_ff_hot) |
-| bottom_well | 2.030 / 0.645 | 2.020 / 0.606 | 2.016 / 0.653 | 2.049 / 0.619 | 2.040 / 0.671 | 2.0493 V on xs_rails_p0_n18_n.XM6 (d-g), case rails_p0_n18, at 95.054 ns (bottom_well_ff_cold); 0.6709 V on xs_step_p.XM1 (b-d), case step, at 95.085 ns (bottom_well_ff_hot) |
-| gate_driven_m3 | 2.045 / 0.321 | 2.047 / 0.316 | 2.020 / 0.294 | 2.104 / 0.373 | 2.067 / 0.339 | 2.1039 V on xs_c0_p.XM12 (g-b), case code_0, at 95.109 ns (gate_driven_m3_ff_cold); 0.3733 V on xs_c255_n.XM6 (s-b), case code_255, at 95.109 ns (gate_driven_m3_ff_cold) |
-| weak_gate | 2.131 / 0.407 | 2.118 / 0.399 | 2.100 / 0.383 | 2.191 / 0.469 | 2.167 / 0.447 | 2.1912 V on xs_c255_n.XM12 (g-b), case code_255, at 145.133 ns (weak_gate_ff_cold); 0.4687 V on xs_c255_n.XM6 (s-b), case code_255, at 145.133 ns (weak_gate_ff_cold) |
-| three_wells | 1.976 / 0.234 | 1.969 / 0.228 | 2.014 / 0.261 | 1.968 / 0.242 | 2.006 / 0.257 | 2.0143 V on xs_c255_n.XM3 (d-g), case code_255, at 145.102 ns (three_wells_ss_hot); 0.2611 V on xs_c255_n.XM6 (s-b), case code_255, at 145.102 ns (three_wells_ss_hot) |
-| three_wells_wide_m5 | 1.960 / 0.235 | 1.971 / 0.230 | 1.954 / 0.230 | 1.968 / 0.243 | 1.946 / 0.227 | 1.9708 V on xs_c0_p.XM10 (d-s), case code_0, at 150.030 ns (three_wells_wide_m5_ss_cold); 0.2426 V on xs_c0_p.XM6 (s-b), case code_0, at 150.030 ns (three_wells_wide_m5_ff_cold) |
+| as_drawn | 3.459 / 0.173 / 0.000 | 3.448 / 0.168 / 0.000 | 3.464 / 0.176 / 0.000 | 3.455 / 0.170 / 0.000 | 3.471 / 0.176 / 0.000 | 3.4706 V on xs_c0_n.XM2 (g-b), case code_0, at 150.015 ns (as_drawn_ff_hot); 0.1765 V on xs_c0_p.XM6 (s-b), case code_0, at 145.140 ns (as_drawn_ff_hot) |
+| bottom_well | 2.030 / 0.645 / 0.008 | 2.020 / 0.606 / 0.009 | 2.016 / 0.653 / 0.008 | 2.049 / 0.619 / 0.008 | 2.040 / 0.671 / 0.006 | 2.0493 V on xs_rails_p0_n18_n.XM6 (d-g), case rails_p0_n18, at 95.054 ns (bottom_well_ff_cold); 0.6709 V on xs_step_p.XM1 (b-d), case step, at 95.085 ns (bottom_well_ff_hot) |
+| gate_driven_m3 | 2.045 / 0.321 / 0.000 | 2.047 / 0.316 / 0.000 | 2.020 / 0.294 / 0.000 | 2.104 / 0.373 / 0.000 | 2.067 / 0.339 / 0.000 | 2.1039 V on xs_c0_p.XM12 (g-b), case code_0, at 95.109 ns (gate_driven_m3_ff_cold); 0.3733 V on xs_c255_n.XM6 (s-b), case code_255, at 95.109 ns (gate_driven_m3_ff_cold) |
+| weak_gate | 2.131 / 0.407 / -0.019 | 2.118 / 0.399 / -0.041 | 2.100 / 0.383 / -0.048 | 2.191 / 0.469 / -0.006 | 2.167 / 0.447 / -0.009 | 2.1912 V on xs_c255_n.XM12 (g-b), case code_255, at 145.133 ns (weak_gate_ff_cold); 0.4687 V on xs_c255_n.XM6 (s-b), case code_255, at 145.133 ns (weak_gate_ff_cold) |
+| three_wells | 1.976 / 0.234 / 0.015 | 1.969 / 0.228 / 0.026 | 2.014 / 0.261 / 0.034 | 1.968 / 0.242 / 0.015 | 2.006 / 0.257 / 0.015 | 2.0143 V on xs_c255_n.XM3 (d-g), case code_255, at 145.102 ns (three_wells_ss_hot); 0.2611 V on xs_c255_n.XM6 (s-b), case code_255, at 145.102 ns (three_wells_ss_hot) |
+| three_wells_wide_m5 | 1.960 / 0.235 / 0.016 | 1.971 / 0.230 / 0.029 | 1.954 / 0.230 / 0.038 | 1.968 / 0.243 / 0.015 | 1.946 / 0.227 / 0.016 | 1.9708 V on xs_c0_p.XM10 (d-s), case code_0, at 150.030 ns (three_wells_wide_m5_ss_cold); 0.2426 V on xs_c0_p.XM6 (s-b), case code_0, at 150.030 ns (three_wells_wide_m5_ff_cold) |
+| three_wells_wide_m5_vdd_wells | 1.960 / 0.235 / 1.098 | 1.971 / 0.230 / 1.000 | 1.954 / 0.230 / 1.050 | 1.968 / 0.243 / 1.124 | 1.946 / 0.227 / 1.194 | 1.9708 V on xs_c0_p.XM10 (d-s), case code_0, at 150.030 ns (three_wells_wide_m5_vdd_wells_ss_cold); 0.2426 V on xs_c0_p.XM6 (s-b), case code_0, at 150.030 ns (three_wells_wide_m5_vdd_wells_ff_cold) |
 
-Each cell gives max_terminal_v / max_forward_v in volts.
+Each cell gives max_terminal_v / max_forward_v / max_well_forward_v in volts. The last is the largest forward bias of an isolated p-well to its deep n-well, which the device voltage bench does not see, because the extracted netlist holds no device for that junction. It reads 0 for a variant without isolated p-wells.
 
 ## Reading the table
 
-While the switch tracks, its gate sits near VIN + VDD, so the body of every nfet on GATE, TOP or UPPER must follow the input, or the gate-to-body voltage reaches 3.4 V. BOTTOM follows the input while tracking and sits at VSS while holding, so it is the natural body of M1, M2 and M8. It must not rise ahead of OUT after a full-scale step, though, or the drain junction of M1 opens. A weaker path from IN to BOTTOM keeps it behind OUT, but it then floats while TOP shares its charge with GATE at the start of tracking and is pulled below VSS. Holding BOTTOM with M5 until the sharing is over, through a local delay of CLKSB, removes that dip. The stack nodes UPPER and LOWER need wells of their own, because neither BOTTOM nor VSS stays within 1.98 V of them at every instant, and LOWER is held by a follower of UPPER so that it never sits more than 0.3 V above UPPER at a low input.
+While the switch tracks, its gate sits near VIN + VDD, so the body of every nfet on GATE, TOP or UPPER must follow the input, or the gate-to-body voltage reaches 3.4 V. BOTTOM follows the input while tracking and sits at VSS while holding, so it is the natural body of M1, M2 and M8. It must not rise ahead of OUT after a full-scale step, though, or the drain junction of M1 opens. A weaker path from IN to BOTTOM keeps it behind OUT, but it then floats while TOP shares its charge with GATE at the start of tracking and is pulled below VSS. Holding BOTTOM with M5 until the sharing is over, through a local delay of CLKSB, removes that dip. The stack nodes UPPER and LOWER need wells of their own, because neither BOTTOM nor VSS stays within 1.98 V of them at every instant, and LOWER is held by a follower of UPPER so that it never sits more than 0.3 V above UPPER at a low input. UPPER climbs to about 3 V while tracking, above VDD, so the deep n-well under M11 and M12 must sit on TOP, which never falls below UPPER. On VDD that junction opens by more than 1 V (variant three_wells_wide_m5_vdd_wells).
