@@ -105,6 +105,13 @@ switch-sizing:
 bootstrap-sizing: schematics
 	$(PYTHON) -m hadtile.bootstrap_sizing
 
+# Device voltages of the bootstrapped switch with its nfet bodies moved into
+# isolated p-wells, rewrites doc/bootstrap_bodies.md (about 2 minutes on four threads)
+.PHONY: bootstrap-bodies
+
+bootstrap-bodies: schematics
+	$(PYTHON) -m hadtile.bootstrap_bodies
+
 # Sampling switch study at five corners, three ngspice runs at a time. It
 # rewrites tests/cases/switches/figures.json and doc/switches.md (about 16 minutes).
 STUDY_SWITCHES := cmos_switch bootstrap_switch
