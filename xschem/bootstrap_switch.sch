@@ -18,7 +18,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 -430 0 1 {name=l1 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 20 -370 0 1 {name=l2 sig_type=std_logic lab=IN}
-C {lab_pin.sym} 20 -400 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 -400 0 1 {name=l3 sig_type=std_logic lab=BOTTOM}
 C {lab_pin.sym} -20 -400 0 0 {name=l4 sig_type=std_logic lab=GATE}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -400 0 0 {name=M2
 W=12
@@ -33,15 +33,15 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 -430 0 1 {name=l5 sig_type=std_logic lab=BOTTOM}
 C {lab_pin.sym} 220 -370 0 1 {name=l6 sig_type=std_logic lab=BOTTOM}
-C {lab_pin.sym} 220 -400 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 -400 0 1 {name=l7 sig_type=std_logic lab=BOTTOM}
 C {lab_pin.sym} 180 -400 0 0 {name=l8 sig_type=std_logic lab=TOP}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=M3
-W=1
-L=0.15
+W=0.42
+L=0.5
 nf=1
-mult=2
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
@@ -51,12 +51,12 @@ C {lab_pin.sym} 420 -370 0 1 {name=l10 sig_type=std_logic lab=IN}
 C {lab_pin.sym} 420 -400 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 380 -400 0 0 {name=l12 sig_type=std_logic lab=CLKS}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=M4
-W=1
-L=0.15
+W=0.42
+L=0.5
 nf=1
-mult=4
-ad=0.29 as=0.29 pd=2.58 ps=2.58
-nrd=0.29 nrs=0.29
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -69,7 +69,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=M5
 W=1
 L=0.15
 nf=1
-mult=4
+mult=8
 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
@@ -79,7 +79,7 @@ spiceprefix=X
 C {lab_pin.sym} 820 -430 0 1 {name=l17 sig_type=std_logic lab=BOTTOM}
 C {lab_pin.sym} 820 -370 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -400 0 1 {name=l19 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 780 -400 0 0 {name=l20 sig_type=std_logic lab=CLKSB}
+C {lab_pin.sym} 780 -400 0 0 {name=l20 sig_type=std_logic lab=DELAY}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M6
 W=2
 L=0.15
@@ -123,7 +123,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 -230 0 1 {name=l29 sig_type=std_logic lab=ON}
 C {lab_pin.sym} 420 -170 0 1 {name=l30 sig_type=std_logic lab=BOTTOM}
-C {lab_pin.sym} 420 -200 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -200 0 1 {name=l31 sig_type=std_logic lab=BOTTOM}
 C {lab_pin.sym} 380 -200 0 0 {name=l32 sig_type=std_logic lab=GATE}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=M9
 W=1
@@ -168,7 +168,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 -30 0 1 {name=l41 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 20 30 0 1 {name=l42 sig_type=std_logic lab=UPPER}
-C {lab_pin.sym} 20 0 0 1 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 0 0 1 {name=l43 sig_type=std_logic lab=UPPER}
 C {lab_pin.sym} -20 0 0 0 {name=l44 sig_type=std_logic lab=GATE}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M12
 W=2
@@ -183,7 +183,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 -30 0 1 {name=l45 sig_type=std_logic lab=GATE}
 C {lab_pin.sym} 220 30 0 1 {name=l46 sig_type=std_logic lab=UPPER}
-C {lab_pin.sym} 220 0 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 0 0 1 {name=l47 sig_type=std_logic lab=UPPER}
 C {lab_pin.sym} 180 0 0 0 {name=l48 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M13
 W=2
@@ -198,7 +198,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 420 -30 0 1 {name=l49 sig_type=std_logic lab=UPPER}
 C {lab_pin.sym} 420 30 0 1 {name=l50 sig_type=std_logic lab=LOWER}
-C {lab_pin.sym} 420 0 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 0 0 1 {name=l51 sig_type=std_logic lab=LOWER}
 C {lab_pin.sym} 380 0 0 0 {name=l52 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M14
 W=1
@@ -215,7 +215,52 @@ C {lab_pin.sym} 620 -30 0 1 {name=l53 sig_type=std_logic lab=LOWER}
 C {lab_pin.sym} 620 30 0 1 {name=l54 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 0 0 0 {name=l56 sig_type=std_logic lab=CLKSB}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=M15
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=M15
+W=1
+L=0.15
+nf=1
+mult=1
+ad=0.29 as=0.29 pd=2.58 ps=2.58
+nrd=0.29 nrs=0.29
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 30 0 1 {name=l57 sig_type=std_logic lab=LOWER}
+C {lab_pin.sym} 820 -30 0 1 {name=l58 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 820 0 0 1 {name=l59 sig_type=std_logic lab=LOWER}
+C {lab_pin.sym} 780 0 0 0 {name=l60 sig_type=std_logic lab=UPPER}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M16
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 20 170 0 1 {name=l61 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 20 230 0 1 {name=l62 sig_type=std_logic lab=INVX}
+C {lab_pin.sym} 20 200 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -20 200 0 0 {name=l64 sig_type=std_logic lab=CLKSB}
+C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M17
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 220 170 0 1 {name=l65 sig_type=std_logic lab=INVX}
+C {lab_pin.sym} 220 230 0 1 {name=l66 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 200 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 180 200 0 0 {name=l68 sig_type=std_logic lab=CLKSB}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M18
 W=1
 L=0.15
 nf=1
@@ -226,14 +271,44 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 820 30 0 1 {name=l57 sig_type=std_logic lab=LOWER}
-C {lab_pin.sym} 820 -30 0 1 {name=l58 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 820 0 0 1 {name=l59 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 780 0 0 0 {name=l60 sig_type=std_logic lab=CLKSB}
+C {lab_pin.sym} 420 170 0 1 {name=l69 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 420 230 0 1 {name=l70 sig_type=std_logic lab=DELAY}
+C {lab_pin.sym} 420 200 0 1 {name=l71 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 380 200 0 0 {name=l72 sig_type=std_logic lab=INVX}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=M19
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 620 170 0 1 {name=l73 sig_type=std_logic lab=DELAY}
+C {lab_pin.sym} 620 230 0 1 {name=l74 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 620 200 0 1 {name=l75 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 200 0 0 {name=l76 sig_type=std_logic lab=INVX}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=M20
+W=0.42
+L=1
+nf=1
+mult=1
+ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+nrd=0.6905 nrs=0.6905
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 820 170 0 1 {name=l77 sig_type=std_logic lab=SLOW}
+C {lab_pin.sym} 820 230 0 1 {name=l78 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 820 200 0 1 {name=l79 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 780 200 0 0 {name=l80 sig_type=std_logic lab=VDD}
 C {ipin.sym} -240 -420 0 0 {name=p1 lab=CLKS}
 C {ipin.sym} -240 -380 0 0 {name=p2 lab=CLKSB}
 C {ipin.sym} -240 -340 0 0 {name=p3 lab=IN}
 C {opin.sym} -240 -300 0 0 {name=p4 lab=OUT}
 C {iopin.sym} -240 -260 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -240 -220 0 0 {name=p6 lab=VSS}
-T {Bootstrapped NMOS sampling switch. Each device is drawn as mult single-finger devices of width W in parallel. M2 is the boost capacitor, a MOS capacitor with its gate on TOP.} -260 240 0 0 0.3 0.3 {}
+T {Bootstrapped NMOS sampling switch. Each device is drawn as mult single-finger devices of width W in parallel. M2 is the boost capacitor, a MOS capacitor with its gate on TOP. M1, M2 and M8 stand in an isolated p-well on BOTTOM, M11 and M12 in one on UPPER, and M13 and M15 in one on LOWER. M16 to M20 delay CLKSB for M5.} -260 240 0 0 0.3 0.3 {}
