@@ -83,7 +83,8 @@ COMPARATOR_FINGERS = [nfet(2, 0.15), nfet(1, 0.15), pfet(1, 0.15)]
 SWITCH_FINGERS = [pfet(4, 0.15)]
 
 # fingers of the bootstrapped switch's rows that the comparator does not use
-BOOTSTRAP_FINGERS = [nfet(2.5, 0.15), nfet(12, 2), pfet(2, 0.15)]
+BOOTSTRAP_FINGERS = [nfet(2.5, 0.15), nfet(12, 2), pfet(2, 0.15), nfet(0.42, 0.5), pfet(0.42, 0.5),
+                     nfet(0.42, 0.15), pfet(0.42, 0.15), nfet(0.42, 1)]
 
 
 def registry() -> list[Device]:

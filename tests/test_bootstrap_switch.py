@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from hadtile import bootstrap_sizing as bench
-from hadtile import schematics, sizing, tech
+from hadtile import bootstrap_bodies, devices, schematics, sizing, tech
 from hadtile.blocks import bootstrap
 from hadtile.blocks.bootstrap import NETS, SIZES, Size
 from shapes import labels, region
@@ -41,7 +41,7 @@ def devices_of(text):
             continue
         values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
         found[words[0].upper()] = (tuple(words[1:5]), words[5], float(values["w"]), float(values["l"]),
-                                   int(float(values["m"])))
+                                   int(float(values.get("m", 1))))
     return found
 
 
@@ -51,7 +51,7 @@ def test_drawn_netlist_matches_the_xschem_schematic(built, schematic):
     drawn = devices_of(built.netlist.text())
     wanted = devices_of(schematic)
     print(f"{len(drawn)} drawn devices, {len(wanted)} in the schematic")
-    assert len(drawn) == 15
+    assert len(drawn) == 20
     assert drawn == wanted
     assert built.netlist.text().splitlines()[1] == ".subckt bootstrap_switch CLKS CLKSB IN OUT VDD VSS"
     assert ".subckt bootstrap_switch CLKS CLKSB IN OUT VDD VSS" in schematic
@@ -60,17 +60,32 @@ def test_drawn_netlist_matches_the_xschem_schematic(built, schematic):
 def test_connections_follow_the_plan(schematic):
     found = {name.removeprefix("X"): terminals for name, (terminals, *_) in devices_of(schematic).items()}
     print(found)
-    # main switch, boost capacitor across TOP and BOTTOM, TOP-well pfets, stack and clamp
-    assert found["M1"] == ("OUT", "GATE", "IN", "VSS")
-    assert found["M2"] == ("BOTTOM", "TOP", "BOTTOM", "VSS")
+    # main switch and boost capacitor on the BOTTOM well, TOP-well pfets, stack wells and follower, delay
+    assert found["M1"] == ("OUT", "GATE", "IN", "BOTTOM")
+    assert found["M2"] == ("BOTTOM", "TOP", "BOTTOM", "BOTTOM")
+    assert found["M8"] == ("ON", "GATE", "BOTTOM", "BOTTOM")
     assert found["M6"][3] == found["M7"][3] == "TOP"
     assert found["M7"] == ("GATE", "ON", "TOP", "TOP")
-    assert found["M11"] == ("GATE", "GATE", "UPPER", "VSS")
-    assert found["M12"] == ("GATE", "VDD", "UPPER", "VSS")
-    assert found["M13"] == ("UPPER", "VDD", "LOWER", "VSS")
+    assert found["M11"] == ("GATE", "GATE", "UPPER", "UPPER")
+    assert found["M12"] == ("GATE", "VDD", "UPPER", "UPPER")
+    assert found["M13"] == ("UPPER", "VDD", "LOWER", "LOWER")
     assert found["M14"] == ("LOWER", "CLKSB", "VSS", "VSS")
-    assert found["M15"] == ("LOWER", "CLKSB", "VDD", "VDD")
+    assert found["M15"] == ("VDD", "UPPER", "LOWER", "LOWER")
+    assert found["M5"] == ("BOTTOM", "DELAY", "VSS", "VSS")
+    assert found["M19"] == ("DELAY", "INVX", "SLOW", "VSS")
     assert found == NETS
+
+
+def test_bodies_match_the_body_study(schematic):
+    """The schematic is the study's variant three_wells_wide_m5, device for device."""
+    old = bootstrap_bodies.netlist(bootstrap_bodies.NETLIST.read_text(),
+                                   bootstrap_bodies.VARIANTS["three_wells_wide_m5"])
+    drawn = {name: (terminals, model, width, length) for name, (terminals, model, width, length, _)
+             in devices_of(schematic).items()}
+    wanted = {name: (terminals, model, width, length) for name, (terminals, model, width, length, _)
+              in devices_of(old).items()}
+    print(f"{len(drawn)} devices against {len(wanted)} in the variant")
+    assert drawn == wanted
 
 
 # Sizes
@@ -81,7 +96,7 @@ def test_connections_follow_the_plan(schematic):
     ({"M3": Size("nfet", True, 1.0)}, "whole number"),
     ({"M12": Size("nfet", 2, 1.5)}, "one model and size"),
     ({"M7": Size("pfet", 4, 2.0, 0.5)}, "one model and size"),
-    ({"M4": Size("pfet", 4, 0.7), "M10": Size("pfet", 3, 0.7), "M15": Size("pfet", 1, 0.7)}, "below 0.78 um"),
+    ({"M16": Size("pfet", 1, 0.4)}, "below difftap.2"),
 ])
 def test_bad_sizes_are_refused(change, message):
     sizes = {**SIZES, **change}
@@ -113,7 +128,7 @@ def test_sizes_are_parameters():
     sizes = {**SIZES, "M1": replace(SIZES["M1"], fingers=3)}
     cell = bootstrap.bootstrap_switch(sizes, name="bootstrap_switch_wide")
     print(f"three switch fingers: {cell.size_um()}")
-    assert "XM1 OUT GATE IN VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=3" in cell.netlist.text()
+    assert "XM1 OUT GATE IN BOTTOM sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=3" in cell.netlist.text()
 
 
 # Ports and wells
@@ -125,8 +140,8 @@ def test_every_port_is_labelled_on_its_layer(built):
         for text, points in labels(built, layer).items():
             found.setdefault(text, []).append((layer, points))
     print("labels:", {text: [layer for layer, _ in places] for text, places in found.items()})
-    # TOP is labelled as well, so that the ring check finds the net of the TOP well's ring
-    assert set(found) == set(pins) | {"TOP"} and set(pins) == set(LAYERS)
+    # the wells' nets are labelled as well, so that the ring check finds the nets of their rings
+    assert set(found) == set(pins) | {"TOP", "BOTTOM", "UPPER", "LOWER"} and set(pins) == set(LAYERS)
     for port, (layer, box) in pins.items():
         assert layer == LAYERS[port]
         assert (db.Region(box) - region(built, layer)).is_empty()
@@ -134,24 +149,93 @@ def test_every_port_is_labelled_on_its_layer(built):
         assert label_layer == layer and len(points) == 1 and box.contains(points[0])
 
 
-def test_the_two_wells_stay_apart(built):
+def test_wells_keep_their_spacing(built):
     wells = list(region(built, "nwell").each())
-    print("wells:", [polygon.bbox() for polygon in wells])
-    assert len(wells) == 2
-    first, second = (polygon.bbox() for polygon in wells)
-    gap = max(first.bottom - second.top, second.bottom - first.top)
-    assert gap >= tech.nm(tech.rule("nwell.2a"))
+    deep = region(built, "dnwell")
+    print("n-wells:", [polygon.bbox() for polygon in wells], "deep n-wells:", [p.bbox() for p in deep.each()])
+    # TOP, the merged VDD plate and the three deep n-wells' bands
+    assert len(wells) == 5 and deep.count() == 3
+    separate = region(built, "nwell").not_interacting(deep)
+    assert separate.count() == 2
+    assert deep.isolated_check(tech.nm(tech.rule("dnwell.3"))).is_empty()
+    assert separate.separation_check(deep, tech.nm(tech.rule("nwell.7"))).is_empty()
+    assert region(built, "nwell").isolated_check(tech.nm(tech.rule("nwell.2a"))).is_empty()
+
+
+@pytest.mark.parametrize("rule, first, second", [
+    ("dnwell.3", ("dnwell", 0, 3000), ("dnwell", 9300, 12300)),
+    ("nwell.7", ("dnwell", 0, 3000), ("nwell", 7500, 8500)),
+    ("nwell.2a", ("nwell", 0, 1000), ("nwell", 2270, 3270)),
+])
+def test_wells_just_inside_a_rule_are_refused(rule, first, second):
+    for step, fails in ((0, False), (-5, True)):
+        layout = db.Layout()
+        layout.dbu = tech.DBU_UM
+        cell = layout.create_cell("wells")
+        for layer, left, right in (first, (second[0], second[1] + step, second[2] + step)):
+            cell.shapes(layout.layer(*tech.LAYERS[layer])).insert(db.Box(left, 0, right, 4000))
+        print(f"{rule}: second well moved by {step} nm, refused: {fails}")
+        if fails:
+            with pytest.raises(RuntimeError, match=rule):
+                bootstrap.check_wells(cell)
+        else:
+            bootstrap.check_wells(cell)
+
+
+def test_isolated_rows_stand_in_their_wells(built):
+    wells = built.facts["wells"]
+    print({kind: facts["inner"] for kind, facts in wells.items()})
+    assert set(wells) == {"bottom", "upper", "lower"}
+    for name, (row, trans) in built.facts["rows"].items():
+        spec = next(item for item in bootstrap.ROWS if item.name == name)
+        box = row.cell.bbox().transformed(trans)
+        holding = [kind for kind, facts in wells.items()
+                   if facts["inner"].contains(box.p1) and facts["inner"].contains(box.p2)]
+        assert holding == ([spec.kind] if spec.kind in wells else []), name
+
+
+def test_every_diffusion_is_near_a_tap(built):
+    # LU.2.1: each row's own ring keeps every diffusion within 15 um of a tap of its well
+    for name, (row, _) in built.facts["rows"].items():
+        inner = row.facts["ring"]["inner"]
+        reach = min(inner.width(), inner.height()) / 2 * tech.DBU_UM
+        print(f"{name}: {reach:.2f} um to the ring at most")
+        assert reach <= 15
+
+
+def test_narrow_fingers_spread_their_landings():
+    layout = db.Layout()
+    narrow = devices.load(layout, devices.nfet(0.42, 0.15))
+    long = devices.load(layout, devices.nfet(0.42, 1.0))
+    wide = devices.load(layout, devices.nfet(1.0, 0.15))
+    found = [bootstrap.narrow_spacing(layout, cell, width) for cell, width in ((narrow, 0.42), (long, 0.42),
+                                                                                   (wide, 1.0))]
+    print("extra pitch and spread (nm):", found)
+    assert found == [(20, 35), (0, 0), (0, 0)]
+    row = bootstrap.row_cell(next(item for item in bootstrap.ROWS if item.name == "bootstrap_delay"), SIZES)
+    for layer, rule in (("met1", "m1.2"), ("met2", "m2.2")):
+        shapes = db.Region(row.cell.begin_shapes_rec(row.layout.layer(*tech.LAYERS[layer]))).merged()
+        assert shapes.space_check(tech.nm(tech.rule(rule))).is_empty(), layer
 
 
 def test_rings_are_declared(built):
     entries = built.facts["rings"]
     print([(entry["name"], entry["net"]) for entry in entries])
-    assert [entry["kind"] for entry in entries] == ["loop"] * 6
+    assert [entry["kind"] for entry in entries] == ["loop"] * 24
     nets = {entry["name"]: entry["net"] for entry in entries}
     assert nets["top_top_nwell_ring"] == "TOP"
-    assert nets["supply_nwell_ring"] == "VDD"
+    assert sorted(name for name, net in nets.items() if net == "VDD") == [
+        "bottom_well_ntap_ring", "bottom_well_nwell_band", "inverter_p_nwell_ring", "lower_well_ntap_ring",
+        "lower_well_nwell_band", "supply_nwell_ring", "upper_well_ntap_ring", "upper_well_nwell_band",
+        "weak_p_nwell_ring"]
     assert sorted(name for name, net in nets.items() if net == "VSS") == [
-        "capacitor_ptap_ring", "clock_ptap_ring", "stack_ptap_ring", "switch_row_ptap_ring"]
+        "clock_ptap_ring", "delay_ptap_ring", "release_ptap_ring", "slow_ptap_ring", "weak_ptap_ring"]
+    assert sorted(name for name, net in nets.items() if net == "BOTTOM") == [
+        "bottom_well_ptap_ring", "capacitor_bottom_ptap_ring", "on_bottom_ptap_ring", "switch_row_bottom_ptap_ring"]
+    assert sorted(name for name, net in nets.items() if net == "UPPER") == [
+        "upper_upper_ptap_ring", "upper_well_ptap_ring"]
+    assert sorted(name for name, net in nets.items() if net == "LOWER") == [
+        "follower_lower_ptap_ring", "lower_lower_ptap_ring", "lower_well_ptap_ring"]
     for entry in entries:
         outer, inner = db.Box(*entry["outer"]), db.Box(*entry["inner"])
         assert outer.contains(inner.p1) and outer.contains(inner.p2) and outer != inner
@@ -245,7 +329,7 @@ def charge_sharing(schematic):
 
 def test_boost_capacitor_by_hand():
     # channel of 5 fingers of 12 x 2 um at the oxide of toxe = 4.148 nm
-    capacitor = bench.Device("M2", "nfet", "BOTTOM", "TOP", "BOTTOM", "VSS", 12.0, 2.0, 5)
+    capacitor = bench.Device("M2", "nfet", "BOTTOM", "TOP", "BOTTOM", "BOTTOM", 12.0, 2.0, 5)
     value = bench.channel_f(capacitor)
     print(f"M2 channel {value * 1e15:.1f} fF")
     assert value == pytest.approx(5 * 12 * (2 - 0.0198) * 8.325e-15, rel=0.01)

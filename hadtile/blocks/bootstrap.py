@@ -7,11 +7,11 @@ from dataclasses import dataclass, replace
 import klayout.db as db
 
 from hadtile import devices, tech
-from hadtile.blocks.comparator import stack
+from hadtile.blocks.dac import strip_labels
 from hadtile.layout import Cell, Drawing, Netlist, new_cell
-from hadtile.primitives import pairs, rings
+from hadtile.primitives import dnwell, pairs, rings
 from hadtile.primitives.pairs import Finger
-from hadtile.primitives.via_stack import VIAS, smallest_side_nm
+from hadtile.primitives.via_stack import VIAS, draw_stack, smallest_side_nm
 
 PORTS = ["CLKS", "CLKSB", "IN", "OUT", "VDD", "VSS"]
 
@@ -28,9 +28,9 @@ class Size:
 SIZES = {
     "M1": Size("nfet", 2, 2.5),
     "M2": Size("nfet", 5, 12.0, 2.0),
-    "M3": Size("nfet", 2, 1.0),
-    "M4": Size("pfet", 4, 1.0),
-    "M5": Size("nfet", 4, 1.0),
+    "M3": Size("nfet", 1, 0.42, 0.5),
+    "M4": Size("pfet", 1, 0.42, 0.5),
+    "M5": Size("nfet", 8, 1.0),
     "M6": Size("pfet", 1, 2.0),
     "M7": Size("pfet", 4, 2.0),
     "M8": Size("nfet", 1, 2.0),
@@ -40,31 +40,45 @@ SIZES = {
     "M12": Size("nfet", 2, 2.0),
     "M13": Size("nfet", 8, 2.0),
     "M14": Size("nfet", 2, 1.0),
-    "M15": Size("pfet", 1, 1.0),
+    "M15": Size("nfet", 1, 1.0),
+    "M16": Size("pfet", 1, 0.42),
+    "M17": Size("nfet", 1, 0.42),
+    "M18": Size("pfet", 1, 1.0),
+    "M19": Size("nfet", 1, 0.42),
+    "M20": Size("nfet", 1, 0.42, 1.0),
 }
 
 # Terminals: drain, gate, source, body
 NETS = {
-    "M1": ("OUT", "GATE", "IN", "VSS"),
-    "M2": ("BOTTOM", "TOP", "BOTTOM", "VSS"),
+    "M1": ("OUT", "GATE", "IN", "BOTTOM"),
+    "M2": ("BOTTOM", "TOP", "BOTTOM", "BOTTOM"),
     "M3": ("BOTTOM", "CLKS", "IN", "VSS"),
     "M4": ("BOTTOM", "CLKSB", "IN", "VDD"),
-    "M5": ("BOTTOM", "CLKSB", "VSS", "VSS"),
+    "M5": ("BOTTOM", "DELAY", "VSS", "VSS"),
     "M6": ("TOP", "GATE", "VDD", "TOP"),
     "M7": ("GATE", "ON", "TOP", "TOP"),
-    "M8": ("ON", "GATE", "BOTTOM", "VSS"),
+    "M8": ("ON", "GATE", "BOTTOM", "BOTTOM"),
     "M9": ("ON", "CLKS", "BOTTOM", "VSS"),
     "M10": ("ON", "CLKS", "VDD", "VDD"),
-    "M11": ("GATE", "GATE", "UPPER", "VSS"),
-    "M12": ("GATE", "VDD", "UPPER", "VSS"),
-    "M13": ("UPPER", "VDD", "LOWER", "VSS"),
+    "M11": ("GATE", "GATE", "UPPER", "UPPER"),
+    "M12": ("GATE", "VDD", "UPPER", "UPPER"),
+    "M13": ("UPPER", "VDD", "LOWER", "LOWER"),
     "M14": ("LOWER", "CLKSB", "VSS", "VSS"),
-    "M15": ("LOWER", "CLKSB", "VDD", "VDD"),
+    "M15": ("VDD", "UPPER", "LOWER", "LOWER"),
+    "M16": ("INVX", "CLKSB", "VDD", "VDD"),
+    "M17": ("INVX", "CLKSB", "VSS", "VSS"),
+    "M18": ("DELAY", "INVX", "VDD", "VDD"),
+    "M19": ("DELAY", "INVX", "SLOW", "VSS"),
+    "M20": ("SLOW", "VDD", "VSS", "VSS"),
 }
 
 # The pfets that carry the boosted top plate sit in a well of their own on TOP
 TOP_RING = replace(rings.NTAP, net="TOP", name="top_nwell_ring")
+
+# Isolated p-wells, each in a deep n-well tied to VDD, by row kind and body net
+WELLS = {"bottom": "BOTTOM", "upper": "UPPER", "lower": "LOWER"}
 KINDS = {"nfet": rings.PTAP, "pfet": rings.NTAP, "top": TOP_RING}
+KINDS.update({kind: replace(rings.PTAP, net=net, name=f"{kind}_ptap_ring") for kind, net in WELLS.items()})
 
 
 @dataclass(frozen=True)
@@ -75,22 +89,32 @@ class Row:
     flipped: tuple[str, ...] = ()
 
 
-# Rows from the top edge down. The TOP well and the VDD well stand at the two
-# ends, so that the NMOS rows keep them far beyond nwell.2a.
+# Rows from the top edge down. Consecutive rows of one well kind share its
+# deep n-well. The substrate rows stand between the wells, where dnwell.3 and
+# nwell.7 leave room anyway.
 ROWS = (
     Row("bootstrap_top", "top", ("M6", "M7")),
-    Row("bootstrap_capacitor", "nfet", ("M2",)),
-    Row("bootstrap_switch_row", "nfet", ("M1",)),
-    Row("bootstrap_stack", "nfet", ("M11", "M12", "M13", "M8")),
-    # M9 is flipped so that BOTTOM, its source, leaves upward with the drains of M3 and M5
-    Row("bootstrap_clock", "nfet", ("M3", "M9", "M5", "M14"), flipped=("M9",)),
-    Row("bootstrap_supply", "pfet", ("M4", "M10", "M15")),
+    Row("bootstrap_slow", "nfet", ("M20",)),
+    Row("bootstrap_capacitor", "bottom", ("M2",)),
+    Row("bootstrap_switch_row", "bottom", ("M1",)),
+    Row("bootstrap_on", "bottom", ("M8",)),
+    # M9 is flipped so that BOTTOM, its source, leaves upward with the drain of M5
+    Row("bootstrap_clock", "nfet", ("M9", "M5"), flipped=("M9",)),
+    Row("bootstrap_weak", "nfet", ("M3",)),
+    Row("bootstrap_upper", "upper", ("M11", "M12")),
+    Row("bootstrap_delay", "nfet", ("M17", "M19")),
+    Row("bootstrap_lower", "lower", ("M13",)),
+    Row("bootstrap_follower", "lower", ("M15",)),
+    Row("bootstrap_release", "nfet", ("M14",)),
+    Row("bootstrap_supply", "pfet", ("M10", "M18")),
+    Row("bootstrap_weak_p", "pfet", ("M4",)),
+    Row("bootstrap_inverter_p", "pfet", ("M16",)),
 )
 
 # met4 columns, in column pitches left (-) or right (+) of the centre line
 COLUMNS = {
-    "CLKS": -6, "CLKSB": -5, "LOWER": -4, "ON": -3, "VSS": -2, "BOTTOM": -1,
-    "GATE": 0, "TOP": 1, "VDD": 2, "IN": 3, "OUT": 4,
+    "SLOW": -8, "INVX": -7, "CLKS": -6, "CLKSB": -5, "LOWER": -4, "ON": -3, "VSS": -2, "BOTTOM": -1,
+    "GATE": 0, "TOP": 1, "VDD": 2, "IN": 3, "OUT": 4, "UPPER": 5, "DELAY": 6,
 }
 
 LANDING = smallest_side_nm("met3", "met4")[0]
@@ -108,6 +132,31 @@ def _check(sizes: dict[str, Size]) -> None:
             raise ValueError(f"{name} needs a whole number of fingers, not {size.fingers!r}")
 
 
+# space narrow fingers
+def narrow_spacing(layout: db.Layout, device: db.Cell, width_um: float) -> tuple[int, int]:
+    """Extra finger pitch and landing spread for fingers too narrow to stack their landings in y.
+
+    Below pairs.smallest_width_nm the drain and source landings of a finger
+    overlap in y, so each moves away from the finger's other strip until their
+    risers keep m2.2 apart, and the pitch grows until the risers of
+    neighbouring fingers do as well.
+    """
+    if tech.nm(width_um) >= pairs.smallest_width_nm()[0]:
+        return 0, 0
+    region = db.Region(device.begin_shapes_rec(layout.layer(*tech.LAYERS["met1"]))).merged()
+    strips = sorted((polygon.bbox() for polygon in region.each() if polygon.bbox().height() > polygon.bbox().width()),
+                    key=lambda box: box.left)
+    diff = db.Region(device.begin_shapes_rec(layout.layer(*tech.LAYERS["diff"]))).bbox()
+    if len(strips) != 2 or diff.empty():
+        raise RuntimeError(f"unexpected shapes in {device.name}: {len(strips)} strips")
+    separation = strips[1].center().x - strips[0].center().x
+    needed = pairs.VERTICAL + tech.nm(tech.rule("m2.2"))
+    spread = tech.snap_up(max(0, -(-(needed - separation) // 2)))
+    pitch = tech.snap_up(diff.width() + tech.nm(tech.rule("difftap.3")))
+    extra = tech.snap_up(max(0, needed - (pitch - separation - 2 * spread)))
+    return extra, spread
+
+
 # draw one row
 def row_cell(row: Row, sizes: dict[str, Size]) -> Cell:
     """A finger row of the row's devices in its ring, as pairs.finger_row draws one, on the ring's own net."""
@@ -119,9 +168,6 @@ def row_cell(row: Row, sizes: dict[str, Size]) -> Cell:
     if (model == "pfet") != (row.kind in ("pfet", "top")):
         raise ValueError(f"row {row.name} of {model}s cannot sit in a {kind.name}")
     supply = kind.net
-    smallest, rules = pairs.smallest_width_nm()
-    if tech.nm(width) < smallest:
-        raise ValueError(f"{model} width {width} um is below {smallest / 1000:g} um ({rules})")
 
     dummy = Finger("", supply, supply, supply)
     fingers = [dummy]
@@ -133,10 +179,11 @@ def row_cell(row: Row, sizes: dict[str, Size]) -> Cell:
     spec = (devices.nfet if model == "nfet" else devices.pfet)(width, length)
     layout, cell, draw = new_cell(row.name)
     device = devices.load(layout, spec)
-    terminals = pairs.place(draw, device, len(fingers))
+    extra, spread = narrow_spacing(layout, device, width)
+    terminals = pairs.place(draw, device, len(fingers), extra)
     routes = pairs.plan(fingers, terminals, supply)
     plates = pairs.cover_dummies(draw, fingers, terminals)
-    pairs.route_strips(draw, fingers, terminals, routes)
+    pairs.route_strips(draw, fingers, terminals, routes, spread)
     pairs.route_gates(draw, fingers, terminals, routes)
     pairs.widen_pads(draw, fingers, terminals, routes)
     ring_facts = pairs.ring(draw, kind, routes)
@@ -214,19 +261,168 @@ def route_columns(draw: Drawing, tracks: dict[str, list[db.Box]]) -> dict[str, d
     return lines
 
 
+# stack the rows
+def blocks(rows: tuple[Row, ...] = ROWS) -> list[tuple[str, list[int]]]:
+    """Consecutive rows of one isolated well form one block; every other row is a block of its own."""
+    found: list[tuple[str, list[int]]] = []
+    for index, row in enumerate(rows):
+        if found and row.kind in WELLS and found[-1][0] == row.kind:
+            found[-1][1].append(index)
+        else:
+            found.append((row.kind, [index]))
+    return found
+
+
+def plate(row: Cell) -> db.Box:
+    return db.Region(row.cell.begin_shapes_rec(row.layout.layer(*tech.LAYERS["nwell"]))).bbox()
+
+
+def well_space(first: tuple[str, str], second: tuple[str, str]) -> int:
+    """Space between two wells, each (layer, net); 0 for n-wells on one net, which are merged."""
+    layers = {first[0], second[0]}
+    if layers == {"dnwell"}:
+        return tech.nm(tech.rule("dnwell.3"))
+    if layers == {"dnwell", "nwell"}:
+        return tech.nm(tech.rule("nwell.7"))
+    return tech.nm(tech.rule("nwell.2a")) if first[1] != second[1] else 0
+
+
+@dataclass(frozen=True)
+class Well:
+    """An isolated well's rows: their extent, the deep n-well ring's inner box, and the height of the widest row."""
+
+    kind: str
+    extent: db.Box
+    inner: db.Box
+    middle: int
+
+    def moved(self, shift: db.Trans) -> Well:
+        return Well(self.kind, self.extent.transformed(shift), self.inner.transformed(shift),
+                    self.middle + shift.disp.y)
+
+
+def place(layout: db.Layout, cell: db.Cell, built: list[Cell]) -> tuple[list[db.Trans], list[Well]]:
+    """Stack the blocks centred on x = 0, nsd.2 apart or further where the well rules ask for it.
+
+    Returns each row's placement and each isolated well.
+    """
+    gap = tech.nm(tech.rule("nsd.2"))
+    grow = tech.nm(tech.rule("psd.5b"))
+    placed: list[db.Trans] = [db.Trans()] * len(built)
+    wells: list[tuple[str, str, db.Box]] = []
+    inners = []
+    bottom = None
+    for kind, indexes in blocks():
+        local, top, extent = [], 0, db.Box()
+        for index in indexes:
+            box = built[index].cell.bbox()
+            shift = (box.left + box.right) // 2 // tech.GRID_NM * tech.GRID_NM
+            local.append(db.Trans(-shift, top - box.top))
+            extent += box.transformed(local[-1])
+            top -= box.height() + gap
+
+        # The deep n-well ring's p-tap keeps difftap.3 from the rows' own p-tap rings
+        own, well = [], None
+        if kind in WELLS:
+            space = tech.nm(tech.rule("difftap.3")) - grow
+            widest = max(zip(indexes, local), key=lambda item: built[item[0]].cell.bbox().width())
+            middle = built[widest[0]].cell.bbox().transformed(widest[1]).center().y
+            well = Well(kind, extent, extent.enlarged(space, space), middle // tech.GRID_NM * tech.GRID_NM)
+            edge = dnwell.footprint(well.inner)
+            extent = edge.outer
+            own.append(("dnwell", "VDD", edge.dnwell))
+        else:
+            for index, trans in zip(indexes, local):
+                if not plate(built[index]).empty():
+                    own.append(("nwell", KINDS[kind].net, plate(built[index]).transformed(trans)))
+
+        # drop the block until every well rule holds
+        y = 0 if bottom is None else bottom - gap - extent.top
+        for layer, net, box in own:
+            for other_layer, other_net, other in wells:
+                space = well_space((layer, net), (other_layer, other_net))
+                if space:
+                    y = min(y, other.bottom - space - box.top)
+        y = y // tech.GRID_NM * tech.GRID_NM
+        shift = db.Trans(0, y)
+        for index, trans in zip(indexes, local):
+            child = layout.create_cell(built[index].name)
+            child.copy_tree(built[index].cell)
+            strip_labels(layout, child)
+            placed[index] = shift * trans
+            cell.insert(db.CellInstArray(child.cell_index(), placed[index]))
+        wells += [(layer, net, box.transformed(shift)) for layer, net, box in own]
+        if well is not None:
+            inners.append(well.moved(shift))
+        bottom = extent.transformed(shift).bottom
+    return placed, inners
+
+
+# draw the isolated wells
+def draw_wells(draw: Drawing, wells: list[Well]) -> list[dict]:
+    """A deep n-well ring around each isolated well's rows, with its n-tap ring tied to VDD at VDD's column.
+
+    The rows' psdm is carried out to the ring's own, and a met1 bridge joins
+    the ring's p-tap to the widest row's. The tie is a met1 to met3 stack on the
+    n-tap ring's top band, long enough for m3.6, which the VDD column lands on
+    like a track.
+    """
+    area = int(round(tech.rule("m3.6") * 1e6))
+    grow = tech.nm(tech.rule("psd.5b"))
+    drawn = []
+    for well in wells:
+        kind, inner = well.kind, well.inner
+        facts = dnwell.draw_dnwell_ring(draw, inner, body=WELLS[kind], well="VDD")
+        edge = facts["footprint"]
+
+        # fill the psdm gap and bridge the p-taps
+        hole = well.extent.enlarged(-grow, -grow)
+        for box in (db.Region(inner) - db.Region(hole)).each():
+            draw.cell.shapes(draw.layer("psdm")).insert(box)
+        half = pairs.LANDING // 2
+        reach = rings.PTAP.width_nm() // 2
+        draw.box("met1", inner.left - reach, well.middle - half, well.extent.left + grow + reach, well.middle + half)
+
+        height = dnwell.NTAP.width_nm()
+        width = max(LANDING, tech.snap_up(-(-area // height)))
+        width += width % (2 * tech.GRID_NM)
+        x = COLUMNS["VDD"] * COLUMN_PITCH
+        tie = db.Box(x - width // 2, edge.ntap.top - height, x + width // 2, edge.ntap.top)
+        draw_stack(draw, tie, "met1", "met3", name="VDD well tie")
+        drawn.append({"kind": kind, "facts": facts, "tie": tie})
+
+    # Drop the rings' own labels, because every port is labelled once on met3 or met4
+    for layer in ("li", "met1"):
+        draw.cell.shapes(draw.layer(layer + ".label")).clear()
+    return drawn
+
+
+# merge the VDD wells
+def merge_wells(draw: Drawing, built: list[Cell], placed: list[db.Trans]) -> None:
+    """Cover the VDD pfet rows with one n-well, because their plates stand closer than nwell.2a."""
+    well = db.Box()
+    for spec, row, trans in zip(ROWS, built, placed):
+        if spec.kind == "pfet":
+            well += plate(row).transformed(trans)
+    if not well.empty():
+        draw.box("nwell", well.left, well.bottom, well.right, well.top)
+
+
 # keep the wells apart
-def check_wells(built: list[Cell], placed: list[db.Trans]) -> None:
-    """Check that the two wells keep nwell.2a apart, because one is on TOP and the other on VDD."""
-    wells = []
-    for row, trans in zip(built, placed):
-        plate = db.Region(row.cell.begin_shapes_rec(row.layout.layer(*tech.LAYERS["nwell"]))).bbox()
-        if not plate.empty():
-            wells.append(plate.transformed(trans))
-    space = tech.nm(tech.rule("nwell.2a"))
-    for index, first in enumerate(wells):
-        for second in wells[index + 1:]:
-            if first.enlarged(space - 1, space - 1).overlaps(second):
-                raise RuntimeError(f"n-wells {first} and {second} are within nwell.2a")
+def check_wells(cell: db.Cell) -> None:
+    """Check dnwell.3 between deep n-wells, nwell.7 from a separate n-well to them, and nwell.2a."""
+    layout = cell.layout()
+    nwell = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["nwell"]))).merged()
+    deep = db.Region(cell.begin_shapes_rec(layout.layer(*tech.LAYERS["dnwell"]))).merged()
+    separate = nwell.not_interacting(deep)
+    checks = [
+        ("dnwell.3", deep.isolated_check(tech.nm(tech.rule("dnwell.3")))),
+        ("nwell.7", separate.separation_check(deep, tech.nm(tech.rule("nwell.7")))),
+        ("nwell.2a", nwell.isolated_check(tech.nm(tech.rule("nwell.2a")))),
+    ]
+    for rule, markers in checks:
+        if not markers.is_empty():
+            raise RuntimeError(f"wells of {cell.name} break {rule} at {markers.bbox()}")
 
 
 # label the ports
@@ -237,18 +433,21 @@ def label(draw: Drawing, lines: dict[str, db.Box], tracks: dict[str, list[db.Box
     for net, (layer, box) in pins.items():
         draw.label(layer, net, box.center().x, box.center().y)
 
-    # The TOP well's ring is declared on TOP, which the ring check finds by its label
-    box = lines["TOP"]
-    draw.label("met4", "TOP", box.center().x, box.center().y)
+    # The TOP well's and the isolated wells' rings are declared on their nets, which the ring check finds by label
+    for net in ("TOP", *WELLS.values()):
+        box = lines[net]
+        draw.label("met4", net, box.center().x, box.center().y)
     return pins
 
 
-# declare the rows' rings
-def declare(built: list[Cell], placed: list[db.Trans]) -> list[dict]:
+# declare the rings
+def declare(built: list[Cell], placed: list[db.Trans], wells: list[dict]) -> list[dict]:
     entries = []
     for row, trans in zip(built, placed):
         prefix = row.name.removeprefix("bootstrap_") + "_"
         entries += rings.moved(row.facts["rings"], trans, prefix=prefix)
+    for well in wells:
+        entries += rings.moved(well["facts"]["rings"], db.Trans(), prefix=f"{well['kind']}_well_")
     return entries
 
 
@@ -269,9 +468,12 @@ def bootstrap_switch(sizes: dict[str, Size] | None = None, name: str = "bootstra
     _check(sizes)
     layout, cell, draw = new_cell(name)
     built = [row_cell(row, sizes) for row in ROWS]
-    placed = stack(layout, cell, built)
-    check_wells(built, placed)
+    placed, isolated = place(layout, cell, built)
+    wells = draw_wells(draw, isolated)
+    merge_wells(draw, built, placed)
+    check_wells(cell)
     tracks = _tracks(built, placed)
+    tracks["VDD"] += [well["tie"] for well in wells]
     lines = route_columns(draw, tracks)
     pins = label(draw, lines, tracks)
 
@@ -280,6 +482,7 @@ def bootstrap_switch(sizes: dict[str, Size] | None = None, name: str = "bootstra
         "pins": pins,
         "rows": {row.name: (row, trans) for row, trans in zip(built, placed)},
         "size_nm": (box.width(), box.height()),
-        "rings": declare(built, placed),
+        "wells": {well["kind"]: well["facts"] for well in wells},
+        "rings": declare(built, placed, wells),
     }
     return Cell(layout, cell, netlist(name, sizes), facts)

@@ -134,11 +134,11 @@ def _region(draw: Drawing, name: str) -> db.Region:
 
 
 # place the fingers
-def place(draw: Drawing, device: db.Cell, count: int) -> list[Terminals]:
-    """Place count fingers side by side with their width along y, diffs difftap.3 apart."""
+def place(draw: Drawing, device: db.Cell, count: int, extra_nm: int = 0) -> list[Terminals]:
+    """Place count fingers side by side with their width along y, diffs difftap.3 (plus extra_nm) apart."""
     layout = draw.layout
     (diff,) = _boxes(layout, device, "diff", db.Trans())
-    pitch = tech.snap_up(diff.width() + _spacing("difftap.3"))
+    pitch = tech.snap_up(diff.width() + _spacing("difftap.3") + extra_nm)
     placed = []
     for index in range(count):
         trans = db.Trans(index * pitch, 0)
@@ -279,8 +279,13 @@ def _rise(draw: Drawing, x: int, start: db.Box, track: Track) -> None:
 
 
 # route drains and sources
-def route_strips(draw: Drawing, fingers: list[Finger], terminals: list[Terminals], routes: Plan) -> None:
-    """Land each active finger's upper strip end on its up net and the lower end on its down net."""
+def route_strips(draw: Drawing, fingers: list[Finger], terminals: list[Terminals], routes: Plan,
+                 spread_nm: int = 0) -> None:
+    """Land each active finger's upper strip end on its up net and the lower end on its down net.
+
+    spread_nm moves each landing and its riser away from the finger's other
+    strip, for fingers too narrow to stack the two landings apart in y.
+    """
     for finger, spot in zip(fingers, terminals):
         if finger.dummy:
             continue
@@ -295,8 +300,9 @@ def route_strips(draw: Drawing, fingers: list[Finger], terminals: list[Terminals
             draw_stack(draw, landing, "met1", "met2", name=f"{finger.up} landing")
             _via(draw, landing, "via2")
             continue
-        for strip, net, side in ((upper, finger.up, "up"), (lower, finger.down, "down")):
-            x = strip.center().x
+        outward = spread_nm if upper.center().x > lower.center().x else -spread_nm
+        for strip, net, side, shift in ((upper, finger.up, "up", outward), (lower, finger.down, "down", -outward)):
+            x = strip.center().x + shift
             track = routes.find(net, (side, "middle"))
             if track.side == "middle":
                 landing = db.Box(x - VERTICAL // 2, track.bottom, x + VERTICAL // 2, track.top)

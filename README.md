@@ -22,7 +22,7 @@ Magic's device generators draw every transistor and MiM capacitor in batch Tcl. 
 | cap_array_binary6 | Common-centroid binary array of 32, 16, 8, 4, 2 and 1 units on one top node, in a ring of dummies | 52.18 x 34.26 |
 | topplate_bus | Shielded met4 bus from the array's met5 edge bus to a comparator input, 20 um long by default | 3.50 x 20.00 |
 | cmos_switch | Transmission gate from IN to OUT with half-size charge-cancelling dummies, a PMOS and an NMOS finger row | 15.45 x 12.68 |
-| bootstrap_switch | Bootstrapped NMOS sampling switch with a MOS boost capacitor and a clamped discharge stack, six finger rows | 21.29 x 45.68 |
+| bootstrap_switch | Bootstrapped NMOS sampling switch with a MOS boost capacitor, its high-side nfets in three isolated p-wells, fifteen finger rows | 25.52 x 93.75 |
 | dnwell_ring | Isolated p-well's p-tap ring inside a deep n-well, with an n-well ring on the deep n-well's edge, around a 1 x 1 um box by default | 4.94 x 4.94 |
 
 Sizes are those printed by `make` on 2026-12-20.
@@ -304,7 +304,17 @@ While the switch is open, OUT carries 305.8 fF: the 176.9 fF load, 22.85 fF of w
 
 ### bootstrap_switch
 
-The bootstrapped switch connects IN to OUT while CLKS is high, with the main nfet's gate lifted to IN + VDD by a boost capacitor that is charged to VDD while CLKS is low. A cascoded stack pulls the gate down at the end of tracking, and a small PMOS clamps the stack's middle node to VDD while tracking (design review row 4). It is drawn in xschem/bootstrap_switch.sch, and `make` writes its LVS netlist with xschem. The layout stacks six finger rows in one column, NMOS rows in p-tap rings and PMOS rows in n-well rings. The boost capacitor is the channel of an nfet 12 x 2 um (989 fF by hand), chosen over MiM units for its area. drc, lvs and pex pass, and the ring check finds its rings closed (`signoff run` and `make check-rings`, 2026-12-21).
+The bootstrapped switch connects IN to OUT while CLKS is high, with the main nfet's gate lifted to IN + VDD by a boost capacitor that is charged to VDD while CLKS is low. A cascoded stack pulls the gate down at the end of tracking. It is drawn in xschem/bootstrap_switch.sch, and `make` writes its LVS netlist with xschem. The boost capacitor is the channel of an nfet 12 x 2 um (989 fF by hand), chosen over MiM units for its area.
+
+While the switch tracks, GATE, TOP and the stack's nodes ride on the input, so every nfet on them has its body in an isolated p-well that follows it. Each well is a p-tap ring inside a deep n-well tied to VDD.
+
+| Well | Body | Devices |
+|---|---|---|
+| bottom | BOTTOM | M1 (switch), M2 (boost capacitor), M8 |
+| upper | UPPER | M11, M12 |
+| lower | LOWER | M13, M15 |
+
+M15 is an nfet follower of UPPER that holds LOWER. M5 holds BOTTOM at VSS through a local delay of CLKSB (M16 to M20) until TOP has shared its charge with GATE, and M3 and M4 are 0.42/0.5 so that BOTTOM stays behind OUT after a full-scale step. This is variant three_wells_wide_m5 of the body study (doc/bootstrap_bodies.md), which compares it with five other edits of the schematic. Every other nfet stands on the VSS substrate in a p-tap ring, and every pfet in an n-well ring, M6 and M7 on the TOP well.
 
 | Port | Function |
 |---|---|
@@ -313,7 +323,21 @@ The bootstrapped switch connects IN to OUT while CLKS is high, with the main nfe
 | OUT | The MSB node of one DAC side |
 | VDD, VSS | Supply and ground |
 
-The report Bootstrapped switch sizing (doc/bootstrap_sizing.md, `make bootstrap-sizing`, on the schematic) gives its device voltages between gate, drain and source at every corner (largest 1.949 V, M7 at ss_cold), THD of -63.9 to -67.8 dBc at 6 MHz and 0.9 of full scale, and the boost capacitor's charge sharing against a hand figure (1.731 V by hand against 1.716 V simulated). The device voltage bench, which also counts the body, finds 3.34 to 3.36 V from the boost capacitor's gate to its body on the extracted cell at every corner, so row max_terminal_v is open.
+The layout stacks fifteen finger rows in one column and joins them with met4 columns. The rows of one well are wrapped together by `draw_dnwell_ring`, whose p-tap ring keeps difftap.3 from the rows' own rings on the body net. The gap between them is filled with psdm, and a met1 bridge joins the two rings at the widest row. The n-tap ring is tied to VDD by a met1 to met3 stack under VDD's column. The substrate rows stand between the wells, and the stack is spread where dnwell.3 (6.3 um between deep n-wells) or nwell.7 (4.5 um from the TOP and VDD n-wells to a deep n-well) asks for more. Each row's own ring keeps its diffusions within 6.8 um of a tap (LU.2.1 allows 15 um). Fingers 0.42 um wide at L = 0.15 um move their drain and source landings 35 nm outward and stand on a pitch 20 nm wider, so that the risers keep m2.2.
+
+signoff's lvs extracts a flattened copy of the cell, and every nfet's body came out on its well's net, so the GDS keeps its hierarchy. drc, lvs and pex pass, and the ring check finds all 24 rings closed (`signoff run signoff/sar_adc8.toml --only drc,lvs,pex` and `make check-rings`, 2026-12-21).
+
+The device voltage bench on the extracted cell (`signoff sim signoff/sar_adc8.toml device_voltage`, 2026-12-21) gives these figures. The devices are named as in the schematic.
+
+| Corner | max_terminal_v (V) | Where | max_forward_v (V) | Where |
+|---|---|---|---|---|
+| tt | 1.926 | M7 drain to source, code_240 | 0.249 | M6 source to body, rails_p0_n18 |
+| ss_cold | 1.945 | M18 drain to source, code_255 | 0.258 | M6 source to body, code_255 |
+| ss_hot | 1.928 | M7 drain to source, code_15 | 0.254 | M6 source to body, code_0 |
+| ff_cold | 1.934 | M18 drain to source, code_240 | 0.276 | M6 source to body, code_255 |
+| ff_hot | 1.918 | M7 drain to source, code_15 | 0.262 | M6 source to body, rails_p0_n18 |
+
+Both rows are met at every corner, with 35 mV left to 1.98 V and 24 mV to 0.3 V. The report Bootstrapped switch sizing (doc/bootstrap_sizing.md, `make bootstrap-sizing`) gives the THD, settling and charge sharing on the schematic.
 
 ## Benches
 
@@ -408,7 +432,7 @@ The header can be signoff's own or the lines of `hadtile.comparator_bench.header
 
 The device voltage bench (hadtile/device_voltage.py, checks in hadtile/voltage_check.py) runs the extracted bootstrap_switch, one per side with 176.9 fF on OUT, with static inputs at the rails (VINP at 0 V and VINN at 1.8 V, and the reverse) and a full-scale step, and the extracted dac (tests/cases/dac.extracted.spice) at codes 0, 15, 240 and 255 with its bottom plates stepped through each code's SAR sequence. Every run starts with the shared bench header (hadtile/bench_header.py): CLKS low for one hold phase and one dummy conversion, and the bench measures from the next tracking phase (design review row 5). It reads every device and its terminals from the netlists and prints max_terminal_v, the largest voltage across any two terminals of any MOS (body included) or MiM, and max_forward_v, the largest forward bias of a source or drain junction or an n-well, with the device and case on stderr. The project's rows allow 1.98 V and 0.3 V.
 
-In `signoff run signoff/sar_adc8.toml --only spec` on 2026-12-21, max_forward_v is 0.180 to 0.184 V at the five corners and max_terminal_v 3.34 to 3.36 V, on the bootstrap switch's MOS boost capacitor (gate to body), so that row stays open. The dac's own devices reach 1.822 V at tt.
+With the switch's three isolated wells, `signoff sim signoff/sar_adc8.toml device_voltage` on 2026-12-21 gives max_terminal_v of 1.918 to 1.945 V and max_forward_v of 0.249 to 0.276 V at the five corners, both on the switch (see bootstrap_switch). The dac's own devices reach 1.822 V at tt.
 
 ## Ring check
 
@@ -461,6 +485,7 @@ The shared parts are `cap_grid.declare` for a grid's dummy ring, `rings.declare`
 | comparator | One ring for each row: input_pair_ptap_ring, tail_ptap_ring, latch_pair_ptap_ring and nand_n_ptap_ring like ptap_ring, nand_p_nwell_ring, latch_pair_p_nwell_ring and precharge_nwell_ring like nwell_ring |
 | topplate_bus | bus_roof (VSS, met5), bus_floor (VSS, met3), bus_wall_left and bus_wall_right (VSS, met4), all covers |
 | cmos_switch | pmos_nwell_ring like nwell_ring, nmos_ptap_ring like ptap_ring |
+| bootstrap_switch | One ring for each row, named after the row and its kind (capacitor_bottom_ptap_ring on BOTTOM, clock_ptap_ring on VSS), and the three loops of each well's dnwell_ring, prefixed bottom_well_, upper_well_ and lower_well_ |
 | via_stack | None |
 
 ### Faults
