@@ -289,7 +289,7 @@ def well_space(first: tuple[str, str], second: tuple[str, str]) -> int:
 
 @dataclass(frozen=True)
 class Well:
-    """An isolated well's rows: their extent, the deep n-well ring's inner box, and the height of the widest row."""
+    """An isolated well's rows: their extent, the deep n-well ring's inner box, and the widest row's centre line."""
 
     kind: str
     extent: db.Box

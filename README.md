@@ -323,7 +323,7 @@ M15 is an nfet follower of UPPER that holds LOWER. M5 holds BOTTOM at VSS throug
 | OUT | The MSB node of one DAC side |
 | VDD, VSS | Supply and ground |
 
-The layout stacks fifteen finger rows in one column and joins them with met4 columns. The rows of one well are wrapped together by `draw_dnwell_ring`, whose p-tap ring keeps difftap.3 from the rows' own rings on the body net. The gap between them is filled with psdm, and a met1 bridge joins the two rings at the widest row. The n-tap ring is tied to VDD by a met1 to met3 stack under VDD's column. The substrate rows stand between the wells, and the stack is spread where dnwell.3 (6.3 um between deep n-wells) or nwell.7 (4.5 um from the TOP and VDD n-wells to a deep n-well) asks for more. Each row's own ring keeps its diffusions within 6.8 um of a tap (LU.2.1 allows 15 um). Fingers 0.42 um wide at L = 0.15 um move their drain and source landings 35 nm outward and stand on a pitch 20 nm wider, so that the risers keep m2.2.
+The layout stacks fifteen finger rows in one column and joins them with met4 columns. The rows of one well are wrapped together by `draw_dnwell_ring`, whose p-tap ring keeps difftap.3 from the rows' own rings on the body net. The gap between them is filled with psdm, and a met1 bridge joins the two rings at the widest row. The n-tap ring is tied to VDD by a met1 to met3 stack under VDD's column. The substrate rows stand between the wells, and the stack is spread where dnwell.3 (6.3 um between deep n-wells) or nwell.7 (4.5 um from the TOP and VDD n-wells to a deep n-well) asks for more. Each row's own ring keeps its diffusions within 6.8 um of a tap (LU.2.1 allows 15 um). Fingers 0.42 um wide at L = 0.15 um move their drain and source landings 35 nm outward and stand on a pitch 20 nm wider, so that the risers keep m2.2. The cell is 25.52 x 93.75 um, against 21.29 x 45.68 um when every nfet body was on VSS. The deep n-well rules and the substrate rows between the wells take most of that height.
 
 signoff's lvs extracts a flattened copy of the cell, and every nfet's body came out on its well's net, so the GDS keeps its hierarchy. drc, lvs and pex pass, and the ring check finds all 24 rings closed (`signoff run signoff/sar_adc8.toml --only drc,lvs,pex` and `make check-rings`, 2026-12-21).
 
