@@ -8,31 +8,31 @@ Each run drives CLKS low for 45 ns and high for 5 ns, 3 periods, with 50 ps edge
 
 | Corner | Case | Largest terminal V | Largest forward V | GATE peak (V) | GATE - IN (V) | Over a limit |
 |---|---|---|---|---|---|---|
-| tt | in_0v | M7 1.933 | M6 0.168 | 1.750 | 1.716 | none |
-| tt | in_1v8 | M7 1.932 | M6 0.125 | 3.457 | 1.654 | none |
-| tt | sine | M7 1.933 | M10 0.124 | 3.276 | 1.696 | none |
-| tt | step_up | M7 1.933 | M6 0.132 | 3.371 | 1.658 | none |
-| tt | step_down | M7 1.933 | M6 0.132 | 3.371 | 1.714 | none |
-| ss_cold | in_0v | M7 1.949 | M6 0.166 | 1.744 | 1.716 | none |
-| ss_cold | in_1v8 | M7 1.949 | M10 0.140 | 3.447 | 1.643 | none |
-| ss_cold | sine | M7 1.949 | M10 0.140 | 3.264 | 1.693 | none |
-| ss_cold | step_up | M7 1.949 | M10 0.140 | 3.361 | 1.647 | none |
-| ss_cold | step_down | M7 1.949 | M10 0.140 | 3.361 | 1.713 | none |
-| ss_hot | in_0v | M7 1.935 | M6 0.172 | 1.753 | 1.713 | none |
-| ss_hot | in_1v8 | M7 1.935 | M6 0.128 | 3.462 | 1.660 | none |
-| ss_hot | sine | M7 1.936 | M10 0.127 | 3.279 | 1.694 | none |
-| ss_hot | step_up | M7 1.935 | M6 0.139 | 3.375 | 1.663 | none |
-| ss_hot | step_down | M7 1.935 | M6 0.139 | 3.375 | 1.712 | none |
-| ff_cold | in_0v | M7 1.928 | M6 0.167 | 1.740 | 1.718 | none |
-| ff_cold | in_1v8 | M7 1.928 | M6 0.123 | 3.454 | 1.650 | none |
-| ff_cold | sine | M7 1.928 | M10 0.118 | 3.274 | 1.698 | none |
-| ff_cold | step_up | M7 1.928 | M6 0.127 | 3.368 | 1.654 | none |
-| ff_cold | step_down | M7 1.928 | M6 0.127 | 3.368 | 1.715 | none |
-| ff_hot | in_0v | M7 1.915 | M6 0.171 | 1.751 | 1.716 | none |
-| ff_hot | in_1v8 | M7 1.915 | M6 0.129 | 3.469 | 1.667 | none |
-| ff_hot | sine | M7 1.915 | M6 0.121 | 3.289 | 1.699 | none |
-| ff_hot | step_up | M7 1.915 | M6 0.137 | 3.382 | 1.669 | none |
-| ff_hot | step_down | M7 1.915 | M6 0.137 | 3.382 | 1.714 | none |
+| tt | in_0v | M10 1.950 | M6 0.229 | 1.722 | 1.722 | none |
+| tt | in_1v8 | M7 1.941 | M10 0.129 | 3.456 | 1.648 | none |
+| tt | sine | M7 1.941 | M10 0.129 | 3.224 | 1.708 | none |
+| tt | step_up | M7 1.941 | M6 0.140 | 3.354 | 1.635 | none |
+| tt | step_down | M7 1.941 | M6 0.142 | 3.354 | 1.720 | none |
+| ss_cold | in_0v | M10 1.964 | M6 0.232 | 1.726 | 1.726 | none |
+| ss_cold | in_1v8 | M7 1.960 | M10 0.146 | 3.435 | 1.622 | none |
+| ss_cold | sine | M7 1.960 | M10 0.146 | 3.167 | 1.712 | none |
+| ss_cold | step_up | M7 1.960 | M10 0.146 | 3.323 | 1.598 | none |
+| ss_cold | step_down | M7 1.960 | M10 0.146 | 3.323 | 1.725 | none |
+| ss_hot | in_0v | M7 1.947 | M6 0.219 | 1.720 | 1.720 | none |
+| ss_hot | in_1v8 | M7 1.947 | M6 0.136 | 3.404 | 1.590 | none |
+| ss_hot | sine | M7 1.947 | M6 0.140 | 3.159 | 1.702 | none |
+| ss_hot | step_up | M7 1.947 | M6 0.149 | 3.295 | 1.570 | none |
+| ss_hot | step_down | M7 1.947 | M6 0.149 | 3.295 | 1.719 | none |
+| ff_cold | in_0v | M10 1.957 | M6 0.248 | 1.722 | 1.722 | none |
+| ff_cold | in_1v8 | M7 1.936 | M10 0.124 | 3.479 | 1.675 | none |
+| ff_cold | sine | M7 1.936 | M10 0.124 | 3.262 | 1.711 | none |
+| ff_cold | step_up | M7 1.936 | M6 0.201 | 3.384 | 1.670 | none |
+| ff_cold | step_down | M7 1.936 | M6 0.202 | 3.384 | 1.721 | none |
+| ff_hot | in_0v | M10 1.930 | M6 0.217 | 1.717 | 1.717 | none |
+| ff_hot | in_1v8 | M6 1.924 | M6 0.140 | 3.465 | 1.660 | none |
+| ff_hot | sine | M6 1.923 | M6 0.141 | 3.250 | 1.703 | none |
+| ff_hot | step_up | M6 1.923 | M6 0.150 | 3.370 | 1.655 | none |
+| ff_hot | step_down | M6 1.923 | M6 0.150 | 3.370 | 1.716 | none |
 
 ## Settling and distortion
 
@@ -40,11 +40,11 @@ The settling error is OUT less 1.71 V at the end of the track phase after the st
 
 | Corner | Settling error (LSB) | THD (dBc) |
 |---|---|---|
-| tt | -0.0000 | -66.3 |
-| ss_cold | -0.0000 | -66.0 |
-| ss_hot | -0.0000 | -63.9 |
-| ff_cold | -0.0000 | -67.8 |
-| ff_hot | -0.0000 | -65.7 |
+| tt | +0.0047 | -54.0 |
+| ss_cold | +0.0072 | -48.2 |
+| ss_hot | +0.0116 | -52.3 |
+| ff_cold | +0.0017 | -56.2 |
+| ff_hot | +0.0027 | -62.5 |
 
 ## Charge sharing
 
@@ -54,5 +54,5 @@ With IN at 0 V the boost capacitor, charged to VDD while CLKS is low, shares its
 |---|---|---|
 | Cb, channel of M2 | 989.1 fF |  |
 | Cg, gates and diffusions on GATE, and UPPER's share | 39.5 fF |  |
-| GATE - IN | 1.731 V | 1.716 V |
-| Loss against VDD | 69.1 mV | 84.0 mV |
+| GATE - IN | 1.731 V | 1.722 V |
+| Loss against VDD | 69.1 mV | 78.5 mV |
