@@ -337,7 +337,7 @@ The device voltage bench on the extracted cell (`signoff sim signoff/sar_adc8.to
 | ff_cold | 1.934 | M18 drain to source, code_240 | 0.276 | M6 source to body, code_255 |
 | ff_hot | 1.918 | M7 drain to source, code_15 | 0.262 | M6 source to body, rails_p0_n18 |
 
-Both rows are met at every corner, with 35 mV left to 1.98 V and 24 mV to 0.3 V. The report Bootstrapped switch sizing (doc/bootstrap_sizing.md, `make bootstrap-sizing`) gives the THD, settling and charge sharing on the schematic.
+Both rows are met at every corner, with 35 mV left to 1.98 V and 24 mV to 0.3 V. The report Bootstrapped switch sizing (doc/bootstrap_sizing.md, `make bootstrap-sizing`, on the schematic) gives a THD of -48.2 to -62.5 dBc at 5.6 MHz and 0.9 of full scale. That misses its -55 dBc limit at tt, ss_cold and ss_hot, against -63.9 to -67.8 dBc when every body was on VSS, so the row hadtile:sizing:bootstrap_thd is open. The same report gives a settling error within 0.012 LSB and 1.722 V from GATE to IN at tt, against 1.731 V by hand.
 
 ## Benches
 
