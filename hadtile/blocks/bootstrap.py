@@ -75,8 +75,9 @@ NETS = {
 # The pfets that carry the boosted top plate sit in a well of their own on TOP
 TOP_RING = replace(rings.NTAP, net="TOP", name="top_nwell_ring")
 
-# Isolated p-wells, each in a deep n-well tied to VDD, by row kind and body net
+# Isolated p-wells by row kind and body net, and the net of each one's deep n-well
 WELLS = {"bottom": "BOTTOM", "upper": "UPPER", "lower": "LOWER"}
+DEEP_WELLS = {"BOTTOM": "VDD", "UPPER": "VDD", "LOWER": "VDD"}
 KINDS = {"nfet": rings.PTAP, "pfet": rings.NTAP, "top": TOP_RING}
 KINDS.update({kind: replace(rings.PTAP, net=net, name=f"{kind}_ptap_ring") for kind, net in WELLS.items()})
 
@@ -330,7 +331,7 @@ def place(layout: db.Layout, cell: db.Cell, built: list[Cell]) -> tuple[list[db.
             well = Well(kind, extent, extent.enlarged(space, space), middle // tech.GRID_NM * tech.GRID_NM)
             edge = dnwell.footprint(well.inner)
             extent = edge.outer
-            own.append(("dnwell", "VDD", edge.dnwell))
+            own.append(("dnwell", DEEP_WELLS[WELLS[kind]], edge.dnwell))
         else:
             for index, trans in zip(indexes, local):
                 if not plate(built[index]).empty():
@@ -372,7 +373,7 @@ def draw_wells(draw: Drawing, wells: list[Well]) -> list[dict]:
     drawn = []
     for well in wells:
         kind, inner = well.kind, well.inner
-        facts = dnwell.draw_dnwell_ring(draw, inner, body=WELLS[kind], well="VDD")
+        facts = dnwell.draw_dnwell_ring(draw, inner, body=WELLS[kind], well=DEEP_WELLS[WELLS[kind]])
         edge = facts["footprint"]
 
         # fill the psdm gap and bridge the p-taps
