@@ -78,6 +78,11 @@ VARIANTS = {
         "as three_wells, with M5 doubled to 8 fingers",
         bodies=WELLS, sizes={**WEAK_GATE, "XM5": (1, 0.15, 8)}, gates={"XM5": "DELAY"}, dropped=("XM15",),
         added=DELAY + (FOLLOWER,), wells=DEEP_WELLS),
+    "three_wells_gate_m21": Variant(
+        "as three_wells_wide_m5, with a second path from IN to BOTTOM, M21 (nfet 2/0.15 in the BOTTOM well), "
+        "driven by GATE",
+        bodies=WELLS, sizes={**WEAK_GATE, "XM5": (1, 0.15, 8)}, gates={"XM5": "DELAY"}, dropped=("XM15",),
+        added=DELAY + (FOLLOWER, f"XM21 BOTTOM GATE IN BOTTOM {NFET} W=2 L=0.15"), wells=DEEP_WELLS),
     "three_wells_wide_m5_vdd_wells": Variant(
         "as three_wells_wide_m5, with every deep n-well on VDD",
         bodies=WELLS, sizes={**WEAK_GATE, "XM5": (1, 0.15, 8)}, gates={"XM5": "DELAY"}, dropped=("XM15",),
@@ -233,7 +238,10 @@ def render(found: list[dict], names: list[str]) -> str:
               "and LOWER is held by a follower of UPPER so that it never sits more than 0.3 V above UPPER at a "
               "low input. UPPER climbs to about 3 V while tracking, above VDD, so the deep n-well under M11 and "
               "M12 must sit on TOP, which never falls below UPPER. On VDD that junction opens by more than 1 V "
-              "(variant three_wells_wide_m5_vdd_wells)."]
+              "(variant three_wells_wide_m5_vdd_wells). The weak path from IN leaves BOTTOM short of the input "
+              "at the end of a 5 ns track at ss, which costs THD (report Bootstrapped switch sizing), so "
+              "three_wells_gate_m21 adds M21, driven by the boosted gate as in the classic bootstrapped switch, "
+              "which turns on only once GATE has risen."]
     return "\n".join(lines) + "\n"
 
 
