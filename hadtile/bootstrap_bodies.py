@@ -167,11 +167,12 @@ def run(name: str, corner, folder: Path, source: str) -> dict:
     switch.write_text(netlist(source, VARIANTS[name]))
     header = folder / "header.spice"
     header.write_text("\n".join(corner_header(corner)) + "\n")
-    result, notes = device_voltage.measure(header, switch, DAC_NETLIST, folder)
-    instances = sorted({device.name.split(".")[0] for device in device_voltage.bench(switch, DAC_NETLIST).devices
+    wells = VARIANTS[name].wells
+    result, notes = device_voltage.measure(header, switch, DAC_NETLIST, folder, wells)
+    instances = sorted({device.name.split(".")[0] for device in device_voltage.bench(switch, DAC_NETLIST, wells).devices
                         if device.name.startswith("xs_")})
     waves = waveforms.read(folder / "device_voltage.raw").window(CLOCK.measure_ns * 1e-9)
-    result["max_well_forward_v"], where = well_forward(waves, instances, VARIANTS[name].wells)
+    result["max_well_forward_v"], where = well_forward(waves, instances, wells)
     notes = notes + [f"max_well_forward_v {result['max_well_forward_v']:.4f} V on {where}"]
     print(f"bootstrap bodies: {name} {corner.name} max_terminal_v {result['max_terminal_v']:.3f} "
           f"max_forward_v {result['max_forward_v']:.3f} max_well_forward_v {result['max_well_forward_v']:.3f}", flush=True)

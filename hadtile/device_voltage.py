@@ -7,6 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from hadtile import benches, sar, voltage_check, waveforms
+from hadtile.blocks.bootstrap import DEEP_WELLS
 from hadtile.bench_header import CLOCK, transient
 from hadtile.comparator_bench import instance
 from hadtile.sizing import DAC_NETLIST, LSB_V, VCM, VDD
@@ -131,26 +132,34 @@ def dac_inputs(code: int) -> list[str]:
 
 # Deck
 
-def switches(switch: Path, prefix: str, case: str, outputs: dict[str, str]) -> tuple[list[str], list]:
-    """One switch a side from the case's inputs to the given output nodes."""
+def switches(switch: Path, prefix: str, case: str, outputs: dict[str, str],
+             deep_wells: dict[str, str]) -> tuple[list[str], list]:
+    """One switch a side from the case's inputs to the given output nodes.
+
+    deep_wells maps the body net of each isolated p-well to the net of its
+    deep n-well, as the cell's layout draws them.
+    """
     lines, found = [], []
     for side, output in outputs.items():
         name = f"Xs_{prefix}_{side}"
         nodes = {"CLKS": "clks", "CLKSB": "clksb", "IN": f"{prefix}_in{side}", "OUT": output,
                  "VDD": "vdd", "VSS": "0"}
         lines.append(instance(switch, SWITCH, name, nodes))
-        found += voltage_check.devices(switch, SWITCH, name, nodes, case)
+        devices = voltage_check.devices(switch, SWITCH, name, nodes, case)
+        bench_nodes = {net: nodes[net].lower() if net in nodes else f"{name}.{net}".lower()
+                       for pair in deep_wells.items() for net in pair}
+        found += devices + voltage_check.isolated_wells(devices, deep_wells, bench_nodes)
     return lines, found
 
 
-def bench(switch: Path, dac: Path) -> Bench:
+def bench(switch: Path, dac: Path, deep_wells: dict[str, str] = DEEP_WELLS) -> Bench:
     lines = [f"Vdd vdd 0 {VDD:g}", f"Vvcm vcm 0 {VCM:g}"] + CLOCK.sources()
     found = []
 
     # switch cases, loaded by the MSB node
     for case, sources in switch_inputs().items():
         outputs = {side: f"{case}_out{side}" for side in ("p", "n")}
-        more, devices = switches(switch, case, case, outputs)
+        more, devices = switches(switch, case, case, outputs, deep_wells)
         lines += sources + more + [f"Cl_{case}_{side} {node} 0 {LOAD_F:g}" for side, node in outputs.items()]
         found += devices
 
@@ -159,7 +168,7 @@ def bench(switch: Path, dac: Path) -> Bench:
     for code in CODES:
         nodes = dac_nodes(code)
         case = f"code_{code}"
-        more, devices = switches(switch, f"c{code}", case, {"p": nodes["TOPP"], "n": nodes["TOPN"]})
+        more, devices = switches(switch, f"c{code}", case, {"p": nodes["TOPP"], "n": nodes["TOPN"]}, deep_wells)
         lines += dac_inputs(code) + more + [instance(dac, DAC, f"Xd_c{code}", nodes)]
         found += devices + voltage_check.devices(dac, DAC, f"Xd_c{code}", nodes, case)
         bridges += [nodes[nets.bridge] for nets in sar.DAC]
@@ -200,8 +209,9 @@ def figures(setup: Bench, waves: waveforms.Waves) -> tuple[dict[str, float], lis
     return result, notes
 
 
-def measure(header: Path, switch: Path, dac: Path, folder: Path) -> tuple[dict[str, float], list[str]]:
-    setup = bench(switch, dac)
+def measure(header: Path, switch: Path, dac: Path, folder: Path,
+            deep_wells: dict[str, str] = DEEP_WELLS) -> tuple[dict[str, float], list[str]]:
+    setup = bench(switch, dac, deep_wells)
     benches.ngspice(deck(header, switch, dac, setup), folder, "device_voltage")
     return figures(setup, waveforms.read(Path(folder) / "device_voltage.raw"))
 

@@ -162,6 +162,28 @@ def devices(path: Path, cell: str, instance: str, nodes: dict[str, str], case: s
     return found
 
 
+def isolated_wells(found: list[Device], deep_wells: dict[str, str], nodes: dict[str, str]) -> list[Device]:
+    """One junction from each isolated p-well to its deep n-well, for the nfets of one instance.
+
+    deep_wells maps a p-well's body node to the node of its deep n-well, both
+    as the bench names them. Every nfet body off the substrate must sit in one
+    of them, and every declared p-well must hold an nfet.
+    """
+    bodies = {device.node("b") for device in found if device.kind == "nmos"} - {SUBSTRATE}
+    wells = {nodes.get(body, body): nodes.get(well, well) for body, well in deep_wells.items()}
+    undeclared = sorted(bodies - set(wells))
+    if undeclared:
+        raise ValueError(f"nfet body on {', '.join(undeclared)} without a declared deep n-well")
+    empty = sorted(set(wells) - bodies)
+    if empty:
+        raise ValueError(f"declared p-well {', '.join(empty)} holds no nfet")
+    cases = {device.case for device in found}
+    if len(cases) != 1:
+        raise ValueError("isolated wells are found one instance at a time")
+    case = cases.pop()
+    return [Device(f"{body} pwell", "pwell", (body, well), case) for body, well in sorted(wells.items())]
+
+
 def wells(found: list[Device]) -> list[Device]:
     """One n-well for every distinct PMOS body node, with the substrate as its second terminal."""
     bodies = sorted({(device.case, device.node("b")) for device in found if device.kind == "pmos"})
@@ -186,6 +208,9 @@ def forward_stress(device: Device, waves: Waves) -> tuple[np.ndarray, str]:
     if device.kind == "nwell":
         well, substrate = (waves.voltage(node) for node in device.nodes)
         return substrate - well, "substrate-nwell"
+    if device.kind == "pwell":
+        body, well = (waves.voltage(node) for node in device.nodes)
+        return body - well, "pwell-dnwell"
     # an nfet's junctions conduct when the body is above drain or source, a pfet's when below
     body = waves.voltage(device.node("b"))
     sign = 1.0 if device.kind == "nmos" else -1.0
@@ -212,8 +237,9 @@ def check(found: list[Device], waves: Waves) -> dict[str, Peak]:
     """The worst terminal voltage over every device and the worst forward bias over every junction."""
     if not found:
         raise ValueError("no device to judge")
-    junctions = [device for device in found if device.kind in ("nmos", "pmos")] + wells(found)
-    result = {"terminal": worst([peak(device, waves, terminal_stress) for device in found])}
+    junctions = [device for device in found if device.kind in ("nmos", "pmos", "pwell")] + wells(found)
+    terminals = [device for device in found if device.kind in ("nmos", "pmos", "mim")]
+    result = {"terminal": worst([peak(device, waves, terminal_stress) for device in terminals])}
     if junctions:
         result["forward"] = worst([peak(device, waves, forward_stress) for device in junctions])
     return result

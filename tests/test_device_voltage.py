@@ -102,6 +102,56 @@ def test_an_nwell_below_the_substrate_is_forward_biased():
     assert found.value == pytest.approx(limit + 1e-4)
 
 
+# Isolated p-wells
+
+NFET_IN_WELL = Device("xs.m1", "nmos", ("xs.upper", "vdd", "xs.upper", "xs.upper"), "case_a")
+
+
+def test_a_pwell_just_past_the_forward_limit_reads_past_it():
+    limit = limits()["max_forward_v"]
+    wells = voltage_check.isolated_wells([NFET_IN_WELL], {"UPPER": "VDD"}, {"UPPER": "xs.upper", "VDD": "vdd"})
+    for excess in (limit - 1e-4, limit + 1e-4):
+        # the well's node peaks at 1.8 V + excess while the deep n-well stays at 1.8 V
+        time = np.linspace(0, 4e-9, 5)
+        found = voltage_check.check([NFET_IN_WELL] + wells, waveforms.Waves(time, {
+            "v(xs.upper)": np.array([0.0, 1.0, 1.8 + excess, 1.0, 0.0]), "v(vdd)": np.full(5, 1.8)}))["forward"]
+        print(f"p-well {excess:.4f} V over its deep n-well: {found.value:.4f} V on {found.device}")
+        assert found.value == pytest.approx(excess)
+        assert found.device == "xs.upper pwell" and found.terminals == "pwell-dnwell"
+        assert (found.value > limit) == (excess > limit)
+
+
+def test_an_nfet_body_off_the_substrate_needs_a_declared_well():
+    print("nfet body on UPPER with only BOTTOM declared")
+    with pytest.raises(ValueError, match="xs.upper without a declared deep n-well"):
+        voltage_check.isolated_wells([NFET_IN_WELL], {"BOTTOM": "VDD"}, {"BOTTOM": "xs.bottom", "VDD": "vdd"})
+
+
+def test_a_declared_well_without_an_nfet_fails():
+    print("LOWER declared, no nfet on it")
+    with pytest.raises(ValueError, match="declared p-well xs.lower holds no nfet"):
+        voltage_check.isolated_wells([NFET_IN_WELL], {"UPPER": "TOP", "LOWER": "VDD"},
+                                     {"UPPER": "xs.upper", "TOP": "xs.top", "LOWER": "xs.lower", "VDD": "vdd"})
+
+
+def test_the_switch_bench_adds_a_junction_for_every_declared_well(tmp_path):
+    from hadtile.blocks.bootstrap import DEEP_WELLS
+    switch = tmp_path / "switch.spice"
+    lines = [".subckt bootstrap_switch CLKS CLKSB IN OUT VDD VSS"]
+    lines += [f"X{index} OUT GATE IN {body} sky130_fd_pr__nfet_01v8 w=1 l=0.15" for index, body in enumerate(DEEP_WELLS)]
+    switch.write_text("\n".join(lines + [".ends"]) + "\n")
+    setup = device_voltage.bench(switch, sizing.DAC_NETLIST)
+    found = [device for device in setup.devices if device.kind == "pwell"]
+    instances = {device.name.split(".")[0] for device in setup.devices if device.name.startswith("xs_")}
+    print(f"{len(found)} p-well junctions on {len(instances)} switch instances")
+    assert len(found) == len(DEEP_WELLS) * len(instances)
+    for device in found:
+        prefix = device.name.split(".")[0]
+        body = device.nodes[0].split(".")[1].upper()
+        well = DEEP_WELLS[body]
+        assert device.nodes == (f"{prefix}.{body.lower()}", "vdd" if well == "VDD" else f"{prefix}.{well.lower()}")
+
+
 def test_reverse_bias_is_negative_not_zero():
     device = Device("x.m1", "nmos", ("d", "g", "s", "0"))
     found = voltage_check.check([device], waves(d=1.0, g=1.0, s=1.0))["forward"]
