@@ -6,9 +6,11 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from hadtile import benches, sar, voltage_check, waveforms
-from hadtile.blocks.bootstrap import DEEP_WELLS
 from hadtile.bench_header import CLOCK, transient
+from hadtile.blocks.bootstrap import DEEP_WELLS
 from hadtile.comparator_bench import instance
 from hadtile.sizing import DAC_NETLIST, LSB_V, VCM, VDD
 
@@ -31,6 +33,7 @@ class Bench:
     lines: list[str]
     devices: list[voltage_check.Device]
     bridges: list[str]
+    tracks: list[tuple[str, str, str]]  # case, input node, output node of each switch case
 
 
 def pwl(name: str, node: str, points: list[tuple[float, float]]) -> str:
@@ -157,8 +160,10 @@ def bench(switch: Path, dac: Path, deep_wells: dict[str, str] = DEEP_WELLS) -> B
     found = []
 
     # switch cases, loaded by the MSB node
+    tracks = []
     for case, sources in switch_inputs().items():
         outputs = {side: f"{case}_out{side}" for side in ("p", "n")}
+        tracks += [(f"{case}_{side}", f"{case}_in{side}", node) for side, node in outputs.items()]
         more, devices = switches(switch, case, case, outputs, deep_wells)
         lines += sources + more + [f"Cl_{case}_{side} {node} 0 {LOAD_F:g}" for side, node in outputs.items()]
         found += devices
@@ -172,7 +177,7 @@ def bench(switch: Path, dac: Path, deep_wells: dict[str, str] = DEEP_WELLS) -> B
         lines += dac_inputs(code) + more + [instance(dac, DAC, f"Xd_c{code}", nodes)]
         found += devices + voltage_check.devices(dac, DAC, f"Xd_c{code}", nodes, case)
         bridges += [nodes[nets.bridge] for nets in sar.DAC]
-    return Bench(lines, found, bridges)
+    return Bench(lines, found, bridges, tracks)
 
 
 def deck(header: Path, switch: Path, dac: Path, setup: Bench) -> str:
@@ -186,6 +191,23 @@ def deck(header: Path, switch: Path, dac: Path, setup: Bench) -> str:
 
 
 # Figures
+
+def track_error(tracks: list[tuple[str, str, str]], waves: waveforms.Waves) -> tuple[float, str]:
+    """The largest |OUT - IN| of a switch case at the end of each measured tracking phase, in LSB."""
+    if not tracks:
+        raise ValueError("no switch case to judge")
+    ends = [CLOCK.fall_ns(period) * 1e-9 for period in range(1, MEASURED_PERIODS + 1)]
+    if ends[-1] > waves.time[-1] or ends[0] < waves.time[0]:
+        raise ValueError(f"the waveforms from {waves.time[0]:g} to {waves.time[-1]:g} s miss a tracking phase")
+    worst_value, worst_where = -1.0, ""
+    for case, input_node, output_node in sorted(tracks):
+        error = np.abs(np.interp(ends, waves.time, waves.voltage(output_node))
+                       - np.interp(ends, waves.time, waves.voltage(input_node))) / LSB_V
+        at = int(np.argmax(error))
+        if error[at] > worst_value:
+            worst_value, worst_where = float(error[at]), f"case {case}, tracking ending at {ends[at] * 1e9:.3f} ns"
+    return worst_value, worst_where
+
 
 def figures(setup: Bench, waves: waveforms.Waves) -> tuple[dict[str, float], list[str]]:
     """Printed figures, and the lines that name the worst device and case of each."""
@@ -203,6 +225,8 @@ def figures(setup: Bench, waves: waveforms.Waves) -> tuple[dict[str, float], lis
         if not group:
             notes += [f"max_terminal_v {found['terminal'].describe()}",
                       f"max_forward_v {found['forward'].describe()}"]
+    result["track_error_lsb"], where = track_error(setup.tracks, measured)
+    notes.append(f"track_error_lsb {result['track_error_lsb']:.4f} LSB on {where}")
     bridge = [measured.voltage(node) for node in setup.bridges]
     result["bridge_high_v"] = max(float(values.max()) for values in bridge)
     result["bridge_low_v"] = min(float(values.min()) for values in bridge)

@@ -152,6 +152,45 @@ def test_the_switch_bench_adds_a_junction_for_every_declared_well(tmp_path):
         assert device.nodes == (f"{prefix}.{body.lower()}", "vdd" if well == "VDD" else f"{prefix}.{well.lower()}")
 
 
+# Tracking error
+
+def tracking_waves(errors: dict[str, float]) -> waveforms.Waves:
+    """Inputs at 1.2 V and outputs off by the given number of LSB over the measured periods."""
+    from hadtile.bench_header import CLOCK
+    time = np.linspace(CLOCK.measure_ns, CLOCK.stop_ns(device_voltage.MEASURED_PERIODS), 401) * 1e-9
+    vectors = {}
+    for case, error in errors.items():
+        vectors[f"v({case}_in)"] = np.full_like(time, 1.2)
+        vectors[f"v({case}_out)"] = np.full_like(time, 1.2 + error * sizing.LSB_V)
+    return waveforms.Waves(time, vectors)
+
+
+def test_a_tracking_error_just_past_a_quarter_lsb_reads_past_it():
+    for error in (0.2499, 0.2501, -0.2501):
+        found, where = device_voltage.track_error([("a", "a_in", "a_out")], tracking_waves({"a": error}))
+        print(f"OUT off by {error} LSB: {found:.4f} LSB on {where}")
+        assert found == pytest.approx(abs(error))
+        assert (found > 0.25) == (abs(error) > 0.25)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_unequal_tracking_errors_give_the_same_worst_in_both_orders(order):
+    tracks = [("a", "a_in", "a_out"), ("b", "b_in", "b_out")][::order]
+    found, where = device_voltage.track_error(tracks, tracking_waves({"a": 0.1, "b": -0.3}))
+    assert found == pytest.approx(0.3) and where.startswith("case b")
+
+
+def test_a_tracking_error_without_its_node_or_phase_fails():
+    with pytest.raises(ValueError, match="v\\(c_out\\)"):
+        device_voltage.track_error([("c", "a_in", "c_out")], tracking_waves({"a": 0.1}))
+    waves = tracking_waves({"a": 0.1})
+    with pytest.raises(ValueError, match="miss a tracking phase"):
+        device_voltage.track_error([("a", "a_in", "a_out")], waveforms.Waves(waves.time[:100], {
+            name: values[:100] for name, values in waves.vectors.items()}))
+    with pytest.raises(ValueError, match="no switch case"):
+        device_voltage.track_error([], waves)
+
+
 def test_reverse_bias_is_negative_not_zero():
     device = Device("x.m1", "nmos", ("d", "g", "s", "0"))
     found = voltage_check.check([device], waves(d=1.0, g=1.0, s=1.0))["forward"]
