@@ -305,10 +305,25 @@ C {lab_pin.sym} 820 170 0 1 {name=l77 sig_type=std_logic lab=SLOW}
 C {lab_pin.sym} 820 230 0 1 {name=l78 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 200 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 780 200 0 0 {name=l80 sig_type=std_logic lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -400 0 0 {name=M21
+W=2
+L=0.15
+nf=1
+mult=1
+ad=0.58 as=0.58 pd=4.58 ps=4.58
+nrd=0.145 nrs=0.145
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1020 -430 0 1 {name=l81 sig_type=std_logic lab=BOTTOM}
+C {lab_pin.sym} 1020 -370 0 1 {name=l82 sig_type=std_logic lab=IN}
+C {lab_pin.sym} 1020 -400 0 1 {name=l83 sig_type=std_logic lab=BOTTOM}
+C {lab_pin.sym} 980 -400 0 0 {name=l84 sig_type=std_logic lab=GATE}
 C {ipin.sym} -240 -420 0 0 {name=p1 lab=CLKS}
 C {ipin.sym} -240 -380 0 0 {name=p2 lab=CLKSB}
 C {ipin.sym} -240 -340 0 0 {name=p3 lab=IN}
 C {opin.sym} -240 -300 0 0 {name=p4 lab=OUT}
 C {iopin.sym} -240 -260 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -240 -220 0 0 {name=p6 lab=VSS}
-T {Bootstrapped NMOS sampling switch. Each device is drawn as mult single-finger devices of width W in parallel. M2 is the boost capacitor, a MOS capacitor with its gate on TOP. M1, M2 and M8 stand in an isolated p-well on BOTTOM, M11 and M12 in one on UPPER, and M13 and M15 in one on LOWER. M16 to M20 delay CLKSB for M5.} -260 240 0 0 0.3 0.3 {}
+T {Bootstrapped NMOS sampling switch. Each device is drawn as mult single-finger devices of width W in parallel. M2 is the boost capacitor, a MOS capacitor with its gate on TOP. M1, M2, M8 and M21 stand in an isolated p-well on BOTTOM, M11 and M12 in one on UPPER, and M13 and M15 in one on LOWER. M16 to M20 delay CLKSB for M5. M21, driven by GATE, carries IN to BOTTOM once the gate has risen.} -260 240 0 0 0.3 0.3 {}

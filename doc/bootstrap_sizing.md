@@ -8,31 +8,31 @@ Each run drives CLKS low for 45 ns and high for 5 ns, 3 periods, with 50 ps edge
 
 | Corner | Case | Largest terminal V | Largest forward V | GATE peak (V) | GATE - IN (V) | Over a limit |
 |---|---|---|---|---|---|---|
-| tt | in_0v | M10 1.950 | M6 0.229 | 1.722 | 1.722 | none |
-| tt | in_1v8 | M7 1.941 | M10 0.129 | 3.456 | 1.648 | none |
-| tt | sine | M7 1.941 | M10 0.129 | 3.224 | 1.708 | none |
-| tt | step_up | M7 1.941 | M6 0.140 | 3.354 | 1.635 | none |
-| tt | step_down | M7 1.941 | M6 0.142 | 3.354 | 1.720 | none |
-| ss_cold | in_0v | M10 1.964 | M6 0.232 | 1.726 | 1.726 | none |
-| ss_cold | in_1v8 | M7 1.960 | M10 0.146 | 3.435 | 1.622 | none |
-| ss_cold | sine | M7 1.960 | M10 0.146 | 3.167 | 1.712 | none |
-| ss_cold | step_up | M7 1.960 | M10 0.146 | 3.323 | 1.598 | none |
-| ss_cold | step_down | M7 1.960 | M10 0.146 | 3.323 | 1.725 | none |
-| ss_hot | in_0v | M7 1.947 | M6 0.219 | 1.720 | 1.720 | none |
-| ss_hot | in_1v8 | M7 1.947 | M6 0.136 | 3.404 | 1.590 | none |
-| ss_hot | sine | M7 1.947 | M6 0.140 | 3.159 | 1.702 | none |
-| ss_hot | step_up | M7 1.947 | M6 0.149 | 3.295 | 1.570 | none |
-| ss_hot | step_down | M7 1.947 | M6 0.149 | 3.295 | 1.719 | none |
-| ff_cold | in_0v | M10 1.957 | M6 0.248 | 1.722 | 1.722 | none |
-| ff_cold | in_1v8 | M7 1.936 | M10 0.124 | 3.479 | 1.675 | none |
-| ff_cold | sine | M7 1.936 | M10 0.124 | 3.262 | 1.711 | none |
-| ff_cold | step_up | M7 1.936 | M6 0.201 | 3.384 | 1.670 | none |
-| ff_cold | step_down | M7 1.936 | M6 0.202 | 3.384 | 1.721 | none |
-| ff_hot | in_0v | M10 1.930 | M6 0.217 | 1.717 | 1.717 | none |
-| ff_hot | in_1v8 | M6 1.924 | M6 0.140 | 3.465 | 1.660 | none |
-| ff_hot | sine | M6 1.923 | M6 0.141 | 3.250 | 1.703 | none |
-| ff_hot | step_up | M6 1.923 | M6 0.150 | 3.370 | 1.655 | none |
-| ff_hot | step_down | M6 1.923 | M6 0.150 | 3.370 | 1.716 | none |
+| tt | in_0v | M7 1.940 | M6 0.149 | 1.719 | 1.718 | none |
+| tt | in_1v8 | M7 1.940 | M6 0.143 | 3.489 | 1.687 | none |
+| tt | sine | M7 1.940 | M6 0.136 | 3.312 | 1.711 | none |
+| tt | step_up | M7 1.940 | M6 0.139 | 3.401 | 1.689 | none |
+| tt | step_down | M7 1.940 | M6 0.139 | 3.401 | 1.717 | none |
+| ss_cold | in_0v | M7 1.959 | M10 0.146 | 1.723 | 1.722 | none |
+| ss_cold | in_1v8 | M7 1.959 | M10 0.146 | 3.493 | 1.691 | none |
+| ss_cold | sine | M7 1.959 | M10 0.146 | 3.316 | 1.715 | none |
+| ss_cold | step_up | M7 1.959 | M10 0.146 | 3.405 | 1.693 | none |
+| ss_cold | step_down | M7 1.959 | M10 0.146 | 3.405 | 1.721 | none |
+| ss_hot | in_0v | M7 1.946 | M6 0.154 | 1.718 | 1.718 | none |
+| ss_hot | in_1v8 | M7 1.946 | M6 0.146 | 3.487 | 1.684 | none |
+| ss_hot | sine | M7 1.946 | M6 0.140 | 3.308 | 1.710 | none |
+| ss_hot | step_up | M7 1.946 | M6 0.145 | 3.399 | 1.686 | none |
+| ss_hot | step_down | M7 1.946 | M6 0.145 | 3.399 | 1.716 | none |
+| ff_cold | in_0v | M7 1.935 | M6 0.159 | 1.719 | 1.718 | none |
+| ff_cold | in_1v8 | M7 1.935 | M6 0.144 | 3.491 | 1.688 | none |
+| ff_cold | sine | M7 1.935 | M6 0.133 | 3.314 | 1.712 | none |
+| ff_cold | step_up | M7 1.935 | M6 0.138 | 3.403 | 1.690 | none |
+| ff_cold | step_down | M7 1.935 | M6 0.138 | 3.403 | 1.717 | none |
+| ff_hot | in_0v | M7 1.922 | M6 0.149 | 1.715 | 1.714 | none |
+| ff_hot | in_1v8 | M7 1.922 | M6 0.146 | 3.485 | 1.682 | none |
+| ff_hot | sine | M7 1.922 | M6 0.141 | 3.307 | 1.706 | none |
+| ff_hot | step_up | M7 1.922 | M6 0.145 | 3.397 | 1.684 | none |
+| ff_hot | step_down | M7 1.922 | M6 0.145 | 3.396 | 1.712 | none |
 
 ## Settling and distortion
 
@@ -40,11 +40,11 @@ The settling error is OUT less 1.71 V at the end of the track phase after the st
 
 | Corner | Settling error (LSB) | THD (dBc) |
 |---|---|---|
-| tt | +0.0047 | -54.0 |
-| ss_cold | +0.0072 | -48.2 |
-| ss_hot | +0.0116 | -52.3 |
-| ff_cold | +0.0017 | -56.2 |
-| ff_hot | +0.0027 | -62.5 |
+| tt | -0.0000 | -61.9 |
+| ss_cold | -0.0000 | -58.8 |
+| ss_hot | -0.0000 | -61.2 |
+| ff_cold | -0.0000 | -62.3 |
+| ff_hot | -0.0000 | -63.8 |
 
 ## Charge sharing
 
@@ -53,6 +53,6 @@ With IN at 0 V the boost capacitor, charged to VDD while CLKS is low, shares its
 | Figure | Hand | ngspice, tt, in_0v |
 |---|---|---|
 | Cb, channel of M2 | 989.1 fF |  |
-| Cg, gates and diffusions on GATE, and UPPER's share | 39.5 fF |  |
-| GATE - IN | 1.731 V | 1.722 V |
-| Loss against VDD | 69.1 mV | 78.5 mV |
+| Cg, gates and diffusions on GATE, and UPPER's share | 42.6 fF |  |
+| GATE - IN | 1.726 V | 1.718 V |
+| Loss against VDD | 74.4 mV | 81.7 mV |
