@@ -51,7 +51,7 @@ def test_drawn_netlist_matches_the_xschem_schematic(built, schematic):
     drawn = devices_of(built.netlist.text())
     wanted = devices_of(schematic)
     print(f"{len(drawn)} drawn devices, {len(wanted)} in the schematic")
-    assert len(drawn) == 20
+    assert len(drawn) == 21
     assert drawn == wanted
     assert built.netlist.text().splitlines()[1] == ".subckt bootstrap_switch CLKS CLKSB IN OUT VDD VSS"
     assert ".subckt bootstrap_switch CLKS CLKSB IN OUT VDD VSS" in schematic
@@ -64,6 +64,7 @@ def test_connections_follow_the_plan(schematic):
     assert found["M1"] == ("OUT", "GATE", "IN", "BOTTOM")
     assert found["M2"] == ("BOTTOM", "TOP", "BOTTOM", "BOTTOM")
     assert found["M8"] == ("ON", "GATE", "BOTTOM", "BOTTOM")
+    assert found["M21"] == ("BOTTOM", "GATE", "IN", "BOTTOM")
     assert found["M6"][3] == found["M7"][3] == "TOP"
     assert found["M7"] == ("GATE", "ON", "TOP", "TOP")
     assert found["M11"] == ("GATE", "GATE", "UPPER", "UPPER")
@@ -77,15 +78,22 @@ def test_connections_follow_the_plan(schematic):
 
 
 def test_bodies_match_the_body_study(schematic):
-    """The schematic is the study's variant three_wells_wide_m5, device for device."""
+    """The schematic is the study's variant three_wells_gate_m21, device for device."""
     old = bootstrap_bodies.netlist(bootstrap_bodies.NETLIST.read_text(),
-                                   bootstrap_bodies.VARIANTS["three_wells_wide_m5"])
+                                   bootstrap_bodies.VARIANTS["three_wells_gate_m21"])
     drawn = {name: (terminals, model, width, length) for name, (terminals, model, width, length, _)
              in devices_of(schematic).items()}
     wanted = {name: (terminals, model, width, length) for name, (terminals, model, width, length, _)
               in devices_of(old).items()}
     print(f"{len(drawn)} devices against {len(wanted)} in the variant")
     assert drawn == wanted
+
+
+def test_deep_wells_match_the_body_study():
+    wanted = bootstrap_bodies.VARIANTS["three_wells_gate_m21"].wells
+    print(f"deep n-wells: drawn {bootstrap.DEEP_WELLS}, study {wanted}")
+    assert bootstrap.DEEP_WELLS == wanted
+    assert bootstrap.DEEP_WELLS["UPPER"] == "TOP"
 
 
 # Sizes
@@ -153,10 +161,13 @@ def test_wells_keep_their_spacing(built):
     wells = list(region(built, "nwell").each())
     deep = region(built, "dnwell")
     print("n-wells:", [polygon.bbox() for polygon in wells], "deep n-wells:", [p.bbox() for p in deep.each()])
-    # TOP, the merged VDD plate and the three deep n-wells' bands
-    assert len(wells) == 5 and deep.count() == 3
+    # the UPPER band merged with the TOP plate, the merged VDD plate, and two more bands
+    assert len(wells) == 4 and deep.count() == 3
     separate = region(built, "nwell").not_interacting(deep)
-    assert separate.count() == 2
+    assert separate.count() == 1
+    top_row, trans = built.facts["rows"]["bootstrap_top"]
+    upper = built.facts["wells"]["upper"]["footprint"]
+    assert bootstrap.plate(top_row).transformed(trans).top == upper.outer.bottom
     assert deep.isolated_check(tech.nm(tech.rule("dnwell.3"))).is_empty()
     assert separate.separation_check(deep, tech.nm(tech.rule("nwell.7"))).is_empty()
     assert region(built, "nwell").isolated_check(tech.nm(tech.rule("nwell.2a"))).is_empty()
@@ -180,6 +191,37 @@ def test_wells_just_inside_a_rule_are_refused(rule, first, second):
                 bootstrap.check_wells(cell)
         else:
             bootstrap.check_wells(cell)
+
+
+@pytest.mark.parametrize("first, second, joined", [
+    (("dnwell", "TOP"), ("nwell", "TOP"), True),
+    (("nwell", "TOP"), ("dnwell", "TOP"), True),
+    (("dnwell", "TOP"), ("nwell", "VDD"), False),
+    (("nwell", "VDD"), ("dnwell", "TOP"), False),
+    (("dnwell", "TOP"), ("dnwell", "TOP"), False),
+    (("nwell", "TOP"), ("nwell", "TOP"), False),
+])
+def test_only_a_deep_n_well_and_an_n_well_on_one_net_abut(first, second, joined):
+    print(f"{first} and {second} abut: {joined}")
+    assert bootstrap.joins(first, second) is joined
+
+
+def test_well_ties_land_on_their_nets_columns(built):
+    columns = {}
+    for net in ("TOP", "VDD"):
+        x = bootstrap.COLUMNS[net] * bootstrap.COLUMN_PITCH
+        columns[net] = (x - bootstrap.LANDING // 2, x + bootstrap.LANDING // 2)
+    for kind, facts in built.facts["wells"].items():
+        net = bootstrap.DEEP_WELLS[bootstrap.WELLS[kind]]
+        ntap = facts["footprint"].ntap
+        top_band = db.Box(ntap.left, ntap.top - bootstrap.dnwell.NTAP.width_nm(), ntap.right, ntap.top)
+        left, right = columns[net]
+        via3 = region(built, "via3") & region(built, "met4")
+        landed = via3 & db.Region(db.Box(left, top_band.bottom, right, top_band.top))
+        print(f"{kind} well tied to {net}: {landed.count()} via3 on the ring's top band")
+        assert not landed.is_empty()
+        other = columns["VDD" if net == "TOP" else "TOP"]
+        assert (via3 & db.Region(db.Box(other[0], top_band.bottom, other[1], top_band.top))).is_empty()
 
 
 def test_isolated_rows_stand_in_their_wells(built):
@@ -223,11 +265,11 @@ def test_rings_are_declared(built):
     print([(entry["name"], entry["net"]) for entry in entries])
     assert [entry["kind"] for entry in entries] == ["loop"] * 24
     nets = {entry["name"]: entry["net"] for entry in entries}
-    assert nets["top_top_nwell_ring"] == "TOP"
+    assert sorted(name for name, net in nets.items() if net == "TOP") == [
+        "top_top_nwell_ring", "upper_well_ntap_ring", "upper_well_nwell_band"]
     assert sorted(name for name, net in nets.items() if net == "VDD") == [
         "bottom_well_ntap_ring", "bottom_well_nwell_band", "inverter_p_nwell_ring", "lower_well_ntap_ring",
-        "lower_well_nwell_band", "supply_nwell_ring", "upper_well_ntap_ring", "upper_well_nwell_band",
-        "weak_p_nwell_ring"]
+        "lower_well_nwell_band", "supply_nwell_ring", "weak_p_nwell_ring"]
     assert sorted(name for name, net in nets.items() if net == "VSS") == [
         "clock_ptap_ring", "delay_ptap_ring", "release_ptap_ring", "slow_ptap_ring", "weak_ptap_ring"]
     assert sorted(name for name, net in nets.items() if net == "BOTTOM") == [

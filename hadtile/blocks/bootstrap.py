@@ -46,6 +46,7 @@ SIZES = {
     "M18": Size("pfet", 1, 1.0),
     "M19": Size("nfet", 1, 0.42),
     "M20": Size("nfet", 1, 0.42, 1.0),
+    "M21": Size("nfet", 1, 2.0),
 }
 
 # Terminals: drain, gate, source, body
@@ -70,6 +71,7 @@ NETS = {
     "M18": ("DELAY", "INVX", "VDD", "VDD"),
     "M19": ("DELAY", "INVX", "SLOW", "VSS"),
     "M20": ("SLOW", "VDD", "VSS", "VSS"),
+    "M21": ("BOTTOM", "GATE", "IN", "BOTTOM"),
 }
 
 # The pfets that carry the boosted top plate sit in a well of their own on TOP
@@ -77,7 +79,8 @@ TOP_RING = replace(rings.NTAP, net="TOP", name="top_nwell_ring")
 
 # Isolated p-wells by row kind and body net, and the net of each one's deep n-well
 WELLS = {"bottom": "BOTTOM", "upper": "UPPER", "lower": "LOWER"}
-DEEP_WELLS = {"BOTTOM": "VDD", "UPPER": "VDD", "LOWER": "VDD"}
+# UPPER rises above VDD while the switch tracks, so its deep n-well sits on TOP
+DEEP_WELLS = {"BOTTOM": "VDD", "UPPER": "TOP", "LOWER": "VDD"}
 KINDS = {"nfet": rings.PTAP, "pfet": rings.NTAP, "top": TOP_RING}
 KINDS.update({kind: replace(rings.PTAP, net=net, name=f"{kind}_ptap_ring") for kind, net in WELLS.items()})
 
@@ -92,17 +95,18 @@ class Row:
 
 # Rows from the top edge down. Consecutive rows of one well kind share its
 # deep n-well. The substrate rows stand between the wells, where dnwell.3 and
-# nwell.7 leave room anyway.
+# nwell.7 leave room anyway. The UPPER well's n-well band and the TOP row's
+# n-well are on one net, so they abut and merge.
 ROWS = (
+    Row("bootstrap_upper", "upper", ("M11", "M12")),
     Row("bootstrap_top", "top", ("M6", "M7")),
     Row("bootstrap_slow", "nfet", ("M20",)),
     Row("bootstrap_capacitor", "bottom", ("M2",)),
     Row("bootstrap_switch_row", "bottom", ("M1",)),
-    Row("bootstrap_on", "bottom", ("M8",)),
+    Row("bootstrap_on", "bottom", ("M8", "M21")),
     # M9 is flipped so that BOTTOM, its source, leaves upward with the drain of M5
     Row("bootstrap_clock", "nfet", ("M9", "M5"), flipped=("M9",)),
     Row("bootstrap_weak", "nfet", ("M3",)),
-    Row("bootstrap_upper", "upper", ("M11", "M12")),
     Row("bootstrap_delay", "nfet", ("M17", "M19")),
     Row("bootstrap_lower", "lower", ("M13",)),
     Row("bootstrap_follower", "lower", ("M15",)),
@@ -288,6 +292,15 @@ def well_space(first: tuple[str, str], second: tuple[str, str]) -> int:
     return tech.nm(tech.rule("nwell.2a")) if first[1] != second[1] else 0
 
 
+def joins(first: tuple[str, str], second: tuple[str, str]) -> bool:
+    """True for a deep n-well and an n-well on one net, which may abut so that the n-well merges with the ring's band.
+
+    Magic's nwell.7 does not know nets, so wells that do not abut still keep
+    nwell.7 apart.
+    """
+    return {first[0], second[0]} == {"dnwell", "nwell"} and first[1] == second[1]
+
+
 @dataclass(frozen=True)
 class Well:
     """An isolated well's rows: their extent, the deep n-well ring's inner box, and the widest row's centre line."""
@@ -305,6 +318,9 @@ class Well:
 def place(layout: db.Layout, cell: db.Cell, built: list[Cell]) -> tuple[list[db.Trans], list[Well]]:
     """Stack the blocks centred on x = 0, nsd.2 apart or further where the well rules ask for it.
 
+    A block whose n-well or deep n-well shares a net with the block above it
+    abuts that block, so that the two wells merge.
+
     Returns each row's placement and each isolated well.
     """
     gap = tech.nm(tech.rule("nsd.2"))
@@ -312,6 +328,7 @@ def place(layout: db.Layout, cell: db.Cell, built: list[Cell]) -> tuple[list[db.
     placed: list[db.Trans] = [db.Trans()] * len(built)
     wells: list[tuple[str, str, db.Box]] = []
     inners = []
+    previous: range = range(0)
     bottom = None
     for kind, indexes in blocks():
         local, top, extent = [], 0, db.Box()
@@ -337,12 +354,15 @@ def place(layout: db.Layout, cell: db.Cell, built: list[Cell]) -> tuple[list[db.
                 if not plate(built[index]).empty():
                     own.append(("nwell", KINDS[kind].net, plate(built[index]).transformed(trans)))
 
-        # drop the block until every well rule holds
-        y = 0 if bottom is None else bottom - gap - extent.top
+        # abut the block above where a well joins one of its own
+        joined = {index for index in previous for layer, net, _ in own if joins((layer, net), wells[index][:2])}
+        y = 0 if bottom is None else bottom - (0 if joined else gap) - extent.top
+
+        # drop the block until every other well rule holds
         for layer, net, box in own:
-            for other_layer, other_net, other in wells:
+            for index, (other_layer, other_net, other) in enumerate(wells):
                 space = well_space((layer, net), (other_layer, other_net))
-                if space:
+                if space and not (index in joined and joins((layer, net), (other_layer, other_net))):
                     y = min(y, other.bottom - space - box.top)
         y = y // tech.GRID_NM * tech.GRID_NM
         shift = db.Trans(0, y)
@@ -352,6 +372,7 @@ def place(layout: db.Layout, cell: db.Cell, built: list[Cell]) -> tuple[list[db.
             strip_labels(layout, child)
             placed[index] = shift * trans
             cell.insert(db.CellInstArray(child.cell_index(), placed[index]))
+        previous = range(len(wells), len(wells) + len(own))
         wells += [(layer, net, box.transformed(shift)) for layer, net, box in own]
         if well is not None:
             inners.append(well.moved(shift))
@@ -361,19 +382,20 @@ def place(layout: db.Layout, cell: db.Cell, built: list[Cell]) -> tuple[list[db.
 
 # draw the isolated wells
 def draw_wells(draw: Drawing, wells: list[Well]) -> list[dict]:
-    """A deep n-well ring around each isolated well's rows, with its n-tap ring tied to VDD at VDD's column.
+    """A deep n-well ring around each isolated well's rows, with its n-tap ring tied to the column of its net.
 
     The rows' psdm is carried out to the ring's own, and a met1 bridge joins
     the ring's p-tap to the widest row's. The tie is a met1 to met3 stack on the
-    n-tap ring's top band, long enough for m3.6, which the VDD column lands on
-    like a track.
+    n-tap ring's top band, long enough for m3.6, which the column of the deep
+    n-well's net (DEEP_WELLS) lands on like a track.
     """
     area = int(round(tech.rule("m3.6") * 1e6))
     grow = tech.nm(tech.rule("psd.5b"))
     drawn = []
     for well in wells:
         kind, inner = well.kind, well.inner
-        facts = dnwell.draw_dnwell_ring(draw, inner, body=WELLS[kind], well=DEEP_WELLS[WELLS[kind]])
+        net = DEEP_WELLS[WELLS[kind]]
+        facts = dnwell.draw_dnwell_ring(draw, inner, body=WELLS[kind], well=net)
         edge = facts["footprint"]
 
         # fill the psdm gap and bridge the p-taps
@@ -387,10 +409,10 @@ def draw_wells(draw: Drawing, wells: list[Well]) -> list[dict]:
         height = dnwell.NTAP.width_nm()
         width = max(LANDING, tech.snap_up(-(-area // height)))
         width += width % (2 * tech.GRID_NM)
-        x = COLUMNS["VDD"] * COLUMN_PITCH
+        x = COLUMNS[net] * COLUMN_PITCH
         tie = db.Box(x - width // 2, edge.ntap.top - height, x + width // 2, edge.ntap.top)
-        draw_stack(draw, tie, "met1", "met3", name="VDD well tie")
-        drawn.append({"kind": kind, "facts": facts, "tie": tie})
+        draw_stack(draw, tie, "met1", "met3", name=f"{net} well tie")
+        drawn.append({"kind": kind, "net": net, "facts": facts, "tie": tie})
 
     # Drop the rings' own labels, because every port is labelled once on met3 or met4
     for layer in ("li", "met1"):
@@ -474,7 +496,8 @@ def bootstrap_switch(sizes: dict[str, Size] | None = None, name: str = "bootstra
     merge_wells(draw, built, placed)
     check_wells(cell)
     tracks = _tracks(built, placed)
-    tracks["VDD"] += [well["tie"] for well in wells]
+    for well in wells:
+        tracks[well["net"]].append(well["tie"])
     lines = route_columns(draw, tracks)
     pins = label(draw, lines, tracks)
 
