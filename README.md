@@ -22,7 +22,7 @@ Magic's device generators draw every transistor and MiM capacitor in batch Tcl. 
 | cap_array_binary6 | Common-centroid binary array of 32, 16, 8, 4, 2 and 1 units on one top node, in a ring of dummies | 52.18 x 34.26 |
 | topplate_bus | Shielded met4 bus from the array's met5 edge bus to a comparator input, 20 um long by default | 3.50 x 20.00 |
 | cmos_switch | Transmission gate from IN to OUT with half-size charge-cancelling dummies, a PMOS and an NMOS finger row | 15.45 x 12.68 |
-| bootstrap_switch | Bootstrapped NMOS sampling switch with a MOS boost capacitor, its high-side nfets in three isolated p-wells, fifteen finger rows | 25.52 x 93.75 |
+| bootstrap_switch | Bootstrapped NMOS sampling switch with a MOS boost capacitor, its high-side nfets in three isolated p-wells, fifteen finger rows | 25.52 x 94.42 |
 | dnwell_ring | Isolated p-well's p-tap ring inside a deep n-well, with an n-well ring on the deep n-well's edge, around a 1 x 1 um box by default | 4.94 x 4.94 |
 
 Sizes are those printed by `make` on 2026-12-20.
@@ -306,15 +306,15 @@ While the switch is open, OUT carries 305.8 fF: the 176.9 fF load, 22.85 fF of w
 
 The bootstrapped switch connects IN to OUT while CLKS is high, with the main nfet's gate lifted to IN + VDD by a boost capacitor that is charged to VDD while CLKS is low. A cascoded stack pulls the gate down at the end of tracking. It is drawn in xschem/bootstrap_switch.sch, and `make` writes its LVS netlist with xschem. The boost capacitor is the channel of an nfet 12 x 2 um (989 fF by hand), chosen over MiM units for its area.
 
-While the switch tracks, GATE, TOP and the stack's nodes ride on the input, so every nfet on them has its body in an isolated p-well that follows it. Each well is a p-tap ring inside a deep n-well tied to VDD.
+While the switch tracks, GATE, TOP and the stack's nodes ride on the input, so every nfet on them has its body in an isolated p-well that follows it. Each well is a p-tap ring inside a deep n-well. UPPER climbs to about 3 V while the switch tracks, so its deep n-well is tied to TOP, which never falls below UPPER. The other two deep n-wells are tied to VDD. The nets are listed in `DEEP_WELLS` of hadtile/blocks/bootstrap.py.
 
-| Well | Body | Devices |
-|---|---|---|
-| bottom | BOTTOM | M1 (switch), M2 (boost capacitor), M8 |
-| upper | UPPER | M11, M12 |
-| lower | LOWER | M13, M15 |
+| Well | Body | Deep n-well | Devices |
+|---|---|---|---|
+| bottom | BOTTOM | VDD | M1 (switch), M2 (boost capacitor), M8, M21 |
+| upper | UPPER | TOP | M11, M12 |
+| lower | LOWER | VDD | M13, M15 |
 
-M15 is an nfet follower of UPPER that holds LOWER. M5 holds BOTTOM at VSS through a local delay of CLKSB (M16 to M20) until TOP has shared its charge with GATE, and M3 and M4 are 0.42/0.5 so that BOTTOM stays behind OUT after a full-scale step. This is variant three_wells_wide_m5 of the body study (doc/bootstrap_bodies.md), which compares it with five other edits of the schematic. Every other nfet stands on the VSS substrate in a p-tap ring, and every pfet in an n-well ring, M6 and M7 on the TOP well.
+M15 is an nfet follower of UPPER that holds LOWER. M5 holds BOTTOM at VSS through a local delay of CLKSB (M16 to M20) until TOP has shared its charge with GATE, and M3 and M4 are 0.42/0.5 so that BOTTOM stays behind OUT after a full-scale step. M21 (2/0.15), driven by GATE, is a second path from IN to BOTTOM that turns on only once GATE has risen, so that BOTTOM reaches the input by the end of the 5 ns track. This is variant three_wells_gate_m21 of the body study (doc/bootstrap_bodies.md), which compares it with seven other edits of the schematic. Every other nfet stands on the VSS substrate in a p-tap ring, and every pfet in an n-well ring, M6 and M7 on the TOP well.
 
 | Port | Function |
 |---|---|
@@ -323,23 +323,35 @@ M15 is an nfet follower of UPPER that holds LOWER. M5 holds BOTTOM at VSS throug
 | OUT | The MSB node of one DAC side |
 | VDD, VSS | Supply and ground |
 
-The layout stacks fifteen finger rows in one column and joins them with met4 columns. The rows of one well are wrapped together by `draw_dnwell_ring`, whose p-tap ring keeps difftap.3 from the rows' own rings on the body net. The gap between them is filled with psdm, and a met1 bridge joins the two rings at the widest row. The n-tap ring is tied to VDD by a met1 to met3 stack under VDD's column. The substrate rows stand between the wells, and the stack is spread where dnwell.3 (6.3 um between deep n-wells) or nwell.7 (4.5 um from the TOP and VDD n-wells to a deep n-well) asks for more. Each row's own ring keeps its diffusions within 6.8 um of a tap (LU.2.1 allows 15 um). Fingers 0.42 um wide at L = 0.15 um move their drain and source landings 35 nm outward and stand on a pitch 20 nm wider, so that the risers keep m2.2. The cell is 25.52 x 93.75 um, against 21.29 x 45.68 um when every nfet body was on VSS. The deep n-well rules and the substrate rows between the wells take most of that height.
+The layout stacks fifteen finger rows in one column and joins them with met4 columns. The rows of one well are wrapped together by `draw_dnwell_ring`, whose p-tap ring keeps difftap.3 from the rows' own rings on the body net. The gap between them is filled with psdm, and a met1 bridge joins the two rings at the widest row. The n-tap ring is tied to its deep n-well's net by a met1 to met3 stack under that net's met4 column, VDD's for the bottom and lower wells and TOP's for the upper well. The upper well stands at the top edge, and its n-well band abuts the n-well of the TOP row (M6 and M7) below it, so that the two merge on TOP. The substrate rows stand between the other wells, and the stack is spread where dnwell.3 (6.3 um between deep n-wells) or nwell.7 (4.5 um from an n-well on another net to a deep n-well) asks for more. M21 shares the row of M8, which has the same size. Each row's own ring keeps its diffusions within 6.8 um of a tap (LU.2.1 allows 15 um). Fingers 0.42 um wide at L = 0.15 um move their drain and source landings 35 nm outward and stand on a pitch 20 nm wider, so that the risers keep m2.2. The cell is 25.52 x 94.42 um, against 21.29 x 45.68 um when every nfet body was on VSS. M21 makes its row 1.07 um taller, and abutting the upper well on the TOP row saves 0.39 um. The deep n-well rules and the substrate rows between the wells take most of that height.
 
-signoff's lvs extracts a flattened copy of the cell, and every nfet's body came out on its well's net, so the GDS keeps its hierarchy. drc, lvs and pex pass, and the ring check finds all 24 rings closed (`signoff run signoff/sar_adc8.toml --only drc,lvs,pex` and `make check-rings`, 2026-12-21).
+signoff's lvs extracts a flattened copy of the cell, and every nfet's body came out on its well's net, so the GDS keeps its hierarchy. drc, lvs and pex pass, and the ring check finds all 24 rings closed, the upper well's n-tap ring and n-well band on TOP (`signoff run signoff/sar_adc8.toml --only drc,lvs,pex` and `make check-rings`, 2026-12-21).
 
-The device voltage bench on the extracted cell (`signoff sim signoff/sar_adc8.toml device_voltage`, 2026-12-21) gives these figures. The devices are named as in the schematic.
+The device voltage bench on the extracted cell (`signoff sim signoff/sar_adc8.toml device_voltage`, 2026-12-21, on commit d1dc549) gives these figures. The devices are named as in the schematic.
 
 | Corner | max_terminal_v (V) | Where | max_forward_v (V) | Where |
 |---|---|---|---|---|
-| tt | 1.926 | M7 drain to source, code_240 | 0.249 | M6 source to body, rails_p0_n18 |
-| ss_cold | 1.945 | M18 drain to source, code_255 | 0.258 | M6 source to body, code_255 |
-| ss_hot | 1.928 | M7 drain to source, code_15 | 0.254 | M6 source to body, code_0 |
-| ff_cold | 1.934 | M18 drain to source, code_240 | 0.276 | M6 source to body, code_255 |
-| ff_hot | 1.918 | M7 drain to source, code_15 | 0.262 | M6 source to body, rails_p0_n18 |
+| tt | 1.914 | M18 drain to source, rails_p18_n0 | 0.305 | M6 source to body, rails_p18_n0 |
+| ss_cold | 2.140 | M7 drain to source, code_240 | 0.322 | M6 source to body, rails_p18_n0 |
+| ss_hot | 1.921 | M20 drain to gate, code_255 | 0.321 | M6 source to body, rails_p18_n0 |
+| ff_cold | 1.910 | M7 drain to source, code_240 | 0.317 | M6 source to body, rails_p18_n0 |
+| ff_hot | 1.926 | M20 drain to gate, code_255 | 0.315 | M6 source to body, rails_p18_n0 |
 
-Both rows are met at every corner, with 35 mV left to 1.98 V and 24 mV to 0.3 V. The report Bootstrapped switch sizing (doc/bootstrap_sizing.md, `make bootstrap-sizing`, on the schematic) gives a THD of -48.2 to -62.5 dBc at 5.6 MHz and 0.9 of full scale. That misses its -55 dBc limit at tt, ss_cold and ss_hot, against -63.9 to -67.8 dBc when every body was on VSS, so the row hadtile:sizing:bootstrap_thd is open. The same report gives a settling error within 0.012 LSB and 1.722 V from GATE to IN at tt, against 1.731 V by hand.
+Both rows are missed on the extraction, so sar_adc8:spec:max_terminal_v and sar_adc8:spec:max_forward_v are listed in signoff/pending. The schematic of the same variant meets them (1.932 V and 0.170 V at worst, doc/bootstrap_bodies.md), and the same layout without M21 gave 1.918 to 1.945 V and 0.249 to 0.276 V. Both misses come at the start of the hold phase. M5 pulls BOTTOM to VSS only once DELAY has risen, and in the ss_cold run DELAY reaches 0.76 V about 0.28 ns later on the extraction than on the schematic, because the wiring adds 13 fF to INVX and 18 fF to DELAY, which M17 (0.42 um) and M18 (1 um) drive. Until GATE has fallen, M21 holds BOTTOM on IN while M7 passes the boost capacitor's charge to GATE. TOP is left short of VDD once BOTTOM reaches VSS, and is held above GATE by up to 2.14 V while BOTTOM falls.
 
-The report Body terminals of the bootstrapped switch (doc/bootstrap_bodies.md, `make bootstrap-bodies`, about 2 minutes) runs the device voltage bench on edits of the schematic that move nfet bodies off VSS. You can read there why each edit fails or holds. Variant three_wells_wide_m5 holds both rows at every corner on the schematic (1.971 V and 0.243 V at worst): M1, M2 and M8 in an isolated p-well on BOTTOM, M11 and M12 on UPPER, M13 and an nfet follower on LOWER (the deep n-well under UPPER on TOP, the others on VDD), the bottom-plate path from IN reduced to 0.42/0.5, and M5 widened and driven through a local delay of CLKSB. Its layout is not drawn yet.
+The report Bootstrapped switch sizing (doc/bootstrap_sizing.md, `make bootstrap-sizing`, on the schematic) gives a THD of -58.8 dBc (ss_cold) to -63.8 dBc (ff_hot) at 5.6 MHz and 0.9 of full scale, within its -55 dBc limit at every corner, against -48.2 to -62.5 dBc without M21. The same report gives a settling error under 0.0001 LSB and 1.718 V from GATE to IN at tt, against 1.726 V by hand.
+
+The switch study on the extracted cell (doc/switches.md, `python3 -m hadtile.switch_study --switch bootstrap_switch`, 2026-12-21, on commit d1dc549) gives these figures.
+
+| Corner | THD at 0.9 FS (dBc) | On-resistance, 0.1 to 1.7 V (ohm) | Full-scale step settled (ns) |
+|---|---|---|---|
+| tt | -72.2 | 172 to 185 | 1.50 |
+| ss_cold | -71.9 | 164 to 177 | 1.66 |
+| ss_hot | -73.4 | 226 to 244 | 2.04 |
+| ff_cold | -70.3 | 133 to 142 | 1.16 |
+| ff_hot | -73.3 | 181 to 194 | 1.40 |
+
+The report Body terminals of the bootstrapped switch (doc/bootstrap_bodies.md, `make bootstrap-bodies`, about 2 minutes) runs the device voltage bench on edits of the schematic that move nfet bodies off VSS. You can read there why each edit fails or holds. Variant three_wells_gate_m21, the one drawn, holds both rows at every corner on the schematic (1.932 V and 0.170 V at worst), with no p-well forward of its deep n-well by more than 0.092 V.
 
 ## Benches
 
@@ -434,7 +446,7 @@ The header can be signoff's own or the lines of `hadtile.comparator_bench.header
 
 The device voltage bench (hadtile/device_voltage.py, checks in hadtile/voltage_check.py) runs the extracted bootstrap_switch, one per side with 176.9 fF on OUT, with static inputs at the rails (VINP at 0 V and VINN at 1.8 V, and the reverse) and a full-scale step, and the extracted dac (tests/cases/dac.extracted.spice) at codes 0, 15, 240 and 255 with its bottom plates stepped through each code's SAR sequence. Every run starts with the shared bench header (hadtile/bench_header.py): CLKS low for one hold phase and one dummy conversion, and the bench measures from the next tracking phase (design review row 5). It reads every device and its terminals from the netlists and prints max_terminal_v, the largest voltage across any two terminals of any MOS (body included) or MiM, and max_forward_v, the largest forward bias of a source or drain junction or an n-well, with the device and case on stderr. The project's rows allow 1.98 V and 0.3 V.
 
-With the switch's three isolated wells, `signoff sim signoff/sar_adc8.toml device_voltage` on 2026-12-21 gives max_terminal_v of 1.918 to 1.945 V and max_forward_v of 0.249 to 0.276 V at the five corners, both on the switch (see bootstrap_switch). The dac's own devices reach 1.822 V at tt.
+With M21 added to the switch, `signoff sim signoff/sar_adc8.toml device_voltage` on 2026-12-21 gives max_terminal_v of 1.910 to 2.140 V and max_forward_v of 0.305 to 0.322 V at the five corners, both on the switch and both over their limits (see bootstrap_switch). The dac's own devices reach 1.823 V at tt.
 
 ## Ring check
 
