@@ -35,6 +35,14 @@ DELAY = (
     f"XM19 DELAY INVX SLOW VSS {NFET} W=0.42 L=0.15",
     f"XM20 SLOW VDD VSS VSS {NFET} W=0.42 L=1",
 )
+# The same delay with its first inverter and M18 doubled, so that DELAY rises
+# sooner at the start of the hold phase
+FAST_DELAY = (
+    f"XM16 INVX CLKSB VDD VDD {PFET} W=0.42 L=0.15 mult=2 m=2",
+    f"XM17 INVX CLKSB VSS VSS {NFET} W=0.42 L=0.15 mult=2 m=2",
+    f"XM18 DELAY INVX VDD VDD {PFET} W=1 L=0.15 mult=2 m=2",
+    *DELAY[3:],
+)
 FOLLOWER = f"XM15 VDD UPPER LOWER LOWER {NFET} W=1 L=0.15"
 WEAK_GATE = {"XM3": (0.42, 0.5, 1), "XM4": (0.42, 0.5, 1)}
 WELLS = {"XM1": "BOTTOM", "XM2": "BOTTOM", "XM8": "BOTTOM", "XM11": "UPPER", "XM12": "UPPER", "XM13": "LOWER"}
@@ -83,6 +91,11 @@ VARIANTS = {
         "driven by GATE",
         bodies=WELLS, sizes={**WEAK_GATE, "XM5": (1, 0.15, 8)}, gates={"XM5": "DELAY"}, dropped=("XM15",),
         added=DELAY + (FOLLOWER, f"XM21 BOTTOM GATE IN BOTTOM {NFET} W=2 L=0.15"), wells=DEEP_WELLS),
+    "three_wells_gate_m21_fast_delay": Variant(
+        "as three_wells_gate_m21, with M16, M17 and M18 of the delay and M6 doubled to two fingers",
+        bodies=WELLS, sizes={**WEAK_GATE, "XM5": (1, 0.15, 8), "XM6": (2, 0.15, 2)}, gates={"XM5": "DELAY"},
+        dropped=("XM15",), added=FAST_DELAY + (FOLLOWER, f"XM21 BOTTOM GATE IN BOTTOM {NFET} W=2 L=0.15"),
+        wells=DEEP_WELLS),
     "three_wells_wide_m5_vdd_wells": Variant(
         "as three_wells_wide_m5, with every deep n-well on VDD",
         bodies=WELLS, sizes={**WEAK_GATE, "XM5": (1, 0.15, 8)}, gates={"XM5": "DELAY"}, dropped=("XM15",),
@@ -241,7 +254,10 @@ def render(found: list[dict], names: list[str]) -> str:
               "(variant three_wells_wide_m5_vdd_wells). The weak path from IN leaves BOTTOM short of the input "
               "at the end of a 5 ns track at ss, which costs THD (report Bootstrapped switch sizing), so "
               "three_wells_gate_m21 adds M21, driven by the boosted gate as in the classic bootstrapped switch, "
-              "which turns on only once GATE has risen."]
+              "which turns on only once GATE has risen. On the extracted layout of three_wells_gate_m21 the "
+              "wiring of INVX and DELAY delays M5 at the start of the hold phase, while M21 still holds BOTTOM "
+              "on IN, and TOP ends more than 0.3 V below VDD. three_wells_gate_m21_fast_delay doubles M16, M17, "
+              "M18 and M6 against that. It is the variant drawn."]
     return "\n".join(lines) + "\n"
 
 

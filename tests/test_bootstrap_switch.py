@@ -78,19 +78,16 @@ def test_connections_follow_the_plan(schematic):
 
 
 def test_bodies_match_the_body_study(schematic):
-    """The schematic is the study's variant three_wells_gate_m21, device for device."""
+    """The schematic is the study's variant three_wells_gate_m21_fast_delay, device for device and finger for finger."""
     old = bootstrap_bodies.netlist(bootstrap_bodies.NETLIST.read_text(),
-                                   bootstrap_bodies.VARIANTS["three_wells_gate_m21"])
-    drawn = {name: (terminals, model, width, length) for name, (terminals, model, width, length, _)
-             in devices_of(schematic).items()}
-    wanted = {name: (terminals, model, width, length) for name, (terminals, model, width, length, _)
-              in devices_of(old).items()}
+                                   bootstrap_bodies.VARIANTS["three_wells_gate_m21_fast_delay"])
+    drawn, wanted = devices_of(schematic), devices_of(old)
     print(f"{len(drawn)} devices against {len(wanted)} in the variant")
     assert drawn == wanted
 
 
 def test_deep_wells_match_the_body_study():
-    wanted = bootstrap_bodies.VARIANTS["three_wells_gate_m21"].wells
+    wanted = bootstrap_bodies.VARIANTS["three_wells_gate_m21_fast_delay"].wells
     print(f"deep n-wells: drawn {bootstrap.DEEP_WELLS}, study {wanted}")
     assert bootstrap.DEEP_WELLS == wanted
     assert bootstrap.DEEP_WELLS["UPPER"] == "TOP"

@@ -84,7 +84,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 -200 0 0 {name=M6
 W=2
 L=0.15
 nf=1
-mult=1
+mult=2
 ad=0.58 as=0.58 pd=4.58 ps=4.58
 nrd=0.145 nrs=0.145
 sa=0 sb=0 sd=0
@@ -234,7 +234,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M16
 W=0.42
 L=0.15
 nf=1
-mult=1
+mult=2
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
@@ -249,7 +249,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 200 200 0 0 {name=M17
 W=0.42
 L=0.15
 nf=1
-mult=1
+mult=2
 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 nrd=0.6905 nrs=0.6905
 sa=0 sb=0 sd=0
@@ -264,7 +264,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=M18
 W=1
 L=0.15
 nf=1
-mult=1
+mult=2
 ad=0.29 as=0.29 pd=2.58 ps=2.58
 nrd=0.29 nrs=0.29
 sa=0 sb=0 sd=0
