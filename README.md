@@ -314,7 +314,7 @@ While the switch tracks, GATE, TOP and the stack's nodes ride on the input, so e
 | upper | UPPER | TOP | M11, M12 |
 | lower | LOWER | VDD | M13, M15 |
 
-M15 is an nfet follower of UPPER that holds LOWER. M5 holds BOTTOM at VSS through a local delay of CLKSB (M16 to M20) until TOP has shared its charge with GATE, and M3 and M4 are 0.42/0.5 so that BOTTOM stays behind OUT after a full-scale step. M21 (2/0.15), driven by GATE, is a second path from IN to BOTTOM that turns on only once GATE has risen, so that BOTTOM reaches the input by the end of the 5 ns track. This is variant three_wells_gate_m21 of the body study (doc/bootstrap_bodies.md), which compares it with seven other edits of the schematic. Every other nfet stands on the VSS substrate in a p-tap ring, and every pfet in an n-well ring, M6 and M7 on the TOP well.
+M15 is an nfet follower of UPPER that holds LOWER. M5 holds BOTTOM at VSS through a local delay of CLKSB (M16 to M20) until TOP has shared its charge with GATE, and M3 and M4 are 0.42/0.5 so that BOTTOM stays behind OUT after a full-scale step. M21 (2/0.15), driven by GATE, is a second path from IN to BOTTOM that turns on only once GATE has risen, so that BOTTOM reaches the input by the end of the 5 ns track. M16 and M17 (the first inverter of the delay), M18 and M6 have two fingers each, so that on the extracted layout M5 pulls BOTTOM down soon enough at the start of the hold phase and M6 catches TOP at VDD. This is variant three_wells_gate_m21_fast_delay of the body study (doc/bootstrap_bodies.md), which compares it with eight other edits of the schematic. Every other nfet stands on the VSS substrate in a p-tap ring, and every pfet in an n-well ring, M6 and M7 on the TOP well.
 
 | Port | Function |
 |---|---|
@@ -323,23 +323,23 @@ M15 is an nfet follower of UPPER that holds LOWER. M5 holds BOTTOM at VSS throug
 | OUT | The MSB node of one DAC side |
 | VDD, VSS | Supply and ground |
 
-The layout stacks fifteen finger rows in one column and joins them with met4 columns. The rows of one well are wrapped together by `draw_dnwell_ring`, whose p-tap ring keeps difftap.3 from the rows' own rings on the body net. The gap between them is filled with psdm, and a met1 bridge joins the two rings at the widest row. The n-tap ring is tied to its deep n-well's net by a met1 to met3 stack under that net's met4 column, VDD's for the bottom and lower wells and TOP's for the upper well. The upper well stands at the top edge, and its n-well band abuts the n-well of the TOP row (M6 and M7) below it, so that the two merge on TOP. The substrate rows stand between the other wells, and the stack is spread where dnwell.3 (6.3 um between deep n-wells) or nwell.7 (4.5 um from an n-well on another net to a deep n-well) asks for more. M21 shares the row of M8, which has the same size. Each row's own ring keeps its diffusions within 6.8 um of a tap (LU.2.1 allows 15 um). Fingers 0.42 um wide at L = 0.15 um move their drain and source landings 35 nm outward and stand on a pitch 20 nm wider, so that the risers keep m2.2. The cell is 25.52 x 94.42 um, against 21.29 x 45.68 um when every nfet body was on VSS. M21 makes its row 1.07 um taller, and abutting the upper well on the TOP row saves 0.39 um. The deep n-well rules and the substrate rows between the wells take most of that height.
+The layout stacks fifteen finger rows in one column and joins them with met4 columns. The rows of one well are wrapped together by `draw_dnwell_ring`, whose p-tap ring keeps difftap.3 from the rows' own rings on the body net. The gap between them is filled with psdm, and a met1 bridge joins the two rings at the widest row. The n-tap ring is tied to its deep n-well's net by a met1 to met3 stack under that net's met4 column, VDD's for the bottom and lower wells and TOP's for the upper well. The upper well stands at the top edge, and its n-well band abuts the n-well of the TOP row (M6 and M7) below it, so that the two merge on TOP. The substrate rows stand between the other wells, and the stack is spread where dnwell.3 (6.3 um between deep n-wells) or nwell.7 (4.5 um from an n-well on another net to a deep n-well) asks for more. M21 shares the row of M8, which has the same size. The clock row with M5 stands right above the VDD n-well, and the delay rows (M17 and M19, then M20) right under it, to keep INVX, DELAY and SLOW short. Each row's own ring keeps its diffusions within 6.8 um of a tap (LU.2.1 allows 15 um). Fingers 0.42 um wide at L = 0.15 um move their drain and source landings 35 nm outward and stand on a pitch 20 nm wider, so that the risers keep m2.2. The cell is 25.52 x 94.42 um, against 21.29 x 45.68 um when every nfet body was on VSS. M21 makes its row 1.07 um taller, and abutting the upper well on the TOP row saves 0.39 um. The deep n-well rules and the substrate rows between the wells take most of that height.
 
 signoff's lvs extracts a flattened copy of the cell, and every nfet's body came out on its well's net, so the GDS keeps its hierarchy. drc, lvs and pex pass, and the ring check finds all 24 rings closed, the upper well's n-tap ring and n-well band on TOP (`signoff run signoff/sar_adc8.toml --only drc,lvs,pex` and `make check-rings`, 2026-12-21).
 
-The device voltage bench on the extracted cell (`signoff sim signoff/sar_adc8.toml device_voltage`, 2026-12-21, on commit d1dc549) gives these figures. The devices are named as in the schematic.
+The device voltage bench on the extracted cell (`signoff sim signoff/sar_adc8.toml device_voltage`, 2026-12-21, on commit 598f006) gives these figures. The devices are named as in the schematic.
 
 | Corner | max_terminal_v (V) | Where | max_forward_v (V) | Where |
 |---|---|---|---|---|
-| tt | 1.914 | M18 drain to source, rails_p18_n0 | 0.305 | M6 source to body, rails_p18_n0 |
-| ss_cold | 2.140 | M7 drain to source, code_240 | 0.322 | M6 source to body, rails_p18_n0 |
-| ss_hot | 1.921 | M20 drain to gate, code_255 | 0.321 | M6 source to body, rails_p18_n0 |
-| ff_cold | 1.910 | M7 drain to source, code_240 | 0.317 | M6 source to body, rails_p18_n0 |
-| ff_hot | 1.926 | M20 drain to gate, code_255 | 0.315 | M6 source to body, rails_p18_n0 |
+| tt | 1.928 | M18 drain to gate, code_0 | 0.272 | M6 source to body, code_15 |
+| ss_cold | 1.954 | M18 drain to gate, code_0 | 0.285 | M6 source to body, rails_p0_n18 |
+| ss_hot | 1.943 | M18 drain to gate, code_255 | 0.282 | M6 source to body, code_15 |
+| ff_cold | 1.904 | M6 drain to gate, code_15 | 0.269 | M6 source to body, code_240 |
+| ff_hot | 1.902 | M6 drain to gate, code_240 | 0.281 | M6 source to body, code_240 |
 
-Both rows are missed on the extraction, so sar_adc8:spec:max_terminal_v and sar_adc8:spec:max_forward_v are listed in signoff/pending. The schematic of the same variant meets them (1.932 V and 0.170 V at worst, doc/bootstrap_bodies.md), and the same layout without M21 gave 1.918 to 1.945 V and 0.249 to 0.276 V. Both misses come at the start of the hold phase. M5 pulls BOTTOM to VSS only once DELAY has risen, and in the ss_cold run DELAY reaches 0.76 V about 0.28 ns later on the extraction than on the schematic, because the wiring adds 13 fF to INVX and 18 fF to DELAY, which M17 (0.42 um) and M18 (1 um) drive. Until GATE has fallen, M21 holds BOTTOM on IN while M7 passes the boost capacitor's charge to GATE. TOP is left short of VDD once BOTTOM reaches VSS, and is held above GATE by up to 2.14 V while BOTTOM falls.
+Both rows are met at every corner, with 26 mV left to 1.98 V and 15 mV to 0.3 V. With single-finger M6, M16, M17 and M18 and the delay rows further from the VDD n-well (commit d1dc549), the same bench gave 1.910 to 2.140 V and 0.305 to 0.322 V, although that schematic meets both rows. In its ss_cold run DELAY reached 0.76 V 0.28 ns later than on the schematic, because the wiring adds 13 fF to INVX and 18 fF to DELAY. M5 then pulled BOTTOM down late at the start of the hold phase, while M21 still held BOTTOM on IN and M7 passed the boost capacitor's charge to GATE, so TOP was left 0.32 V below VDD and up to 2.14 V above GATE.
 
-The report Bootstrapped switch sizing (doc/bootstrap_sizing.md, `make bootstrap-sizing`, on the schematic) gives a THD of -58.8 dBc (ss_cold) to -63.8 dBc (ff_hot) at 5.6 MHz and 0.9 of full scale, within its -55 dBc limit at every corner, against -48.2 to -62.5 dBc without M21. The same report gives a settling error under 0.0001 LSB and 1.718 V from GATE to IN at tt, against 1.726 V by hand.
+The report Bootstrapped switch sizing (doc/bootstrap_sizing.md, `make bootstrap-sizing`, on the schematic) gives a THD of -57.3 dBc (ff_hot) to -60.7 dBc (ff_cold) at 5.6 MHz and 0.9 of full scale, within its -55 dBc limit at every corner, against -48.2 to -62.5 dBc without M21. The same report gives a settling error under 0.0001 LSB and 1.717 V from GATE to IN at tt, against 1.721 V by hand.
 
 The switch study on the extracted cell (doc/switches.md, `python3 -m hadtile.switch_study --switch bootstrap_switch`, 2026-12-21, on commit d1dc549) gives these figures.
 
@@ -351,7 +351,7 @@ The switch study on the extracted cell (doc/switches.md, `python3 -m hadtile.swi
 | ff_cold | -70.3 | 133 to 142 | 1.16 |
 | ff_hot | -73.3 | 181 to 194 | 1.40 |
 
-The report Body terminals of the bootstrapped switch (doc/bootstrap_bodies.md, `make bootstrap-bodies`, about 2 minutes) runs the device voltage bench on edits of the schematic that move nfet bodies off VSS. You can read there why each edit fails or holds. Variant three_wells_gate_m21, the one drawn, holds both rows at every corner on the schematic (1.932 V and 0.170 V at worst), with no p-well forward of its deep n-well by more than 0.092 V.
+The report Body terminals of the bootstrapped switch (doc/bootstrap_bodies.md, `make bootstrap-bodies`, about 2 minutes) runs the device voltage bench on edits of the schematic that move nfet bodies off VSS. You can read there why each edit fails or holds. Variant three_wells_gate_m21_fast_delay, the one drawn, holds both rows at every corner on the schematic (1.931 V and 0.147 V at worst), with no p-well forward of its deep n-well by more than 0.089 V.
 
 ## Benches
 
@@ -446,7 +446,7 @@ The header can be signoff's own or the lines of `hadtile.comparator_bench.header
 
 The device voltage bench (hadtile/device_voltage.py, checks in hadtile/voltage_check.py) runs the extracted bootstrap_switch, one per side with 176.9 fF on OUT, with static inputs at the rails (VINP at 0 V and VINN at 1.8 V, and the reverse) and a full-scale step, and the extracted dac (tests/cases/dac.extracted.spice) at codes 0, 15, 240 and 255 with its bottom plates stepped through each code's SAR sequence. Every run starts with the shared bench header (hadtile/bench_header.py): CLKS low for one hold phase and one dummy conversion, and the bench measures from the next tracking phase (design review row 5). It reads every device and its terminals from the netlists and prints max_terminal_v, the largest voltage across any two terminals of any MOS (body included) or MiM, and max_forward_v, the largest forward bias of a source or drain junction or an n-well, with the device and case on stderr. The project's rows allow 1.98 V and 0.3 V.
 
-With M21 added to the switch, `signoff sim signoff/sar_adc8.toml device_voltage` on 2026-12-21 gives max_terminal_v of 1.910 to 2.140 V and max_forward_v of 0.305 to 0.322 V at the five corners, both on the switch and both over their limits (see bootstrap_switch). The dac's own devices reach 1.823 V at tt.
+With M21 added to the switch and its delay doubled, `signoff sim signoff/sar_adc8.toml device_voltage` on 2026-12-21 gives max_terminal_v of 1.902 to 1.954 V and max_forward_v of 0.269 to 0.285 V at the five corners, both on the switch (see bootstrap_switch). The dac's own devices reach 1.823 V at tt.
 
 ## Ring check
 

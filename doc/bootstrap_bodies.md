@@ -13,6 +13,7 @@ The limits are 1.98 V between any two terminals of a device, the body included, 
 | three_wells | p-wells on BOTTOM (M1, M2, M8), UPPER (M11, M12) and LOWER (M13, M15); M3 and M4 reduced to 0.42/0.5; M5 driven by CLKSB through a local delay; LOWER held by an nfet follower of UPPER in place of the PMOS clamp | BOTTOM on VDD, UPPER on TOP, LOWER on VDD |
 | three_wells_wide_m5 | as three_wells, with M5 doubled to 8 fingers | BOTTOM on VDD, UPPER on TOP, LOWER on VDD |
 | three_wells_gate_m21 | as three_wells_wide_m5, with a second path from IN to BOTTOM, M21 (nfet 2/0.15 in the BOTTOM well), driven by GATE | BOTTOM on VDD, UPPER on TOP, LOWER on VDD |
+| three_wells_gate_m21_fast_delay | as three_wells_gate_m21, with M16, M17 and M18 of the delay and M6 doubled to two fingers | BOTTOM on VDD, UPPER on TOP, LOWER on VDD |
 | three_wells_wide_m5_vdd_wells | as three_wells_wide_m5, with every deep n-well on VDD | BOTTOM on VDD, UPPER on VDD, LOWER on VDD |
 
 | Variant | tt | ss_cold | ss_hot | ff_cold | ff_hot | Worst device |
@@ -24,10 +25,11 @@ The limits are 1.98 V between any two terminals of a device, the body included, 
 | three_wells | 1.976 / 0.234 / 0.015 | 1.969 / 0.228 / 0.026 | 2.014 / 0.261 / 0.034 | 1.968 / 0.242 / 0.015 | 2.006 / 0.257 / 0.015 | 2.0143 V on xs_c255_n.XM3 (d-g), case code_255, at 145.102 ns (three_wells_ss_hot); 0.2611 V on xs_c255_n.XM6 (s-b), case code_255, at 145.102 ns (three_wells_ss_hot) |
 | three_wells_wide_m5 | 1.960 / 0.235 / 0.016 | 1.971 / 0.230 / 0.029 | 1.954 / 0.230 / 0.038 | 1.968 / 0.243 / 0.015 | 1.946 / 0.227 / 0.016 | 1.9708 V on xs_c0_p.XM10 (d-s), case code_0, at 150.030 ns (three_wells_wide_m5_ss_cold); 0.2426 V on xs_c0_p.XM6 (s-b), case code_0, at 150.030 ns (three_wells_wide_m5_ff_cold) |
 | three_wells_gate_m21 | 1.912 / 0.170 / 0.038 | 1.928 / 0.150 / 0.048 | 1.922 / 0.156 / 0.092 | 1.932 / 0.163 / 0.015 | 1.923 / 0.169 / 0.041 | 1.9318 V on xs_c0_p.XM7 (d-g), case code_0, at 95.020 ns (three_wells_gate_m21_ff_cold); 0.1699 V on xs_rails_p18_n0_p.XM6 (s-b), case rails_p18_n0, at 150.208 ns (three_wells_gate_m21_tt) |
+| three_wells_gate_m21_fast_delay | 1.923 / 0.143 / 0.046 | 1.910 / 0.142 / 0.052 | 1.921 / 0.147 / 0.089 | 1.931 / 0.133 / 0.017 | 1.931 / 0.142 / 0.032 | 1.9309 V on xs_c0_n.XM20 (d-g), case code_0, at 100.050 ns (three_wells_gate_m21_fast_delay_ff_hot); 0.1471 V on xs_c255_n.XM6 (s-b), case code_255, at 100.035 ns (three_wells_gate_m21_fast_delay_ss_hot) |
 | three_wells_wide_m5_vdd_wells | 1.960 / 0.235 / 1.098 | 1.971 / 0.230 / 1.000 | 1.954 / 0.230 / 1.050 | 1.968 / 0.243 / 1.124 | 1.946 / 0.227 / 1.194 | 1.9708 V on xs_c0_p.XM10 (d-s), case code_0, at 150.030 ns (three_wells_wide_m5_vdd_wells_ss_cold); 0.2426 V on xs_c0_p.XM6 (s-b), case code_0, at 150.030 ns (three_wells_wide_m5_vdd_wells_ff_cold) |
 
 Each cell gives max_terminal_v / max_forward_v / max_well_forward_v in volts. The last is the largest forward bias of an isolated p-well to its deep n-well, which the device voltage bench does not see, because the extracted netlist holds no device for that junction. It reads 0 for a variant without isolated p-wells.
 
 ## Reading the table
 
-While the switch tracks, its gate sits near VIN + VDD, so the body of every nfet on GATE, TOP or UPPER must follow the input, or the gate-to-body voltage reaches 3.4 V. BOTTOM follows the input while tracking and sits at VSS while holding, so it is the natural body of M1, M2 and M8. It must not rise ahead of OUT after a full-scale step, though, or the drain junction of M1 opens. A weaker path from IN to BOTTOM keeps it behind OUT, but it then floats while TOP shares its charge with GATE at the start of tracking and is pulled below VSS. Holding BOTTOM with M5 until the sharing is over, through a local delay of CLKSB, removes that dip. The stack nodes UPPER and LOWER need wells of their own, because neither BOTTOM nor VSS stays within 1.98 V of them at every instant, and LOWER is held by a follower of UPPER so that it never sits more than 0.3 V above UPPER at a low input. UPPER climbs to about 3 V while tracking, above VDD, so the deep n-well under M11 and M12 must sit on TOP, which never falls below UPPER. On VDD that junction opens by more than 1 V (variant three_wells_wide_m5_vdd_wells). The weak path from IN leaves BOTTOM short of the input at the end of a 5 ns track at ss, which costs THD (report Bootstrapped switch sizing), so three_wells_gate_m21 adds M21, driven by the boosted gate as in the classic bootstrapped switch, which turns on only once GATE has risen.
+While the switch tracks, its gate sits near VIN + VDD, so the body of every nfet on GATE, TOP or UPPER must follow the input, or the gate-to-body voltage reaches 3.4 V. BOTTOM follows the input while tracking and sits at VSS while holding, so it is the natural body of M1, M2 and M8. It must not rise ahead of OUT after a full-scale step, though, or the drain junction of M1 opens. A weaker path from IN to BOTTOM keeps it behind OUT, but it then floats while TOP shares its charge with GATE at the start of tracking and is pulled below VSS. Holding BOTTOM with M5 until the sharing is over, through a local delay of CLKSB, removes that dip. The stack nodes UPPER and LOWER need wells of their own, because neither BOTTOM nor VSS stays within 1.98 V of them at every instant, and LOWER is held by a follower of UPPER so that it never sits more than 0.3 V above UPPER at a low input. UPPER climbs to about 3 V while tracking, above VDD, so the deep n-well under M11 and M12 must sit on TOP, which never falls below UPPER. On VDD that junction opens by more than 1 V (variant three_wells_wide_m5_vdd_wells). The weak path from IN leaves BOTTOM short of the input at the end of a 5 ns track at ss, which costs THD (report Bootstrapped switch sizing), so three_wells_gate_m21 adds M21, driven by the boosted gate as in the classic bootstrapped switch, which turns on only once GATE has risen. On the extracted layout of three_wells_gate_m21 the wiring of INVX and DELAY delays M5 at the start of the hold phase, while M21 still holds BOTTOM on IN, and TOP ends more than 0.3 V below VDD. three_wells_gate_m21_fast_delay doubles M16, M17, M18 and M6 against that. It is the variant drawn.

@@ -8,31 +8,31 @@ Each run drives CLKS low for 45 ns and high for 5 ns, 3 periods, with 50 ps edge
 
 | Corner | Case | Largest terminal V | Largest forward V | GATE peak (V) | GATE - IN (V) | Over a limit |
 |---|---|---|---|---|---|---|
-| tt | in_0v | M7 1.940 | M6 0.149 | 1.719 | 1.718 | none |
-| tt | in_1v8 | M7 1.940 | M6 0.143 | 3.489 | 1.687 | none |
-| tt | sine | M7 1.940 | M6 0.136 | 3.312 | 1.711 | none |
-| tt | step_up | M7 1.940 | M6 0.139 | 3.401 | 1.689 | none |
-| tt | step_down | M7 1.940 | M6 0.139 | 3.401 | 1.717 | none |
-| ss_cold | in_0v | M7 1.959 | M10 0.146 | 1.723 | 1.722 | none |
-| ss_cold | in_1v8 | M7 1.959 | M10 0.146 | 3.493 | 1.691 | none |
-| ss_cold | sine | M7 1.959 | M10 0.146 | 3.316 | 1.715 | none |
-| ss_cold | step_up | M7 1.959 | M10 0.146 | 3.405 | 1.693 | none |
-| ss_cold | step_down | M7 1.959 | M10 0.146 | 3.405 | 1.721 | none |
-| ss_hot | in_0v | M7 1.946 | M6 0.154 | 1.718 | 1.718 | none |
-| ss_hot | in_1v8 | M7 1.946 | M6 0.146 | 3.487 | 1.684 | none |
-| ss_hot | sine | M7 1.946 | M6 0.140 | 3.308 | 1.710 | none |
-| ss_hot | step_up | M7 1.946 | M6 0.145 | 3.399 | 1.686 | none |
-| ss_hot | step_down | M7 1.946 | M6 0.145 | 3.399 | 1.716 | none |
-| ff_cold | in_0v | M7 1.935 | M6 0.159 | 1.719 | 1.718 | none |
-| ff_cold | in_1v8 | M7 1.935 | M6 0.144 | 3.491 | 1.688 | none |
-| ff_cold | sine | M7 1.935 | M6 0.133 | 3.314 | 1.712 | none |
-| ff_cold | step_up | M7 1.935 | M6 0.138 | 3.403 | 1.690 | none |
-| ff_cold | step_down | M7 1.935 | M6 0.138 | 3.403 | 1.717 | none |
-| ff_hot | in_0v | M7 1.922 | M6 0.149 | 1.715 | 1.714 | none |
-| ff_hot | in_1v8 | M7 1.922 | M6 0.146 | 3.485 | 1.682 | none |
-| ff_hot | sine | M7 1.922 | M6 0.141 | 3.307 | 1.706 | none |
-| ff_hot | step_up | M7 1.922 | M6 0.145 | 3.397 | 1.684 | none |
-| ff_hot | step_down | M7 1.922 | M6 0.145 | 3.396 | 1.712 | none |
+| tt | in_0v | M7 1.939 | M6 0.149 | 1.718 | 1.717 | none |
+| tt | in_1v8 | M7 1.939 | M6 0.134 | 3.486 | 1.684 | none |
+| tt | sine | M7 1.939 | M6 0.130 | 3.309 | 1.709 | none |
+| tt | step_up | M7 1.939 | M6 0.131 | 3.398 | 1.686 | none |
+| tt | step_down | M7 1.939 | M6 0.131 | 3.398 | 1.716 | none |
+| ss_cold | in_0v | M7 1.957 | M10 0.146 | 1.722 | 1.721 | none |
+| ss_cold | in_1v8 | M7 1.957 | M16 0.146 | 3.490 | 1.688 | none |
+| ss_cold | sine | M7 1.957 | M16 0.146 | 3.313 | 1.713 | none |
+| ss_cold | step_up | M7 1.957 | M16 0.146 | 3.402 | 1.690 | none |
+| ss_cold | step_down | M7 1.957 | M16 0.146 | 3.402 | 1.720 | none |
+| ss_hot | in_0v | M7 1.945 | M6 0.154 | 1.717 | 1.717 | none |
+| ss_hot | in_1v8 | M7 1.944 | M10 0.134 | 3.483 | 1.681 | none |
+| ss_hot | sine | M7 1.945 | M10 0.134 | 3.304 | 1.708 | none |
+| ss_hot | step_up | M7 1.945 | M6 0.140 | 3.396 | 1.683 | none |
+| ss_hot | step_down | M7 1.945 | M6 0.140 | 3.396 | 1.715 | none |
+| ff_cold | in_0v | M7 1.934 | M6 0.143 | 1.718 | 1.718 | none |
+| ff_cold | in_1v8 | M7 1.934 | M6 0.146 | 3.488 | 1.686 | none |
+| ff_cold | sine | M7 1.934 | M6 0.142 | 3.312 | 1.710 | none |
+| ff_cold | step_up | M7 1.934 | M6 0.143 | 3.400 | 1.687 | none |
+| ff_cold | step_down | M7 1.934 | M6 0.143 | 3.400 | 1.716 | none |
+| ff_hot | in_0v | M7 1.921 | M6 0.149 | 1.715 | 1.713 | none |
+| ff_hot | in_1v8 | M7 1.920 | M6 0.135 | 3.482 | 1.679 | none |
+| ff_hot | sine | M7 1.921 | M6 0.132 | 3.304 | 1.705 | none |
+| ff_hot | step_up | M7 1.921 | M6 0.139 | 3.394 | 1.681 | none |
+| ff_hot | step_down | M7 1.921 | M6 0.139 | 3.394 | 1.711 | none |
 
 ## Settling and distortion
 
@@ -40,11 +40,11 @@ The settling error is OUT less 1.71 V at the end of the track phase after the st
 
 | Corner | Settling error (LSB) | THD (dBc) |
 |---|---|---|
-| tt | -0.0000 | -61.9 |
-| ss_cold | -0.0000 | -58.8 |
-| ss_hot | -0.0000 | -61.2 |
-| ff_cold | -0.0000 | -62.3 |
-| ff_hot | -0.0000 | -63.8 |
+| tt | -0.0000 | -59.1 |
+| ss_cold | -0.0000 | -59.5 |
+| ss_hot | -0.0000 | -57.7 |
+| ff_cold | -0.0000 | -60.7 |
+| ff_hot | -0.0000 | -57.3 |
 
 ## Charge sharing
 
@@ -53,6 +53,6 @@ With IN at 0 V the boost capacitor, charged to VDD while CLKS is low, shares its
 | Figure | Hand | ngspice, tt, in_0v |
 |---|---|---|
 | Cb, channel of M2 | 989.1 fF |  |
-| Cg, gates and diffusions on GATE, and UPPER's share | 42.6 fF |  |
-| GATE - IN | 1.726 V | 1.718 V |
-| Loss against VDD | 74.4 mV | 81.7 mV |
+| Cg, gates and diffusions on GATE, and UPPER's share | 45.4 fF |  |
+| GATE - IN | 1.721 V | 1.717 V |
+| Loss against VDD | 79.0 mV | 82.8 mV |
