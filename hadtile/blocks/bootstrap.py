@@ -96,7 +96,9 @@ class Row:
 # Rows from the top edge down. Consecutive rows of one well kind share its
 # deep n-well. The substrate rows stand between the wells, where dnwell.3 and
 # nwell.7 leave room anyway. The UPPER well's n-well band and the TOP row's
-# n-well are on one net, so they abut and merge.
+# n-well are on one net, so they abut and merge. The clock row (M5) and the
+# delay rows flank the VDD pfet rows, because wiring on INVX and DELAY holds
+# M5 off too long at the start of the hold phase.
 ROWS = (
     Row("bootstrap_upper", "upper", ("M11", "M12")),
     Row("bootstrap_top", "top", ("M6", "M7")),

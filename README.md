@@ -341,15 +341,15 @@ Both rows are met at every corner, with 26 mV left to 1.98 V and 15 mV to 0.3 V.
 
 The report Bootstrapped switch sizing (doc/bootstrap_sizing.md, `make bootstrap-sizing`, on the schematic) gives a THD of -57.3 dBc (ff_hot) to -60.7 dBc (ff_cold) at 5.6 MHz and 0.9 of full scale, within its -55 dBc limit at every corner, against -48.2 to -62.5 dBc without M21. The same report gives a settling error under 0.0001 LSB and 1.717 V from GATE to IN at tt, against 1.721 V by hand.
 
-The switch study on the extracted cell (doc/switches.md, `python3 -m hadtile.switch_study --switch bootstrap_switch`, 2026-12-21, on commit d1dc549) gives these figures.
+The switch study on the extracted cell (doc/switches.md, `python3 -m hadtile.switch_study --switch bootstrap_switch`, 2026-12-21, on commit 598f006) gives these figures.
 
 | Corner | THD at 0.9 FS (dBc) | On-resistance, 0.1 to 1.7 V (ohm) | Full-scale step settled (ns) |
 |---|---|---|---|
-| tt | -72.2 | 172 to 185 | 1.50 |
-| ss_cold | -71.9 | 164 to 177 | 1.66 |
-| ss_hot | -73.4 | 226 to 244 | 2.04 |
-| ff_cold | -70.3 | 133 to 142 | 1.16 |
-| ff_hot | -73.3 | 181 to 194 | 1.40 |
+| tt | -75.2 | 172 to 185 | 1.40 |
+| ss_cold | -73.0 | 163 to 177 | 1.51 |
+| ss_hot | -73.4 | 226 to 244 | 1.91 |
+| ff_cold | -72.6 | 132 to 143 | 1.07 |
+| ff_hot | -78.6 | 181 to 194 | 1.33 |
 
 The report Body terminals of the bootstrapped switch (doc/bootstrap_bodies.md, `make bootstrap-bodies`, about 2 minutes) runs the device voltage bench on edits of the schematic that move nfet bodies off VSS. You can read there why each edit fails or holds. Variant three_wells_gate_m21_fast_delay, the one drawn, holds both rows at every corner on the schematic (1.931 V and 0.147 V at worst), with no p-well forward of its deep n-well by more than 0.089 V.
 
