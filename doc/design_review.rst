@@ -101,17 +101,19 @@ is marked "not built yet" is on the pending list that CI prints.
        limited. The voltage check adds static inputs at 0 V and 1.8 V and a
        full-scale step, at all five corners.
      - Device voltage bench (``python3 -m hadtile.device_voltage``, command
-       bench device_voltage of the project rows max_terminal_v and
-       max_forward_v), run by signoff at the five corners on the extracted
-       bootstrap_switch (CI of f3192ab, 2026-12-21). Between gate, drain
-       and source every device stays within 1.98 V, and no junction is
-       forward-biased by more than 0.184 V (ff_hot). The boost capacitor, the
-       switch nfet and the stack's upper nfets have their bodies on VSS,
-       though, and see 3.34 to 3.36 V gate to body, so max_terminal_v stays
-       on the pending list. Report Body terminals of the bootstrapped switch
-       (``make bootstrap-bodies``) moves those bodies into three isolated
-       p-wells on the schematic and meets both rows at every corner
-       (1.971 V and 0.243 V at worst). Not built yet: that switch's layout.
+       bench device_voltage of the project rows max_terminal_v,
+       max_forward_v and track_error_lsb), run by signoff at the five
+       corners on the extracted bootstrap_switch (``signoff run`` on commit
+       04669e0, 2026-12-21): at most 1.954 V between any two terminals,
+       body included (M18 at ss_cold), at most 0.285 V forward (M6 at
+       ss_cold), with every isolated p-well's junction to its deep n-well
+       judged, and OUT within 0.004 LSB of IN at the end of tracking. The
+       boosted nfets sit in three isolated p-wells, and the stack node
+       LOWER is held by an nfet follower of UPPER in place of the PMOS
+       clamp, because a clamp to VDD leaves LOWER 0.38 V above UPPER at a
+       low input (report Body terminals of the bootstrapped switch,
+       ``make bootstrap-bodies``, which also keeps the attempts that
+       failed).
    * - 5
      - medium
      - A run that starts from its DC operating point with CLKS high has an

@@ -444,9 +444,9 @@ The header can be signoff's own or the lines of `hadtile.comparator_bench.header
 
 ### device_voltage
 
-The device voltage bench (hadtile/device_voltage.py, checks in hadtile/voltage_check.py) runs the extracted bootstrap_switch, one per side with 176.9 fF on OUT, with static inputs at the rails (VINP at 0 V and VINN at 1.8 V, and the reverse) and a full-scale step, and the extracted dac (tests/cases/dac.extracted.spice) at codes 0, 15, 240 and 255 with its bottom plates stepped through each code's SAR sequence. Every run starts with the shared bench header (hadtile/bench_header.py): CLKS low for one hold phase and one dummy conversion, and the bench measures from the next tracking phase (design review row 5). It reads every device and its terminals from the netlists and prints max_terminal_v, the largest voltage across any two terminals of any MOS (body included) or MiM, and max_forward_v, the largest forward bias of a source or drain junction or an n-well, with the device and case on stderr. The project's rows allow 1.98 V and 0.3 V.
+The device voltage bench (hadtile/device_voltage.py, checks in hadtile/voltage_check.py) runs the extracted bootstrap_switch, one per side with 176.9 fF on OUT, with static inputs at the rails (VINP at 0 V and VINN at 1.8 V, and the reverse) and a full-scale step, and the extracted dac (tests/cases/dac.extracted.spice) at codes 0, 15, 240 and 255 with its bottom plates stepped through each code's SAR sequence. Every run starts with the shared bench header (hadtile/bench_header.py): CLKS low for one hold phase and one dummy conversion, and the bench measures from the next tracking phase (design review row 5). It reads every device and its terminals from the netlists and prints max_terminal_v, the largest voltage across any two terminals of any MOS (body included) or MiM, and max_forward_v, the largest forward bias of a source or drain junction or an n-well, with the device and case on stderr. An isolated p-well's junction to its deep n-well has no device in the extracted netlist, so the bench takes the net of each well's deep n-well from the cell's own table (`DEEP_WELLS` in hadtile/blocks/bootstrap.py) and judges that junction as well. An nfet body off VSS without an entry, or an entry without an nfet, stops the bench. It also prints track_error_lsb, the largest difference between OUT and IN of the rail and step cases at the end of each tracking phase, in LSB of 12.7 mV, so that a switch which stops boosting cannot pass by keeping its voltages low. The project's rows allow 1.98 V, 0.3 V and 0.25 LSB.
 
-With M21 added to the switch and its delay doubled, `signoff sim signoff/sar_adc8.toml device_voltage` on 2026-12-21 gives max_terminal_v of 1.902 to 1.954 V and max_forward_v of 0.269 to 0.285 V at the five corners, both on the switch (see bootstrap_switch). The dac's own devices reach 1.823 V at tt.
+With M21 added to the switch and its delay doubled, `signoff run signoff/sar_adc8.toml` on commit 04669e0 (2026-12-21) gives max_terminal_v of 1.902 to 1.954 V and max_forward_v of 0.269 to 0.285 V at the five corners, both on the switch (see bootstrap_switch), and track_error_lsb of 0.0007 to 0.0040 LSB. No isolated p-well is the worst junction. The dac's own devices reach 1.823 V at tt.
 
 ## Ring check
 

@@ -26,7 +26,7 @@ The limits are 1.98 V between any two terminals of a device, the body included, 
 | three_wells_wide_m5 | 1.960 / 0.235 / 0.016 | 1.971 / 0.230 / 0.029 | 1.954 / 0.230 / 0.038 | 1.968 / 0.243 / 0.015 | 1.946 / 0.227 / 0.016 | 1.9708 V on xs_c0_p.XM10 (d-s), case code_0, at 150.030 ns (three_wells_wide_m5_ss_cold); 0.2426 V on xs_c0_p.XM6 (s-b), case code_0, at 150.030 ns (three_wells_wide_m5_ff_cold) |
 | three_wells_gate_m21 | 1.912 / 0.170 / 0.038 | 1.928 / 0.150 / 0.048 | 1.922 / 0.156 / 0.092 | 1.932 / 0.163 / 0.015 | 1.923 / 0.169 / 0.041 | 1.9318 V on xs_c0_p.XM7 (d-g), case code_0, at 95.020 ns (three_wells_gate_m21_ff_cold); 0.1699 V on xs_rails_p18_n0_p.XM6 (s-b), case rails_p18_n0, at 150.208 ns (three_wells_gate_m21_tt) |
 | three_wells_gate_m21_fast_delay | 1.923 / 0.143 / 0.046 | 1.910 / 0.142 / 0.052 | 1.921 / 0.147 / 0.089 | 1.931 / 0.133 / 0.017 | 1.931 / 0.142 / 0.032 | 1.9309 V on xs_c0_n.XM20 (d-g), case code_0, at 100.050 ns (three_wells_gate_m21_fast_delay_ff_hot); 0.1471 V on xs_c255_n.XM6 (s-b), case code_255, at 100.035 ns (three_wells_gate_m21_fast_delay_ss_hot) |
-| three_wells_wide_m5_vdd_wells | 1.960 / 0.235 / 1.098 | 1.971 / 0.230 / 1.000 | 1.954 / 0.230 / 1.050 | 1.968 / 0.243 / 1.124 | 1.946 / 0.227 / 1.194 | 1.9708 V on xs_c0_p.XM10 (d-s), case code_0, at 150.030 ns (three_wells_wide_m5_vdd_wells_ss_cold); 0.2426 V on xs_c0_p.XM6 (s-b), case code_0, at 150.030 ns (three_wells_wide_m5_vdd_wells_ff_cold) |
+| three_wells_wide_m5_vdd_wells | 1.960 / 1.098 / 1.098 | 1.971 / 1.000 / 1.000 | 1.954 / 1.050 / 1.050 | 1.968 / 1.124 / 1.124 | 1.946 / 1.194 / 1.194 | 1.9708 V on xs_c0_p.XM10 (d-s), case code_0, at 150.030 ns (three_wells_wide_m5_vdd_wells_ss_cold); 1.1936 V on xs_c0_n.upper pwell (pwell-dnwell), case code_0, at 100.000 ns (three_wells_wide_m5_vdd_wells_ff_hot) |
 
 Each cell gives max_terminal_v / max_forward_v / max_well_forward_v in volts. The last is the largest forward bias of an isolated p-well to its deep n-well, which the device voltage bench does not see, because the extracted netlist holds no device for that junction. It reads 0 for a variant without isolated p-wells.
 
