@@ -180,6 +180,21 @@ def test_unequal_tracking_errors_give_the_same_worst_in_both_orders(order):
     assert found == pytest.approx(0.3) and where.startswith("case b")
 
 
+def test_the_tracking_error_is_read_at_the_end_of_tracking_not_in_hold():
+    from hadtile.bench_header import CLOCK
+    waves = tracking_waves({"a": 0.0})
+    end = CLOCK.fall_ns(1) * 1e-9
+    hold = (CLOCK.fall_ns(1) + CLOCK.hold_ns / 2) * 1e-9
+    for at, expected in ((hold, 0.0), (end, 1.0)):
+        # one LSB on OUT for 1 ns around the instant
+        out = waves.vectors["v(a_out)"].copy()
+        out[np.abs(waves.time - at) < 0.5e-9] += sizing.LSB_V
+        found, where = device_voltage.track_error([("a", "a_in", "a_out")], waveforms.Waves(
+            waves.time, {**waves.vectors, "v(a_out)": out}))
+        print(f"1 LSB at {at * 1e9:.1f} ns reads {found:.3f} LSB")
+        assert found == pytest.approx(expected, abs=1e-9)
+
+
 def test_a_tracking_error_without_its_node_or_phase_fails():
     with pytest.raises(ValueError, match="v\\(c_out\\)"):
         device_voltage.track_error([("c", "a_in", "c_out")], tracking_waves({"a": 0.1}))
