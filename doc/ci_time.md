@@ -1,13 +1,13 @@
 # CI time
 
-Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20. The whole-run, pytest and signoff lines are from `.ci/run` in a fresh clone of main (commit 3fbe871) with a copy of ../shared beside it, the signoff lines as its report.json gives them. The test-file lines were timed one by one in working copies (the comparator and weights files at 5becd26, the ring-check and bus files on their branches). The packages and make lines are from the earlier fresh clones at 9205ad5 and 5775b9c, and so is the sizing report's share of pytest. Keep the table current when you add a cell, bench or fault. The whole run must end within 60 minutes, and the plan holds it under 45 minutes on two cores.
+Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20 and 2026-12-21. The whole-run, pytest and signoff lines are from `.ci/run` in a fresh clone of main (commit 3d23be4, 2026-12-21) with a copy of ../shared beside it, the signoff lines as its report.json gives them. The test-file lines were timed one by one in working copies (the comparator and weights files at 5becd26, the ring-check and bus files on their branches). The packages and make lines are from the earlier fresh clones at 9205ad5 and 5775b9c, and so is the sizing report's share of pytest. Keep the table current when you add a cell, bench or fault. The whole run must end within 60 minutes, and the plan holds it under 45 minutes on two cores.
 
 | Step | Time (s) |
 |---|---|
 | packages (apt-get update and install, pip) | 7.8 |
 | make devices (Magic, two devices at 5775b9c, five now) | 1.3 |
-| make cells (six cells at 5775b9c, fifteen now, and three xschem netlists) | 0.9 |
-| pytest (599 tests) | 179.7 |
+| make cells (six cells at 5775b9c, sixteen now, and three xschem netlists) | 0.9 |
+| pytest (724 tests) | 242.4 |
 | of which the DAC sizing report's rerun (test_committed_report_is_current), at 5775b9c | 42.3 |
 | of which tests/test_comparator_sizing.py (its report's ngspice runs) | 26.5 |
 | of which tests/test_comparator_bench.py (comparator and kickback benches) | 16.3 |
@@ -16,14 +16,17 @@ Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20. Th
 | of which tests/test_bus.py (41 tests) | 1.4 |
 | of which tests/test_cmos_switch.py and tests/test_switch_sizing.py (48 tests, seven ngspice runs of the switch benches), timed on their branch on 2026-12-21 | 26.4 |
 | of which tests/test_dnwell_ring.py (32 tests, three Magic extractions), timed on its branch on 2026-12-21 | 3.0 |
+| of which tests/test_bootstrap_switch.py (the three-well layout built and checked), timed alone at 3d23be4 | 20.0 |
+| of which tests/test_device_voltage.py (one hand ngspice run), timed alone at 3d23be4 | 2.8 |
+| of which tests/test_bootstrap_bodies.py (no ngspice), timed alone at 3d23be4 | 1.3 |
 | make check-rings (eleven cells, timed alone at 2f97768) | 0.75 |
-| signoff drc (KLayout and Magic, fifteen cells) | 16.0 |
-| signoff lvs (fifteen cells) | 4.2 |
-| signoff pex (fifteen cells) | 3.9 |
-| signoff spec (weights and comparator benches at 5 corners and 30 samples, kickback and device_voltage at 5 corners, in parallel) | 78.8 |
-| signoff faults (ten, side by side: three bench faults rerun spec rows, six ring-check faults and mim_spacing_cut) | 23.8 |
-| signoff goals and lock | 0.4 |
-| whole .ci/run | 297 |
+| signoff drc (KLayout and Magic, sixteen cells) | 15.6 |
+| signoff lvs (sixteen cells) | 4.6 |
+| signoff pex (sixteen cells) | 4.3 |
+| signoff spec (weights and comparator benches at 5 corners and 30 samples, kickback and device_voltage at 5 corners, in parallel) | 97.9 |
+| signoff faults (ten, side by side: three bench faults rerun spec rows, six ring-check faults and mim_spacing_cut) | 26.3 |
+| signoff goals and lock | 0.2 |
+| whole .ci/run | 385 |
 
 Every ngspice run of the tests and benches uses one thread. signoff runs the 75 bench runs side by side. A weights run takes about 2 s and a comparator run about 5 s (three decks), so on two cores the spec line would grow to about 2.5 minutes (estimated from those run times, not timed).
 
@@ -37,3 +40,7 @@ The switch study (`make switch-study`) is not a step of `.ci/run`. Its tests are
 | of which the two on-resistance-only runs | 20.8 |
 | `make switch-study`, not in CI (ten runs, three at a time, each cmos_switch run about 90 s and each bootstrap_switch run 340 to 440 s) | 980 |
 | `python3 -m hadtile.switch_study --switch bootstrap_switch`, not in CI (five runs, three at a time) | 746 |
+
+## Bootstrapped switch reports
+
+`make bootstrap-bodies` (45 device voltage runs, four at a time) takes about 3 minutes and `make bootstrap-sizing` about 8 minutes. Neither is a step of `.ci/run`.
