@@ -9,9 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
-from hadtile import device_voltage, waveforms
+from hadtile import device_voltage, voltage_check, waveforms
 from hadtile.bench_header import CLOCK
 from hadtile.bootstrap_sizing import CORNERS
 from hadtile.sizing import DAC_NETLIST, corner_header
@@ -154,21 +152,16 @@ def netlist(source: str, variant: Variant) -> str:
 
 # Deep n-well junctions
 
-def well_forward(waves: waveforms.Waves, instances: list[str], wells: dict[str, str]) -> tuple[float, str]:
-    """The largest forward bias of an isolated p-well to its deep n-well over every switch instance.
+def well_forward(devices: list[voltage_check.Device], waves: waveforms.Waves) -> tuple[float, str]:
+    """The largest forward bias of an isolated p-well to its deep n-well among the bench's devices.
 
     A variant without isolated p-wells has no such junction and gives 0 V.
     """
-    worst_value, worst_where = 0.0, "none"
-    for instance in instances:
-        for body, well in wells.items():
-            well_node = "vdd" if well == "VDD" else f"{instance}.{well.lower()}"
-            values = waves.voltage(f"{instance}.{body.lower()}") - waves.voltage(well_node)
-            at = int(np.argmax(values))
-            if values[at] > worst_value or worst_where == "none":
-                worst_value = float(values[at])
-                worst_where = f"{instance} {body} to {well} at {waves.time[at] * 1e9:.3f} ns"
-    return worst_value, worst_where
+    wells = [device for device in devices if device.kind == "pwell"]
+    if not wells:
+        return 0.0, "none"
+    found = voltage_check.worst([voltage_check.peak(device, waves, voltage_check.forward_stress) for device in wells])
+    return found.value, found.describe()
 
 
 # Runs
@@ -182,10 +175,9 @@ def run(name: str, corner, folder: Path, source: str) -> dict:
     header.write_text("\n".join(corner_header(corner)) + "\n")
     wells = VARIANTS[name].wells
     result, notes = device_voltage.measure(header, switch, DAC_NETLIST, folder, wells)
-    instances = sorted({device.name.split(".")[0] for device in device_voltage.bench(switch, DAC_NETLIST, wells).devices
-                        if device.name.startswith("xs_")})
+    devices = device_voltage.bench(switch, DAC_NETLIST, wells).devices
     waves = waveforms.read(folder / "device_voltage.raw").window(CLOCK.measure_ns * 1e-9)
-    result["max_well_forward_v"], where = well_forward(waves, instances, wells)
+    result["max_well_forward_v"], where = well_forward(devices, waves)
     notes = notes + [f"max_well_forward_v {result['max_well_forward_v']:.4f} V on {where}"]
     print(f"bootstrap bodies: {name} {corner.name} max_terminal_v {result['max_terminal_v']:.3f} "
           f"max_forward_v {result['max_forward_v']:.3f} max_well_forward_v {result['max_well_forward_v']:.3f}", flush=True)

@@ -79,12 +79,17 @@ def waves_of(values):
     return Waves(time, {f"v({node})": np.array(points) for node, points in values.items()})
 
 
+def pwell(instance, body, well):
+    from hadtile.voltage_check import Device
+    return Device(f"{instance}.{body} pwell", "pwell", (f"{instance}.{body}", well), "case")
+
+
 def test_well_forward_just_past_the_limit():
     print("p-well 0.31 V above its deep n-well")
-    waves = waves_of({"xs_a.upper": [0.0, 2.11, 1.0], "xs_a.top": [1.8, 1.8, 1.8], "vdd": [1.8, 1.8, 1.8]})
-    value, where = bootstrap_bodies.well_forward(waves, ["xs_a"], {"UPPER": "TOP"})
+    waves = waves_of({"xs_a.upper": [0.0, 2.11, 1.0], "xs_a.top": [1.8, 1.8, 1.8]})
+    value, where = bootstrap_bodies.well_forward([pwell("xs_a", "upper", "xs_a.top")], waves)
     assert value == pytest.approx(0.31)
-    assert "xs_a UPPER to TOP at 1.000 ns" == where
+    assert where.startswith("0.3100 V on xs_a.upper pwell (pwell-dnwell)") and "at 1.000 ns" in where
     assert value > bootstrap_bodies.LIMITS["max_well_forward_v"]
 
 
@@ -92,13 +97,18 @@ def test_well_forward_just_past_the_limit():
 def test_well_forward_takes_the_larger_instance_in_either_order(order):
     print("two instances with unequal peaks")
     waves = waves_of({"xs_a.bottom": [0.0, 1.9, 0.0], "xs_b.bottom": [0.0, 2.2, 0.0], "vdd": [1.8, 1.8, 1.8]})
-    value, where = bootstrap_bodies.well_forward(waves, ["xs_a", "xs_b"][::order], {"BOTTOM": "VDD"})
+    devices = [pwell("xs_a", "bottom", "vdd"), pwell("xs_b", "bottom", "vdd")][::order]
+    value, where = bootstrap_bodies.well_forward(devices, waves)
     assert value == pytest.approx(0.4)
-    assert where.startswith("xs_b")
+    assert "xs_b" in where
+
+
+def test_well_forward_without_wells_is_zero():
+    assert bootstrap_bodies.well_forward([], waves_of({"vdd": [1.8, 1.8, 1.8]})) == (0.0, "none")
 
 
 def test_well_forward_without_the_node_fails():
     print("a deep n-well node the waveforms lack")
     waves = waves_of({"xs_a.upper": [0.0, 1.0, 0.0]})
     with pytest.raises(ValueError, match="xs_a.top"):
-        bootstrap_bodies.well_forward(waves, ["xs_a"], {"UPPER": "TOP"})
+        bootstrap_bodies.well_forward([pwell("xs_a", "upper", "xs_a.top")], waves)
