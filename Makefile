@@ -39,7 +39,7 @@ fixtures: cells
 
 # Hand sizing of the capacitor DAC, rewrites doc/capacitor_sizing.md
 sizing: devices
-	$(PYTHON) -m hadtile.sizing
+	$(PYTHON) -m hadtile.sizing.capacitor
 
 # Weights bench at every corner and mismatch sample: build/weights/*.json
 weights: cells
@@ -56,7 +56,7 @@ schematics:
 
 # Hand sizing of the comparator, rewrites doc/comparator_sizing.md (about 25 s)
 comparator-sizing: schematics
-	$(PYTHON) -m hadtile.comparator_sizing
+	$(PYTHON) -m hadtile.sizing.comparator
 
 # Rings, shields and floating metal of the built cells. It reads build/ as it
 # stands and never rebuilds, so that a fault can damage a built GDS first.
@@ -82,7 +82,7 @@ bus-fixtures: cells
 
 # Bus capacitance per um and in total, against the hand figure
 bus-figures:
-	$(PYTHON) -m hadtile.bus_figures
+	$(PYTHON) -m hadtile.sizing.bus
 
 # Committed extraction of the CMOS sampling switch, for its feedthrough figure
 .PHONY: switch-fixture switch-sizing
@@ -96,21 +96,21 @@ switch-fixture: cells
 
 # On-resistance, settling, THD estimate and feedthrough of the CMOS switch (about 2 minutes)
 switch-sizing:
-	$(PYTHON) -m hadtile.switch_sizing
+	$(PYTHON) -m hadtile.sizing.cmos_switch
 
 # Device voltages, settling and distortion of the bootstrapped switch on its
 # schematic, rewrites doc/bootstrap_sizing.md (about 8 minutes on two threads)
 .PHONY: bootstrap-sizing
 
 bootstrap-sizing: schematics
-	$(PYTHON) -m hadtile.bootstrap_sizing
+	$(PYTHON) -m hadtile.sizing.bootstrap
 
 # Device voltages of the bootstrapped switch with its nfet bodies moved into
 # isolated p-wells, rewrites doc/bootstrap_bodies.md (about 2 minutes on four threads)
 .PHONY: bootstrap-bodies
 
 bootstrap-bodies: schematics
-	$(PYTHON) -m hadtile.bootstrap_bodies
+	$(PYTHON) -m hadtile.studies.bootstrap_bodies
 
 # Sampling switch study at five corners, three ngspice runs at a time. It
 # rewrites tests/cases/switches/figures.json and doc/switches.md (about 16 minutes).
@@ -118,7 +118,7 @@ STUDY_SWITCHES := cmos_switch bootstrap_switch
 .PHONY: switch-study switch-study-fixtures
 
 switch-study:
-	$(PYTHON) -m hadtile.switch_study
+	$(PYTHON) -m hadtile.studies.switches
 
 # Extractions of the switches for the study, both unless STUDY_SWITCHES names one
 switch-study-fixtures: cells

@@ -5,8 +5,8 @@ import re
 
 import pytest
 
-from hadtile import bench_header
-from hadtile.bench_header import CLOCK, Clock
+from hadtile.benches import clock as bench_header
+from hadtile.benches.clock import CLOCK, Clock
 
 PULSE = re.compile(r"^(\S+) (\S+) 0 pulse\((\S+) (\S+) (\S+)n (\S+)n (\S+)n (\S+)n (\S+)n\)$")
 

@@ -2,8 +2,8 @@
 
 import pytest
 
-from hadtile import bootstrap_bodies
-from hadtile.bootstrap_bodies import Variant, netlist, worst
+from hadtile.studies import bootstrap_bodies
+from hadtile.studies.bootstrap_bodies import Variant, netlist, worst
 
 SOURCE = """* test switch
 .subckt bootstrap_switch CLKS CLKSB IN OUT VDD VSS
@@ -74,13 +74,13 @@ def test_worst_without_runs_fails():
 
 def waves_of(values):
     import numpy as np
-    from hadtile.waveforms import Waves
+    from hadtile.benches.waveforms import Waves
     time = np.array([0.0, 1e-9, 2e-9])
     return Waves(time, {f"v({node})": np.array(points) for node, points in values.items()})
 
 
 def pwell(instance, body, well):
-    from hadtile.voltage_check import Device
+    from hadtile.benches.voltage_check import Device
     return Device(f"{instance}.{body} pwell", "pwell", (f"{instance}.{body}", well), "case")
 
 

@@ -6,8 +6,9 @@ import klayout.db as db
 import numpy as np
 import pytest
 
-from hadtile import bootstrap_sizing as bench
-from hadtile import bootstrap_bodies, devices, schematics, sizing, tech
+from hadtile.sizing import bootstrap as bench
+from hadtile import devices, schematics, spice, tech
+from hadtile.studies import bootstrap_bodies
 from hadtile.blocks import bootstrap
 from hadtile.blocks.bootstrap import NETS, SIZES, Size
 from shapes import labels, region
@@ -360,7 +361,7 @@ def test_thd_of_a_known_harmonic():
 def charge_sharing(schematic):
     lines, devices = bench.subcircuit(schematic)
     hand = bench.hand_charge_sharing(devices)
-    run = bench.voltage_run(lines, devices, sizing.TT, "in_0v")
+    run = bench.voltage_run(lines, devices, spice.TT, "in_0v")
     print(f"hand: Cb {hand['boost_f'] * 1e15:.1f} fF, Cg {hand['gate_f'] * 1e15:.1f} fF, "
           f"overdrive {hand['overdrive_v']:.4f} V; ngspice {run['overdrive_v']:.4f} V")
     return hand, run

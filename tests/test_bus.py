@@ -9,7 +9,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from hadtile import bus_figures, tech
+from hadtile import tech
+from hadtile.sizing import bus as bus_figures
 from hadtile.blocks import comparator
 from hadtile.primitives.bus import IN_PAD_UM, topplate_bus
 from shapes import labels, region

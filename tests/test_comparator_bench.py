@@ -5,9 +5,12 @@ from pathlib import Path
 
 import pytest
 
-from hadtile import comparator_bench as bench
-from hadtile import benches, kickback_bench, schematics, sizing
-from hadtile.sizing import LSB_V, VDD
+from hadtile.benches import comparator as bench
+from hadtile import schematics, spice
+from hadtile.benches import command as benches
+from hadtile.benches import kickback as kickback_bench
+from hadtile.sizing import capacitor as sizing
+from hadtile.spice import LSB_V, VDD
 
 # Mismatch sample whose offset lies near 12 mV at both common modes
 SEED = 6
@@ -23,7 +26,7 @@ def netlist(tmp_path_factory):
 def headers(tmp_path_factory):
     folder = tmp_path_factory.mktemp("headers")
     paths = {}
-    for name, lines in (("tt", bench.header_lines(sizing.TT)), ("seed", bench.header_lines(sizing.TT, SEED))):
+    for name, lines in (("tt", spice.header_lines(spice.TT)), ("seed", spice.header_lines(spice.TT, SEED))):
         paths[name] = folder / f"{name}.spice"
         paths[name].write_text("\n".join(lines) + "\n")
     return paths
@@ -80,10 +83,10 @@ def test_a_garbled_figure_fails(value, match):
                                          ("RESULT tt_band 1e10\n", "printed no tt_integration")])
 def test_integration_time_is_read_or_refused(text, match):
     if match is None:
-        assert sizing.read_results(text, ["tt_integration"]) == {"tt_integration": 4.6e-11}
+        assert spice.read_results(text, ["tt_integration"]) == {"tt_integration": 4.6e-11}
     else:
         with pytest.raises(ValueError, match=match):
-            sizing.read_results(text, ["tt_integration"])
+            spice.read_results(text, ["tt_integration"])
 
 
 @pytest.mark.parametrize("integration, refused", [(1e-12 * 0.999, True), (1e-12 * 1.001, False),
@@ -119,11 +122,11 @@ def test_noise_of_two_resistors_against_the_hand_figure(tmp_path):
                        "R1 INP dp 1k\nR2 INN dn 1k\nR3 CLK VSS 1meg\nR4 VALID VSS 1meg\nR5 VDD VSS 1meg\n"
                        "R6 OUTP VSS 1meg\nR7 OUTN VSS 1meg\n.ends\n")
     header = tmp_path / "header.spice"
-    header.write_text(f".option temp={sizing.TT.celsius:g}\n")
+    header.write_text(f".option temp={spice.TT.celsius:g}\n")
     upper = 1e10
     text = benches.ngspice(bench.static_deck(header, netlist, upper), tmp_path, "resistors")
     result = bench.noise_figures(bench.values(text, ["noise_0", "noise_1"]))
-    hand = math.sqrt(8 * sizing.BOLTZMANN * sizing.NOISE_KELVIN * 1e3 * (upper - bench.NOISE_START_HZ))
+    hand = math.sqrt(8 * sizing.BOLTZMANN * spice.NOISE_KELVIN * 1e3 * (upper - bench.NOISE_START_HZ))
     print(f"noise {result['noise_low_mv']:.5f} mV, hand {hand * 1e3:.5f} mV")
     assert result["noise_low_mv"] == pytest.approx(hand * 1e3, rel=0.01)
     assert result["noise_lsb"] == pytest.approx(hand / LSB_V, rel=0.01)
@@ -270,18 +273,18 @@ def test_ports_are_tied_by_name_in_any_order(tmp_path):
 
 
 def test_header_of_a_sample_turns_mismatch_on():
-    nominal, sample = bench.header_lines(sizing.TT), bench.header_lines(sizing.TT, 7)
+    nominal, sample = spice.header_lines(spice.TT), spice.header_lines(spice.TT, 7)
     assert ".param MC_MM_SWITCH=0" in nominal and ".param MC_MM_SWITCH=1" in sample
     assert nominal[-1].endswith("seed=1") and sample[-1].endswith("seed=7")
     for line in sample:
         if line.startswith(".include"):
             assert Path(line.split()[1]).is_file(), line
-    assert any("parameters_cap_high" in line for line in bench.header_lines(sizing.SS_COLD))
+    assert any("parameters_cap_high" in line for line in spice.header_lines(spice.SS_COLD))
 
 
 def test_header_of_an_unknown_section_is_refused():
     with pytest.raises(ValueError, match="no section nokit"):
-        bench.header_lines(sizing.Corner("nokit", "nokit", "nom", 27.0))
+        spice.header_lines(spice.Corner("nokit", "nokit", "nom", 27.0))
 
 
 @pytest.mark.ngspice
@@ -294,7 +297,7 @@ def test_bench_figures_at_tt(tt_run):
 
 def test_bench_noise_against_the_sizing_report(tt_run):
     # the same static case and band as doc/comparator_sizing.md, on the same schematic
-    from hadtile import comparator_sizing
+    from hadtile.sizing import comparator as comparator_sizing
     report = comparator_sizing.static_run()
     for level, name in enumerate(bench.LEVELS):
         tag = ("slo", "shi")[level]
@@ -360,7 +363,7 @@ def test_kickback_reads_an_injected_charge_against_the_hand_figure(headers, netl
         benches.ngspice(kickback_bench.deck(headers["tt"], netlist, kickback_bench.DAC, injection),
                            tmp_path, "kickback"), kickback_bench.wanted()))
     sides = sizing.sides_in(kickback_bench.DAC)
-    drain = sizing.drain_capacitance(sizing.reset_switch(sides[0]), sizing.VCM)["total"]
+    drain = sizing.drain_capacitance(sizing.reset_switch(sides[0]), spice.VCM)["total"]
     hand = charge / sizing.msb_node_capacitance(sides[0], drain)
     for key in ("kick_low_plus_mv", "kick_low_minus_mv", "kick_high_plus_mv", "kick_high_minus_mv"):
         print(f"{key}: {result[key]:.4f} mV, hand {hand * 1e3:.4f} mV")

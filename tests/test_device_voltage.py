@@ -7,8 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hadtile import comparator_bench, device_voltage, sar, sizing, voltage_check, waveforms
-from hadtile.voltage_check import Device
+from hadtile import spice
+from hadtile.benches import comparator as comparator_bench
+from hadtile.benches import device_voltage, sar, voltage_check, waveforms
+from hadtile.sizing import capacitor as sizing
+from hadtile.benches.voltage_check import Device
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -140,7 +143,7 @@ def test_the_switch_bench_adds_a_junction_for_every_declared_well(tmp_path):
     lines = [".subckt bootstrap_switch CLKS CLKSB IN OUT VDD VSS"]
     lines += [f"X{index} OUT GATE IN {body} sky130_fd_pr__nfet_01v8 w=1 l=0.15" for index, body in enumerate(DEEP_WELLS)]
     switch.write_text("\n".join(lines + [".ends"]) + "\n")
-    setup = device_voltage.bench(switch, sizing.DAC_NETLIST)
+    setup = device_voltage.bench(switch, spice.DAC_NETLIST)
     found = [device for device in setup.devices if device.kind == "pwell"]
     instances = {device.name.split(".")[0] for device in setup.devices if device.name.startswith("xs_")}
     print(f"{len(found)} p-well junctions on {len(instances)} switch instances")
@@ -156,12 +159,12 @@ def test_the_switch_bench_adds_a_junction_for_every_declared_well(tmp_path):
 
 def tracking_waves(errors: dict[str, float]) -> waveforms.Waves:
     """Inputs at 1.2 V and outputs off by the given number of LSB over the measured periods."""
-    from hadtile.bench_header import CLOCK
+    from hadtile.benches.clock import CLOCK
     time = np.linspace(CLOCK.measure_ns, CLOCK.stop_ns(device_voltage.MEASURED_PERIODS), 401) * 1e-9
     vectors = {}
     for case, error in errors.items():
         vectors[f"v({case}_in)"] = np.full_like(time, 1.2)
-        vectors[f"v({case}_out)"] = np.full_like(time, 1.2 + error * sizing.LSB_V)
+        vectors[f"v({case}_out)"] = np.full_like(time, 1.2 + error * spice.LSB_V)
     return waveforms.Waves(time, vectors)
 
 
@@ -181,14 +184,14 @@ def test_unequal_tracking_errors_give_the_same_worst_in_both_orders(order):
 
 
 def test_the_tracking_error_is_read_at_the_end_of_tracking_not_in_hold():
-    from hadtile.bench_header import CLOCK
+    from hadtile.benches.clock import CLOCK
     waves = tracking_waves({"a": 0.0})
     end = CLOCK.fall_ns(1) * 1e-9
     hold = (CLOCK.fall_ns(1) + CLOCK.hold_ns / 2) * 1e-9
     for at, expected in ((hold, 0.0), (end, 1.0)):
         # one LSB on OUT for 1 ns around the instant
         out = waves.vectors["v(a_out)"].copy()
-        out[np.abs(waves.time - at) < 0.5e-9] += sizing.LSB_V
+        out[np.abs(waves.time - at) < 0.5e-9] += spice.LSB_V
         found, where = device_voltage.track_error([("a", "a_in", "a_out")], waveforms.Waves(
             waves.time, {**waves.vectors, "v(a_out)": out}))
         print(f"1 LSB at {at * 1e9:.1f} ns reads {found:.3f} LSB")
@@ -424,8 +427,8 @@ def test_codes_zero_and_full_scale_switch_one_side_only():
 
 def test_code_inputs():
     assert device_voltage.code_input(0) == -1.8 and device_voltage.code_input(255) == 1.8
-    assert device_voltage.code_input(240) == pytest.approx(112.5 * sizing.LSB_V)
-    assert device_voltage.code_input(15) == pytest.approx(-112.5 * sizing.LSB_V)
+    assert device_voltage.code_input(240) == pytest.approx(112.5 * spice.LSB_V)
+    assert device_voltage.code_input(15) == pytest.approx(-112.5 * spice.LSB_V)
 
 
 def test_plates_return_as_clks_rises_and_switch_after_each_sample():
@@ -459,7 +462,7 @@ XM1 VSS VSS B VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
 @pytest.mark.ngspice
 def test_nodes_driven_to_known_voltages_read_those_figures(tmp_path):
     header = tmp_path / "tt.spice"
-    header.write_text("\n".join(comparator_bench.header_lines(sizing.TT)) + "\n")
+    header.write_text("\n".join(spice.header_lines(spice.TT)) + "\n")
     cell = tmp_path / "hand.spice"
     cell.write_text(HAND)
     nodes = {"A": "a", "B": "b", "VSS": "0"}

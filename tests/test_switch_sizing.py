@@ -5,10 +5,9 @@ import math
 import numpy as np
 import pytest
 
-from hadtile import switch_sizing as sizing
+from hadtile.sizing import cmos_switch as sizing
 from hadtile.blocks.sampling import Size
-from hadtile.comparator_bench import header_lines
-from hadtile.sizing import SS_COLD, TT, Bench, run_ngspice
+from hadtile.spice import SS_COLD, TT, Bench, header_lines, run_ngspice
 from test_cmos_switch import devices_of
 
 

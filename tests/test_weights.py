@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hadtile import extraction, sar, sizing, weights
+from hadtile import extraction, spice
+from hadtile.benches import sar, weights
+from hadtile.sizing import capacitor as sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB_GAIN = 1e-3
@@ -115,7 +117,7 @@ def test_a_missing_weight_is_refused():
 
 @pytest.fixture(scope="module")
 def bench():
-    return weights.plan(extraction.load(sizing.DAC_NETLIST))
+    return weights.plan(extraction.load(spice.DAC_NETLIST))
 
 
 def printed(bench, steps):
@@ -174,13 +176,13 @@ def test_a_netlist_without_the_dac_ports_is_refused(tmp_path):
 
 def tt_header(folder):
     header = folder / "header.spice"
-    header.write_text("\n".join(sizing.corner_header(sizing.TT)) + "\n")
+    header.write_text("\n".join(spice.corner_header(spice.TT)) + "\n")
     return header
 
 
 def run_main(tmp_path, netlist, header):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    return subprocess.run([sys.executable, "-m", "hadtile.weights", "--header", str(header), "--netlist",
+    return subprocess.run([sys.executable, "-m", "hadtile.benches.weights", "--header", str(header), "--netlist",
                            str(netlist), "--folder", str(tmp_path / "run"), "--weights", str(tmp_path / "w.json")],
                           capture_output=True, text=True, cwd=ROOT, env=environment)
 
@@ -196,7 +198,7 @@ def test_a_missing_netlist_fails(tmp_path):
 def test_a_garbled_netlist_fails(tmp_path):
     header = tt_header(tmp_path)
     netlist = tmp_path / "dac.spice"
-    text = sizing.DAC_NETLIST.read_text()
+    text = spice.DAC_NETLIST.read_text()
     netlist.write_text(text.replace("sky130_fd_pr__cap_mim_m3_1 l=2 w=2", "sky130_fd_pr__cap_mim_m3_1 l=2 w", 1))
     result = run_main(tmp_path, netlist, header)
     print(result.stderr)
@@ -207,7 +209,7 @@ def test_a_garbled_netlist_fails(tmp_path):
 def test_a_truncated_netlist_fails_in_ngspice(tmp_path):
     header = tt_header(tmp_path)
     netlist = tmp_path / "dac.spice"
-    lines = sizing.DAC_NETLIST.read_text().splitlines()
+    lines = spice.DAC_NETLIST.read_text().splitlines()
     netlist.write_text("\n".join(line for line in lines if not line.startswith(".ends")) + "\n")
     result = run_main(tmp_path, netlist, header)
     print(result.stderr)
@@ -220,7 +222,7 @@ def test_a_truncated_netlist_fails_in_ngspice(tmp_path):
 def tt_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("weights")
     header = tt_header(folder)
-    result = run_main(folder, sizing.DAC_NETLIST, header)
+    result = run_main(folder, spice.DAC_NETLIST, header)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
     printed_figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
@@ -228,8 +230,8 @@ def tt_run(tmp_path_factory):
 
 
 def hand_sides():
-    sides = sizing.sides_in(sizing.DAC_NETLIST)
-    drain = sizing.drain_capacitance(sizing.reset_switch(sides[0]), sizing.VCM)["total"]
+    sides = sizing.sides_in(spice.DAC_NETLIST)
+    drain = sizing.drain_capacitance(sizing.reset_switch(sides[0]), spice.VCM)["total"]
     return tuple(sizing.side_model(side, drain=drain) for side in sides)
 
 

@@ -19,7 +19,7 @@ def arguments(name: str, argv: list[str] | None, files: tuple[str, ...] = ("head
 
     Returns None after saying which file is missing.
     """
-    parser = argparse.ArgumentParser(prog=f"python3 -m hadtile.{name}")
+    parser = argparse.ArgumentParser(prog=f"python3 -m hadtile.benches.{name}")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))

@@ -8,11 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from hadtile import benches, sar, voltage_check, waveforms
-from hadtile.bench_header import CLOCK, transient
+from hadtile.benches import command, sar, voltage_check, waveforms
+from hadtile.benches.clock import CLOCK, transient
+from hadtile.benches.comparator import instance
+from hadtile.spice import DAC_NETLIST, LSB_V, VCM, VDD
 from hadtile.blocks.bootstrap import DEEP_WELLS
-from hadtile.comparator_bench import instance
-from hadtile.sizing import DAC_NETLIST, LSB_V, VCM, VDD
 
 SWITCH = "bootstrap_switch"
 DAC = "dac"
@@ -236,12 +236,12 @@ def figures(setup: Bench, waves: waveforms.Waves) -> tuple[dict[str, float], lis
 def measure(header: Path, switch: Path, dac: Path, folder: Path,
             deep_wells: dict[str, str] = DEEP_WELLS) -> tuple[dict[str, float], list[str]]:
     setup = bench(switch, dac, deep_wells)
-    benches.ngspice(deck(header, switch, dac, setup), folder, "device_voltage")
+    command.ngspice(deck(header, switch, dac, setup), folder, "device_voltage")
     return figures(setup, waveforms.read(Path(folder) / "device_voltage.raw"))
 
 
 def main(argv: list[str] | None = None) -> int:
-    arguments = benches.arguments("device_voltage", argv, files=("header", "netlist", "dac"),
+    arguments = command.arguments("device_voltage", argv, files=("header", "netlist", "dac"),
                                   dac={"default": str(DAC_NETLIST), "help": f"extracted dac; default {DAC_NETLIST}"})
     if arguments is None:
         return 1
@@ -255,7 +255,7 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     for note in notes:
         print(f"device_voltage: {note}", file=sys.stderr)
-    return benches.report(result)
+    return command.report(result)
 
 
 if __name__ == "__main__":

@@ -7,8 +7,10 @@ import re
 import sys
 from pathlib import Path
 
-from hadtile import benches, comparator_sizing, kit, sizing
-from hadtile.sizing import LSB_V, VDD, Corner
+from hadtile import spice
+from hadtile.benches import command
+from hadtile.sizing import comparator as sizing
+from hadtile.spice import LSB_V, VDD
 
 CELL = "comparator"
 
@@ -32,7 +34,7 @@ HALVINGS = 16
 # 1 / (2 T), T the integration time of a 0.5 LSB decision in the same corner.
 NOISE_START_HZ = 1e3
 NOISE_POINTS = 20
-INDUCTOR_H = comparator_sizing.INDUCTOR_H
+INDUCTOR_H = sizing.INDUCTOR_H
 HELD = ("dp", "dn")
 
 OUTPUT = re.compile(r"^bench (\S+) (\S*)\s*$", re.M)
@@ -130,9 +132,9 @@ def deck(header: Path, netlist: Path) -> str:
 
 def timing_deck(header: Path, netlist: Path) -> str:
     """The sizing report's decision at 0.5 LSB, which gives the integration time."""
-    benches = [comparator_sizing.latch_threshold_bench("vt"),
-               comparator_sizing.timing_bench("tt", LSB_V / 2, integration=True)]
-    return sizing.deck_text("comparator bench: integration time",
+    benches = [sizing.latch_threshold_bench("vt"),
+               sizing.timing_bench("tt", LSB_V / 2, integration=True)]
+    return spice.deck_text("comparator bench: integration time",
                             [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"], benches)
 
 
@@ -219,11 +221,11 @@ def figures(found: dict[str, float]) -> dict[str, float]:
 
 
 def measure(header: Path, netlist: Path, folder: Path) -> dict[str, float]:
-    found = values(benches.ngspice(deck(header, netlist), folder, "comparator"), wanted())
-    integration = sizing.read_results(benches.ngspice(timing_deck(header, netlist), folder, "integration"),
+    found = values(command.ngspice(deck(header, netlist), folder, "comparator"), wanted())
+    integration = spice.read_results(command.ngspice(timing_deck(header, netlist), folder, "integration"),
                                       ["tt_integration", "tt_decision"])
     upper = band(integration["tt_integration"])
-    found.update(values(benches.ngspice(static_deck(header, netlist, upper), folder, "static"),
+    found.update(values(command.ngspice(static_deck(header, netlist, upper), folder, "static"),
                         [f"noise_{level}" for level in range(len(COMMON_MODES_V))]))
     result = figures(found)
     result["decision_ns"] = integration["tt_decision"] * 1e9
@@ -232,32 +234,8 @@ def measure(header: Path, netlist: Path, folder: Path) -> dict[str, float]:
     return result
 
 
-def header_lines(corner: Corner, seed: int | None = None) -> list[str]:
-    """The kit's library section as plain includes, with mismatch when a seed is given.
-
-    ngspice reads every section of sky130.lib.spice on a .lib line, which costs
-    about 10 s a run, while the section's own includes load in under a second.
-    """
-    path = kit.kit_file("combined", "sky130.lib.spice")
-    section = corner.process + ("" if seed is None else "_mm")
-    match = re.search(rf"^\.lib {section}\s*$(.*?)^\.endl {section}\s*$", path.read_text(), re.M | re.S)
-    if not match:
-        raise ValueError(f"{path}: no section {section}")
-    lines = [f"* {corner.name}" + ("" if seed is None else f" sample {seed}")]
-    for line in match.group(1).splitlines():
-        include = re.match(r'\.include\s+"?([^"\s]+)"?', line)
-        if include:
-            lines.append(f".include {path.parent / include.group(1)}")
-        elif line.startswith(".param"):
-            lines.append(line)
-    if corner.cap != "nom":
-        lines.append(f".include {kit.kit_file('combined', 'continuous', f'parameters_cap_{corner.cap}.spice')}")
-    lines.append(f".option temp={corner.celsius:g} seed={1 if seed is None else seed}")
-    return lines
-
-
 def main(argv: list[str] | None = None) -> int:
-    arguments = benches.arguments("comparator_bench", argv)
+    arguments = command.arguments("comparator", argv)
     if arguments is None:
         return 1
 
@@ -267,7 +245,7 @@ def main(argv: list[str] | None = None) -> int:
     except (ValueError, RuntimeError) as error:
         print(f"comparator: {error}", file=sys.stderr)
         return 1
-    return benches.report(result)
+    return command.report(result)
 
 
 if __name__ == "__main__":

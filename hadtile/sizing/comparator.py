@@ -14,12 +14,14 @@ from statistics import NormalDist
 
 import numpy as np
 
-from hadtile import schematics, sizing
+from hadtile import schematics, spice
+from hadtile.sizing import capacitor
+from hadtile.sizing.capacitor import BOLTZMANN, Switch
+from hadtile.spice import SEED, TT, TT_MM, SS_COLD, Bench, Corner, fet_header, result_line
 from hadtile.extraction import number
 from hadtile.kit import evaluate, kit_file, kit_parameters, spice_assignments
-from hadtile.sizing import BOLTZMANN, TT, TT_MM, SS_COLD, Bench, Corner, Switch, result_line
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "doc" / "comparator_sizing.md"
 NETLIST = ROOT / schematics.BUILD / "comparator.spice"
 SS_HOT = Corner("ss_hot", "ss", "high", 85.0)
@@ -85,8 +87,8 @@ class Device:
 
     def finger(self) -> Switch:
         """One finger with the diffusion that the schematic gives it."""
-        area = self.width_um * sizing.DIFFUSION_UM
-        return Switch(self.width_um, self.length_um, area, 2 * (self.width_um + sizing.DIFFUSION_UM), self.model)
+        area = self.width_um * capacitor.DIFFUSION_UM
+        return Switch(self.width_um, self.length_um, area, 2 * (self.width_um + capacitor.DIFFUSION_UM), self.model)
 
 
 DEVICES = (
@@ -248,7 +250,7 @@ def finger_width(text: str, names: tuple[str, ...], width_um: float, new_name: s
         finger = replace(device(name), width_um=width_um).finger()
         changes[name] = {"w": width_um, "ad": finger.drain_area_um2, "as": finger.drain_area_um2,
                          "pd": finger.drain_perimeter_um, "ps": finger.drain_perimeter_um,
-                         "nrd": sizing.DIFFUSION_UM / width_um, "nrs": sizing.DIFFUSION_UM / width_um}
+                         "nrd": capacitor.DIFFUSION_UM / width_um, "nrs": capacitor.DIFFUSION_UM / width_um}
     return resized(text, new_name, changes)
 
 
@@ -285,42 +287,6 @@ def probed(text: str, names: tuple[str, ...], new_name: str = "comparator_probe"
 
 
 # Process kit
-
-FET_FILES = re.compile(r"continuous/(parameters_\w+|models_global|models_fet)\.spice")
-
-
-def fet_header(corner: Corner) -> list[str]:
-    """The kit's library section of a corner with its parameter files and FET models only.
-
-    The whole section also reads the legacy discrete models, which take ngspice
-    about 10 s, against 0.2 s for what nfet_01v8 and pfet_01v8 need.
-    """
-    library = kit_file("combined", "sky130.lib.spice")
-    text = library.read_text()
-    section = re.search(rf"^\.lib\s+{re.escape(corner.process)}\s*$(.*?)^\.endl\s+{re.escape(corner.process)}\s*$",
-                        text, re.M | re.S)
-    if not section:
-        raise ValueError(f"{library}: no section {corner.process}")
-    lines = []
-    for line in section.group(1).splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".param":
-            lines.append(line.strip())
-        elif words[0].lower() == ".include" and FET_FILES.fullmatch(words[1]):
-            path = library.parent / words[1]
-            if not path.is_file():
-                raise FileNotFoundError(f"{path} is missing from the process kit")
-            lines.append(f".include {path}")
-    for wanted in ("models_fet.spice", "models_global.spice", f"parameters_fet_{corner.process.split('_')[0]}"):
-        if not any(wanted in line for line in lines):
-            raise ValueError(f"{library}: section {corner.process} includes no {wanted}")
-    if corner.cap != "nom":
-        lines.append(f".include {kit_file('combined', 'continuous', f'parameters_cap_{corner.cap}.spice')}")
-    lines.append(f".option temp={corner.celsius:g} seed={SEED}")
-    return lines
-
 
 @functools.cache
 def model_subcircuit(model: str) -> tuple[dict[str, str], str]:
@@ -374,18 +340,18 @@ def pair_sigma(name: str) -> float:
 # Node capacitance
 
 def oxide_capacitance(entry: Device, process: str = "tt") -> float:
-    card = sizing.model_card(entry.model, entry.width_um, entry.length_um, process)
+    card = capacitor.model_card(entry.model, entry.width_um, entry.length_um, process)
     return card["epsrox"] * EPSILON_0 / card["toxe"]
 
 
 def junction(entry: Device, reverse_v: float, process: str = "tt", celsius: float = TT.celsius) -> float:
     """Junction and overlap of one drain or source of every finger, in F."""
-    return entry.fingers * sizing.drain_capacitance(entry.finger(), max(reverse_v, 0.0), process, celsius)["total"]
+    return entry.fingers * capacitor.drain_capacitance(entry.finger(), max(reverse_v, 0.0), process, celsius)["total"]
 
 
 def gate(entry: Device, on: bool, process: str = "tt") -> float:
     """Overlaps to drain and source of every finger, and two thirds of the channel when on, in F."""
-    card = sizing.model_card(entry.model, entry.width_um, entry.length_um, process)
+    card = capacitor.model_card(entry.model, entry.width_um, entry.length_um, process)
     width = entry.width_um * 1e-6 - 2 * card.get("dwc", 0.0)
     length = entry.length_um * 1e-6 - 2 * card.get("dlc", 0.0)
     overlap = (card["cgso"] + card["cgdo"] + 2 * card.get("cf", 0.0)) * width
@@ -703,7 +669,7 @@ def scurve_bench(tag: str, amplitude: float, inputs: tuple[float, ...], cycles: 
 
 
 def run(name: str, corner: Corner, benches: list[Bench]) -> dict[str, float]:
-    return sizing.run_ngspice(name, corner, benches, header=fet_header)
+    return spice.run_ngspice(name, corner, benches, header=fet_header)
 
 
 # Simulation runs
@@ -833,7 +799,7 @@ def latch_sensitivity(gm_over_id: float, drop: float) -> float:
 
 
 def integration_noise(gm_over_id: float, capacitance: float, drop: float,
-                      kelvin: float = sizing.NOISE_KELVIN, gamma: float = GAMMA) -> dict[str, float]:
+                      kelvin: float = spice.NOISE_KELVIN, gamma: float = GAMMA) -> dict[str, float]:
     """Input-referred noise of the integration, in V rms.
 
     Both input devices' channel noise is integrated on the drain capacitance
@@ -921,7 +887,7 @@ def noise_figures(path: Path) -> dict:
         rows[vcm] = {"id": static[f"{tag}_id"], "gm": static[f"{tag}_gm"], "gm_over_id": ratio,
                      "tail": static[f"{tag}_tail"], "hand": integration_noise(ratio, cp, drop),
                      "noise": static[f"{tag}_noise"],
-                     "gamma": white * static[f"{tag}_gm"] / (8 * BOLTZMANN * sizing.NOISE_KELVIN),
+                     "gamma": white * static[f"{tag}_gm"] / (8 * BOLTZMANN * spice.NOISE_KELVIN),
                      "flicker": math.sqrt(max(static[f"{tag}_noise"] ** 2 - white * typical["tt_band"], 0.0))}
     low = rows[VCM_LOW]
     scurve = scurve_run(path=path)
@@ -1032,13 +998,13 @@ def run_name(name: str, corner: Corner) -> str:
 
 
 def introduction(found: dict) -> list[str]:
-    table = sizing.table(["Device", "Type", "Fingers x W (um)", "D", "G", "S", "B", "Role"],
+    table = capacitor.table(["Device", "Type", "Fingers x W (um)", "D", "G", "S", "B", "Role"],
                          [[entry.name, entry.kind, f"{entry.fingers} x {entry.width_um:g}", entry.drain, entry.gate,
                            entry.source, entry.body, entry.role] for entry in DEVICES])
     return [
-        "# Comparator sizing (generated by `python3 -m hadtile.comparator_sizing`)",
+        "# Comparator sizing (generated by `python3 -m hadtile.sizing.comparator`)",
         "",
-        f"This report is written from {sizing.shown(found['netlist'])}, the netlist that xschem writes from "
+        f"This report is written from {capacitor.shown(found['netlist'])}, the netlist that xschem writes from "
         "xschem/comparator.sch, and from the sky130A models under $PDK_ROOT. Do not edit it by hand. Rerun "
         "the generator after every change to the schematic, and commit the result with the change.",
         "",
@@ -1088,7 +1054,7 @@ def noise_section(found: dict) -> list[str]:
             "fallen by dV1 and the NMOS latch conducts. Over that time T the channel noise of both input devices "
             "is integrated against the signal gm Vin T / Cp, which gives 4kT gamma / (gm T) at the input. The "
             "hand figure takes gamma = 1, a common value for a 0.15 um channel, and adds the kT/C that DP and "
-            "DN keep when their precharge opens.", ""] + sizing.table(["Figure", "Value", "Source"], rows) + [
+            "DN keep when their precharge opens.", ""] + capacitor.table(["Figure", "Value", "Source"], rows) + [
             "The static case for .noise is the start of the integration: CLK high, both inputs at the common "
             "mode, and DP, DN, OUTP and OUTN held at VDD through 1 MH inductors. The input pair conducts into "
             "its drains, and nothing else on them does. The inductors set the DC point and are open across the "
@@ -1097,7 +1063,7 @@ def noise_section(found: dict) -> list[str]:
             "the whole latch, with CLK high and nothing held, is no model of the decision: the input pair sits "
             f"in triode there (Vds {noise['balanced']['vds'] * 1e3:.0f} mV, gm {noise['balanced']['gm'] * 1e3:.2f} mS), "
             f"and .noise of V(OUTP) - V(OUTN) over the same band gives {mV(noise['balanced']['noise'], 2)} mV "
-            "in the same run.", ""] + sizing.table(
+            "in the same run.", ""] + capacitor.table(
         ["Figure", "Value (mV rms)", "Source"], figures) + [
         f"The .noise figure is the design value. It lies above the hand figure because the kit's model gives "
         f"the input devices a white noise of gamma = {low['gamma']:.2f} at the band edge, and flicker noise adds "
@@ -1132,7 +1098,7 @@ def offset_section(found: dict) -> list[str]:
             "times that of one device. The hand column evaluates the kit's own delvto expression, and the "
             f"simulation reads the threshold difference of each pair in the {SAMPLES} samples of "
             f"{run_name('comparator_mm', TT_MM)}, all drawn in one run with seed {SEED}, each instance its own "
-            "sample.", ""] + sizing.table(
+            "sample.", ""] + capacitor.table(
         ["Pair", "Sigma of one device (mV)", "Sigma of the difference, hand (mV)", "Sigma of the difference, "
          f"{SAMPLES} samples (mV)"], pairs) + [
         "A threshold difference reaches the input weighted by its sensitivity. The input pair's weight is 1. "
@@ -1140,10 +1106,10 @@ def offset_section(found: dict) -> list[str]:
         "of (gm/Id) dV1 Vin between them, so its weight is 1 / ((gm/Id) dV1). The simulated weights come from "
         f"{run_name('comparator_probe', TT)}: a {PROBE_V * 1e3:g} mV source in series with the gate of one device "
         "moves the comparator's threshold, found by bisection at both decision common modes. Single devices of "
-        "the NAND count alone, pairs by their difference.", ""] + sizing.table(
+        "the NAND count alone, pairs by their difference.", ""] + capacitor.table(
         ["Device", "Sigma (mV)", f"Weight, hand, {VCM_LOW:g} V", f"Weight, simulated, {VCM_LOW:g} V",
          f"Weight, hand, {VCM_HIGH:g} V", f"Weight, simulated, {VCM_HIGH:g} V", "Change, simulated",
-         "Shift sigma (mV)"], rows) + sizing.table(
+         "Shift sigma (mV)"], rows) + capacitor.table(
         ["Figure", "Value", "Source"],
         [["Offset sigma at 0.9 V", f"{mV(offset['offset_hand'], 2)} mV", "hand, Pelgrom and the hand weights"],
          ["Offset sigma at 0.9 V", f"{mV(offset['offset_sim'], 2)} mV ({ratio(offset['offset_sim'], offset['offset_hand'])})",
@@ -1188,7 +1154,7 @@ def shift_section(found: dict) -> list[str]:
             f"and the same run gives a shift sigma of {mV(offset['narrow_shift'])} mV from M3 alone.", "",
             f"Each sample's threshold is found by bisection, first at {VCM_LOW:g} V to {step_low * 1e6:.0f} uV and "
             f"then at {VCM_HIGH:g} V within 2.5 mV of it to {step_high * 1e6:.0f} uV (`threshold_bench`). A "
-            "threshold that ends on the edge of its bracket fails the run.", ""] + sizing.table(
+            "threshold that ends on the edge of its bracket fails the run.", ""] + capacitor.table(
         ["Figure", "Value", "Source"], rows) + [
         f"The hand weight's change is {hand_change / (abs(offset['simulated']['M3'][1]) - abs(offset['simulated']['M3'][0])):.2f} "
         "of the simulated one: it takes gm/Id from the static case and leaves "
@@ -1219,7 +1185,7 @@ def timing_section(found: dict) -> list[str]:
             f"decision and a loop delay of {LOOP_DELAY_NS:g} ns (its {SLOT_NS:g} ns slot less the "
             f"{PLAN_DECISION_NS:g} ns it allows a decision). At {PLAN_DECISION_NS:g} ns that gives "
             f"{conversion_time(PLAN_DECISION_NS):.1f} ns, the plan's target of {CONVERSION_TARGET_NS:g} ns. The "
-            f"limit is {CONVERSION_LIMIT_NS:g} ns.", ""] + sizing.table(
+            f"limit is {CONVERSION_LIMIT_NS:g} ns.", ""] + capacitor.table(
         ["Corner", "Decision, full tail (ns)", "Decision, half tail (ns)", "Conversion, full tail (ns)",
          "Conversion, half tail (ns)"], rows) + [
         f"Source: {run_name('comparator_ss_cold', SS_COLD)} and {run_name('comparator_ss_hot', SS_HOT)}. "
@@ -1238,7 +1204,7 @@ def energy_section(found: dict) -> list[str]:
             "and the charge that recharges TAIL while CLK is low (to "
             f"{energy['tail']:.3f} V before the second strobe of the tt run). The nodes' capacitances are "
             "the hand sums of their junctions, overlaps and, for the gates on an output, two thirds of the "
-            "channel.", ""] + sizing.table(["Node", "Energy per decision (fJ)"], parts) + [
+            "channel.", ""] + capacitor.table(["Node", "Energy per decision (fJ)"], parts) + [
         "The simulated cycle also holds the current that flows through the latch and the NAND while they "
         f"switch. At 20 MS/s and eight decisions a sample the comparator draws {energy['power'] * 1e6:.1f} uW, "
         f"against its budget of {POWER_BUDGET_W * 1e6:g} uW ({ENERGY_BUDGET_J * 1e12:g} pJ a decision). The tt "

@@ -12,7 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
-from hadtile import benches, extraction, sar
+from hadtile import extraction
+from hadtile.benches import command, sar
 
 VCM = 0.9
 VDD = 1.8
@@ -150,7 +151,7 @@ def weights(found: dict[tuple[str, str], float], bench: Plan) -> tuple[sar.Weigh
 
 
 def simulate(bench: Plan, header: Path, netlist: Path, folder: Path) -> dict[tuple[str, str], float]:
-    return steps(benches.ngspice(deck(bench, header, netlist), folder, "weights"), bench)
+    return steps(command.ngspice(deck(bench, header, netlist), folder, "weights"), bench)
 
 
 # Weights file
@@ -197,7 +198,7 @@ def label(environment: dict[str, str]) -> str:
 
 
 def main(argv: list[str] | None = None) -> int:
-    arguments = benches.arguments("weights", argv, weights={
+    arguments = command.arguments("weights", argv, weights={
         "help": "weights file; default build/weights/CORNER[_sample_SEED].json"})
     if arguments is None:
         return 1
@@ -213,12 +214,12 @@ def main(argv: list[str] | None = None) -> int:
         return 1
 
     name = label(dict(os.environ))
-    about = {"generated": "python3 -m hadtile.weights", "run": name,
+    about = {"generated": "python3 -m hadtile.benches.weights", "run": name,
              "netlist": str(arguments.netlist), **{key: values[key] for key in ("dnl_peak_lsb", "inl_peak_lsb")}}
     target = Path(arguments.weights) if arguments.weights else WEIGHTS_FOLDER / f"{name}.json"
     for path in (target, Path(arguments.folder) / "weights.json"):
         write(path, sides, about)
-    return benches.report(values)
+    return command.report(values)
 
 
 if __name__ == "__main__":

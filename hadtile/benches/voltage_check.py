@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from hadtile.waveforms import Waves
+from hadtile.benches.waveforms import Waves
 
 MOS_TERMINALS = ("d", "g", "s", "b")
 MIM_TERMINALS = ("top", "bottom")

@@ -9,31 +9,27 @@ import re
 import subprocess
 import sys
 from dataclasses import dataclass, field
-from typing import Callable
 from pathlib import Path
 
 import klayout.db as db
 import numpy as np
 
 from hadtile import devices, extraction, tech
-from hadtile.sar import BRIDGE7, DAC, SINGLE_BITS, SUB_ARRAY_RATIO, SWITCHED_BITS, Nets, Side, sar_dnl, side_nets
+from hadtile.benches.sar import BRIDGE7, DAC, SINGLE_BITS, SUB_ARRAY_RATIO, SWITCHED_BITS, Nets, Side, sar_dnl, side_nets
 from hadtile.kit import evaluate, kit_file, kit_parameters, spice_assignments
 from hadtile.primitives import capacitors, switches
+from hadtile.spice import (DAC_NETLIST, FF_HOT, LSB_V, NOISE_KELVIN, SS_COLD, TT, TT_MM, VCM, VDD, Bench,
+                           Corner, run_ngspice, result_line)
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 BUILD = Path("build") / "sizing"
 REPORT = ROOT / "doc" / "capacitor_sizing.md"
 STAND_IN = ROOT / "tests" / "cases" / "cap_array_bridge7.extracted.spice"
-DAC_NETLIST = ROOT / "tests" / "cases" / "dac.extracted.spice"
 UNIT_NETLIST = ROOT / "tests" / "cases" / "dac_units.extracted.spice"
 PAIR_NETLISTS = (ROOT / "tests" / "cases" / "unit_alone.extracted.spice",
                  ROOT / "tests" / "cases" / "unit_beside.extracted.spice")
 
 BOLTZMANN = 1.380649e-23
-NOISE_KELVIN = 300.0
-VDD = 1.8
-VCM = 0.9
-LSB_V = 12.7e-3
 NOISE_BUDGET_V = 4.5e-3
 MISMATCH_BUDGET_LSB = 0.20
 BRIDGE_BUDGET_LSB = 0.05
@@ -42,6 +38,7 @@ BRIDGE_SWING_V = 0.92
 RESET_NS = 5.0
 UNIT_UM = 2.0
 CARRY_CODES = (63, 64, 127, 128, 191, 192)
+RATIO_CORNERS = (TT, SS_COLD, FF_HOT)
 
 
 
@@ -98,95 +95,6 @@ def model_card(model: str, width_um: float, length_um: float, process: str) -> d
                     continue
             return values
     raise ValueError(f"{model} has no bin for W = {width_um} um, L = {length_um} um")
-
-
-# ngspice runs
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    cap: str
-    celsius: float
-
-
-TT = Corner("tt", "tt", "nom", NOISE_KELVIN - 273.15)
-TT_MM = Corner("tt_mm", "tt_mm", "nom", NOISE_KELVIN - 273.15)
-SS_COLD = Corner("ss_cold", "ss", "high", -20.0)
-FF_HOT = Corner("ff_hot", "ff", "low", 85.0)
-RATIO_CORNERS = (TT, SS_COLD, FF_HOT)
-
-
-@dataclass
-class Bench:
-    name: str
-    netlist: list[str]
-    control: list[str]
-    keys: list[str]
-
-
-def corner_header(corner: Corner) -> list[str]:
-    lines = [f".lib {kit_file('combined', 'sky130.lib.spice')} {corner.process}"]
-    if corner.cap != "nom":
-        # The kit's ss and ff sections load the nominal MiM; its cap file,
-        # included after the section, overrides the MiM parameters.
-        lines.append(f".include {kit_file('combined', 'continuous', f'parameters_cap_{corner.cap}.spice')}")
-    lines.append(f".option temp={corner.celsius:g} seed=1")
-    return lines
-
-
-def deck_text(title: str, header: list[str], benches: list[Bench]) -> str:
-    """One deck of several benches, their netlists first and their control lines in order."""
-    lines = [f"* {title}"] + header
-    for bench in benches:
-        lines += [f"* {bench.name}"] + bench.netlist
-    lines += [".control", "set num_threads=1"]
-    for bench in benches:
-        lines += bench.control
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def read_results(text: str, wanted: list[str]) -> dict[str, float]:
-    """The RESULT lines of the wanted keys; a missing, unreadable or non-finite one is an error."""
-    values = {}
-    for match in re.finditer(r"^RESULT (\S+) (\S*)\s*$", text, re.M):
-        try:
-            values[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    missing = [key for key in wanted if key not in values]
-    if missing:
-        raise ValueError(f"ngspice printed no {', '.join(missing[:4])}")
-    broken = [key for key in wanted if not math.isfinite(values[key])]
-    if broken:
-        raise ValueError(f"ngspice printed {', '.join(broken[:4])} as not finite")
-    return {key: values[key] for key in wanted}
-
-
-def run_ngspice(name: str, corner: Corner, benches: list[Bench],
-                header: Callable[[Corner], list[str]] = corner_header) -> dict[str, float]:
-    """One ngspice run of several benches; each prints RESULT lines that are read back."""
-    BUILD.mkdir(parents=True, exist_ok=True)
-    deck = BUILD / f"{name}.cir"
-    title = f"{name}: {', '.join(bench.name for bench in benches)} at {corner.name}"
-    deck.write_text(deck_text(title, header(corner), benches))
-
-    print(f"ngspice {name} at {corner.name}: {', '.join(bench.name for bench in benches)}", flush=True)
-    # ngspice leaves model-check files in its working folder
-    result = subprocess.run(["ngspice", "-b", deck.name], capture_output=True, text=True, cwd=BUILD)
-    log = BUILD / f"{name}.log"
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}; see {log}")
-    try:
-        return read_results(result.stdout, [key for bench in benches for key in bench.keys])
-    except ValueError as error:
-        raise RuntimeError(f"{error}; see {log}") from None
-
-
-def result_line(key: str, vector: str) -> str:
-    return f'echo "RESULT {key} $&{vector}"'
 
 
 # Reset switch
@@ -1102,7 +1010,7 @@ def introduction(found: dict) -> list[str]:
     lines = [
         "# Capacitor DAC sizing",
         "",
-        f"Generated by `python3 -m hadtile.sizing` from {netlist}, the sky130A models under $PDK_ROOT "
+        f"Generated by `python3 -m hadtile.sizing.capacitor` from {netlist}, the sky130A models under $PDK_ROOT "
         "(combined library, sections tt, tt_mm, ss and ff) and the extract section of Magic's sky130A.tech. "
         "Do not edit it by hand. Rerun the generator after every change to the array or its extraction, "
         "and commit the result with the change.",
@@ -1112,7 +1020,7 @@ def introduction(found: dict) -> list[str]:
         lines += [
             "The extracted netlist is cap_array_bridge7, one side of the DAC, which stands in for the DAC "
             "cell until that cell and its extraction exist. Pass the DAC's extraction with "
-            "`python3 -m hadtile.sizing --netlist tests/cases/dac.extracted.spice` to size the real cell, "
+            "`python3 -m hadtile.sizing.capacitor --netlist tests/cases/dac.extracted.spice` to size the real cell, "
             "whose nets carry a P or N suffix and whose reset switches are then read from the netlist.",
             "",
         ]

@@ -12,10 +12,9 @@ import numpy as np
 from hadtile import extraction
 from hadtile.blocks import sampling
 from hadtile.blocks.sampling import Size
-from hadtile.comparator_bench import header_lines
-from hadtile.sizing import SS_COLD, TT, Bench, Corner, result_line, run_ngspice
+from hadtile.spice import SS_COLD, TT, Bench, Corner, header_lines, result_line, run_ngspice
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 EXTRACTED = ROOT / "tests" / "cases" / "cmos_switch.extracted.spice"
 
 VCM = 0.9

@@ -5,10 +5,10 @@ from __future__ import annotations
 import sys
 from pathlib import Path
 
-from hadtile import benches, sar
-from hadtile.comparator_bench import CELL, COMMON_MODES_V, LEVELS, comparator_nodes, instance, values
-from hadtile.sizing import DAC_NETLIST, LSB_V, VDD, VCM
-from hadtile.weights import TOP_OHMS
+from hadtile.benches import command, sar
+from hadtile.benches.comparator import CELL, COMMON_MODES_V, LEVELS, comparator_nodes, instance, values
+from hadtile.benches.weights import TOP_OHMS
+from hadtile.spice import DAC_NETLIST, LSB_V, VDD, VCM
 
 # signoff gives a command the netlist of its own cell only. The dac's committed
 # extraction is read, because build/extracted/dac.spice is written by signoff
@@ -120,12 +120,12 @@ def figures(found: dict[str, float]) -> dict[str, float]:
 
 
 def measure(header: Path, netlist: Path, dac: Path, folder: Path) -> dict[str, float]:
-    text = benches.ngspice(deck(header, netlist, dac), folder, "kickback")
+    text = command.ngspice(deck(header, netlist, dac), folder, "kickback")
     return figures(values(text, wanted()))
 
 
 def main(argv: list[str] | None = None) -> int:
-    arguments = benches.arguments("kickback_bench", argv, files=("header", "netlist", "dac"),
+    arguments = command.arguments("kickback", argv, files=("header", "netlist", "dac"),
                                   dac={"default": str(DAC), "help": f"extracted dac netlist; default {DAC}"})
     if arguments is None:
         return 1
@@ -136,7 +136,7 @@ def main(argv: list[str] | None = None) -> int:
     except (ValueError, RuntimeError) as error:
         print(f"kickback: {error}", file=sys.stderr)
         return 1
-    return benches.report(result)
+    return command.report(result)
 
 
 if __name__ == "__main__":

@@ -8,9 +8,9 @@ import sys
 from pathlib import Path
 
 from hadtile import extraction, tech
-from hadtile.sizing import FRINGE_REACH, coefficient, magic_coefficients
+from hadtile.sizing.capacitor import FRINGE_REACH, coefficient, magic_coefficients
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
 
 # committed extractions of the bus at two lengths (make fixtures), by length in um
