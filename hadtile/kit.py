@@ -81,3 +81,50 @@ def kit_parameters(process: str) -> KitParameters:
     for name in (f"parameters_fet_{process}.spice", "models_global.spice"):
         expressions.update(spice_assignments(kit_file("combined", "continuous", name).read_text()))
     return KitParameters(expressions)
+
+
+# MOS model cards and MiM mismatch
+
+def mim_mismatch() -> float:
+    """Relative MiM mismatch coefficient sw_mm_cmim, in um."""
+    path = kit_file("combined", "continuous", "models_global.spice")
+    found = spice_assignments(path.read_text())
+    if "sw_mm_cmim" not in found:
+        raise ValueError(f"{path}: no sw_mm_cmim found")
+    return evaluate(found["sw_mm_cmim"], {})
+
+
+@functools.cache
+def model_cards(model: str) -> list[dict[str, str]]:
+    """Parameter text of every bin of a kit MOS model."""
+    path = kit_file("combined", "continuous", "models_fet.spice")
+    text = path.read_text()
+    start = re.search(rf"^\.subckt\s+{re.escape(model)}\s", text, re.M)
+    if not start:
+        raise ValueError(f"{path}: no subcircuit {model}")
+    end = text.index("\n.ends", start.end())
+    cards = []
+    for card in re.split(r"^\.model\s+\S+\s+[np]mos\s*$", text[start.end():end], flags=re.M)[1:]:
+        joined = " ".join(line[1:] for line in card.splitlines() if line.startswith("+"))
+        cards.append(dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", joined)))
+    if not cards:
+        raise ValueError(f"{path}: {model} holds no model card")
+    return cards
+
+
+def model_card(model: str, width_um: float, length_um: float, process: str) -> dict[str, float]:
+    """The bin of a kit MOS model that holds W and L, evaluated at a process corner."""
+    names = kit_parameters(process)
+    width, length = width_um * 1e-6, length_um * 1e-6
+    for card in model_cards(model):
+        bounds = [evaluate(card[key], names) for key in ("lmin", "lmax", "wmin", "wmax")]
+        if bounds[0] <= length < bounds[1] and bounds[2] <= width < bounds[3]:
+            values = {}
+            for key, text in card.items():
+                try:
+                    values[key] = evaluate(text, names)
+                except KeyError:
+                    # bin parameters that need the instance (such as rsh) are not used here
+                    continue
+            return values
+    raise ValueError(f"{model} has no bin for W = {width_um} um, L = {length_um} um")

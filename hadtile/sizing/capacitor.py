@@ -16,8 +16,10 @@ import numpy as np
 
 from hadtile import devices, extraction, tech
 from hadtile.benches.sar import BRIDGE7, DAC, SINGLE_BITS, SUB_ARRAY_RATIO, SWITCHED_BITS, Nets, Side, sar_dnl, side_nets
-from hadtile.kit import evaluate, kit_file, kit_parameters, spice_assignments
-from hadtile.primitives import capacitors, switches
+from hadtile.kit import kit_file, mim_mismatch
+from hadtile.markdown import relative, table
+from hadtile.primitives import capacitors
+from hadtile.sizing.junction import Switch, drain_capacitance
 from hadtile.spice import (DAC_NETLIST, FF_HOT, LSB_V, NOISE_KELVIN, SS_COLD, TT, TT_MM, VCM, VDD, Bench,
                            Corner, run_ngspice, result_line)
 
@@ -50,114 +52,9 @@ def sides_of(extracted: extraction.Extraction) -> tuple[Nets, ...]:
     raise ValueError(f"ports {extracted.ports} name neither the DAC cell nor cap_array_bridge7")
 
 
-# Kit parameters
-
-def mim_mismatch() -> float:
-    """Relative MiM mismatch coefficient sw_mm_cmim, in um."""
-    path = kit_file("combined", "continuous", "models_global.spice")
-    found = spice_assignments(path.read_text())
-    if "sw_mm_cmim" not in found:
-        raise ValueError(f"{path}: no sw_mm_cmim found")
-    return evaluate(found["sw_mm_cmim"], {})
-
-
-@functools.cache
-def model_cards(model: str) -> list[dict[str, str]]:
-    """Parameter text of every bin of a kit MOS model."""
-    path = kit_file("combined", "continuous", "models_fet.spice")
-    text = path.read_text()
-    start = re.search(rf"^\.subckt\s+{re.escape(model)}\s", text, re.M)
-    if not start:
-        raise ValueError(f"{path}: no subcircuit {model}")
-    end = text.index("\n.ends", start.end())
-    cards = []
-    for card in re.split(r"^\.model\s+\S+\s+[np]mos\s*$", text[start.end():end], flags=re.M)[1:]:
-        joined = " ".join(line[1:] for line in card.splitlines() if line.startswith("+"))
-        cards.append(dict(re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", joined)))
-    if not cards:
-        raise ValueError(f"{path}: {model} holds no model card")
-    return cards
-
-
-def model_card(model: str, width_um: float, length_um: float, process: str) -> dict[str, float]:
-    """The bin of a kit MOS model that holds W and L, evaluated at a process corner."""
-    names = kit_parameters(process)
-    width, length = width_um * 1e-6, length_um * 1e-6
-    for card in model_cards(model):
-        bounds = [evaluate(card[key], names) for key in ("lmin", "lmax", "wmin", "wmax")]
-        if bounds[0] <= length < bounds[1] and bounds[2] <= width < bounds[3]:
-            values = {}
-            for key, text in card.items():
-                try:
-                    values[key] = evaluate(text, names)
-                except KeyError:
-                    # bin parameters that need the instance (such as rsh) are not used here
-                    continue
-            return values
-    raise ValueError(f"{model} has no bin for W = {width_um} um, L = {length_um} um")
-
-
 # Reset switch
 
-# One-finger drain diffusion as the kit's xschem symbols default it: 0.29 um long
-DIFFUSION_UM = 0.29
-
-
-@dataclass(frozen=True)
-class Switch:
-    width_um: float = switches.WIDTH_UM
-    length_um: float = switches.LENGTH_UM
-    drain_area_um2: float = switches.WIDTH_UM * DIFFUSION_UM
-    drain_perimeter_um: float = 2 * (switches.WIDTH_UM + DIFFUSION_UM)
-    model: str = devices.NFET_MODEL
-
-    @classmethod
-    def of(cls, device: extraction.Mos) -> "Switch":
-        values = device.parameters
-        if values.get("nf", 1) != 1 or values.get("m", 1) != 1:
-            raise ValueError(f"{device.name}: the drain capacitance figure holds for one finger only")
-        for key in ("ad", "pd"):
-            if key not in values:
-                raise ValueError(f"{device.name}: no {key} in the extracted device")
-        return cls(values["w"], values["l"], values["ad"], values["pd"], device.model)
-
-    def instance(self, name: str, drain: str, gate: str, source: str, body: str) -> str:
-        return (f"{name} {drain} {gate} {source} {body} {self.model} w={self.width_um:g} l={self.length_um:g} "
-                f"ad={self.drain_area_um2:g} as={self.drain_area_um2:g} "
-                f"pd={self.drain_perimeter_um:g} ps={self.drain_perimeter_um:g}")
-
-
 RESET_SWITCH = Switch()
-
-
-def drain_capacitance(switch: Switch, drain_v: float, process: str = "tt",
-                      celsius: float = TT.celsius) -> dict[str, float]:
-    """Drain capacitance of an off NMOS (gate and body at 0 V) from its BSIM4 card, in F."""
-    card = model_card(switch.model, switch.width_um, switch.length_um, process)
-
-    def get(name: str) -> float:
-        # drain values default to the source ones in BSIM4
-        for key in (name.replace("*", "d"), name.replace("*", "s")):
-            if key in card:
-                return card[key]
-        raise KeyError(f"{switch.model} card has no {name.replace('*', 's')}")
-
-    warm = celsius - card["tnom"]
-    width = switch.width_um * 1e-6
-    parts = {}
-    for part, area, cj, mj, pb, tcj, tpb in (
-        ("bottom", switch.drain_area_um2 * 1e-12, "cj*", "mj*", "pb*", "tcj", "tpb"),
-        # the card's perimeter includes the gate edge, which has its own value
-        ("sidewall", (switch.drain_perimeter_um - switch.width_um) * 1e-6, "cjsw*", "mjsw*", "pbsw*", "tcjsw", "tpbsw"),
-        ("gate edge", width, "cjswg*", "mjswg*", "pbswg*", "tcjswg", "tpbswg"),
-    ):
-        scale = get(cj) * (1 + card.get(tcj, 0.0) * warm)
-        built_in = get(pb) - card.get(tpb, 0.0) * warm
-        parts[part] = area * scale * (1 + drain_v / built_in) ** -get(mj)
-    weff_cv = width - 2 * card.get("dwc", 0.0)
-    parts["overlap"] = (card["cgdo"] + card.get("cf", 0.0)) * weff_cv
-    parts["total"] = sum(parts.values())
-    return parts
 
 
 def drain_bench(switch: Switch, drain_v: float) -> Bench:
@@ -990,22 +887,12 @@ def figures(path: Path = DAC_NETLIST, units: Path = UNIT_NETLIST) -> dict:
 
 # Report
 
-def shown(path: Path) -> str:
-    path = Path(path).resolve()
-    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
-
-
 def fF(value: float) -> str:
     return f"{value * 1e15:.3f}"
 
 
-def table(header: list[str], rows: list[list[str]]) -> list[str]:
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    return lines + ["| " + " | ".join(row) + " |" for row in rows] + [""]
-
-
 def introduction(found: dict) -> list[str]:
-    netlist = shown(found["netlist"])
+    netlist = relative(found["netlist"])
     stand_in = found["netlist"] == STAND_IN.resolve()
     lines = [
         "# Capacitor DAC sizing",
@@ -1047,7 +934,7 @@ def unit_section(found: dict) -> list[str]:
          ["sigma_u, hand", f"{unit['hand'] * 100:.3f} %", "sw_mm_cmim / (2 um + dw)"],
          ["Mean unit, simulated", f"{unit['mean'] * 1e15:.3f} fF", f"ngspice tt_mm, {unit['count']} units, seed 1"],
          ["sigma_u, simulated", f"{unit['sigma'] * 100:.3f} % ({error * 100:+.1f} %)",
-          f"ngspice tt_mm, {unit['count']} units, seed 1"]])
+          f"ngspice tt_mm, {unit['count']} units, seed 1"]]) + [""]
 
 
 def dnl_section(found: dict) -> list[str]:
@@ -1064,7 +951,7 @@ def dnl_section(found: dict) -> list[str]:
             f"sum, and the simulation is the numpy SAR loop on {dnl['arrays']} drawn pairs of arrays with an "
             "exact bridge and no parasitic (numpy seed 1), which finds every code edge by bisection.", ""] + table(
         ["Code", "MSB-side moves", "LSB-side moves", "sigma, hand (LSB)", "sigma, SAR loop (LSB)", "3 sigma (LSB)"],
-        rows) + [
+        rows) + [""] + [
         f"The worst 3 sigma is {dnl['three_sigma']:.3f} LSB at codes 127 and 128, {verdict} the "
         f"{MISMATCH_BUDGET_LSB:.2f} LSB that the error budget gives unit mismatch. The 15 MSB-side moves alone "
         f"give {dnl['msb_only']:.3f} LSB, and the LSB-side moves and the bridge unit add the rest. "
@@ -1086,7 +973,7 @@ def noise_section(found: dict) -> list[str]:
             "floating. Its capacitance is the MSB-side bits, the rest of the MSB node's extracted wiring, and "
             "the bridge in series with everything else on the bridge node (the reset switch's drain included). "
             "The comparator input is not in the netlist, so the noise below is slightly high.", ""] + table(
-        ["Side", "MSB bits (fF)", "Other wiring (fF)", "Bridge and bridge node (fF)", "MSB node (fF)"], rows) + table(
+        ["Side", "MSB bits (fF)", "Other wiring (fF)", "Bridge and bridge node (fF)", "MSB node (fF)"], rows) + [""] + table(
         ["Figure", "Value", "Source"],
         [["sqrt(kT/C) per side, 300 K", f"{hand * 1e3:.3f} mV", "hand"],
          ["sqrt(2kT/C) differential", f"{worst_row['differential_v'] * 1e3:.3f} mV "
@@ -1097,7 +984,7 @@ def noise_section(found: dict) -> list[str]:
           f"{noise['switch'] * 1e3:.3f} mV ({noise['switch'] / hand * 100:.1f} % of sqrt(kT/C))",
           "ngspice tt .noise, 1 kHz to 10 THz"],
          ["1 kOhm resistor into the same capacitance", f"{noise['resistor'] * 1e3:.3f} mV "
-          f"({noise['resistor'] / hand * 100:.1f} %)", "ngspice tt .noise, 1 kHz to 10 THz"]]) + [
+          f"({noise['resistor'] / hand * 100:.1f} %)", "ngspice tt .noise, 1 kHz to 10 THz"]]) + [""] + [
         "The resistor shows that the band holds the whole noise. The kit's nfet card uses BSIM4's holistic "
         "thermal noise (tnoimod = 1), which puts less than kT into the band, so take the hand figure as the "
         "design value.",
@@ -1135,12 +1022,12 @@ def wiring_section(found: dict) -> list[str]:
             f"over the middle of a {PLATE_UM:g} um met3 plate, extracted by Magic in build/sizing/fringe/. A capm "
             "under the met4 changes nothing, so Magic treats metal over a MiM exactly as metal over its bottom "
             "plate, and the halo rule reproduces every case.", ""] + table(
-        ["Experiment", "Magic (fF)", "Hand (fF)", "MiM device"], experiments) + [
+        ["Experiment", "Magic (fF)", "Hand (fF)", "MiM device"], experiments) + [""] + [
         "The terms of one unit, alone in its column and with same-node columns on both sides, in aF:", ""] + table(
-        ["Term", "Alone", "Both sides"], terms) + [
-        f"Against the extracted bits of the first side in {shown(found['netlist'])} "
+        ["Term", "Alone", "Both sides"], terms) + [""] + [
+        f"Against the extracted bits of the first side in {relative(found['netlist'])} "
         "(each bit's capacitance to its node less its MiM units, divided by its units):", ""] + table(
-        ["Bit", "Units", "Hand (fF a unit)", "Extracted (fF a unit)", "Error (%)"], bits) + [
+        ["Bit", "Units", "Hand (fF a unit)", "Extracted (fF a unit)", "Error (%)"], bits) + [""] + [
         f"Over all units the hand figure is {wiring['hand_mean'] * 1e15:.3f} fF against {wiring['extracted_mean'] * 1e15:.3f} fF "
         f"extracted ({mean_error * 100:+.1f} %). The hand figure leaves out the edge buses and the other nets' "
         f"plates beside a unit, and single bits differ from it by up to {spread * 1e15:.3f} fF.", ""]
@@ -1166,12 +1053,12 @@ def spread_section(found: dict) -> list[str]:
                        f"{block['range'] * 1e18:.0f}", f"{block['paired_range'] * 1e18:.0f}",
                        f"{block['paired_error'] * 1e18:+.0f}"])
     return ["## Unit spread", "",
-            f"{shown(spread['netlist'])} is the extraction of dac_units, one side of the dac drawn by the same "
+            f"{relative(spread['netlist'])} is the extraction of dac_units, one side of the dac drawn by the same "
             "generator with every unit's bottom plate on a net of its own, so that each unit's capacitance "
             "to its top node can be read (`make fixtures`). Every row holds distinct bits, so the tracks "
             "under the units are those of the dac. Columns count from the LSB block's left edge and rows "
             "from the bottom. The bridge column is the third, and the bridge unit is not listed.", ""] + table(
-        ["Row"] + [f"{column + 1}" for column in range(columns)], grid) + [
+        ["Row"] + [f"{column + 1}" for column in range(columns)], grid) + [""] + [
         "Two small extractions show the neighbour term. A unit with a unit of the same node to its right "
         f"extracts {fF(spread['beside'])} fF (unit_beside). With a dummy there, the coupling of the unit's "
         "bottom-plate end pad to that neighbour's top plate goes to VSS. The grid therefore covers each end "
@@ -1180,7 +1067,7 @@ def spread_section(found: dict) -> list[str]:
         "04eb486) it extracted 9.903 fF, and the MSB block's edge column lay 0.13 fF under the block's mean. "
         "The pair model gives every unit one of the two values by its right neighbour.", ""] + table(
         ["Node", "Units", "Mean (fF)", "Sigma (aF)", "Lowest (aF)", "Highest (aF)", "Range (aF)",
-         "Pair model range (aF)", "Worst pair model error (aF)"], blocks) + [
+         "Pair model range (aF)", "Worst pair model error (aF)"], blocks) + [""] + [
         "The pair model no longer explains the spread that is left (listed miss pair_model_range): the MSB "
         "block's first column, beside the bridge column, is its highest. The LSB block's units beside the "
         "bridge column have no stub, since that column holds the bridge trim; an LSB-side unit weighs one "
@@ -1220,7 +1107,7 @@ def bridge_section_text(found: dict) -> list[str]:
             "change, and the DNL there is about +e. The MiM parts are "
             "scaled to the kit's cap high and cap low, and the wiring and Cpb are not.", ""] + table(
         ["MiM", "Side", "Cu_M (fF)", "Cu_L (fF)", "Cpb (fF)", "Cb drawn (fF)", "Cb needed (fF)", "r",
-         "Ratio error (%)", "DNL at 16m (LSB)"], bridge_rows(found)) + [
+         "Ratio error (%)", "DNL at 16m (LSB)"], bridge_rows(found)) + [""] + [
         f"The numpy SAR loop on the same extracted network at nominal MiM finds its worst DNL "
         f"{bridge['loop_dnl']:+.3f} LSB at code {bridge['loop_code']}, against {nominal['dnl']:+.3f} LSB from the "
         "ratio error alone. The rest comes from the spread of the bits' wiring."
@@ -1234,13 +1121,13 @@ def bridge_section_text(found: dict) -> list[str]:
         [[name, fF(value)] for name, value in drain.items() if name != "total"]
         + [["Total", fF(drain["total"])],
            ["ngspice tt .op (capbd + cgdo + cdd)", f"{fF(bridge['drain_simulated'])} "
-            f"({(bridge['drain_simulated'] / drain['total'] - 1) * 100:+.2f} %)"]]) + [
+            f"({(bridge['drain_simulated'] / drain['total'] - 1) * 100:+.2f} %)"]]) + [""] + [
         "The simulation steps the bottom plate of one single LSB-side unit, then of one single MSB-side "
         "unit, by 1 V on the extracted netlist and takes the ratio of the MSB-node steps. It runs at tt "
         f"({TT.celsius:g} C), at ss with cap high ({SS_COLD.celsius:g} C) and at ff with cap low "
         f"({FF_HOT.celsius:g} C). The hand ratio beside it uses those two bits' own extracted values and the "
         "drain at the run's corner and temperature.", ""] + table(
-        ["Run", "MiM", "Side", "r, hand", "r, ngspice", "Error, hand (%)", "Error, ngspice (%)"], ratios)
+        ["Run", "MiM", "Side", "r, hand", "r, ngspice", "Error, hand (%)", "Error, ngspice (%)"], ratios) + [""]
 
 
 def reset_section_text(found: dict) -> list[str]:
@@ -1256,7 +1143,7 @@ def reset_section_text(found: dict) -> list[str]:
          [f"Bridge node after {RESET_NS:g} ns from {reset['start']:.2f} V", f"{reset['end']:.4f} V",
           f"ngspice ss at -20 C, nfet_01v8 {RESET_SWITCH.width_um:g}/{RESET_SWITCH.length_um:g} um, gate at 1.8 V"],
          ["Residual fraction a", f"{reset['residual']:.2e}", "ngspice ss at -20 C"],
-         ["Peak of the bridge node", f"{reset['peak']:.3f} V", "hand, from the simulated a"]])
+         ["Peak of the bridge node", f"{reset['peak']:.3f} V", "hand, from the simulated a"]]) + [""]
 
 
 SECTIONS = (introduction, unit_section, dnl_section, noise_section, wiring_section, spread_section,

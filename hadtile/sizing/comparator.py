@@ -15,9 +15,11 @@ from statistics import NormalDist
 import numpy as np
 
 from hadtile import schematics, spice
-from hadtile.sizing import capacitor
-from hadtile.sizing.capacitor import BOLTZMANN, Switch
-from hadtile.spice import SEED, TT, TT_MM, SS_COLD, Bench, Corner, fet_header, result_line
+from hadtile.kit import model_card
+from hadtile.markdown import relative, table
+from hadtile.sizing.capacitor import BOLTZMANN
+from hadtile.sizing.junction import DIFFUSION_UM, Switch, drain_capacitance
+from hadtile.spice import NOISE_KELVIN, SEED, TT, TT_MM, SS_COLD, Bench, Corner, fet_header, result_line
 from hadtile.extraction import number
 from hadtile.kit import evaluate, kit_file, kit_parameters, spice_assignments
 
@@ -87,8 +89,8 @@ class Device:
 
     def finger(self) -> Switch:
         """One finger with the diffusion that the schematic gives it."""
-        area = self.width_um * capacitor.DIFFUSION_UM
-        return Switch(self.width_um, self.length_um, area, 2 * (self.width_um + capacitor.DIFFUSION_UM), self.model)
+        area = self.width_um * DIFFUSION_UM
+        return Switch(self.width_um, self.length_um, area, 2 * (self.width_um + DIFFUSION_UM), self.model)
 
 
 DEVICES = (
@@ -250,7 +252,7 @@ def finger_width(text: str, names: tuple[str, ...], width_um: float, new_name: s
         finger = replace(device(name), width_um=width_um).finger()
         changes[name] = {"w": width_um, "ad": finger.drain_area_um2, "as": finger.drain_area_um2,
                          "pd": finger.drain_perimeter_um, "ps": finger.drain_perimeter_um,
-                         "nrd": capacitor.DIFFUSION_UM / width_um, "nrs": capacitor.DIFFUSION_UM / width_um}
+                         "nrd": DIFFUSION_UM / width_um, "nrs": DIFFUSION_UM / width_um}
     return resized(text, new_name, changes)
 
 
@@ -340,18 +342,18 @@ def pair_sigma(name: str) -> float:
 # Node capacitance
 
 def oxide_capacitance(entry: Device, process: str = "tt") -> float:
-    card = capacitor.model_card(entry.model, entry.width_um, entry.length_um, process)
+    card = model_card(entry.model, entry.width_um, entry.length_um, process)
     return card["epsrox"] * EPSILON_0 / card["toxe"]
 
 
 def junction(entry: Device, reverse_v: float, process: str = "tt", celsius: float = TT.celsius) -> float:
     """Junction and overlap of one drain or source of every finger, in F."""
-    return entry.fingers * capacitor.drain_capacitance(entry.finger(), max(reverse_v, 0.0), process, celsius)["total"]
+    return entry.fingers * drain_capacitance(entry.finger(), max(reverse_v, 0.0), process, celsius)["total"]
 
 
 def gate(entry: Device, on: bool, process: str = "tt") -> float:
     """Overlaps to drain and source of every finger, and two thirds of the channel when on, in F."""
-    card = capacitor.model_card(entry.model, entry.width_um, entry.length_um, process)
+    card = model_card(entry.model, entry.width_um, entry.length_um, process)
     width = entry.width_um * 1e-6 - 2 * card.get("dwc", 0.0)
     length = entry.length_um * 1e-6 - 2 * card.get("dlc", 0.0)
     overlap = (card["cgso"] + card["cgdo"] + 2 * card.get("cf", 0.0)) * width
@@ -799,7 +801,7 @@ def latch_sensitivity(gm_over_id: float, drop: float) -> float:
 
 
 def integration_noise(gm_over_id: float, capacitance: float, drop: float,
-                      kelvin: float = spice.NOISE_KELVIN, gamma: float = GAMMA) -> dict[str, float]:
+                      kelvin: float = NOISE_KELVIN, gamma: float = GAMMA) -> dict[str, float]:
     """Input-referred noise of the integration, in V rms.
 
     Both input devices' channel noise is integrated on the drain capacitance
@@ -887,7 +889,7 @@ def noise_figures(path: Path) -> dict:
         rows[vcm] = {"id": static[f"{tag}_id"], "gm": static[f"{tag}_gm"], "gm_over_id": ratio,
                      "tail": static[f"{tag}_tail"], "hand": integration_noise(ratio, cp, drop),
                      "noise": static[f"{tag}_noise"],
-                     "gamma": white * static[f"{tag}_gm"] / (8 * BOLTZMANN * spice.NOISE_KELVIN),
+                     "gamma": white * static[f"{tag}_gm"] / (8 * BOLTZMANN * NOISE_KELVIN),
                      "flicker": math.sqrt(max(static[f"{tag}_noise"] ** 2 - white * typical["tt_band"], 0.0))}
     low = rows[VCM_LOW]
     scurve = scurve_run(path=path)
@@ -998,13 +1000,13 @@ def run_name(name: str, corner: Corner) -> str:
 
 
 def introduction(found: dict) -> list[str]:
-    table = capacitor.table(["Device", "Type", "Fingers x W (um)", "D", "G", "S", "B", "Role"],
+    device_table = table(["Device", "Type", "Fingers x W (um)", "D", "G", "S", "B", "Role"],
                          [[entry.name, entry.kind, f"{entry.fingers} x {entry.width_um:g}", entry.drain, entry.gate,
-                           entry.source, entry.body, entry.role] for entry in DEVICES])
+                           entry.source, entry.body, entry.role] for entry in DEVICES]) + [""]
     return [
         "# Comparator sizing (generated by `python3 -m hadtile.sizing.comparator`)",
         "",
-        f"This report is written from {capacitor.shown(found['netlist'])}, the netlist that xschem writes from "
+        f"This report is written from {relative(found['netlist'])}, the netlist that xschem writes from "
         "xschem/comparator.sch, and from the sky130A models under $PDK_ROOT. Do not edit it by hand. Rerun "
         "the generator after every change to the schematic, and commit the result with the change.",
         "",
@@ -1015,7 +1017,7 @@ def introduction(found: dict) -> list[str]:
         "output has fallen. Every device has L = 0.15 um and is drawn as single-finger devices in parallel, "
         "which the schematic gives as one instance with mult set to the finger count.",
         "",
-    ] + table + [
+    ] + device_table + [
         "Each hand figure below stands beside the ngspice run that checks it. The runs read the kit's library "
         "section of their corner, less the legacy discrete models, which the FETs do not use "
         "(`fet_header`). Their decks and logs are left in build/sizing/comparator_*. One LSB is "
@@ -1054,7 +1056,7 @@ def noise_section(found: dict) -> list[str]:
             "fallen by dV1 and the NMOS latch conducts. Over that time T the channel noise of both input devices "
             "is integrated against the signal gm Vin T / Cp, which gives 4kT gamma / (gm T) at the input. The "
             "hand figure takes gamma = 1, a common value for a 0.15 um channel, and adds the kT/C that DP and "
-            "DN keep when their precharge opens.", ""] + capacitor.table(["Figure", "Value", "Source"], rows) + [
+            "DN keep when their precharge opens.", ""] + table(["Figure", "Value", "Source"], rows) + [""] + [
             "The static case for .noise is the start of the integration: CLK high, both inputs at the common "
             "mode, and DP, DN, OUTP and OUTN held at VDD through 1 MH inductors. The input pair conducts into "
             "its drains, and nothing else on them does. The inductors set the DC point and are open across the "
@@ -1063,8 +1065,8 @@ def noise_section(found: dict) -> list[str]:
             "the whole latch, with CLK high and nothing held, is no model of the decision: the input pair sits "
             f"in triode there (Vds {noise['balanced']['vds'] * 1e3:.0f} mV, gm {noise['balanced']['gm'] * 1e3:.2f} mS), "
             f"and .noise of V(OUTP) - V(OUTN) over the same band gives {mV(noise['balanced']['noise'], 2)} mV "
-            "in the same run.", ""] + capacitor.table(
-        ["Figure", "Value (mV rms)", "Source"], figures) + [
+            "in the same run.", ""] + table(
+        ["Figure", "Value (mV rms)", "Source"], figures) + [""] + [
         f"The .noise figure is the design value. It lies above the hand figure because the kit's model gives "
         f"the input devices a white noise of gamma = {low['gamma']:.2f} at the band edge, and flicker noise adds "
         f"about {mV(low['flicker'])} mV rms from 1 kHz up. It is {lsb(low['noise'])} LSB, against the design "
@@ -1098,24 +1100,24 @@ def offset_section(found: dict) -> list[str]:
             "times that of one device. The hand column evaluates the kit's own delvto expression, and the "
             f"simulation reads the threshold difference of each pair in the {SAMPLES} samples of "
             f"{run_name('comparator_mm', TT_MM)}, all drawn in one run with seed {SEED}, each instance its own "
-            "sample.", ""] + capacitor.table(
+            "sample.", ""] + table(
         ["Pair", "Sigma of one device (mV)", "Sigma of the difference, hand (mV)", "Sigma of the difference, "
-         f"{SAMPLES} samples (mV)"], pairs) + [
+         f"{SAMPLES} samples (mV)"], pairs) + [""] + [
         "A threshold difference reaches the input weighted by its sensitivity. The input pair's weight is 1. "
         "The NMOS latch conducts once DP and DN have fallen by dV1, and by then the input has put a difference "
         "of (gm/Id) dV1 Vin between them, so its weight is 1 / ((gm/Id) dV1). The simulated weights come from "
         f"{run_name('comparator_probe', TT)}: a {PROBE_V * 1e3:g} mV source in series with the gate of one device "
         "moves the comparator's threshold, found by bisection at both decision common modes. Single devices of "
-        "the NAND count alone, pairs by their difference.", ""] + capacitor.table(
+        "the NAND count alone, pairs by their difference.", ""] + table(
         ["Device", "Sigma (mV)", f"Weight, hand, {VCM_LOW:g} V", f"Weight, simulated, {VCM_LOW:g} V",
          f"Weight, hand, {VCM_HIGH:g} V", f"Weight, simulated, {VCM_HIGH:g} V", "Change, simulated",
-         "Shift sigma (mV)"], rows) + capacitor.table(
+         "Shift sigma (mV)"], rows) + [""] + table(
         ["Figure", "Value", "Source"],
         [["Offset sigma at 0.9 V", f"{mV(offset['offset_hand'], 2)} mV", "hand, Pelgrom and the hand weights"],
          ["Offset sigma at 0.9 V", f"{mV(offset['offset_sim'], 2)} mV ({ratio(offset['offset_sim'], offset['offset_hand'])})",
           f"{SAMPLES} samples, " + run_name("comparator_mm", TT_MM)],
          ["Offset without mismatch at 0.9 V and 0.957 V", f"{mV(low_sys)} mV and {mV(high_sys)} mV",
-          run_name("comparator_probe", TT)]]) + [
+          run_name("comparator_probe", TT)]]) + [""] + [
         "The offset is the input pair's, and a comparator offset moves every code edge alike. The offset without "
         "mismatch comes from the NAND, which loads OUTP through the upper device of its stack (M13) and OUTN "
         "through the lower one (M14). Without M11 to M14 the threshold is "
@@ -1154,8 +1156,8 @@ def shift_section(found: dict) -> list[str]:
             f"and the same run gives a shift sigma of {mV(offset['narrow_shift'])} mV from M3 alone.", "",
             f"Each sample's threshold is found by bisection, first at {VCM_LOW:g} V to {step_low * 1e6:.0f} uV and "
             f"then at {VCM_HIGH:g} V within 2.5 mV of it to {step_high * 1e6:.0f} uV (`threshold_bench`). A "
-            "threshold that ends on the edge of its bracket fails the run.", ""] + capacitor.table(
-        ["Figure", "Value", "Source"], rows) + [
+            "threshold that ends on the edge of its bracket fails the run.", ""] + table(
+        ["Figure", "Value", "Source"], rows) + [""] + [
         f"The hand weight's change is {hand_change / (abs(offset['simulated']['M3'][1]) - abs(offset['simulated']['M3'][0])):.2f} "
         "of the simulated one: it takes gm/Id from the static case and leaves "
         "out the discharge of TAIL at the strobe, which also depends on the common mode. The Pelgrom estimate "
@@ -1185,9 +1187,9 @@ def timing_section(found: dict) -> list[str]:
             f"decision and a loop delay of {LOOP_DELAY_NS:g} ns (its {SLOT_NS:g} ns slot less the "
             f"{PLAN_DECISION_NS:g} ns it allows a decision). At {PLAN_DECISION_NS:g} ns that gives "
             f"{conversion_time(PLAN_DECISION_NS):.1f} ns, the plan's target of {CONVERSION_TARGET_NS:g} ns. The "
-            f"limit is {CONVERSION_LIMIT_NS:g} ns.", ""] + capacitor.table(
+            f"limit is {CONVERSION_LIMIT_NS:g} ns.", ""] + table(
         ["Corner", "Decision, full tail (ns)", "Decision, half tail (ns)", "Conversion, full tail (ns)",
-         "Conversion, half tail (ns)"], rows) + [
+         "Conversion, half tail (ns)"], rows) + [""] + [
         f"Source: {run_name('comparator_ss_cold', SS_COLD)} and {run_name('comparator_ss_hot', SS_HOT)}. "
         + verdict + " The design is not slowed down to catch it, so the fault stays on the open list "
         "(design review row 3).", ""]
@@ -1204,7 +1206,7 @@ def energy_section(found: dict) -> list[str]:
             "and the charge that recharges TAIL while CLK is low (to "
             f"{energy['tail']:.3f} V before the second strobe of the tt run). The nodes' capacitances are "
             "the hand sums of their junctions, overlaps and, for the gates on an output, two thirds of the "
-            "channel.", ""] + capacitor.table(["Node", "Energy per decision (fJ)"], parts) + [
+            "channel.", ""] + table(["Node", "Energy per decision (fJ)"], parts) + [""] + [
         "The simulated cycle also holds the current that flows through the latch and the NAND while they "
         f"switch. At 20 MS/s and eight decisions a sample the comparator draws {energy['power'] * 1e6:.1f} uW, "
         f"against its budget of {POWER_BUDGET_W * 1e6:g} uW ({ENERGY_BUDGET_J * 1e12:g} pJ a decision). The tt "

@@ -18,7 +18,8 @@ import numpy as np
 from hadtile import extraction, spice
 from hadtile.benches import command, comparator, voltage_check, waveforms
 from hadtile.benches.clock import CLOCK, transient
-from hadtile.sizing import capacitor
+from hadtile.kit import model_card
+from hadtile.markdown import table
 from hadtile.spice import Corner, LSB_V, VCM, VDD
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -290,7 +291,7 @@ def hand_resistance(width_um: float, length_um: float, gate_v: float, level_v: f
     the mobility u0 with the vertical-field terms of mobmod 0, and rdsw is in
     series. Temperature terms are left out, so the figure holds near tnom.
     """
-    card = capacitor.model_card(NFET, width_um, length_um, process)
+    card = model_card(NFET, width_um, length_um, process)
     if card.get("mobmod", 0) != 0:
         raise ValueError(f"the {NFET} bin has mobmod {card['mobmod']:g}; the hand figure needs mobmod 0")
     thermal = 1.380649e-23 * (card["tnom"] + 273.15) / 1.602176634e-19
@@ -484,11 +485,6 @@ def chosen(worsts: dict[str, tuple[str, float]]) -> tuple[str | None, str]:
 
 
 # Report
-
-def table(header: list[str], rows: list[list[str]]) -> list[str]:
-    return (["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-            + ["| " + " | ".join(row) + " |" for row in rows])
-
 
 def shown(value: float, digits: int) -> str:
     return "not settled" if math.isinf(value) else f"{value:.{digits}f}"
