@@ -20,7 +20,7 @@ are built and checked by ``signoff run signoff/sar_adc8.toml`` (drc, lvs and
 pex). The reports Capacitor DAC sizing (``make sizing``) and Comparator sizing
 (``make comparator-sizing``) hold the hand sizing with a simulation beside
 each figure. The weights bench
-(``python3 -m hadtile.weights``, run by signoff at five corners and 30
+(``python3 -m hadtile.benches.weights``, run by signoff at five corners and 30
 mismatch samples) measures the extracted dac for rows dnl, inl,
 dnl_mismatch and inl_mismatch, and the comparator and kickback benches
 measure the extracted comparator. No transistor-level bench of the whole
@@ -100,7 +100,7 @@ is marked "not built yet" is on the pending list that CI prints.
        before that node at the end of tracking, and the gate's rise is
        limited. The voltage check adds static inputs at 0 V and 1.8 V and a
        full-scale step, at all five corners.
-     - Device voltage bench (``python3 -m hadtile.device_voltage``, command
+     - Device voltage bench (``python3 -m hadtile.benches.device_voltage``, command
        bench device_voltage of the project rows max_terminal_v,
        max_forward_v and track_error_lsb), run by signoff at the five
        corners on the extracted bootstrap_switch (``signoff run`` on commit
@@ -124,7 +124,7 @@ is marked "not built yet" is on the pending list that CI prints.
        conversion, and measures from the next. A self-test converts a static
        near-full-scale input twice in a row and requires equal codes at every
        corner.
-     - hadtile/bench_header.py drives CLKS low for a 45 ns hold phase and
+     - hadtile/benches/clock.py drives CLKS low for a 45 ns hold phase and
        one dummy conversion and measures from 95 ns
        (tests/test_bench_header.py). The device voltage bench and the
        switch study use it. Not built yet: the bench self-test, which needs

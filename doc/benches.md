@@ -1,0 +1,99 @@
+# Benches
+
+The benches measure extracted cells at transistor level in ngspice. signoff runs each one as a command bench on the extracted netlist of its own cell, at the five corners (tt, ss_cold, ss_hot, ff_cold and ff_hot) and, where matching matters, at 30 mismatch samples of tt. Each printed figure that has a row is held against its limit in the sign-off configuration (signoff/sar_adc8.toml), which includes the specification's limits. You can also run a bench by hand with your own header and netlist, as shown under each bench.
+
+The benches share their plumbing in hadtile/benches/. command.py takes the header, netlist and run folder from the command line or from signoff's environment, runs each deck in ngspice in batch and prints the figures. An error line in the ngspice log fails the run even when ngspice exits with 0. clock.py writes the sample clock of the device voltage bench and the switch studies, which starts in hold, and waveforms.py reads ngspice raw files.
+
+## weights
+
+The weights bench measures the extracted dac as the converter uses it. It resets both bridge nodes to VCM through the dac's own switches, leaves both top nodes floating on 1 GOhm to VCM, and steps each of the 24 bottom plates in turn by VREF (1.8 V) for 1 ns. The step of each top node, read in ngspice, is that plate's weight, and the other top node's step is taken off it. The numpy SAR loop of the split-capacitor scheme (hadtile/benches/sar.py) then finds every code edge by bisection and prints DNL and INL on an end-point fit.
+
+signoff runs it as the command bench `weights` on the dac's extracted netlist, at the five corners for rows dnl and inl and at 30 mismatch samples of tt for rows dnl_mismatch and inl_mismatch. Two project goals hold DNL at 0.15 LSB and INL at 0.25 LSB without mismatch, so that mismatch and the comparator keep their share of the budget. Each run writes its weights to build/weights/CORNER.json (CORNER_sample_SEED.json for a sample), which later benches and the behavioural model read.
+
+| Figure | Printed as | Meaning |
+|---|---|---|
+| Peak DNL | dnl_peak_lsb, dnl_code, dnl_signed_lsb | Largest code width error of codes 1 to 254, its code and sign |
+| Peak INL | inl_peak_lsb, inl_code, inl_signed_lsb | Largest edge error of edges 1 to 255 against the line through the end edges |
+| LSB | lsb_mv | End-point LSB at the top nodes, differential |
+
+Results of `signoff run signoff/sar_adc8.toml --only drc,lvs,pex,spec,goals` on 2026-12-20, the commit that adds the bench:
+
+| Corner | DNL (LSB) | INL (LSB) | LSB (mV) |
+|---|---|---|---|
+| tt | -0.024 at 224 | -0.047 at 49 | 12.83 |
+| ss_cold | +0.039 at 127 | +0.053 at 195 | 13.03 |
+| ss_hot | +0.045 at 127 | +0.060 at 195 | 13.03 |
+| ff_cold | -0.068 at 32 | -0.104 at 241 | 12.59 |
+| ff_hot | -0.062 at 224 | -0.093 at 241 | 12.59 |
+| tt, worst of 30 samples | 0.152 (sample 10) | 0.126 (sample 20) | |
+
+The limits are 0.5 LSB (DNL) and 0.75 LSB (INL). To run the bench yourself:
+
+```
+make weights                      # every corner and sample, through signoff sim
+python3 -m hadtile.benches.weights --header H.spice --netlist dac.spice --folder build/weights/run
+```
+
+The header holds the models and corner (signoff's own, or `hadtile.spice.corner_header`). The bench exits non-zero when ngspice fails, a step is missing or unreadable, or a weight is not positive. tests/test_weights.py checks the SAR loop against hand rules (a bit 8 error e gives DNL of 8e at codes 15, 16, 31 and 32, and an LSB-side error e gives -7e at every multiple of 16 and the code below it) and the bench's weights against the two-node hand model of the report: within 0.2 % on every weight, and within 0.01 LSB on DNL and INL. The LSB-side weights read 0.04 to 0.13 % above the hand model, because the reset switch's drain junction sees the whole step.
+
+Three planted faults test the bench: msb_unit_dropped (one unit of bit 64 taken out) fails row dnl, and bridge_large (a second bridge unit) fails rows dnl and inl, as the entries bridge_large_dnl and bridge_large_inl.
+
+## comparator
+
+The comparator bench measures the extracted comparator at the lowest and the highest common mode of its decisions, 0.900 V and 0.957 V. The offset is found by bisection over the differential input, from -60 mV to +60 mV in 16 halvings, which leaves a bracket of 1.8 uV. Every step strobes the comparator once from its precharged operating point and reads the sign of OUTP - OUTN 1 ns after the CLK edge. Only the input sources change between steps (ngspice `alter`), so a mismatch sample stays the same through the run.
+
+The noise comes from .noise on the static case of the report [Comparator sizing](comparator_sizing.md): CLK high, both inputs at the common mode, and DP, DN and both outputs held at VDD through 1 MH inductors, which are open across the band. Only the input pair drives its drains then, as at the start of a decision. The input-referred noise of V(DP) - V(DN) is integrated from 1 kHz to 1/(2T), where T is the integration time of a 0.5 LSB decision simulated in the same corner by the report's timing bench. The bench reads DP and DN inside the extracted subcircuit, so the layout must keep those net names.
+
+signoff runs it as the command bench `comparator`, at the five corners for the stretch row comparator_noise and at 30 mismatch samples of tt for row offset_shift. The bench exits non-zero when ngspice fails, a figure is missing or unreadable, an end of the bisection does not give a full decision of its own sign, or the integration time is not between 1 ps and 1 ns.
+
+| Figure | Printed as | Meaning |
+|---|---|---|
+| Offset | offset_low_mv, offset_high_mv | Differential input at which the decision changes, at 0.900 V and 0.957 V |
+| Offset shift | offset_shift_lsb | Difference of the two offsets, absolute |
+| Noise | noise_low_mv, noise_high_mv | Input-referred rms noise at each common mode |
+| Worst noise | noise_lsb | The larger of the two |
+| Decision | decision_ns, integration_ps, noise_band_ghz | Strobe to VALID at 0.5 LSB, the integration time T and the band's upper edge |
+| LSB | lsb_mv | 12.7 mV, the LSB of the figures above |
+
+Results of `signoff run signoff/sar_adc8.toml` on 2026-12-20, on the extracted comparator:
+
+| Run | Offset at 0.900 / 0.957 V (mV) | Shift (LSB) | Noise (LSB) | Decision (ns) |
+|---|---|---|---|---|
+| tt | +0.144 / +0.237 | 0.0074 | 0.032 | 0.635 |
+| ss_cold | +0.184 / +0.263 | 0.0062 | 0.028 | 0.946 |
+| ss_hot | +0.168 / +0.265 | 0.0076 | 0.033 | 0.780 |
+| ff_cold | +0.098 / +0.184 | 0.0068 | 0.031 | 0.504 |
+| ff_hot | -0.010 / +0.070 | 0.0063 | 0.036 | 0.473 |
+| tt, 30 samples | 7.9 rms, largest -19.8 | 0.051 largest (sample 9), 0.023 rms | 0.031 to 0.033 | |
+
+The limit of row offset_shift is 0.1 LSB, and the stretch row comparator_noise allows 0.25 LSB. The extracted comparator decides more slowly than its schematic (0.946 ns against 0.441 ns at ss_cold), because DP, DN and the outputs carry 20 to 25 fF of wiring. Its noise is lower for the same reason. The report Comparator sizing compares the .noise figure once with a transient S-curve under trnoise, on the schematic.
+
+## kickback
+
+The kickback bench hangs the comparator on the top nodes of the extracted dac. The bottom plates are held at their tracking levels (H halves at VREF, the rest at VSS), the bridge nodes are reset to VCM and opened at 0.5 ns, and the top nodes float on 1 GOhm at a decision common mode with a differential input of +0.5 LSB or -0.5 LSB. CLK rises at 1 ns and stays high for 1.5 ns, long enough for the extracted comparator to decide at ss_cold. The bench reads the differential top-node voltage 4.5 ns later, just before the next strobe of a bit cycle, less its value just before the first strobe. It runs at both decision common modes and both input signs and prints the largest change as kickback_lsb, for the stretch row kickback.
+
+signoff gives a command bench only the netlist of its own cell, so the bench reads the dac from tests/cases/dac.extracted.spice, which is committed with the layout and renewed by `make fixtures`. build/extracted/dac.spice is written only by `signoff extract`, which neither `make` nor `make test` runs. Give `--dac` to use another extraction.
+
+| Figure | Printed as | Meaning |
+|---|---|---|
+| Kickback | kickback_lsb | Largest differential top-node change left at the next strobe |
+| Each case | kick_low_plus_mv, kick_low_minus_mv, kick_high_plus_mv, kick_high_minus_mv | The change at each common mode and input sign |
+| Peak | kick_peak_mv | Largest differential excursion during the strobes |
+
+In the same signoff run kickback_lsb is 0.0028 at tt and 0.0012 to 0.0042 at the five corners (ff_hot largest), against 0.05 LSB for the stretch row. The peak during a decision is 6.9 to 10.1 mV, and the precharge takes almost all of it back. tests/test_comparator_bench.py puts a charge of 1 fC on TOPP between the strobes and requires the top-node step within 10 % of the hand model's charge over the 176.9 fF MSB node.
+
+To run either bench yourself:
+
+```
+python3 -m hadtile.benches.comparator --header H.spice --netlist comparator.spice --folder build/comparator/tt
+python3 -m hadtile.benches.kickback --header H.spice --netlist comparator.spice --folder build/kickback/tt
+```
+
+The header can be signoff's own or the lines of `hadtile.spice.header_lines(corner, seed)`, which write the kit's library section out as plain includes and turn mismatch on for a seed. ngspice reads every section of sky130.lib.spice on a `.lib` line, which takes about 10 s, against under 1 s for the includes.
+
+## device_voltage
+
+The device voltage bench (hadtile/benches/device_voltage.py, checks in hadtile/benches/voltage_check.py) runs the extracted bootstrap_switch, one per side with 176.9 fF on OUT, with static inputs at the rails (VINP at 0 V and VINN at 1.8 V, and the reverse) and a full-scale step, and the extracted dac (tests/cases/dac.extracted.spice) at codes 0, 15, 240 and 255 with its bottom plates stepped through each code's SAR sequence. Every run starts with the shared bench header (hadtile/benches/clock.py): CLKS low for one hold phase and one dummy conversion, and the bench measures from the next tracking phase ([Design review](design_review.rst), row 5). It reads every device and its terminals from the netlists and prints max_terminal_v, the largest voltage across any two terminals of any MOS (body included) or MiM, and max_forward_v, the largest forward bias of a source or drain junction or an n-well, with the device and case on stderr. An isolated p-well's junction to its deep n-well has no device in the extracted netlist, so the bench takes the net of each well's deep n-well from the cell's own table (`DEEP_WELLS` in hadtile/blocks/bootstrap.py) and judges that junction as well. An nfet body off VSS without an entry, or an entry without an nfet, stops the bench. It also prints track_error_lsb, the largest difference between OUT and IN of the rail and step cases at the end of each tracking phase, in LSB of 12.7 mV, so that a switch which stops boosting cannot pass by keeping its voltages low. The project's rows allow 1.98 V, 0.3 V and 0.25 LSB.
+
+With M21 added to the switch and its delay doubled, `signoff run signoff/sar_adc8.toml` on commit 04669e0 (2026-12-21) gives max_terminal_v of 1.902 to 1.954 V and max_forward_v of 0.269 to 0.285 V at the five corners, both on the switch (see bootstrap_switch in [Cells](cells.md#bootstrap_switch)), and track_error_lsb of 0.0007 to 0.0040 LSB. No isolated p-well is the worst junction. The dac's own devices reach 1.823 V at tt.
+
