@@ -297,8 +297,8 @@ def test_bench_figures_at_tt(tt_run):
 
 def test_bench_noise_against_the_sizing_report(tt_run):
     # the same static case and band as doc/comparator_sizing.md, on the same schematic
-    from hadtile.sizing import comparator as comparator_sizing
-    report = comparator_sizing.static_run()
+    from hadtile.sizing.comparator import static_run
+    report = static_run()
     for level, name in enumerate(bench.LEVELS):
         tag = ("slo", "shi")[level]
         print(f"{name}: bench {tt_run[f'noise_{name}_mv']:.4f} mV, report {report[f'{tag}_noise'] * 1e3:.4f} mV")

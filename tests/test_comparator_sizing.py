@@ -3,13 +3,26 @@
 import math
 import re
 import shutil
+from dataclasses import replace
 from statistics import NormalDist
 
 import numpy as np
 import pytest
 
 from hadtile import spice
-from hadtile.sizing import comparator as sizing
+from hadtile.sizing import comparator
+from hadtile.sizing.capacitor import BOLTZMANN
+from hadtile.sizing.comparator import REPORT, figures, slowest_corner, timing_figures
+from hadtile.sizing.comparator_decks import Search, threshold_bench, thresholds
+from hadtile.sizing.comparator_hand import (conversion_time, drain_node, gate, integration_noise, latch_sensitivity,
+                                            meets_conversion_limit, model_subcircuit, pair_sigma, scurve_sigma,
+                                            threshold_sigma, within, worst_sample)
+from hadtile.sizing.comparator_netlist import (DEVICES, NETLIST, check_netlist, device, finger_width, half_tail,
+                                               netlist_errors, probed, read_netlist, without_nand)
+from hadtile.sizing.comparator_plan import (CONVERSION_LIMIT_NS, DECISIONS, ENERGY_BUDGET_J, FIRST_STROBE_NS,
+                                            LOOP_DELAY_NS, LSB_V, NOISE_TARGET_V, PLAN_DECISION_NS, POWER_BUDGET_W,
+                                            SAMPLES, SHIFT_LIMIT_LSB, VCM_HIGH, VCM_LOW)
+from hadtile.sizing.comparator_report import render
 from hadtile import schematics, tech
 
 INTERFACE = {
@@ -39,7 +52,7 @@ def edited(netlist, tmp_path, old, new):
 # schematic and its netlist
 
 def test_xschem_netlist_holds_the_interface(netlist):
-    ports, instances = sizing.read_netlist(netlist)
+    ports, instances = read_netlist(netlist)
     print(" ".join(ports), sorted(instances))
     assert ports == ("CLK", "INP", "INN", "OUTP", "OUTN", "VALID", "VDD", "VSS")
     assert set(instances) == set(INTERFACE)
@@ -49,11 +62,11 @@ def test_xschem_netlist_holds_the_interface(netlist):
         assert " ".join(found.nets) == nets, name
         assert found.parameters["l"] == 0.15 and found.parameters["nf"] == 1, name
         assert found.parameters["mult"] == found.parameters["m"] == fingers, name
-    assert sizing.netlist_errors(netlist) == []
+    assert netlist_errors(netlist) == []
 
 
 def test_device_table_sizes():
-    widths = {entry.name: (entry.fingers, entry.width_um) for entry in sizing.DEVICES}
+    widths = {entry.name: (entry.fingers, entry.width_um) for entry in DEVICES}
     print(widths)
     assert widths["M1"] == widths["M2"] == (4, 2.0)
     assert widths["M3"] == widths["M4"] == (2, 2.0)
@@ -74,11 +87,11 @@ def test_device_table_sizes():
 ])
 def test_netlist_check_finds_each_difference(netlist, tmp_path, old, new, message):
     path = edited(netlist, tmp_path, old, new)
-    errors = sizing.netlist_errors(path)
+    errors = netlist_errors(path)
     print(errors)
     assert any(message in error for error in errors)
     with pytest.raises(ValueError, match=re.escape(message)):
-        sizing.check_netlist(path)
+        check_netlist(path)
 
 
 def test_missing_device_fails(netlist, tmp_path):
@@ -86,20 +99,20 @@ def test_missing_device_fails(netlist, tmp_path):
     index = next(index for index, line in enumerate(lines) if line.startswith("XM10 "))
     path = tmp_path / "comparator.spice"
     path.write_text("\n".join(lines[:index] + lines[index + 2:]) + "\n")
-    assert "M10 is missing" in sizing.netlist_errors(path)
+    assert "M10 is missing" in netlist_errors(path)
 
 
 def test_garbled_netlist_fails(netlist, tmp_path):
     with pytest.raises(ValueError, match="garbled parameter"):
-        sizing.read_netlist(edited(netlist, tmp_path, " ad=0.58 ", " ad= "))
+        read_netlist(edited(netlist, tmp_path, " ad=0.58 ", " ad= "))
     with pytest.raises(ValueError, match="nets, not 4"):
-        sizing.read_netlist(edited(netlist, tmp_path, "XMT TAIL CLK VSS VSS", "XMT TAIL CLK VSS"))
+        read_netlist(edited(netlist, tmp_path, "XMT TAIL CLK VSS VSS", "XMT TAIL CLK VSS"))
     truncated = tmp_path / "truncated.spice"
     truncated.write_text(netlist.read_text().replace(".ends", ""))
     with pytest.raises(ValueError, match="no complete subcircuit"):
-        sizing.read_netlist(truncated)
+        read_netlist(truncated)
     with pytest.raises(FileNotFoundError, match="run make"):
-        sizing.check_netlist(tmp_path / "absent.spice")
+        check_netlist(tmp_path / "absent.spice")
 
 
 def test_unknown_symbol_fails(tmp_path):
@@ -120,13 +133,13 @@ def test_wrong_kit_fails(monkeypatch):
     with pytest.raises(RuntimeError, match="nokit"):
         schematics.xschemrc()
     with pytest.raises(RuntimeError, match="nokit"):
-        spice.fet_header(sizing.TT)
+        spice.fet_header(spice.TT)
 
 
 # variants of the netlist
 
 def test_half_tail_halves_only_the_tail(netlist):
-    text = sizing.half_tail(netlist.read_text())
+    text = half_tail(netlist.read_text())
     tail = next(line for line in text.splitlines() if line.startswith("XMT "))
     print(tail)
     assert text.startswith(".subckt comparator_half_tail ")
@@ -135,7 +148,7 @@ def test_half_tail_halves_only_the_tail(netlist):
 
 
 def test_finger_width_scales_the_diffusion(netlist):
-    text = sizing.finger_width(netlist.read_text(), ("M3", "M4"), 1.0, "narrow")
+    text = finger_width(netlist.read_text(), ("M3", "M4"), 1.0, "narrow")
     latch = [line for line in text.splitlines() if line.startswith(("XM3 ", "XM4 "))]
     print(latch)
     assert len(latch) == 2
@@ -143,16 +156,16 @@ def test_finger_width_scales_the_diffusion(netlist):
 
 
 def test_probe_sources_sit_on_the_gates(netlist):
-    text = sizing.probed(netlist.read_text(), ("M3",))
+    text = probed(netlist.read_text(), ("M3",))
     assert "Vprobe_M3 probe_M3 OUTP dc {dM3}" in text
     assert "XM3 OUTN probe_M3 DP VSS" in text
     assert text.splitlines()[0].endswith("dM3=0")
     with pytest.raises(ValueError, match="no device M99"):
-        sizing.probed(netlist.read_text(), ("M99",))
+        probed(netlist.read_text(), ("M99",))
 
 
 def test_without_nand_drops_four_devices(netlist):
-    text = sizing.without_nand(netlist.read_text())
+    text = without_nand(netlist.read_text())
     assert not re.search(r"^XM1[1-4] ", text, re.M)
     assert "Rno_nand VALID VSS 1G" in text
 
@@ -160,28 +173,28 @@ def test_without_nand_drops_four_devices(netlist):
 # process kit
 
 def test_fet_header_reads_only_the_fet_parts_of_the_section():
-    header = spice.fet_header(sizing.SS_COLD)
+    header = spice.fet_header(spice.SS_COLD)
     print("\n".join(header))
     assert any(line.endswith("continuous/models_fet.spice") for line in header)
     assert any(line.endswith("parameters_fet_ss.spice") for line in header)
     assert header[-2].endswith("parameters_cap_high.spice")
     assert not any("corners/" in line or "models_bjt" in line for line in header)
     with pytest.raises(ValueError, match="no section"):
-        spice.fet_header(sizing.Corner("nokit", "nokit", "nom", 27.0))
+        spice.fet_header(spice.Corner("nokit", "nokit", "nom", 27.0))
 
 
 def test_pelgrom_sigma_against_the_kit_formula():
     for name in ("MT", "M1", "M3", "M5", "M7"):
-        entry = sizing.device(name)
+        entry = device(name)
         length, width, fingers = entry.length_um, entry.width_um, entry.fingers
         if entry.kind == "nfet":
             factor = (0.008 * 8 / length + 0.992) * (0.035 * 7 / width + 0.965) * (0.001 * 56 / (width * length) + 0.999)
             expected = 3.356e-3 * factor / math.sqrt(length * width * fingers)
         else:
             expected = 5.856e-3 / math.sqrt(length * width * fingers)
-        print(f"{name}: {sizing.threshold_sigma(entry) * 1e3:.3f} mV, formula {expected * 1e3:.3f} mV")
-        assert sizing.threshold_sigma(entry) == pytest.approx(expected, rel=1e-6)
-    assert sizing.pair_sigma("M1") == pytest.approx(math.sqrt(2) * sizing.threshold_sigma(sizing.device("M1")))
+        print(f"{name}: {threshold_sigma(entry) * 1e3:.3f} mV, formula {expected * 1e3:.3f} mV")
+        assert threshold_sigma(entry) == pytest.approx(expected, rel=1e-6)
+    assert pair_sigma("M1") == pytest.approx(math.sqrt(2) * threshold_sigma(device("M1")))
 
 
 def test_missing_model_card_fails(tmp_path, monkeypatch):
@@ -190,19 +203,19 @@ def test_missing_model_card_fails(tmp_path, monkeypatch):
     (folder / "models_fet.spice").write_text(".subckt sky130_fd_pr__pfet_01v8 d g s b mult=1\n.ends\n")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(ValueError, match="no subcircuit sky130_fd_pr__nfet_01v8"):
-        sizing.model_subcircuit.__wrapped__("sky130_fd_pr__nfet_01v8")
+        model_subcircuit.__wrapped__("sky130_fd_pr__nfet_01v8")
     with pytest.raises(FileNotFoundError, match="sky130.lib.spice"):
-        spice.fet_header(sizing.TT)
+        spice.fet_header(spice.TT)
 
 
 def test_width_without_a_model_bin_fails():
-    narrow = sizing.replace(sizing.device("M1"), width_um=0.2)
+    narrow = replace(device("M1"), width_um=0.2)
     with pytest.raises(ValueError, match="no bin"):
-        sizing.gate(narrow, on=True)
+        gate(narrow, on=True)
 
 
 def test_drain_capacitance_of_the_input_pair_by_hand():
-    parts = sizing.drain_node(0.8)
+    parts = drain_node(0.8)
     print({name: f"{value * 1e15:.3f} fF" for name, value in parts.items()})
     assert set(parts) == {"M1", "M3", "M9"}
     # four 2 um fingers of M1 against two of M3: twice the junction
@@ -213,60 +226,60 @@ def test_drain_capacitance_of_the_input_pair_by_hand():
 # hand formulas
 
 def test_integration_noise_formula():
-    kt = sizing.BOLTZMANN * 300.0
-    noise = sizing.integration_noise(10.0, 10e-15, 0.8, 300.0, 1.0)
+    kt = BOLTZMANN * 300.0
+    noise = integration_noise(10.0, 10e-15, 0.8, 300.0, 1.0)
     assert noise["thermal"] ** 2 == pytest.approx(4 * kt / (10.0 * 10e-15 * 0.8))
     assert noise["sampled"] ** 2 == pytest.approx(2 * kt / 10e-15 / 64.0)
     assert noise["total"] ** 2 == pytest.approx(noise["thermal"] ** 2 + noise["sampled"] ** 2)
-    assert sizing.latch_sensitivity(10.0, 0.8) == pytest.approx(0.125)
+    assert latch_sensitivity(10.0, 0.8) == pytest.approx(0.125)
 
 
 def test_conversion_time_just_past_the_limit_fails():
-    limit = (sizing.CONVERSION_LIMIT_NS - sizing.FIRST_STROBE_NS) / sizing.DECISIONS - sizing.LOOP_DELAY_NS
-    print(f"decisions up to {limit:.4f} ns meet {sizing.CONVERSION_LIMIT_NS} ns")
-    assert sizing.conversion_time(limit) == pytest.approx(sizing.CONVERSION_LIMIT_NS)
-    assert sizing.meets_conversion_limit(sizing.conversion_time(limit - 1e-6))
-    assert not sizing.meets_conversion_limit(sizing.conversion_time(limit + 1e-6))
-    assert not sizing.meets_conversion_limit(45.001)
-    assert sizing.conversion_time(sizing.PLAN_DECISION_NS) == pytest.approx(37.5)
+    limit = (CONVERSION_LIMIT_NS - FIRST_STROBE_NS) / DECISIONS - LOOP_DELAY_NS
+    print(f"decisions up to {limit:.4f} ns meet {CONVERSION_LIMIT_NS} ns")
+    assert conversion_time(limit) == pytest.approx(CONVERSION_LIMIT_NS)
+    assert meets_conversion_limit(conversion_time(limit - 1e-6))
+    assert not meets_conversion_limit(conversion_time(limit + 1e-6))
+    assert not meets_conversion_limit(45.001)
+    assert conversion_time(PLAN_DECISION_NS) == pytest.approx(37.5)
     with pytest.raises(ValueError, match="not positive"):
-        sizing.conversion_time(0.0)
+        conversion_time(0.0)
 
 
 def test_shift_just_past_the_limit_fails():
-    limit = sizing.SHIFT_LIMIT_LSB * sizing.LSB_V
-    assert sizing.within(limit * 0.999, limit) and sizing.within(-limit * 0.999, limit)
-    assert not sizing.within(limit * 1.001, limit) and not sizing.within(-limit * 1.001, limit)
+    limit = SHIFT_LIMIT_LSB * LSB_V
+    assert within(limit * 0.999, limit) and within(-limit * 0.999, limit)
+    assert not within(limit * 1.001, limit) and not within(-limit * 1.001, limit)
 
 
 def test_worst_sample_in_either_order():
-    assert sizing.worst_sample(np.array([0.3e-3, -0.5e-3])) == (1, -0.5e-3)
-    assert sizing.worst_sample(np.array([-0.5e-3, 0.3e-3])) == (0, -0.5e-3)
+    assert worst_sample(np.array([0.3e-3, -0.5e-3])) == (1, -0.5e-3)
+    assert worst_sample(np.array([-0.5e-3, 0.3e-3])) == (0, -0.5e-3)
 
 
 def test_scurve_sigma_inverts_the_normal():
     sigma, offset, strobes = 0.5e-3, -0.1e-3, 10000
     levels = (0.5e-3, -0.5e-3)
     ones = tuple(round(strobes * NormalDist(offset, sigma).cdf(level)) for level in levels)
-    print(ones, sizing.scurve_sigma(levels, ones, strobes))
-    assert sizing.scurve_sigma(levels, ones, strobes) == pytest.approx(sigma, rel=0.01)
+    print(ones, scurve_sigma(levels, ones, strobes))
+    assert scurve_sigma(levels, ones, strobes) == pytest.approx(sigma, rel=0.01)
     for bad in ((0, 50), (100, 50), (50, 50)):
         with pytest.raises(ValueError):
-            sizing.scurve_sigma(levels, bad, 100)
+            scurve_sigma(levels, bad, 100)
 
 
 def test_slowest_corner_in_either_order():
     fast, slow = {"half": {"conversion": 34.9}}, {"half": {"conversion": 35.5}}
-    assert sizing.slowest_corner({"ss_cold": slow, "ss_hot": fast}) == "ss_cold"
-    assert sizing.slowest_corner({"ss_hot": slow, "ss_cold": fast}) == "ss_hot"
+    assert slowest_corner({"ss_cold": slow, "ss_hot": fast}) == "ss_cold"
+    assert slowest_corner({"ss_hot": slow, "ss_cold": fast}) == "ss_hot"
 
 
 def test_swapped_sense_fails(monkeypatch):
-    def fake(corner, *, path=sizing.NETLIST):
+    def fake(corner, *, path=NETLIST):
         return {"full_decision": 0.4e-9, "full_sense": 1.8, "half_decision": 0.5e-9, "half_sense": 0.0}
-    monkeypatch.setattr(sizing, "slow_run", fake)
+    monkeypatch.setattr(comparator, "slow_run", fake)
     with pytest.raises(ValueError, match="OUTP fell for INP above INN"):
-        sizing.timing_figures(sizing.NETLIST)
+        timing_figures(NETLIST)
 
 
 def test_missing_xschem_fails(monkeypatch, tmp_path):
@@ -276,17 +289,17 @@ def test_missing_xschem_fails(monkeypatch, tmp_path):
 
 
 def test_threshold_on_its_bracket_edge_fails():
-    search = sizing.Search(half_low=40e-3, steps_low=12, half_high=2.5e-3, steps_high=8)
+    search = Search(half_low=40e-3, steps_low=12, half_high=2.5e-3, steps_high=8)
     values = {"x_atlow0": 1e-3, "x_athigh0": 1.2e-3, "x_atlow1": -2e-3, "x_athigh1": -2.1e-3}
-    low, high = sizing.thresholds(values, "x", 2, search)
+    low, high = thresholds(values, "x", 2, search)
     assert list(high - low) == pytest.approx([0.2e-3, -0.1e-3])
     for key, value in (("x_atlow1", 40e-3 - 1e-6), ("x_athigh0", 1e-3 + 2.5e-3 - 1e-6)):
         with pytest.raises(ValueError, match="outside its bracket"):
-            sizing.thresholds({**values, key: value}, "x", 2, search)
+            thresholds({**values, key: value}, "x", 2, search)
 
 
 def test_threshold_bench_reads_every_comparator():
-    bench = sizing.threshold_bench("t", [("comparator", "")] * 3, read_pairs=True)
+    bench = threshold_bench("t", [("comparator", "")] * 3, read_pairs=True)
     assert len([line for line in bench.netlist if line.startswith("Xt")]) == 3
     assert bench.keys.count("t_atlow2") == 1 and "t_dvtm3_2" in bench.keys
     assert sum(line.startswith("tran ") for line in bench.control) == 2
@@ -296,7 +309,7 @@ def test_threshold_bench_reads_every_comparator():
 
 @pytest.fixture(scope="module")
 def found():
-    return sizing.figures()
+    return figures()
 
 
 @pytest.mark.ngspice
@@ -312,11 +325,11 @@ def test_noise_hand_against_noise_analysis(found):
         print(f"VCM {vcm}: hand {row['hand']['total'] * 1e3:.3f} mV, .noise {row['noise'] * 1e3:.3f} mV")
         # the kit's excess channel noise and flicker noise put .noise 10 to 20 % above the hand figure
         assert row["hand"]["total"] == pytest.approx(row["noise"], rel=0.3)
-        assert row["noise"] < sizing.NOISE_TARGET_V
+        assert row["noise"] < NOISE_TARGET_V
     balanced = found["noise"]["balanced"]
     print(f"balanced latch: Vds of M1 {balanced['vds'] * 1e3:.1f} mV, .noise {balanced['noise'] * 1e3:.2f} mV")
     # at the balanced point the input pair is in triode, far from the decision's bias
-    assert balanced["vds"] < 0.1 and balanced["noise"] > 5 * found["noise"]["rows"][sizing.VCM_LOW]["noise"]
+    assert balanced["vds"] < 0.1 and balanced["noise"] > 5 * found["noise"]["rows"][VCM_LOW]["noise"]
 
 
 @pytest.mark.ngspice
@@ -331,7 +344,7 @@ def test_scurve_against_noise_analysis(found):
 @pytest.mark.ngspice
 def test_pelgrom_against_samples(found):
     for name, pair in found["offset"]["pairs"].items():
-        print(f"{name}: hand {pair['hand'] * 1e3:.2f} mV, {sizing.SAMPLES} samples {pair['simulated'] * 1e3:.2f} mV")
+        print(f"{name}: hand {pair['hand'] * 1e3:.2f} mV, {SAMPLES} samples {pair['simulated'] * 1e3:.2f} mV")
         # 30 samples hold a sigma to about 13 %
         assert pair["simulated"] == pytest.approx(pair["hand"], rel=0.4)
 
@@ -339,7 +352,7 @@ def test_pelgrom_against_samples(found):
 @pytest.mark.ngspice
 def test_latch_weight_against_probe(found):
     offset = found["offset"]
-    for index, vcm in enumerate((sizing.VCM_LOW, sizing.VCM_HIGH)):
+    for index, vcm in enumerate((VCM_LOW, VCM_HIGH)):
         hand, simulated = offset["hand"][vcm]["M3"], abs(offset["simulated"]["M3"][index])
         print(f"VCM {vcm}: weight of M3 hand {hand:.4f}, probe {simulated:.4f}")
         assert hand == pytest.approx(simulated, rel=0.15)
@@ -358,7 +371,7 @@ def test_offset_hand_against_samples(found):
 @pytest.mark.ngspice
 def test_shift_against_samples(found):
     offset = found["offset"]
-    hand_change = offset["hand"][sizing.VCM_HIGH]["M3"] - offset["hand"][sizing.VCM_LOW]["M3"]
+    hand_change = offset["hand"][VCM_HIGH]["M3"] - offset["hand"][VCM_LOW]["M3"]
     simulated_change = abs(offset["simulated"]["M3"][1]) - abs(offset["simulated"]["M3"][0])
     print(f"latch weight change hand {hand_change:+.4f}, probe {simulated_change:+.4f}; shift sigma estimate "
           f"{offset['shift_estimate'] * 1e3:.3f} mV, samples {offset['shift_std'] * 1e3:.3f} mV")
@@ -370,9 +383,9 @@ def test_shift_against_samples(found):
 @pytest.mark.ngspice
 def test_shift_within_the_row(found):
     offset = found["offset"]
-    limit = sizing.SHIFT_LIMIT_LSB * sizing.LSB_V
+    limit = SHIFT_LIMIT_LSB * LSB_V
     print(f"largest shift {offset['worst'] * 1e3:.3f} mV of {limit * 1e3:.3f} mV")
-    assert sizing.within(offset["worst"], limit)
+    assert within(offset["worst"], limit)
 
 
 @pytest.mark.ngspice
@@ -388,8 +401,8 @@ def test_energy_hand_against_transient(found):
     energy = found["energy"]
     print(f"energy hand {energy['hand'] * 1e15:.1f} fJ, transient {energy['simulated'] * 1e15:.1f} fJ")
     assert energy["hand"] == pytest.approx(energy["simulated"], rel=0.3)
-    assert energy["simulated"] < sizing.ENERGY_BUDGET_J
-    assert energy["power"] < sizing.POWER_BUDGET_W
+    assert energy["simulated"] < ENERGY_BUDGET_J
+    assert energy["power"] < POWER_BUDGET_W
 
 
 @pytest.mark.ngspice
@@ -398,7 +411,7 @@ def test_tail_half_width_is_slower_but_not_caught(found):
     for corner, row in timing["rows"].items():
         print(corner, row)
         assert row["half"]["decision"] > row["full"]["decision"]
-        assert sizing.meets_conversion_limit(row["full"]["conversion"])
+        assert meets_conversion_limit(row["full"]["conversion"])
     assert timing["caught"] is False
 
 
@@ -409,10 +422,10 @@ def test_committed_report_is_current(found):
         text = re.sub(r"^\| S-curve with trnoise.*$", "| S-curve |", text, flags=re.M)
         return re.sub(r"\(\d+ and \d+ high\)", "(counts)", text)
 
-    committed = sizing.REPORT.read_text()
+    committed = REPORT.read_text()
     assert committed.splitlines()[0].startswith("# Comparator sizing (generated by `python3 -m hadtile.sizing.comparator`)")
     for heading in ("## Input-referred noise", "## Offset", "## Offset shift between the decision common modes",
                     "## Decision and conversion time at ss", "## Energy, power and kickback"):
         assert heading in committed, heading
-    assert masked(sizing.render(found)) == masked(committed), \
+    assert masked(render(found)) == masked(committed), \
         "doc/comparator_sizing.md is stale: run python3 -m hadtile.sizing.comparator"

@@ -9,7 +9,8 @@ from pathlib import Path
 
 from hadtile import spice
 from hadtile.benches import command
-from hadtile.sizing import comparator as sizing
+from hadtile.sizing.comparator_decks import latch_threshold_bench, timing_bench
+from hadtile.sizing.comparator_plan import INDUCTOR_H
 from hadtile.spice import LSB_V, VDD
 
 CELL = "comparator"
@@ -34,7 +35,6 @@ HALVINGS = 16
 # 1 / (2 T), T the integration time of a 0.5 LSB decision in the same corner.
 NOISE_START_HZ = 1e3
 NOISE_POINTS = 20
-INDUCTOR_H = sizing.INDUCTOR_H
 HELD = ("dp", "dn")
 
 OUTPUT = re.compile(r"^bench (\S+) (\S*)\s*$", re.M)
@@ -132,8 +132,8 @@ def deck(header: Path, netlist: Path) -> str:
 
 def timing_deck(header: Path, netlist: Path) -> str:
     """The sizing report's decision at 0.5 LSB, which gives the integration time."""
-    benches = [sizing.latch_threshold_bench("vt"),
-               sizing.timing_bench("tt", LSB_V / 2, integration=True)]
+    benches = [latch_threshold_bench("vt"),
+               timing_bench("tt", LSB_V / 2, integration=True)]
     return spice.deck_text("comparator bench: integration time",
                             [f".include {Path(header).resolve()}", f".include {Path(netlist).resolve()}"], benches)
 
