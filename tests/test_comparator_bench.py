@@ -9,7 +9,7 @@ from hadtile.benches import comparator as bench
 from hadtile import schematics, spice
 from hadtile.benches import command as benches
 from hadtile.benches import kickback as kickback_bench
-from hadtile.sizing import capacitor as sizing
+from hadtile.sizing import capacitor as sizing, junction, network
 from hadtile.spice import LSB_V, VDD
 
 # Mismatch sample whose offset lies near 12 mV at both common modes
@@ -363,8 +363,8 @@ def test_kickback_reads_an_injected_charge_against_the_hand_figure(headers, netl
         benches.ngspice(kickback_bench.deck(headers["tt"], netlist, kickback_bench.DAC, injection),
                            tmp_path, "kickback"), kickback_bench.wanted()))
     sides = sizing.sides_in(kickback_bench.DAC)
-    drain = sizing.drain_capacitance(sizing.reset_switch(sides[0]), spice.VCM)["total"]
-    hand = charge / sizing.msb_node_capacitance(sides[0], drain)
+    drain = junction.drain_capacitance(network.reset_switch(sides[0]), spice.VCM)["total"]
+    hand = charge / network.msb_node_capacitance(sides[0], drain)
     for key in ("kick_low_plus_mv", "kick_low_minus_mv", "kick_high_plus_mv", "kick_high_minus_mv"):
         print(f"{key}: {result[key]:.4f} mV, hand {hand * 1e3:.4f} mV")
         assert result[key] * 1e-3 == pytest.approx(hand, rel=0.1)

@@ -7,10 +7,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hadtile import spice
+from hadtile import extraction, spice
 from hadtile.benches import comparator as comparator_bench
 from hadtile.benches import device_voltage, sar, voltage_check, waveforms
-from hadtile.sizing import capacitor as sizing
 from hadtile.benches.voltage_check import Device
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -382,7 +381,7 @@ def test_a_cell_without_devices_fails(tmp_path):
 def test_the_extracted_dac_lists_every_mim_and_both_switches():
     found = voltage_check.devices(device_voltage.DAC_NETLIST, "dac", "Xd", device_voltage.dac_nodes(0))
     kinds = [device.kind for device in found]
-    extracted = sizing.extraction.load(device_voltage.DAC_NETLIST)
+    extracted = extraction.load(device_voltage.DAC_NETLIST)
     print(f"{kinds.count('mim')} MiM and {kinds.count('nmos')} nfet devices")
     assert kinds.count("mim") == len(extracted.mims) and kinds.count("nmos") == len(extracted.transistors) == 2
     assert {device.node("d") for device in found if device.kind == "nmos"} == {"c0_bridgep", "c0_bridgen"}

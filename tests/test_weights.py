@@ -12,6 +12,7 @@ import pytest
 from hadtile import extraction, spice
 from hadtile.benches import sar, weights
 from hadtile.sizing import capacitor as sizing
+from hadtile.sizing import junction, network
 
 ROOT = Path(__file__).resolve().parent.parent
 LSB_GAIN = 1e-3
@@ -231,8 +232,8 @@ def tt_run(tmp_path_factory):
 
 def hand_sides():
     sides = sizing.sides_in(spice.DAC_NETLIST)
-    drain = sizing.drain_capacitance(sizing.reset_switch(sides[0]), spice.VCM)["total"]
-    return tuple(sizing.side_model(side, drain=drain) for side in sides)
+    drain = junction.drain_capacitance(network.reset_switch(sides[0]), spice.VCM)["total"]
+    return tuple(network.side_model(side, drain=drain) for side in sides)
 
 
 def test_bench_weights_match_the_two_node_hand_model(tt_run):

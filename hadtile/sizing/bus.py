@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 from hadtile import extraction, tech
-from hadtile.sizing.capacitor import FRINGE_REACH, coefficient, magic_coefficients
+from hadtile.sizing.wiring import FRINGE_REACH, coefficient, magic_coefficients
 
 ROOT = Path(__file__).resolve().parents[2]
 CASES = ROOT / "tests" / "cases"
