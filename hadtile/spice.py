@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILD = Path("build") / "sizing"
 DAC_NETLIST = ROOT / "tests" / "cases" / "dac.extracted.spice"
 
+BOLTZMANN = 1.380649e-23
 NOISE_KELVIN = 300.0
 VDD = 1.8
 VCM = 0.9

@@ -126,7 +126,7 @@ def test_noise_of_two_resistors_against_the_hand_figure(tmp_path):
     upper = 1e10
     text = benches.ngspice(bench.static_deck(header, netlist, upper), tmp_path, "resistors")
     result = bench.noise_figures(bench.values(text, ["noise_0", "noise_1"]))
-    hand = math.sqrt(8 * sizing.BOLTZMANN * spice.NOISE_KELVIN * 1e3 * (upper - bench.NOISE_START_HZ))
+    hand = math.sqrt(8 * spice.BOLTZMANN * spice.NOISE_KELVIN * 1e3 * (upper - bench.NOISE_START_HZ))
     print(f"noise {result['noise_low_mv']:.5f} mV, hand {hand * 1e3:.5f} mV")
     assert result["noise_low_mv"] == pytest.approx(hand * 1e3, rel=0.01)
     assert result["noise_lsb"] == pytest.approx(hand / LSB_V, rel=0.01)

@@ -11,7 +11,6 @@ import pytest
 
 from hadtile import spice
 from hadtile.sizing import comparator
-from hadtile.sizing.capacitor import BOLTZMANN
 from hadtile.sizing.comparator import REPORT, figures, slowest_corner, timing_figures
 from hadtile.sizing.comparator_decks import Search, threshold_bench, thresholds
 from hadtile.sizing.comparator_hand import (conversion_time, drain_node, gate, integration_noise, latch_sensitivity,
@@ -226,7 +225,7 @@ def test_drain_capacitance_of_the_input_pair_by_hand():
 # hand formulas
 
 def test_integration_noise_formula():
-    kt = BOLTZMANN * 300.0
+    kt = spice.BOLTZMANN * 300.0
     noise = integration_noise(10.0, 10e-15, 0.8, 300.0, 1.0)
     assert noise["thermal"] ** 2 == pytest.approx(4 * kt / (10.0 * 10e-15 * 0.8))
     assert noise["sampled"] ** 2 == pytest.approx(2 * kt / 10e-15 / 64.0)

@@ -22,13 +22,12 @@ from hadtile.sizing.network import (DEVICE_LIMIT_V, RESET_NS, RESET_SWITCH, Netw
                                     worst, worst_bridge_dnl)
 from hadtile.sizing.wiring import (UNIT_NETLIST, extracted_wiring_by_bit, fringe_experiment, hand_wiring_by_bit,
                                    spread_figures, unit_wiring)
-from hadtile.spice import (DAC_NETLIST, FF_HOT, LSB_V, NOISE_KELVIN, SS_COLD, TT, VCM, VDD, Bench, Corner,
+from hadtile.spice import (BOLTZMANN, DAC_NETLIST, FF_HOT, LSB_V, NOISE_KELVIN, SS_COLD, TT, VCM, VDD, Bench, Corner,
                            result_line, run_ngspice)
 
 ROOT = Path(__file__).resolve().parents[2]
 REPORT = ROOT / "doc" / "capacitor_sizing.md"
 
-BOLTZMANN = 1.380649e-23
 RATIO_CORNERS = (TT, SS_COLD, FF_HOT)
 
 

@@ -13,7 +13,6 @@ from pathlib import Path
 import numpy as np
 
 from hadtile import spice
-from hadtile.sizing.capacitor import BOLTZMANN
 from hadtile.sizing.comparator_decks import (Search, balanced_bench, kickback_bench, latch_threshold_bench,
                                              noise_bench, scurve_bench, static_bench, threshold_bench, thresholds,
                                              timing_bench)
@@ -26,7 +25,7 @@ from hadtile.sizing.comparator_plan import (CONVERSION_LIMIT_NS, DECISIONS, FIRS
                                             NARROW_LATCH_UM, PROBE_V, SAMPLE_RATE, SAMPLES, SS_HOT, VCM_HIGH,
                                             VCM_LOW, VDD)
 from hadtile.sizing.comparator_report import render
-from hadtile.spice import NOISE_KELVIN, TT, TT_MM, SS_COLD, Bench, Corner, fet_header
+from hadtile.spice import BOLTZMANN, NOISE_KELVIN, TT, TT_MM, SS_COLD, Bench, Corner, fet_header
 
 REPORT = ROOT / "doc" / "comparator_sizing.md"
 SCURVE_STROBES = 120
