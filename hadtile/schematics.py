@@ -53,20 +53,36 @@ def netlist(cell: str, out: Path = BUILD, folder: Path = FOLDER) -> Path:
         raise RuntimeError(f"{schematic}: symbols not found for {names}; see {log}")
     if not re.search(rf"^\.subckt\s+{re.escape(cell)}\s", text, re.M | re.I):
         raise RuntimeError(f"{target} holds no subcircuit {cell}")
+    target.write_text(relative_paths(text, folder.parent))
     print(f"netlist {cell}: {schematic.relative_to(folder.parent)} -> {target}")
     return target
+
+
+# drop machine paths
+def relative_paths(text: str, root: Path) -> str:
+    """The netlist with each sch_path comment given from root, so that no folder of this machine is written.
+
+    A path outside root is left as it is.
+    """
+    def shown(match: re.Match) -> str:
+        path = Path(match.group(2))
+        inside = path.is_relative_to(root.resolve())
+        return match.group(1) + (str(path.relative_to(root.resolve())) if inside else match.group(2))
+
+    return re.sub(r"^(\*\*\s*sch_path:\s*)(\S+)$", shown, text, flags=re.M)
 
 
 def main(argv: list[str] | None = None) -> int:
     parser = argparse.ArgumentParser(description="Write the netlists of the xschem schematics")
     parser.add_argument("cells", nargs="*", help="schematics to netlist (default: all)")
     parser.add_argument("--out", type=Path, default=BUILD)
+    parser.add_argument("--folder", type=Path, default=FOLDER, help="folder of the schematics and symbols")
     args = parser.parse_args(argv)
     unknown = [name for name in args.cells if name not in SCHEMATICS]
     if unknown:
         parser.error(f"unknown schematics: {', '.join(unknown)}")
     for cell in args.cells or SCHEMATICS:
-        netlist(cell, args.out)
+        netlist(cell, args.out, args.folder)
     return 0
 
 

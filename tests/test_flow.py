@@ -1,8 +1,11 @@
-"""Device generation, netlist writer and kit lookup"""
+"""Device generation, netlist writer, schematic paths and kit lookup"""
+
+import re
+from pathlib import Path
 
 import pytest
 
-from hadtile import devices, tech
+from hadtile import devices, schematics, tech
 from hadtile.layout import Netlist
 
 
@@ -45,3 +48,26 @@ def test_netlist_writer():
         ".ends pair\n"
     )
     assert Netlist("empty", ["N"]).text().splitlines()[1:] == [".subckt empty N", ".ends empty"]
+
+
+# machine paths in netlists
+def test_sch_path_is_given_from_the_project():
+    text = "** sch_path: /somewhere/on/this/machine/xschem/cell.sch\n.subckt cell A\n"
+    found = schematics.relative_paths(text, Path("/somewhere/on/this/machine"))
+    print(found.splitlines()[0])
+    assert found.splitlines()[0] == "** sch_path: xschem/cell.sch"
+    assert found.splitlines()[1:] == text.splitlines()[1:]
+
+
+def test_sch_path_outside_the_project_is_kept():
+    text = "** sch_path: /elsewhere/cell.sch\n"
+    assert schematics.relative_paths(text, Path("/somewhere")) == text
+
+
+def test_committed_cases_name_no_folder_of_this_machine():
+    machine = re.compile(r"(^|[\s\"'=])/(work|tmp|root|home)/")
+    cases = Path(__file__).parent / "cases"
+    found = [f"{path.relative_to(cases)}:{number}" for path in sorted(cases.rglob("*")) if path.is_file()
+             for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1) if machine.search(line)]
+    print(f"{len(found)} lines with a machine folder")
+    assert found == []
