@@ -12,7 +12,11 @@ from a third review of the bridge-node reset and the array as drawn, with hand
 calculations, a numpy model and small ngspice decks. The figures in rows 1 to
 10 and 12 to 15 are the reviewers', from their own stand-in decks, not from
 this project's layouts. Row 11 comes from this project's own extraction of
-cap_array_bridge7 (``make fixtures``).
+cap_array_bridge7 (``make fixtures``). Rows 16 to 20 come from a review of the
+floorplan and the SAR logic, which built footprints from the project's own
+finger-row and ring sizes, ran small ngspice decks with a stand-in StrongARM
+fitted to the extracted comparator's 0.946 ns at ss_cold, and read both of the
+kit's DRC decks.
 
 The cells unit_cap, via_stack, ptap_ring, nwell_ring, reset_switch,
 cap_array_bridge7, dac, input_pair, latch_pair, latch_pair_p and comparator
@@ -265,6 +269,67 @@ is marked "not built yet" is on the pending list that CI prints.
        bottom plates stepped through each code's SAR sequence: the bridge
        nodes reach 1.664 V at tt and 1.699 V at ss_cold, 0.22 V at the
        lowest, and the dac's devices stay within 1.825 V (CI of f3192ab).
+   * - 16
+     - high
+     - The switch cannot meet 50 x 22 um (1,100 um2). Its three wells, each
+       in its own deep n-well 6.3 um from the next, need about 64 um side by
+       side (70 um with the boost capacitor's dummies), at least 1,250 um2
+       before the twelve devices outside the wells, and UPPER and LOWER
+       cannot stack in 22 um.
+     - BOTTOM and LOWER, both on VDD, share one deep n-well with an n-well
+       divider, the MOS boost capacitor drops its dummies, and the budget
+       is 1,300 um2 within 60 x 22 um.
+     - ROW16_COVER
+   * - 17
+     - medium
+     - The decision time of the budget was measured with 5 fF on VALID and
+       2 fF on each output. VALID clocks about 16 flip-flops (about 70 fF),
+       so at ss_cold the decision grows to 1.39 ns with 60 fF and to
+       2.10 ns with 15 fF more on each output, and the conversion reaches
+       46.3 ns.
+     - Minimum inverters at the comparator buffer VALID, OUTP and OUTN, the
+       comparator bench loads those buffers as the logic does, and the
+       clock fanout is counted in the register line of the bit cycle.
+     - Not built yet: the buffers come with the SAR logic, and the timing
+       bench stands on the pending list as hadtile:bench:timing, with row
+       conversion_time as sar_adc8:spec:conversion_time. The comparator
+       bench measures the unbuffered comparator today (0.946 ns at
+       ss_cold, signoff run of 2026-12-20).
+   * - 18
+     - medium
+     - The plan kept only n-wells on another net 4.5 um from the logic's
+       deep n-well, but both kit decks check nwell.7 whatever the net. A VDD
+       n-well of the comparator 2 um from the logic's VDD deep n-well fails
+       drc, and under the comparator only about 4 um of the bottom band is
+       left.
+     - Every n-well that does not merge into the deep n-well's own band
+       stays 4.5 um from it, and the logic goes beside the comparator or
+       under it in a narrow strip.
+     - Not built yet: drc of sar_logic and sar_adc8 (pending rows
+       hadtile:cell:sar_logic and hadtile:cell:sar_adc8). bootstrap_switch
+       keeps the same rule inside its own cell, checked by its generator
+       (check_wells) and by signoff drc.
+   * - 19
+     - low
+     - The stretch arrangement (41 um tall, switches in 18 um slots beside
+       the arrays) is impossible on the plan's own budgets: the dac, the
+       switches and the logic take 8,504 um2 against 6,560 um2, and the
+       BOTTOM well's narrow side is at least 19.5 um.
+     - The 41 um arrangement is dropped. The stretch row area_stretch is
+       still measured and printed, and the project's own goal is
+       0.0105 mm2.
+     - Not built yet: signoff's area of sar_adc8 (pending row
+       sar_adc8:spec:area). The project goal of 0.0105 mm2 is added with the
+       converter layout.
+   * - 20
+     - low
+     - A centre gap of 17 um (dac 118 um wide) leaves 2.83 um each side of
+       the comparator, less than a shielded bus (3.50 um) with its 1.6 um of
+       met5 spacing to the array.
+     - The dac's budget is 125 um wide with the gap.
+     - Not built yet: signoff's width and area of sar_adc8 (pending rows
+       sar_adc8:spec:width and sar_adc8:spec:area). The dac is 105.00 um
+       wide today, with a 4 um gap.
 
 The reviewers also checked and found sound the one-eighth bridge weights and
 the bridge size Cb = Cu + Cpb / 7, the unit capacitance and its 0.22 % mismatch,
