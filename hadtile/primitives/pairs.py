@@ -360,9 +360,9 @@ def tie_dummies(draw: Drawing, plates: list[db.Box], terminals: list[Terminals],
             draw.box("met1", plate.right, strip.bottom, inner.right, strip.top)
 
 
-# draw the tap ring
-def ring(draw: Drawing, kind: rings.RingKind, routes: Plan) -> dict:
-    """The ring keeps every diff, poly and met1 of the row at its spacing and spans every track."""
+# find the ring's inner box
+def ring_inner(draw: Drawing, routes: Plan) -> db.Box:
+    """The box that keeps every diff, poly and met1 of the row at its spacing from a tap and spans every track."""
     grown = _region(draw, "diff").sized(_spacing("difftap.3"))
     grown += _region(draw, "poly").sized(_spacing("poly.5"))
     grown += _region(draw, "met1").sized(_spacing("m1.2"))
@@ -373,30 +373,44 @@ def ring(draw: Drawing, kind: rings.RingKind, routes: Plan) -> dict:
     inner = grown.bbox()
     for track in routes.tracks:
         inner += db.Box(inner.left, track.bottom - TRACK_SPACE, inner.right, track.top + TRACK_SPACE)
-    inner = db.Box(-tech.snap_up(-inner.left), -tech.snap_up(-inner.bottom),
-                   tech.snap_up(inner.right), tech.snap_up(inner.top))
-    facts = rings.draw_ring(draw, kind, inner)
+    return db.Box(-tech.snap_up(-inner.left), -tech.snap_up(-inner.bottom),
+                  tech.snap_up(inner.right), tech.snap_up(inner.top))
+
+
+# draw the tap ring
+def ring(draw: Drawing, kind: rings.RingKind, routes: Plan) -> dict:
+    facts = rings.draw_ring(draw, kind, ring_inner(draw, routes))
     facts["edge"] = draw.cell.bbox()
     return facts
+
+
+def shared_ring(draw: Drawing, routes: Plan) -> dict:
+    """The facts of a row that stands inside a ring drawn around it by its parent, which holds its taps."""
+    inner = ring_inner(draw, routes)
+    return {"width_nm": 0, "inner": inner, "outer": inner, "edge": inner, "cuts": {}}
 
 
 # draw the tracks and the supply rails
 def draw_tracks(draw: Drawing, routes: Plan, ring_facts: dict, supply: str) -> list[tuple[str, db.Box]]:
     """Run every track across the cell, and a supply rail over the ring's top and bottom bands.
 
-    A supply track inside the ring is tied to both side bands.
+    A supply track inside the ring is tied to both side bands. A row without
+    a ring of its own (width 0) gets its tracks across the inner box only.
     """
     edge, inner, outer = ring_facts["edge"], ring_facts["inner"], ring_facts["outer"]
     drawn = []
     for track in routes.tracks:
         drawn.append((track.net, draw.box("met3", edge.left, track.bottom, edge.right, track.top)))
-        if track.net != supply:
+        if track.net != supply or not ring_facts["width_nm"]:
             continue
         for side in (db.Box(outer.left, track.bottom, inner.left, track.top),
                      db.Box(inner.right, track.bottom, outer.right, track.top)):
             draw.box("met2", side.left, side.bottom, side.right, side.top)
             _via(draw, side, "via")
             _via(draw, side, "via2")
+
+    if not ring_facts["width_nm"]:
+        return drawn
 
     # rails centred on the bands, with vias along them
     margin = (ring_facts["width_nm"] - TRACK) // 2 // tech.GRID_NM * tech.GRID_NM
