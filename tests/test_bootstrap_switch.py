@@ -12,6 +12,7 @@ from hadtile.studies import bootstrap_bodies
 from hadtile.blocks import bootstrap
 from hadtile.blocks.bootstrap import NETS, SIZES, Size
 from shapes import labels, region
+from test_dnwell_ring import magic_extract
 
 LAYERS = {"CLKS": "met4", "CLKSB": "met4", "IN": "met4", "OUT": "met4", "VDD": "met3", "VSS": "met3"}
 
@@ -122,7 +123,6 @@ def test_rows_hold_every_finger(built):
     counts = {}
     for name, (row, _) in built.facts["rows"].items():
         fingers = [finger for finger, _ in row.facts["fingers"]]
-        assert fingers[0].dummy and fingers[-1].dummy, name
         for finger in fingers:
             if not finger.dummy:
                 counts[finger.device] = counts.get(finger.device, 0) + 1
@@ -137,7 +137,21 @@ def test_sizes_are_parameters():
     assert "XM1 OUT GATE IN BOTTOM sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=3" in cell.netlist.text()
 
 
-# Ports and wells
+# Size, ports and wells
+
+def test_cell_fits_its_slot(built):
+    width, height = built.size_um()
+    print(f"bootstrap_switch {width:.2f} x {height:.2f} um, {width * height:.0f} um2")
+    assert width <= 60 and height <= 22 and width * height <= 1300
+
+
+def test_in_enters_at_the_top_edge_and_out_leaves_at_the_bottom(built):
+    pins, box = built.facts["pins"], built.cell.bbox()
+    (in_layer, in_box), (out_layer, out_box) = pins["IN"], pins["OUT"]
+    print(f"IN on {in_layer} {in_box}, OUT on {out_layer} {out_box}, cell {box}")
+    assert in_layer == "met4" and in_box.top == box.top
+    assert out_layer in ("met4", "met5") and out_box.bottom == box.bottom
+
 
 def test_every_port_is_labelled_on_its_layer(built):
     pins = built.facts["pins"]
@@ -159,16 +173,31 @@ def test_wells_keep_their_spacing(built):
     wells = list(region(built, "nwell").each())
     deep = region(built, "dnwell")
     print("n-wells:", [polygon.bbox() for polygon in wells], "deep n-wells:", [p.bbox() for p in deep.each()])
-    # the UPPER band merged with the TOP plate, the merged VDD plate, and two more bands
-    assert len(wells) == 4 and deep.count() == 3
+    # UPPER's band with the TOP plate, the shared band with the divider and the strip's plate, the delay pfets
+    assert len(wells) == 3 and deep.count() == 2
     separate = region(built, "nwell").not_interacting(deep)
     assert separate.count() == 1
-    top_row, trans = built.facts["rows"]["bootstrap_top"]
-    upper = built.facts["wells"]["upper"]["footprint"]
-    assert bootstrap.plate(top_row).transformed(trans).top == upper.outer.bottom
+    row, trans = built.facts["rows"]["top"]
+    assert row.cell.bbox().transformed(trans).top == built.facts["wells"]["upper"]["outer"].bottom
+    strip = db.Box()
+    for name in ("weak_p", "on_p"):
+        row, trans = built.facts["rows"][name]
+        strip += row.cell.bbox().transformed(trans)
+    assert not (region(built, "nwell") & db.Region(strip)).is_empty()
     assert deep.isolated_check(tech.nm(tech.rule("dnwell.3"))).is_empty()
     assert separate.separation_check(deep, tech.nm(tech.rule("nwell.7"))).is_empty()
     assert region(built, "nwell").isolated_check(tech.nm(tech.rule("nwell.2a"))).is_empty()
+
+
+def test_bottom_and_lower_share_one_deep_n_well(built):
+    shared = built.facts["wells"]["shared"]
+    bottom, lower = shared["inner"]
+    plan = built.facts["plan"]
+    print(f"BOTTOM {bottom}, LOWER {lower}, divider {shared['divider'].well}")
+    assert (bottom, lower) == (plan.bottom, plan.lower)
+    assert lower.left - bottom.right == bootstrap.dnwell.divider_nm()
+    assert bootstrap.DEEP_WELLS["BOTTOM"] == bootstrap.DEEP_WELLS["LOWER"] == "VDD"
+    assert built.facts["wells"]["upper"]["inner"] == plan.upper
 
 
 @pytest.mark.parametrize("rule, first, second", [
@@ -191,55 +220,66 @@ def test_wells_just_inside_a_rule_are_refused(rule, first, second):
             bootstrap.check_wells(cell)
 
 
-@pytest.mark.parametrize("first, second, joined", [
-    (("dnwell", "TOP"), ("nwell", "TOP"), True),
-    (("nwell", "TOP"), ("dnwell", "TOP"), True),
-    (("dnwell", "TOP"), ("nwell", "VDD"), False),
-    (("nwell", "VDD"), ("dnwell", "TOP"), False),
-    (("dnwell", "TOP"), ("dnwell", "TOP"), False),
-    (("nwell", "TOP"), ("nwell", "TOP"), False),
-])
-def test_only_a_deep_n_well_and_an_n_well_on_one_net_abut(first, second, joined):
-    print(f"{first} and {second} abut: {joined}")
-    assert bootstrap.joins(first, second) is joined
-
-
-def test_well_ties_land_on_their_nets_columns(built):
-    columns = {}
-    for net in ("TOP", "VDD"):
-        x = bootstrap.COLUMNS[net] * bootstrap.COLUMN_PITCH
-        columns[net] = (x - bootstrap.LANDING // 2, x + bootstrap.LANDING // 2)
-    for kind, facts in built.facts["wells"].items():
-        net = bootstrap.DEEP_WELLS[bootstrap.WELLS[kind]]
-        ntap = facts["footprint"].ntap
-        top_band = db.Box(ntap.left, ntap.top - bootstrap.dnwell.NTAP.width_nm(), ntap.right, ntap.top)
-        left, right = columns[net]
-        via3 = region(built, "via3") & region(built, "met4")
-        landed = via3 & db.Region(db.Box(left, top_band.bottom, right, top_band.top))
-        print(f"{kind} well tied to {net}: {landed.count()} via3 on the ring's top band")
-        assert not landed.is_empty()
-        other = columns["VDD" if net == "TOP" else "TOP"]
-        assert (via3 & db.Region(db.Box(other[0], top_band.bottom, other[1], top_band.top))).is_empty()
+def test_vdd_wells_beside_the_shared_well_keep_nwell_7(built):
+    row, trans = built.facts["rows"]["delay_p"]
+    plate = row.cell.bbox().transformed(trans)
+    reach = bootstrap.vdd_reach(built.facts["plan"], plate.top)
+    deep = built.facts["wells"]["shared"]["dnwell"]
+    corner = ((deep.left - reach) ** 2 + (deep.bottom - plate.top) ** 2) ** 0.5
+    print(f"delay pfets end at {plate.right}, reach {reach}, {corner:.0f} nm from the deep n-well's corner")
+    assert plate.right <= reach and corner >= tech.nm(tech.rule("nwell.7"))
 
 
 def test_isolated_rows_stand_in_their_wells(built):
-    wells = built.facts["wells"]
-    print({kind: facts["inner"] for kind, facts in wells.items()})
-    assert set(wells) == {"bottom", "upper", "lower"}
+    plan, wells = built.facts["plan"], built.facts["wells"]
+    inner = {"upper": plan.upper, "bottom": plan.bottom, "lower": plan.lower}
+    outers = [wells["upper"]["outer"], wells["shared"]["outer"]]
     for name, (row, trans) in built.facts["rows"].items():
-        spec = next(item for item in bootstrap.ROWS if item.name == name)
-        box = row.cell.bbox().transformed(trans)
-        holding = [kind for kind, facts in wells.items()
-                   if facts["inner"].contains(box.p1) and facts["inner"].contains(box.p2)]
-        assert holding == ([spec.kind] if spec.kind in wells else []), name
+        kind = bootstrap.ROWS[name].kind
+        box = row.facts["box"].transformed(trans)
+        print(f"{name} ({kind}): {box}")
+        if kind in inner:
+            assert inner[kind].contains(box.p1) and inner[kind].contains(box.p2), name
+        else:
+            assert all((db.Region(box) & db.Region(outer)).is_empty() for outer in outers), name
+
+
+def test_shared_rows_reach_their_well_ring(built):
+    # a shared row's dummies tie to the well's p-tap ring, so the row spans the well
+    plan = built.facts["plan"]
+    inner = {"upper": plan.upper, "bottom": plan.bottom, "lower": plan.lower}
+    for name, spec in bootstrap.ROWS.items():
+        if not spec.shared:
+            continue
+        row, trans = built.facts["rows"][name]
+        box = row.facts["box"].transformed(trans)
+        print(f"{name}: {box} in {inner[spec.kind]}, dummies {spec.dummies}")
+        assert not row.facts["rings"]
+        if spec.dummies:
+            assert (box.left, box.right) == (inner[spec.kind].left, inner[spec.kind].right)
+        else:
+            assert box.right == inner[spec.kind].right
+
+
+def test_only_the_boost_capacitor_drops_its_dummies(built):
+    for name, (row, _) in built.facts["rows"].items():
+        fingers = [finger for finger, _ in row.facts["fingers"]]
+        ends = fingers[0].dummy and fingers[-1].dummy
+        print(f"{name}: {len(fingers)} fingers, dummies at the ends: {ends}")
+        assert ends == (name != "capacitor")
+        if name == "capacitor":
+            assert [finger.device for finger in fingers] == ["M2"] * SIZES["M2"].fingers
 
 
 def test_every_diffusion_is_near_a_tap(built):
-    # LU.2.1: each row's own ring keeps every diffusion within 15 um of a tap of its well
+    # LU.2.1: a row's own ring, or its well's p-tap ring, keeps every diffusion within 15 um of a tap
+    plan = built.facts["plan"]
+    inner = {"upper": plan.upper, "bottom": plan.bottom, "lower": plan.lower}
     for name, (row, _) in built.facts["rows"].items():
-        inner = row.facts["ring"]["inner"]
-        reach = min(inner.width(), inner.height()) / 2 * tech.DBU_UM
-        print(f"{name}: {reach:.2f} um to the ring at most")
+        spec = bootstrap.ROWS[name]
+        box = inner[spec.kind] if spec.shared else row.facts["ring"]["inner"]
+        reach = min(box.width(), box.height()) / 2 * tech.DBU_UM
+        print(f"{name}: {reach:.2f} um to a tap at most")
         assert reach <= 15
 
 
@@ -252,7 +292,7 @@ def test_narrow_fingers_spread_their_landings():
                                                                                    (wide, 1.0))]
     print("extra pitch and spread (nm):", found)
     assert found == [(20, 35), (0, 0), (0, 0)]
-    row = bootstrap.row_cell(next(item for item in bootstrap.ROWS if item.name == "bootstrap_delay"), SIZES)
+    row = bootstrap.row_cell(bootstrap.ROWS["delay"], SIZES)
     for layer, rule in (("met1", "m1.2"), ("met2", "m2.2")):
         shapes = db.Region(row.cell.begin_shapes_rec(row.layout.layer(*tech.LAYERS[layer]))).merged()
         assert shapes.space_check(tech.nm(tech.rule(rule))).is_empty(), layer
@@ -266,19 +306,78 @@ def test_rings_are_declared(built):
     assert sorted(name for name, net in nets.items() if net == "TOP") == [
         "top_top_nwell_ring", "upper_well_ntap_ring", "upper_well_nwell_band"]
     assert sorted(name for name, net in nets.items() if net == "VDD") == [
-        "bottom_well_ntap_ring", "bottom_well_nwell_band", "inverter_p_nwell_ring", "lower_well_ntap_ring",
-        "lower_well_nwell_band", "supply_nwell_ring", "weak_p_nwell_ring"]
+        "bottom_well_ntap_ring", "bottom_well_nwell_band", "delay_p_nwell_ring", "inverter_p_nwell_ring",
+        "lower_well_ntap_ring", "lower_well_nwell_band", "on_p_nwell_ring", "weak_p_nwell_ring"]
     assert sorted(name for name, net in nets.items() if net == "VSS") == [
-        "clock_ptap_ring", "delay_ptap_ring", "release_ptap_ring", "slow_ptap_ring", "weak_ptap_ring"]
+        "delay_ptap_ring", "hold_ptap_ring", "inverter_ptap_ring", "on_n_ptap_ring", "release_ptap_ring",
+        "slow_ptap_ring", "weak_ptap_ring"]
     assert sorted(name for name, net in nets.items() if net == "BOTTOM") == [
-        "bottom_well_ptap_ring", "capacitor_bottom_ptap_ring", "on_bottom_ptap_ring", "switch_row_bottom_ptap_ring"]
-    assert sorted(name for name, net in nets.items() if net == "UPPER") == [
-        "upper_upper_ptap_ring", "upper_well_ptap_ring"]
+        "bottom_well_ptap_ring", "on_bottom_ptap_ring", "switch_bottom_ptap_ring"]
+    assert sorted(name for name, net in nets.items() if net == "UPPER") == ["upper_well_ptap_ring"]
     assert sorted(name for name, net in nets.items() if net == "LOWER") == [
-        "follower_lower_ptap_ring", "lower_lower_ptap_ring", "lower_well_ptap_ring"]
+        "follower_lower_ptap_ring", "lower_well_ptap_ring"]
     for entry in entries:
         outer, inner = db.Box(*entry["outer"]), db.Box(*entry["inner"])
         assert outer.contains(inner.p1) and outer.contains(inner.p2) and outer != inner
+
+
+# Bodies, extracted by Magic
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    """The cell flattened and extracted by Magic, with every met3 piece labelled with its net."""
+    cell = bootstrap.bootstrap_switch()
+    for net, box in cell.facts["pieces"]:
+        cell.cell.shapes(cell.layout.layer(*tech.LAYERS["met3.label"])).insert(
+            db.Text(net, db.Trans(box.center().x, box.center().y)))
+    print("extracting bootstrap_switch with Magic")
+    return magic_extract(cell, tmp_path_factory.mktemp("bodies"))
+
+
+def fingers_of(extracted):
+    """Extracted fingers by terminals, model, width and length; dummies, on one net, left out."""
+    found = {}
+    for mos in extracted.transistors:
+        if len({mos.drain, mos.gate, mos.source, mos.body}) == 1:
+            continue
+        key = (tuple(sorted((mos.drain, mos.source))), mos.gate, mos.body, mos.model,
+               round(mos.parameters["w"], 3), round(mos.parameters["l"], 3))
+        found[key] = found.get(key, 0) + 1
+    return found
+
+
+def test_every_nfet_body_extracts_on_its_own_well(extracted):
+    bodies = {}
+    for name, (drain, gate, source, body) in NETS.items():
+        if SIZES[name].model != "nfet":
+            continue
+        matches = [mos for mos in extracted.transistors if mos.model == devices.NFET_MODEL
+                   and (mos.drain, mos.source) in ((drain, source), (source, drain)) and mos.gate == gate
+                   and round(mos.parameters["w"], 3) == SIZES[name].width_um
+                   and round(mos.parameters["l"], 3) == SIZES[name].length_um]
+        bodies[name] = sorted({mos.body for mos in matches})
+    print("nfet bodies:", bodies)
+    assert all(bodies[name] == ["BOTTOM"] for name in ("M1", "M2", "M8", "M21"))
+    assert all(bodies[name] == ["UPPER"] for name in ("M11", "M12"))
+    assert all(bodies[name] == ["LOWER"] for name in ("M13", "M15"))
+    assert all(body == ["VSS"] for name, body in bodies.items()
+               if name not in ("M1", "M2", "M8", "M21", "M11", "M12", "M13", "M15"))
+
+
+def test_every_device_extracts_with_the_schematics_terminals(extracted):
+    wanted = {}
+    for name, (drain, gate, source, body) in NETS.items():
+        size = SIZES[name]
+        model = devices.NFET_MODEL if size.model == "nfet" else devices.PFET_MODEL
+        key = (tuple(sorted((drain, source))), gate, body, model, size.width_um, size.length_um)
+        wanted[key] = wanted.get(key, 0) + size.fingers
+    found = fingers_of(extracted)
+    print(f"{sum(found.values())} fingers extracted, {sum(wanted.values())} in the schematic")
+    for key in sorted(set(found) | set(wanted)):
+        print(key, found.get(key, 0), wanted.get(key, 0))
+    assert found == wanted
+    pfets = {body for (_, _, body, model, _, _) in found if model == devices.PFET_MODEL}
+    assert pfets == {"VDD", "TOP"}
 
 
 # Device voltage check

@@ -6,7 +6,7 @@ import subprocess
 import klayout.db as db
 import pytest
 
-from hadtile import devices, extraction, tech
+from hadtile import check_rings, devices, extraction, tech
 from hadtile.layout import Cell, Netlist, new_cell
 from hadtile.primitives import dnwell
 from hadtile.primitives.dnwell import dnwell_ring
@@ -184,27 +184,34 @@ def boxes(draw, name):
     return db.Region(draw.cell.begin_shapes_rec(draw.layer(name))).merged()
 
 
-def nfet_in_ring(gap_nm: int) -> Cell:
-    """One nfet with its body on the ring's BODY; its diffusion at least gap_nm from the p-tap."""
-    layout, cell, draw = new_cell("body_tie")
-    draw.place(devices.load(layout, devices.nfet(1, 0.15)), 0, 0)
+def spaced_inner(draw, gap_nm: int = 0) -> db.Box:
+    """The inner box that keeps a device at its spacings from the ring, as the finger rows do."""
     diff = boxes(draw, "diff").bbox()
-
-    # keep the device at its spacings from the ring, as the finger rows do
     grown = boxes(draw, "diff").sized(270) + boxes(draw, "poly").sized(55) + boxes(draw, "met1").sized(140)
     grown += boxes(draw, "licon").interacting(boxes(draw, "poly")).sized(110 + 125)
     inner = grown.bbox() + diff.enlarged(gap_nm, gap_nm)
-    inner = db.Box(-tech.snap_up(-inner.left), -tech.snap_up(-inner.bottom),
-                   tech.snap_up(inner.right), tech.snap_up(inner.top))
-    dnwell.draw_dnwell_ring(draw, inner, body="BODY")
+    return db.Box(-tech.snap_up(-inner.left), -tech.snap_up(-inner.bottom),
+                  tech.snap_up(inner.right), tech.snap_up(inner.top))
 
-    # label the gate pad below the diffusion and the two strips
+
+def label_terminals(draw, inner: db.Box, suffix: str = "") -> None:
+    """Label the gate pad below the diffusion and the two strips of the nfet in inner."""
     metal = [polygon.bbox() for polygon in boxes(draw, "met1").each() if polygon.bbox().inside(inner)]
     pads = sorted((box for box in metal if box.width() >= box.height()), key=lambda box: box.bottom)
     strips = sorted((box for box in metal if box.width() < box.height()), key=lambda box: box.left)
     assert len(pads) == 2 and len(strips) == 2
     for text, box in (("G", pads[0]), ("S", strips[0]), ("D", strips[1])):
-        draw.label("met1", text, box.center().x, box.center().y)
+        draw.label("met1", text + suffix, box.center().x, box.center().y)
+
+
+def nfet_in_ring(gap_nm: int) -> Cell:
+    """One nfet with its body on the ring's BODY; its diffusion at least gap_nm from the p-tap."""
+    layout, cell, draw = new_cell("body_tie")
+    draw.place(devices.load(layout, devices.nfet(1, 0.15)), 0, 0)
+    diff = boxes(draw, "diff").bbox()
+    inner = spaced_inner(draw, gap_nm)
+    dnwell.draw_dnwell_ring(draw, inner, body="BODY")
+    label_terminals(draw, inner)
     return Cell(layout, cell, Netlist("body_tie", []), {"inner": inner, "diff": diff})
 
 
@@ -262,3 +269,110 @@ def test_nfet_body_extracts_on_the_ring_net(tmp_path, gap_nm):
     assert mos.body == "BODY" and mos.body != "VSS"
     assert {mos.drain, mos.source} == {"D", "S"} and mos.gate == "G"
     assert "VSS" not in extracted.ports and {"BODY", "VDD"} <= set(extracted.ports)
+
+
+# a deep n-well divided into two isolated p-wells
+def divided(left_width: int = 2000, right_width: int = 1500, height: int = 1500,
+            bodies=("LEFT", "RIGHT"), well: str = "VDD") -> Cell:
+    layout, cell, draw = new_cell("divided")
+    left = db.Box(0, 0, left_width, height)
+    right = db.Box(left.right + dnwell.divider_nm(), 0, left.right + dnwell.divider_nm() + right_width, height)
+    facts = dnwell.draw_divided_ring(draw, left, right, bodies, well)
+    return Cell(layout, cell, Netlist("divided", []), facts)
+
+
+def test_divider_is_wider_than_magics_p_well_closing():
+    print(f"divider n-well {dnwell.divider_well_nm()} nm, halves {dnwell.divider_nm()} nm apart")
+    # Magic grows p-well 0.13 um around each p-tap and closes gaps of up to 0.84 um
+    assert dnwell.divider_well_nm() > 840
+    assert dnwell.divider_well_nm() >= tech.nm(tech.rule("nwell.1"))
+    assert dnwell.divider_nm() == 2 * (410 + 130) + dnwell.divider_well_nm()
+
+
+@pytest.mark.parametrize("widths", [(2000, 1500), (630, 630), (5000, 800)])
+def test_every_loop_of_both_halves_is_closed(widths):
+    cell = divided(*widths)
+    entries = {entry["name"]: entry for entry in cell.facts["rings"]}
+    print(f"halves {widths} nm wide:", sorted(entries))
+    assert set(entries) == {f"{side}_{name}" for side in ("left", "right")
+                            for name in ("ptap_ring", "ntap_ring", "nwell_band")}
+    for name, entry in entries.items():
+        outer, inner = db.Box(*entry["outer"]), db.Box(*entry["inner"])
+        for layer in entry["layers"]:
+            assert check_rings.closed(region(cell, layer), outer, inner) is not None, f"{name} open on {layer}"
+    left, right = cell.facts["inner"]
+    assert entries["left_ptap_ring"]["net"] == "LEFT" and entries["right_ptap_ring"]["net"] == "RIGHT"
+    assert entries["left_ntap_ring"]["net"] == entries["right_nwell_band"]["net"] == "VDD"
+    assert db.Box(*entries["left_ptap_ring"]["inner"]) == left
+    assert db.Box(*entries["right_ptap_ring"]["inner"]) == right
+
+
+def test_divider_splits_the_p_well_in_two():
+    cell = divided()
+    deep = region(cell, "dnwell").merged()
+    well = region(cell, "nwell").merged()
+    pwell = deep - well
+    print(f"deep n-well {deep.bbox()}, p-wells {[polygon.bbox() for polygon in pwell.each()]}")
+    assert deep.count() == 1 and well.count() == 1
+    assert well.bbox() == cell.facts["outer"]
+    assert pwell.count() == 2
+    left, right = cell.facts["inner"]
+    assert [polygon.bbox().contains(left.center()) for polygon in pwell.each()].count(True) == 1
+    assert [polygon.bbox().contains(right.center()) for polygon in pwell.each()].count(True) == 1
+    # the divider's n-tap keeps difftap.10 inside its n-well and difftap.11 from both p-tap rings
+    split = cell.facts["divider"]
+    assert split.tap.left - split.well.left >= 180 and split.well.right - split.tap.right >= 180
+    assert split.well.left - (left.right + 410) >= 130 and (right.left - 410) - split.well.right >= 130
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"right_width": 1500, "height": 625}, "below 0.63 um"),
+    ({"bodies": ("BODY", "BODY")}, "net of its own"),
+    ({"bodies": ("VDD", "RIGHT")}, "net of its own"),
+    ({"bodies": ("L EFT", "RIGHT")}, "not a plain identifier"),
+])
+def test_divided_ring_refuses_bad_parameters(change, message):
+    print(f"{change} raises '{message}'")
+    with pytest.raises(ValueError, match=message):
+        divided(**change)
+
+
+@pytest.mark.parametrize("shift, message", [
+    ((5, 0), "apart"),
+    ((-5, 0), "apart"),
+    ((0, 5), "same rows"),
+])
+def test_divided_ring_refuses_halves_out_of_place(shift, message):
+    layout, cell, draw = new_cell("divided")
+    left = db.Box(0, 0, 2000, 1500)
+    right = db.Box(left.right + dnwell.divider_nm(), 0, left.right + dnwell.divider_nm() + 1500, 1500)
+    right = right.moved(*shift)
+    print(f"right half moved by {shift} raises '{message}'")
+    with pytest.raises(ValueError, match=message):
+        dnwell.draw_divided_ring(draw, left, right, ("LEFT", "RIGHT"))
+
+
+def nfets_in_halves() -> Cell:
+    """An nfet in each half of a divided ring, its terminals labelled 0 on the left and 1 on the right."""
+    layout, cell, draw = new_cell("halves")
+    device = devices.load(layout, devices.nfet(1, 0.15))
+    draw.place(device, 0, 0)
+    left = spaced_inner(draw)
+    step = left.width() + dnwell.divider_nm()
+    draw.place(device, step, 0)
+    right = left.moved(step, 0)
+    dnwell.draw_divided_ring(draw, left, right, ("LEFT", "RIGHT"))
+    for index, inner in enumerate((left, right)):
+        label_terminals(draw, inner, str(index))
+    return Cell(layout, cell, Netlist("halves", []), {"inner": (left, right)})
+
+
+def test_nfet_in_each_half_extracts_on_its_own_body(tmp_path):
+    extracted = magic_extract(nfets_in_halves(), tmp_path)
+    for mos in extracted.transistors:
+        print(f"{mos.name} {mos.drain} {mos.gate} {mos.source} {mos.body} {mos.model}")
+    print("ports:", extracted.ports)
+    assert len(extracted.transistors) == 2
+    bodies = {mos.gate: mos.body for mos in extracted.transistors}
+    assert bodies == {"G0": "LEFT", "G1": "RIGHT"}
+    assert {"LEFT", "RIGHT", "VDD"} <= set(extracted.ports) and "VSS" not in extracted.ports
