@@ -499,6 +499,9 @@ class Wiring:
         pad = via.size_nm() + 2 * tech.nm(tech.rule("via4.4"))
         end = via.size_nm() // 2 + via.enclosure_nm()
         height = max(tech.nm(tech.rule("m5.1")), via.size_nm() + 2 * via.enclosure_nm())
+        placed = {x for name, x, low, high in self.columns if name == net and low <= y <= high}
+        if set(xs) - placed:
+            raise RuntimeError(f"no {net} column reaches the strap at y = {y} from x = {sorted(set(xs) - placed)}")
         self.draw.box("met5", min(xs) - end, y - height // 2, max(xs) + end, y - height // 2 + height)
         for x in xs:
             self.draw.box("met4", x - pad // 2, y - pad // 2, x - pad // 2 + pad, y - pad // 2 + pad)
@@ -568,6 +571,12 @@ def y_of(box: db.Box) -> int:
     return box.center().y
 
 
+def tie_length(band: int) -> int:
+    """The length of a met1 to met3 stack on a ring band of the given width, even and long enough for m3.6."""
+    length = tech.snap_up(max(LANDING, -(-int(round(tech.rule("m3.6") * 1e6)) // band)))
+    return length + length % (2 * tech.GRID_NM)
+
+
 def corridors(bottom: int, top: int, count: int) -> list[int]:
     """Middles of count met3 lines from bottom to top, m3.2 apart, lowest first."""
     pitch = pairs.TRACK + tech.nm(tech.rule("m3.2"))
@@ -617,8 +626,7 @@ def route_boost(wiring: Wiring, rows: Placed, lines: Channels, wells: dict[str, 
     wiring.column("GATE", x["GATE"], y_of(rows.track("top", "GATE")), y_of(gate))
 
     edge = wells["upper"]["footprint"]
-    width = tech.snap_up(max(LANDING, -(-int(round(tech.rule("m3.6") * 1e6)) // dnwell.NTAP.width_nm())))
-    width += width % (2 * tech.GRID_NM)
+    width = tie_length(dnwell.NTAP.width_nm())
     wiring.tie("TOP", db.Box(x["TOP"] - width // 2, edge.ntap.bottom, x["TOP"] + width // 2, edge.ntap_inner.bottom))
     capacitor = rows.box("capacitor")
     x_capacitor = slot(capacitor, 0)
@@ -643,7 +651,7 @@ def route_stack(wiring: Wiring, rows: Placed, lines: Channels, x: dict[str, int]
 
     upper_track = rows.track("upper", "UPPER")
     band = dnwell.PTAP.width_nm()
-    height = tech.snap_up(-(-int(round(tech.rule("m3.6") * 1e6)) // band))
+    height = tie_length(band)
     for net, track_box, side in (("UPPER", upper_track, "left"), ("LOWER", rows.track("cascode", "LOWER"), "right")):
         edge = track_box.left - band if side == "left" else track_box.right
         wiring.tie(net, db.Box(edge, track_box.bottom, edge + band, track_box.bottom + height))
@@ -670,9 +678,8 @@ def route_switch(wiring: Wiring, rows: Placed, lines: Channels, height: int) -> 
     bottom = wiring.join("BOTTOM", weak_bottom, wiring.find("BOTTOM", y_of(weak_bottom), right_of=rows.box("on").left))
 
     band = dnwell.PTAP.width_nm()
-    tall = tech.snap_up(-(-int(round(tech.rule("m3.6") * 1e6)) // band))
     inner = rows.plan.bottom
-    wiring.tie("BOTTOM", db.Box(inner.left - band, bottom.bottom, inner.left, bottom.bottom + tall))
+    wiring.tie("BOTTOM", db.Box(inner.left - band, bottom.bottom, inner.left, bottom.bottom + tie_length(band)))
     wiring.join("BOTTOM", rows.track("switch", "BOTTOM", lowest=True), rows.track("capacitor", "BOTTOM", lowest=True))
 
     wiring.column("GATE", x["GATE"], y_of(rows.track("switch", "GATE")), y_of(rows.track("on", "GATE")))
@@ -750,8 +757,7 @@ def route_supplies(wiring: Wiring, rows: Placed, lines: Channels, wells: dict[st
     wiring.line("VDD", lines.top[2], boost["VDD"], lower["VDD"])
     wiring.column("VDD", boost["VDD"], y_of(rows.track("inverter_p", "VDD", lowest=True)), lines.top[2])
     edge = wells["shared"]["footprint"]
-    width = tech.snap_up(max(LANDING, -(-int(round(tech.rule("m3.6") * 1e6)) // dnwell.NTAP.width_nm())))
-    width += width % (2 * tech.GRID_NM)
+    width = tie_length(dnwell.NTAP.width_nm())
     tie = db.Box(lower["VDD"] - width // 2, edge.ntap_inner.top, lower["VDD"] + width // 2, edge.ntap.top)
     wiring.tie("VDD", tie)
     wiring.piece("VDD", db.Box(tie.left, tie.bottom, tie.right, lines.top[2]))
@@ -783,23 +789,9 @@ def route_supplies(wiring: Wiring, rows: Placed, lines: Channels, wells: dict[st
     wiring.strap("CLKSB", strap, columns)
 
 
-# write the netlist
-def netlist(name: str, sizes: dict[str, Size]) -> Netlist:
-    result = Netlist(name, PORTS)
-    for device, size in sizes.items():
-        spec = (devices.nfet if size.model == "nfet" else devices.pfet)(size.width_um, size.length_um)
-        result.device(device, list(NETS[device]), spec.model,
-                      w=spec.parameters["w"], l=spec.parameters["l"], m=size.fingers)
-    return result
-
-
-
-
-
-
 # label the ports
-def label(draw: Drawing, columns: dict[str, list[db.Box]], wiring: Wiring, lines: Channels,
-          height: int) -> dict[str, tuple[str, db.Box]]:
+def label(draw: Drawing, columns: dict[str, list[db.Box]], wiring: Wiring,
+          lines: Channels) -> dict[str, tuple[str, db.Box]]:
     """IN at the top edge and OUT at the bottom edge on their columns, the clocks on theirs, VDD and VSS on met3.
 
     The well nets are labelled too, because the ring check finds a ring's net by its label.
@@ -834,6 +826,20 @@ def declare(built: dict[str, Cell], plan: Floorplan, wells: dict[str, dict]) -> 
     return entries
 
 
+# write the netlist
+def netlist(name: str, sizes: dict[str, Size]) -> Netlist:
+    result = Netlist(name, PORTS)
+    for device, size in sizes.items():
+        spec = (devices.nfet if size.model == "nfet" else devices.pfet)(size.width_um, size.length_um)
+        result.device(device, list(NETS[device]), spec.model,
+                      w=spec.parameters["w"], l=spec.parameters["l"], m=size.fingers)
+    return result
+
+
+
+
+
+
 def bootstrap_switch(sizes: dict[str, Size] | None = None, name: str = "bootstrap_switch") -> Cell:
     """NMOS switch from IN to OUT whose gate a MOS capacitor lifts to IN + VDD while CLKS is high."""
     tech.cell_name(name)
@@ -865,7 +871,7 @@ def bootstrap_switch(sizes: dict[str, Size] | None = None, name: str = "bootstra
     delay = route_delay(wiring, rows)
     route_supplies(wiring, rows, lines, wells, boost, lower, delay)
     columns = wiring.finish()
-    pins = label(draw, columns, wiring, lines, height)
+    pins = label(draw, columns, wiring, lines)
 
     box = cell.bbox()
     facts = {

@@ -46,7 +46,7 @@ The table follows the flow, from the kit's layers to the reports.
 | hadtile/kit.py | Process kit files, model parameters and model cards |
 | hadtile/devices.py | Magic devices, each distinct transistor and MiM capacitor drawn once into build/devices/ |
 | hadtile/layout.py | Cells, netlists and drawing helpers on klayout.db |
-| hadtile/primitives/ | MiM units and grids, matched pairs, tap rings, the deep n-well ring, via stacks, the reset switch and the top-plate bus |
+| hadtile/primitives/ | MiM units and grids, matched pairs, tap rings, the deep n-well ring and its divided form, via stacks, the reset switch and the top-plate bus |
 | hadtile/blocks/ | The dac, comparator, cmos_switch and bootstrap_switch |
 | hadtile/build.py | Writes every cell's GDS, netlist and ring list into build/ |
 | hadtile/schematics.py | Schematic netlists written by xschem in batch |

@@ -20,10 +20,10 @@ signoff runs drc, lvs and pex on every cell of the library, and the [Ring check]
 | cap_array_binary6 | Common-centroid binary array of 32, 16, 8, 4, 2 and 1 units on one top node, in a ring of dummies | 52.18 x 34.26 |
 | topplate_bus | Shielded met4 bus from the array's met5 edge bus to a comparator input, 20 um long by default | 3.50 x 20.00 |
 | cmos_switch | Transmission gate from IN to OUT with half-size charge-cancelling dummies, a PMOS and an NMOS finger row | 15.45 x 12.68 |
-| bootstrap_switch | Bootstrapped NMOS sampling switch with a MOS boost capacitor, its high-side nfets in three isolated p-wells, fifteen finger rows | 25.52 x 94.42 |
+| bootstrap_switch | Bootstrapped NMOS sampling switch with a MOS boost capacitor, its high-side nfets in three isolated p-wells, two of them in one divided deep n-well | 52.48 x 21.82 |
 | dnwell_ring | Isolated p-well's p-tap ring inside a deep n-well, with an n-well ring on the deep n-well's edge, around a 1 x 1 um box by default | 4.94 x 4.94 |
 
-Sizes are those printed by `make` on 2026-12-20.
+Sizes are those printed by `make` on 2026-12-20, except bootstrap_switch's, printed by `make` at commit 051387c on 2026-12-21.
 
 ## dac
 
@@ -106,6 +106,10 @@ The ring adds 1.97 um to each side of the inner box, so the library cell (a 1 x 
 | well (VDD by default) | met1 and li1, the outer ring | N-well and deep n-well |
 
 Devices inside keep the same spacing from the p-tap as in ptap_ring. In a flat Magic extraction an nfet's body is the body net wherever the nfet stands in the inner box. tests/test_dnwell_ring.py extracts one nfet with its diffusion 0.27, 1.15 and 8 um from the p-tap, and each time the body is BODY and no other device appears. Without flattening, the body came out as the nfet cell's own VSUBS, so extract flattened. LU.2.1 keeps every n-diffusion within 15 um of a p-tap, so an inner box wider than about 30 um needs taps inside. Keep the deep n-well 6.3 um from any other (dnwell.3), and n-well on another net 4.5 um from it (nwell.7).
+
+Two isolated p-wells whose deep n-wells share a net can stand in one deep n-well. `draw_divided_ring(draw, left, right, bodies, well)` draws a p-tap ring around each of two inner boxes, one deep n-well with its n-well band around both, and an n-well divider between them. The divider joins the band at both ends and carries an n-tap strip, so each half's n-tap ring and n-well band close through it and the ring check declares three loops for each half. The halves must span the same rows and stand 1.925 um apart (`divider_nm()`), which is two p-tap rings, difftap.11 on each side and a divider 0.845 um wide. Against two rings 6.3 um apart (dnwell.3) this saves 7.5 um.
+
+The divider is one grid step wider than nwell.1 allows. Magic's GDS reader grows p-well 0.13 um around each p-tap and then closes gaps of up to 0.84 um, so a divider of exactly 0.84 um turns into p-well and joins the two bodies. tests/test_dnwell_ring.py extracts an nfet in each half with Magic and finds each body on its own half's net, and with a 0.84 um divider both come out on one net.
 
 ## Matched pairs and finger rows
 
@@ -304,42 +308,71 @@ While the switch is open, OUT carries 305.8 fF: the 176.9 fF load, 22.85 fF of w
 
 The bootstrapped switch connects IN to OUT while CLKS is high, with the main nfet's gate lifted to IN + VDD by a boost capacitor that is charged to VDD while CLKS is low. A cascoded stack pulls the gate down at the end of tracking. It is drawn in xschem/bootstrap_switch.sch, and `make` writes its LVS netlist with xschem. The boost capacitor is the channel of an nfet 12 x 2 um (989 fF by hand), chosen over MiM units for its area.
 
-While the switch tracks, GATE, TOP and the stack's nodes ride on the input, so every nfet on them has its body in an isolated p-well that follows it. Each well is a p-tap ring inside a deep n-well. UPPER climbs to about 3 V while the switch tracks, so its deep n-well is tied to TOP, which never falls below UPPER. The other two deep n-wells are tied to VDD. The nets are listed in `DEEP_WELLS` of hadtile/blocks/bootstrap.py.
+While the switch tracks, GATE, TOP and the stack's nodes ride on the input, so every nfet on them has its body in an isolated p-well that follows it. UPPER climbs to about 3 V while the switch tracks, so its deep n-well is tied to TOP, which never falls below UPPER. The bottom and lower wells are both tied to VDD, so they share one deep n-well, split by an n-well divider (see dnwell_ring). The nets are listed in `DEEP_WELLS` of hadtile/blocks/bootstrap.py.
 
 | Well | Body | Deep n-well | Devices |
 |---|---|---|---|
-| bottom | BOTTOM | VDD | M1 (switch), M2 (boost capacitor), M8, M21 |
+| bottom | BOTTOM | VDD, shared with the lower well | M1 (switch), M2 (boost capacitor), M8, M21 |
 | upper | UPPER | TOP | M11, M12 |
-| lower | LOWER | VDD | M13, M15 |
+| lower | LOWER | VDD, shared with the bottom well | M13, M15 |
 
 M15 is an nfet follower of UPPER that holds LOWER. M5 holds BOTTOM at VSS through a local delay of CLKSB (M16 to M20) until TOP has shared its charge with GATE, and M3 and M4 are 0.42/0.5 so that BOTTOM stays behind OUT after a full-scale step. M21 (2/0.15), driven by GATE, is a second path from IN to BOTTOM that turns on only once GATE has risen, so that BOTTOM reaches the input by the end of the 5 ns track. M16 and M17 (the first inverter of the delay), M18 and M6 have two fingers each, so that on the extracted layout M5 pulls BOTTOM down soon enough at the start of the hold phase and M6 catches TOP at VDD. This is variant three_wells_gate_m21_fast_delay of the body study (the report [Body terminals of the bootstrapped switch](bootstrap_bodies.md)), which compares it with eight other edits of the schematic. Every other nfet stands on the VSS substrate in a p-tap ring, and every pfet in an n-well ring, M6 and M7 on the TOP well.
 
-| Port | Function |
+| Port | Layer | Function |
+|---|---|---|
+| CLKS, CLKSB | met4 columns | Sample clock and its complement, high tracks |
+| IN | met4 column at the top edge | Input, VINP or VINN |
+| OUT | met4 column at the bottom edge | The MSB node of one DAC side, landing on the array's TOP bus below |
+| VDD | met3 line along the top edge | Supply |
+| VSS | met3 line under the shared deep n-well | Ground |
+
+### Layout
+
+The cell is 52.48 x 21.82 um (1,145 um2), so it fits the converter's slot of 60 x 22 um and 1,300 um2 (`make` at commit 051387c). The column layout it replaces was 25.52 x 94.42 um. Every device, size, finger count and net of the schematic is drawn, and only the boost capacitor M2 has no dummy fingers.
+
+| Region | Rows |
 |---|---|
-| CLKS, CLKSB | Sample clock and its complement, high tracks |
-| IN | Input, VINP or VINN |
-| OUT | The MSB node of one DAC side |
-| VDD, VSS | Supply and ground |
+| Top left | The UPPER well (M11 and M12), with the TOP row (M6 and M7) under it, whose n-well merges with the well's band on TOP |
+| Between the deep n-wells | The weak row (M3), and under it, beside the TOP row, the first inverter's nfet (M17) |
+| Shared deep n-well, left half | The ON row (M8 and M21) over the switch row (M1), beside the boost capacitor (M2) |
+| Shared deep n-well, right half | The cascode row (M13) over the follower (M15) |
+| Under the TOP row | M20 and M19 |
+| Along the bottom edge | M16 and M18, the hold row (M5), then M4, M10, M9 and M14 under the shared deep n-well |
 
-The layout stacks fifteen finger rows in one column and joins them with met4 columns. The rows of one well are wrapped together by `draw_dnwell_ring`, whose p-tap ring keeps difftap.3 from the rows' own rings on the body net. The gap between them is filled with psdm, and a met1 bridge joins the two rings at the widest row. The n-tap ring is tied to its deep n-well's net by a met1 to met3 stack under that net's met4 column, VDD's for the bottom and lower wells and TOP's for the upper well. The upper well stands at the top edge, and its n-well band abuts the n-well of the TOP row (M6 and M7) below it, so that the two merge on TOP. The substrate rows stand between the other wells, and the stack is spread where dnwell.3 (6.3 um between deep n-wells) or nwell.7 (4.5 um from an n-well on another net to a deep n-well) asks for more. M21 shares the row of M8, which has the same size. The clock row with M5 stands right above the VDD n-well, and the delay rows (M17 and M19, then M20) right under it, to keep INVX, DELAY and SLOW short. Each row's own ring keeps its diffusions within 6.8 um of a tap (LU.2.1 allows 15 um). Fingers 0.42 um wide at L = 0.15 um move their drain and source landings 35 nm outward and stand on a pitch 20 nm wider, so that the risers keep m2.2. The cell is 25.52 x 94.42 um, against 21.29 x 45.68 um when every nfet body was on VSS. M21 makes its row 1.07 um taller, and abutting the upper well on the TOP row saves 0.39 um. The deep n-well rules and the substrate rows between the wells take most of that height.
+The two deep n-wells stand 6.3 um apart (dnwell.3). Every n-well on VDD either keeps 4.5 um from both (nwell.7, which both of the kit's decks check without nets) or merges with the shared well's band, as the n-well of M4 and M10 does. The n-well of M16 and M18 ends where nwell.7 from the shared deep n-well's corner allows (`vdd_reach`). A row that stands alone across its well has no ring of its own, and the well's p-tap ring is its tap ring (the UPPER, cascode and capacitor rows). Its dummies reach the ring on both sides. Rows beside others in a well keep their own ring 0.145 um inside the well's, with psdm filling the gap. The bottom well is 20.39 x 13.59 um inside its ring, so no diffusion is more than 6.8 um from a tap (LU.2.1 allows 15 um).
 
-signoff's lvs extracts a flattened copy of the cell, and every nfet's body came out on its well's net, so the GDS keeps its hierarchy. drc, lvs and pex pass, and the ring check finds all 24 rings closed, the upper well's n-tap ring and n-well band on TOP (`signoff run signoff/sar_adc8.toml --only drc,lvs,pex` and `make check-rings`, 2026-12-21).
+Every net runs on its rows' met3 tracks, and met4 columns join the tracks of rows that stand above one another. The rows of each line are placed at one height, so that their tracks line up. A net whose tracks meet across the gap between two rows runs straight on in met3, and where they do not, the gap is widened to 0.98 um to hold one met4 column. This keeps the delay chain short, because DELAY and SLOW each need one short column and INVX two, and the hold row stands next to them. GATE runs on one met3 line from the UPPER row to the ON row, whose GATE tracks stand at one height, and IN and BOTTOM run the same way from the weak row to the ON row. ON crosses from the TOP row to the ON row on one met3 line above the weak row. The switch row's lowest BOTTOM rail lines up with the capacitor's lowest BOTTOM track. Three met3 lines along the top edge carry UPPER, TOP and VDD over the wells' bands, and four lines along the shared well's lower band carry VSS, CLKS, ON, IN and VDD to the rows along the bottom edge. CLKSB, whose rows stand at both ends of the bottom edge, runs on a met5 strap along it. Each well's p-tap ring is tied to its body by a met1 to met3 stack where a body track or line meets the ring, and each n-tap ring to its deep n-well's net (TOP or VDD) the same way under that net's column.
 
-The device voltage bench on the extracted cell (`signoff sim signoff/sar_adc8.toml device_voltage`, 2026-12-21, on commit 598f006) gives these figures. The devices are named as in the schematic.
+The table sums every capacitor that `signoff extract` writes on each net, to ground and to other nets, for this layout and for the column layout of commit 210be4c built with the same primitives (2026-12-21).
 
-| Corner | max_terminal_v (V) | Where | max_forward_v (V) | Where |
-|---|---|---|---|---|
-| tt | 1.928 | M18 drain to gate, code_0 | 0.272 | M6 source to body, code_15 |
-| ss_cold | 1.954 | M18 drain to gate, code_0 | 0.285 | M6 source to body, rails_p0_n18 |
-| ss_hot | 1.943 | M18 drain to gate, code_255 | 0.282 | M6 source to body, code_15 |
-| ff_cold | 1.904 | M6 drain to gate, code_15 | 0.269 | M6 source to body, code_240 |
-| ff_hot | 1.902 | M6 drain to gate, code_240 | 0.281 | M6 source to body, code_240 |
+| Net | Column layout (fF) | This layout (fF) |
+|---|---|---|
+| GATE | 28.08 | 23.91 |
+| TOP | 79.11 | 70.59 |
+| BOTTOM | 145.26 | 93.22 |
+| DELAY | 17.37 | 13.15 |
+| INVX | 11.87 | 11.89 |
+| OUT | 3.50 | 5.17 |
 
-Both rows are met at every corner, with 26 mV left to 1.98 V and 15 mV to 0.3 V. With single-finger M6, M16, M17 and M18 and the delay rows further from the VDD n-well (commit d1dc549), the same bench gave 1.910 to 2.140 V and 0.305 to 0.322 V, although that schematic meets both rows. In its ss_cold run DELAY reached 0.76 V 0.28 ns later than on the schematic, because the wiring adds 13 fF to INVX and 18 fF to DELAY. M5 then pulled BOTTOM down late at the start of the hold phase, while M21 still held BOTTOM on IN and M7 passed the boost capacitor's charge to GATE, so TOP was left 0.32 V below VDD and up to 2.14 V above GATE.
+### Verification
+
+`signoff run signoff/sar_adc8.toml --only drc,lvs,pex` at commit 051387c (2026-12-21) passes drc, lvs (21 devices and 6 ports match) and pex (386.4 fF of wiring) for the cell, and `make check-rings` finds all 24 loops closed. tests/test_bootstrap_switch.py flattens the cell, labels every met3 piece with its net and extracts it with Magic. Each of the 54 fingers comes out with the schematic's drain, gate, source and body. M1, M2, M8 and M21 are on BOTTOM, M11 and M12 on UPPER, M13 and M15 on LOWER and the other nfets on VSS, and the pfets are on VDD, except M6 and M7 on TOP.
+
+The device voltage bench on the extracted cell (`signoff run signoff/sar_adc8.toml --only spec` at commit 254c32a, 2026-12-21, the same layout) gives these figures. The devices are named as in the schematic, and the margins are to 1.98 V and 0.3 V.
+
+| Corner | max_terminal_v (V) | Margin (mV) | Where | max_forward_v (V) | Margin (mV) | Where | track_error_lsb |
+|---|---|---|---|---|---|---|---|
+| tt | 1.922 | 58 | M16 drain to source, code_0 | 0.268 | 32 | M6 source to body, rails_p0_n18 | 0.0055 |
+| ss_cold | 1.953 | 27 | M16 drain to source, code_0 | 0.250 | 50 | M6 source to body, rails_p0_n18 | 0.0069 |
+| ss_hot | 1.936 | 44 | M16 drain to source, code_0 | 0.275 | 25 | M6 source to body, code_15 | 0.0222 |
+| ff_cold | 1.914 | 66 | M7 drain to gate, code_255 | 0.253 | 47 | M6 source to body, code_240 | 0.0021 |
+| ff_hot | 1.909 | 71 | M7 drain to gate, code_255 | 0.269 | 31 | M6 source to body, rails_p0_n18 | 0.0008 |
+
+Every row is met at every corner. The column layout gave 1.954 V and 0.285 V at worst (26 mV and 15 mV of margin). The tracking error stays under a tenth of its 0.25 LSB limit. Keep DELAY and INVX short when you move rows. An earlier column layout (commit d1dc549) added 13 fF of wiring to INVX and 18 fF to DELAY, so that at ss_cold DELAY reached 0.76 V 0.28 ns later than on the schematic. M5 then pulled BOTTOM down late at the start of the hold phase while M21 still held BOTTOM on IN and M7 passed the boost capacitor's charge to GATE, which left TOP 0.32 V below VDD and up to 2.14 V above GATE.
 
 The report [Bootstrapped switch sizing](bootstrap_sizing.md) (`make bootstrap-sizing`, on the schematic) gives a THD of -57.3 dBc (ff_hot) to -60.7 dBc (ff_cold) at 5.6 MHz and 0.9 of full scale, within its -55 dBc limit at every corner, against -48.2 to -62.5 dBc without M21. The same report gives a settling error under 0.0001 LSB and 1.717 V from GATE to IN at tt, against 1.721 V by hand.
 
-The switch study on the extracted cell (the report [Sampling switches](switches.md), `python3 -m hadtile.studies.switches --switch bootstrap_switch`, 2026-12-21, on commit 598f006) gives these figures.
+The switch study has not been rerun on this layout. On the column layout (the report [Sampling switches](switches.md), `python3 -m hadtile.studies.switches --switch bootstrap_switch`, 2026-12-21, on commit 598f006) it gave these figures.
 
 | Corner | THD at 0.9 FS (dBc) | On-resistance, 0.1 to 1.7 V (ohm) | Full-scale step settled (ns) |
 |---|---|---|---|
@@ -350,4 +383,3 @@ The switch study on the extracted cell (the report [Sampling switches](switches.
 | ff_hot | -78.6 | 181 to 194 | 1.33 |
 
 The report [Body terminals of the bootstrapped switch](bootstrap_bodies.md) (`make bootstrap-bodies`, about 2 minutes) runs the device voltage bench on edits of the schematic that move nfet bodies off VSS. You can read there why each edit fails or holds. Variant three_wells_gate_m21_fast_delay, the one drawn, holds both rows at every corner on the schematic (1.931 V and 0.147 V at worst), with no p-well forward of its deep n-well by more than 0.089 V.
-

@@ -15,8 +15,8 @@ Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20 and
 | of which tests/test_check_rings.py (40 tests) | 1.1 |
 | of which tests/test_bus.py (41 tests) | 1.4 |
 | of which tests/test_cmos_switch.py and tests/test_switch_sizing.py (48 tests, seven ngspice runs of the switch benches), timed on their branch on 2026-12-21 | 26.4 |
-| of which tests/test_dnwell_ring.py (32 tests, three Magic extractions), timed on its branch on 2026-12-21 | 3.0 |
-| of which tests/test_bootstrap_switch.py (the three-well layout built and checked), timed alone at 3d23be4 | 20.0 |
+| of which tests/test_dnwell_ring.py (45 tests, four Magic extractions), timed alone at 051387c | 4.9 |
+| of which tests/test_bootstrap_switch.py (the two-dimensional layout built, checked and extracted by Magic), timed alone at 051387c | 20.8 |
 | of which tests/test_device_voltage.py (one hand ngspice run), timed alone at 3d23be4 | 2.8 |
 | of which tests/test_bootstrap_bodies.py (no ngspice), timed alone at 3d23be4 | 1.3 |
 | make check-rings (eleven cells, timed alone at 2f97768) | 0.75 |

@@ -49,7 +49,7 @@ The shared parts are `cap_grid.declare` for a grid's dummy ring, `rings.declare`
 | comparator | One ring for each row: input_pair_ptap_ring, tail_ptap_ring, latch_pair_ptap_ring and nand_n_ptap_ring like ptap_ring, nand_p_nwell_ring, latch_pair_p_nwell_ring and precharge_nwell_ring like nwell_ring |
 | topplate_bus | bus_roof (VSS, met5), bus_floor (VSS, met3), bus_wall_left and bus_wall_right (VSS, met4), all covers |
 | cmos_switch | pmos_nwell_ring like nwell_ring, nmos_ptap_ring like ptap_ring |
-| bootstrap_switch | One ring for each row, named after the row and its kind (capacitor_bottom_ptap_ring on BOTTOM, clock_ptap_ring on VSS), and the three loops of each well's dnwell_ring, prefixed bottom_well_, upper_well_ and lower_well_ |
+| bootstrap_switch | One ring for each row that has its own, named after the row and its kind (switch_bottom_ptap_ring on BOTTOM, hold_ptap_ring on VSS), the three loops of the UPPER well's dnwell_ring, prefixed upper_well_, and the three loops of each half of the divided deep n-well, prefixed bottom_well_ and lower_well_ |
 | via_stack | None |
 
 ## Faults
