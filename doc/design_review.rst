@@ -279,7 +279,16 @@ is marked "not built yet" is on the pending list that CI prints.
      - BOTTOM and LOWER, both on VDD, share one deep n-well with an n-well
        divider, the MOS boost capacitor drops its dummies, and the budget
        is 1,300 um2 within 60 x 22 um.
-     - ROW16_COVER
+     - signoff area of bootstrap_switch (``signoff run
+       signoff/sar_adc8.toml --only drc,lvs,pex`` at commit 051387c):
+       52.48 x 21.82 um, 1,145 um2, with BOTTOM and LOWER in one deep
+       n-well split by an n-well divider (``dnwell.draw_divided_ring``)
+       and UPPER beside them; drc, lvs and pex pass. Device voltage bench
+       on that extraction (``--only spec`` at commit 254c32a, same
+       layout): max_terminal_v 1.909 to 1.953 V and max_forward_v 0.250 to
+       0.275 V over the five corners, both met. tests/test_bootstrap_switch.py
+       extracts the flattened cell with Magic and finds every nfet's body
+       on its own well's net.
    * - 17
      - medium
      - The decision time of the budget was measured with 5 fF on VALID and

@@ -372,14 +372,14 @@ Every row is met at every corner. The column layout gave 1.954 V and 0.285 V at 
 
 The report [Bootstrapped switch sizing](bootstrap_sizing.md) (`make bootstrap-sizing`, on the schematic) gives a THD of -57.3 dBc (ff_hot) to -60.7 dBc (ff_cold) at 5.6 MHz and 0.9 of full scale, within its -55 dBc limit at every corner, against -48.2 to -62.5 dBc without M21. The same report gives a settling error under 0.0001 LSB and 1.717 V from GATE to IN at tt, against 1.721 V by hand.
 
-The switch study has not been rerun on this layout. On the column layout (the report [Sampling switches](switches.md), `python3 -m hadtile.studies.switches --switch bootstrap_switch`, 2026-12-21, on commit 598f006) it gave these figures.
+The switch study (the report [Sampling switches](switches.md), `python3 -m hadtile.studies.switches --switch bootstrap_switch` on the extraction of commit 48787ac, 2026-12-21) gives these figures on this layout. The worst THD at 0.9 of full scale is -69.4 dBc (run bootstrap_switch_ff_cold), within the -55 dBc budget at every corner. The column layout gave -72.6 dBc at worst.
 
 | Corner | THD at 0.9 FS (dBc) | On-resistance, 0.1 to 1.7 V (ohm) | Full-scale step settled (ns) |
 |---|---|---|---|
-| tt | -75.2 | 172 to 185 | 1.40 |
-| ss_cold | -73.0 | 163 to 177 | 1.51 |
-| ss_hot | -73.4 | 226 to 244 | 1.91 |
-| ff_cold | -72.6 | 132 to 143 | 1.07 |
-| ff_hot | -78.6 | 181 to 194 | 1.33 |
+| tt | -72.9 | 170 to 182 | 1.21 |
+| ss_cold | -69.9 | 162 to 173 | 1.31 |
+| ss_hot | -74.0 | 224 to 239 | 1.64 |
+| ff_cold | -69.4 | 131 to 140 | 0.92 |
+| ff_hot | -75.3 | 179 to 191 | 1.14 |
 
 The report [Body terminals of the bootstrapped switch](bootstrap_bodies.md) (`make bootstrap-bodies`, about 2 minutes) runs the device voltage bench on edits of the schematic that move nfet bodies off VSS. You can read there why each edit fails or holds. Variant three_wells_gate_m21_fast_delay, the one drawn, holds both rows at every corner on the schematic (1.931 V and 0.147 V at worst), with no p-well forward of its deep n-well by more than 0.089 V.

@@ -39,7 +39,8 @@ The switch study (`make switch-study`) is not a step of `.ci/run`. Its tests are
 | tests/test_switch_study.py (58 tests) | 22.5 |
 | of which the two on-resistance-only runs | 20.8 |
 | `make switch-study`, not in CI (ten runs, three at a time, each cmos_switch run about 90 s and each bootstrap_switch run 340 to 440 s) | 980 |
-| `python3 -m hadtile.studies.switches --switch bootstrap_switch`, not in CI (five runs, three at a time) | 746 |
+| `python3 -m hadtile.studies.switches --switch bootstrap_switch`, not in CI (five runs, three at a time), on the column layout | 746 |
+| the same on the two-dimensional layout (commit 48787ac), while two other helpers' runs shared the machine | 1665 |
 
 ## Bootstrapped switch reports
 
