@@ -13,7 +13,8 @@ from hadtile import tech
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "xschem"
 BUILD = Path("build") / "netlist"
-SCHEMATICS = ("comparator", "cmos_switch", "bootstrap_switch")
+LOGIC_CELLS = ("inverter_x1", "inverter_x2", "nand2", "nor2", "flip_flop", "delay_cell", "plate_driver")
+SCHEMATICS = ("comparator", "cmos_switch", "bootstrap_switch") + LOGIC_CELLS
 
 
 def xschemrc() -> Path:
