@@ -138,12 +138,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 1920 -300 0 0 {name=M13
-W=0.42
+W=0.84
 L=0.15
 nf=1
 mult=1
-ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-nrd=0.6905 nrs=0.6905
+ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+nrd=0.3452 nrs=0.3452
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
@@ -281,4 +281,4 @@ C {ipin.sym} -240 -320 0 0 {name=p3 lab=R}
 C {opin.sym} -240 -280 0 0 {name=p4 lab=Q}
 C {iopin.sym} -240 -240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -240 -200 0 0 {name=p6 lab=VSS}
-T {True single-phase clocked flip-flop, rising edge. M1 to M3 pass not D to S1 while CLK is low, M6 to M8 precharge S2 and evaluate it on the rising edge, and M9 to M11 drive QB, which M15 and M16 invert to Q. R high pulls S1 and QB high through M5 and M13 and opens M4 and M12, so Q falls at once and stays low across a clock edge. M14 (0.42/1) holds QB low while Q is high, because with CLK low QB floats and M9 leaks it towards VDD at ff_hot.} -260 40 0 0 0.3 0.3 {}
+T {True single-phase clocked flip-flop, rising edge. M1 to M3 pass not D to S1 while CLK is low, M6 to M8 precharge S2 and evaluate it on the rising edge, and M9 to M11 drive QB, which M15 and M16 invert to Q. R high pulls S1 and QB high through M5 and M13 and opens M4 and M12, so Q falls at once and stays low across a clock edge. M14 (0.42/1) holds QB low while Q is high, because with CLK low QB floats and M9 leaks it towards VDD at ff_hot. M9 and M13 are 0.84 um wide, because a 0.42 um pfet does not overcome M14 at ss_cold.} -260 40 0 0 0.3 0.3 {}
