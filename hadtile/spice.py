@@ -36,7 +36,10 @@ class Corner:
 TT = Corner("tt", "tt", "nom", NOISE_KELVIN - 273.15)
 TT_MM = Corner("tt_mm", "tt_mm", "nom", NOISE_KELVIN - 273.15)
 SS_COLD = Corner("ss_cold", "ss", "high", -20.0)
+SS_HOT = Corner("ss_hot", "ss", "high", 85.0)
+FF_COLD = Corner("ff_cold", "ff", "low", -20.0)
 FF_HOT = Corner("ff_hot", "ff", "low", 85.0)
+CORNERS = (TT, SS_COLD, SS_HOT, FF_COLD, FF_HOT)
 
 
 # Decks
