@@ -115,7 +115,9 @@ def model_cards(model: str) -> list[dict[str, str]]:
 def model_card(model: str, width_um: float, length_um: float, process: str) -> dict[str, float]:
     """The bin of a kit MOS model that holds W and L, evaluated at a process corner."""
     names = kit_parameters(process)
-    width, length = width_um * 1e-6, length_um * 1e-6
+    # 0.42 * 1e-6 falls just under the 4.2e-7 edge of the narrowest bin, so the
+    # size is raised by one part in 1e9 before it is placed in a bin
+    width, length = width_um * 1e-6 * (1 + 1e-9), length_um * 1e-6 * (1 + 1e-9)
     for card in model_cards(model):
         bounds = [evaluate(card[key], names) for key in ("lmin", "lmax", "wmin", "wmax")]
         if bounds[0] <= length < bounds[1] and bounds[2] <= width < bounds[3]:

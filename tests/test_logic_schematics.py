@@ -65,7 +65,8 @@ def test_ports_follow_the_library_order(netlists, cell):
 
 @pytest.mark.parametrize("cell", list(PORTS))
 def test_netlist_holds_every_device_of_the_schematic(netlists, cell):
-    drawn = re.findall(r"^C \{sky130_fd_pr/([np]fet_01v8)\.sym\}", (schematics.FOLDER / f"{cell}.sch").read_text(), re.M)
+    schematic = (schematics.FOLDER / f"{cell}.sch").read_text()
+    drawn = re.findall(r"^C \{sky130_fd_pr/([np]fet_01v8)\.sym\}", schematic, re.M)
     found = devices(netlists[cell])
     print(f"{cell}: {len(drawn)} drawn, {len(found)} netlisted")
     assert len(found) == len(drawn) > 0
