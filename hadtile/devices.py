@@ -59,14 +59,41 @@ def pfet(width_um: float, length_um: float) -> Device:
     return _finger("pfet", PFET_MODEL, width_um, length_um)
 
 
-def _finger(kind: str, model: str, width_um: float, length_um: float) -> Device:
+def bare_nfet(width_um: float, length_um: float) -> Device:
+    """One 1.8 V nfet finger with its terminals on li only: no gate contact, mcon or met1."""
+    return _bare("nfet", NFET_MODEL, width_um, length_um)
+
+
+def bare_pfet(width_um: float, length_um: float) -> Device:
+    """One 1.8 V pfet finger with its terminals on li only: no gate contact, mcon or met1."""
+    return _bare("pfet", PFET_MODEL, width_um, length_um)
+
+
+def _checked(kind: str, width_um: float, length_um: float) -> str:
     width = tech.size_nm(width_um, f"{kind} width")
     length = tech.size_nm(length_um, f"{kind} length")
     if width < tech.nm(tech.rule("difftap.2")):
         raise ValueError(f"{kind} width {width_um} um is below difftap.2 ({tech.rule('difftap.2')} um)")
     if length < tech.nm(tech.rule("poly.1a")):
         raise ValueError(f"{kind} length {length_um} um is below poly.1a ({tech.rule('poly.1a')} um)")
-    name = f"{kind}_w{width_um:g}_l{length_um:g}".replace(".", "p")
+    return f"{kind}_w{width_um:g}_l{length_um:g}".replace(".", "p")
+
+
+def _bare(kind: str, model: str, width_um: float, length_um: float) -> Device:
+    name = _checked(kind, width_um, length_um) + "_bare"
+    # The logic cells draw their own gate contacts and metal, so that fingers
+    # can share diffusion and a gate can run straight from nfet to pfet.
+    return Device(
+        name,
+        model,
+        {"w": f"{width_um:g}", "l": f"{length_um:g}", "nf": 1, "guard": 0, "topc": 0, "botc": 0,
+         "viasrc": 0, "viadrn": 0, "viagate": 0},
+        model,
+    )
+
+
+def _finger(kind: str, model: str, width_um: float, length_um: float) -> Device:
+    name = _checked(kind, width_um, length_um)
     # The cell's own tap ring is the body tie, so Magic's guard ring is left out.
     return Device(
         name,
@@ -89,7 +116,9 @@ BOOTSTRAP_FINGERS = [nfet(2.5, 0.15), nfet(12, 2), pfet(2, 0.15), nfet(0.42, 0.5
 
 def registry() -> list[Device]:
     """Every distinct device that the primitives draw."""
-    return [mim(2, 2), nfet(8, 0.15)] + COMPARATOR_FINGERS + SWITCH_FINGERS + BOOTSTRAP_FINGERS
+    from hadtile.logic import cells
+
+    return [mim(2, 2), nfet(8, 0.15)] + COMPARATOR_FINGERS + SWITCH_FINGERS + BOOTSTRAP_FINGERS + cells.bare_devices()
 
 
 def generate(devices: list[Device], out: Path = BUILD) -> list[Path]:

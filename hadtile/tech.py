@@ -22,6 +22,7 @@ LAYERS: dict[str, tuple[int, int]] = {
     "psdm": (94, 20),
     "nsdm": (93, 44),
     "poly": (66, 20),
+    "npc": (95, 20),
     "licon": (66, 44),
     "li": (67, 20),
     "li.label": (67, 5),
