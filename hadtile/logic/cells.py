@@ -83,6 +83,24 @@ def _strips(chain: list[row.Placed], net: str) -> list[db.Box]:
     return [found[x] for x in sorted(found)]
 
 
+def _centre(row_name: str) -> int:
+    """Height of a gate contact's centre in the n or p row of the band."""
+    return row.HEADS[row_name] + row.CONTACT // 2
+
+
+def _pad(x: int, row_name: str) -> db.Box:
+    """A met1 pin over a gate contact, wide enough for a via1."""
+    y = _centre(row_name)
+    return db.Box(x - row.PAD // 2, y - row.PAD_HEIGHT // 2 + 10, x + row.PAD // 2, y + row.PAD_HEIGHT // 2 + 10)
+
+
+def _tie_supplies(built: Row, placed: list[row.Placed], supply: str) -> None:
+    for finger in placed:
+        for side in ("left", "right"):
+            if getattr(finger.finger, side) in ("VSS", supply):
+                built.tie(finger, side)
+
+
 def _declare(built: Row, cell: str) -> None:
     for device, size in SIZES[cell].items():
         drain, gate, source = NETS[cell][device]
@@ -178,10 +196,157 @@ def _renamed(cell: Cell, name: str) -> Cell:
     return cell
 
 
+# a two-input NAND: series nfets, parallel pfets
+def nand2(name: str = "nand2") -> Cell:
+    """Y = not (A and B)."""
+    cell = "nand2"
+    _one_finger(cell)
+    built = Row(cell, PORTS[cell])
+    left = row.EDGE_MARGIN
+    pull_down = built.chain([fingers(cell, "MN2", "VSS")[0], fingers(cell, "MN1", "X")[0]], left)
+    pull_up = built.chain([fingers(cell, "MP2", "VDD")[0], fingers(cell, "MP1", "Y")[0]], left)
+    _tie_supplies(built, pull_down + pull_up, "VDD")
+    b_gate, a_gate = pull_down[0].x, pull_down[1].x
+
+    # straight gates: B's contact left of its gate in the n row, A's right of its gate in the p row
+    for low, high in zip(pull_down, pull_up):
+        built.box("poly", low.poly.left, low.poly.top, low.poly.right, high.poly.bottom)
+    built.head(b_gate - 200, "n", reach=(b_gate - 335, pull_down[0].poly.right), metal=True)
+    built.pin("B", "met1", _pad(b_gate - 200, "n"))
+    built.head(a_gate + 200, "p", reach=(pull_up[1].poly.left, a_gate + 335), metal=True)
+    built.pin("A", "met1", _pad(a_gate + 200, "p"))
+
+    # Y from the nfet strip up the right, across below A, up to the pfet strip
+    low = pull_down[1].strip("right")
+    high = pull_up[0].strip("right")
+    built.strip_contact(pull_down[1], "right")
+    built.strip_contact(pull_up[0], "right")
+    width = row.MCON_PAD[0]
+    jog = db.Box(high.center().x - width // 2, _centre("n") - 145, low.center().x + width // 2, _centre("n") + 145)
+    built.vline("met1", low.center().x, pull_down[1].diff.center().y, jog.top, width)
+    built.vline("met1", high.center().x, jog.bottom, pull_up[0].diff.center().y, width)
+    built.pin("Y", "met1", jog)
+
+    _declare(built, cell)
+    return _renamed(built.finish(), name)
+
+
+# a two-input NOR: parallel nfets, series pfets of two fingers each
+def nor2(name: str = "nor2") -> Cell:
+    """Y = not (A or B)."""
+    cell = "nor2"
+    built = Row(cell, PORTS[cell])
+    left = row.EDGE_MARGIN
+    a_fingers, b_fingers = fingers(cell, "MP1", "VDD"), fingers(cell, "MP2", "X")
+    if len(a_fingers) != 2 or len(b_fingers) != 2 or len(fingers(cell, "MN1", "VSS")) != 1:
+        raise ValueError("nor2 draws MP1 and MP2 in two fingers each and the nfets in one")
+    pull_up = built.chain([a_fingers[0], b_fingers[0], b_fingers[1], a_fingers[1]], left)
+    pull_down = built.chain([fingers(cell, "MN1", "VSS")[0], fingers(cell, "MN2", "Y")[0]], left)
+    _tie_supplies(built, pull_down + pull_up, "VDD")
+    gates = [placed.x for placed in pull_up]
+
+    # A straight at the first gate, the last one down to the n row; a li bar joins their contacts
+    built.box("poly", pull_down[0].poly.left, pull_down[0].poly.top, pull_down[0].poly.right, pull_up[0].poly.bottom)
+    built.gate(pull_up[3], row.HEADS["n"] - 80)
+    built.head(gates[0], "n")
+    a_pad = built.head(gates[3], "n", metal=True)
+    built.box("li", gates[0] - row.LI_PAD // 2, a_pad.bottom, a_pad.right, a_pad.top)
+    built.pin("A", "met1", _pad(gates[3], "n"))
+
+    # B straight at the second gate, and a poly bar in the p row to the third
+    built.box("poly", pull_down[1].poly.left, pull_down[1].poly.top, pull_down[1].poly.right, pull_up[1].poly.bottom)
+    built.gate(pull_up[2], row.HEADS["p"])
+    middle = (gates[1] + gates[2]) // 2
+    built.head(middle, "p", reach=(pull_up[1].poly.left, pull_up[2].poly.right), metal=True)
+    built.pin("B", "met1", _pad(middle, "p"))
+
+    # X joins the two series nodes over the top of the pfets
+    width = row.MCON_PAD[0]
+    top = pull_up[0].diff.top - 190
+    first = built.mcon(pull_up[0].strip("right").center().x, top)
+    last = built.mcon(pull_up[3].strip("left").center().x, top)
+    built.box("met1", first.left, first.bottom, last.right, last.top)
+
+    # Y from the pfets' middle strip, across above B, down to the nfets' shared strip
+    high = pull_up[1].strip("right")
+    low = pull_down[0].strip("right")
+    jog_y = _pad(middle, "p").top + 140 + 145
+    built.mcon(high.center().x, jog_y)
+    built.strip_contact(pull_down[0], "right")
+    jog = db.Box(low.center().x - width // 2, jog_y - 145, high.center().x + width // 2, jog_y + 145)
+    built.vline("met1", low.center().x, pull_down[0].diff.center().y, jog.top, width)
+    built.pin("Y", "met1", jog)
+
+    _declare(built, cell)
+    return _renamed(built.finish(), name)
+
+
+def _one_finger(cell: str) -> None:
+    for device, size in SIZES[cell].items():
+        if row.split(size.width_um)[0] != 1:
+            raise ValueError(f"{cell} draws {device} in one finger of at most {row.FINGER_MAX / 1000:g} um")
+
+
+# two inverters, the first of long devices
+def delay_cell(name: str = "delay_cell") -> Cell:
+    """Y = A, delayed by a first inverter of long devices."""
+    cell = "delay_cell"
+    built = Row(cell, PORTS[cell])
+    left = row.EDGE_MARGIN
+    long_up = fingers(cell, "MP1", "VDD")
+    if len(long_up) != 2 or len(fingers(cell, "MN1", "MID")) != 1 or len(fingers(cell, "MP2", "Y")) != 1:
+        raise ValueError("delay_cell draws MP1 in two fingers and every other device in one")
+    pull_down = built.chain([fingers(cell, "MN2", "Y")[0], fingers(cell, "MN1", "VSS")[0]], left)
+    output_up = built.chain(fingers(cell, "MP2", "Y"), left)
+    long_up = built.chain(long_up, output_up[0].diff.right + 270)
+    _tie_supplies(built, pull_down + output_up + long_up, "VDD")
+
+    # MID straight at the output gates, its contact right of them in the n row
+    mid_gate = pull_down[0]
+    built.box("poly", mid_gate.poly.left, mid_gate.poly.top, mid_gate.poly.right, output_up[0].poly.bottom)
+    built.head(mid_gate.x + 200, "n", reach=(mid_gate.poly.left, mid_gate.x + 335), metal=True)
+
+    # A: a poly bar in the p row joins the long pfets, and a column where the long nfet overlaps the first
+    bar_bottom = row.HEADS["p"] - 80
+    for placed in long_up:
+        built.gate(placed, bar_bottom)
+    contact_x = long_up[1].x + 185
+    built.head(contact_x, "p", reach=(long_up[0].poly.left, long_up[1].poly.right), metal=True)
+    long_down = pull_down[1]
+    column = (max(long_down.poly.left, long_up[0].poly.left), min(long_down.poly.right, long_up[0].poly.right))
+    if column[1] - column[0] < 150:
+        raise RuntimeError("delay_cell: the long gates overlap too little for a poly column")
+    built.box("poly", column[0], long_down.poly.top, column[1], bar_bottom)
+    built.pin("A", "met1", _pad(contact_x, "p"))
+
+    # Y: li straight up from the nfet strip to the pfet strip
+    low, high = pull_down[0].strip("left"), output_up[0].strip("left")
+    built.box("li", low.left, low.top, low.right, high.bottom)
+    built.cut("mcon", low.center().x, _centre("n"))
+    built.pin("Y", "met1", _pad(low.center().x, "n"))
+
+    # MID: its contact, the long nfet's strip and the long pfets' middle strip
+    width = row.MCON_PAD[0]
+    down = pull_down[1].strip("right")
+    up = long_up[0].strip("right")
+    built.strip_contact(pull_down[1], "right")
+    built.strip_contact(long_up[0], "right")
+    bar = built.box("met1", mid_gate.x + 200 - width // 2, _centre("n") - 145, up.center().x + width // 2,
+                    _centre("n") + 145)
+    built.vline("met1", down.center().x, pull_down[1].diff.center().y, bar.top, width)
+    built.vline("met1", up.center().x, bar.bottom, long_up[0].diff.center().y + 145, width)
+
+    _declare(built, cell)
+    return _renamed(built.finish(), name)
+
+
 CELLS = {
     "inverter_x1": inverter_x1,
     "inverter_x2": inverter_x2,
     "plate_driver": plate_driver,
+    "nand2": nand2,
+    "nor2": nor2,
+    "delay_cell": delay_cell,
 }
 
 

@@ -146,6 +146,12 @@ class Row:
     def box(self, layer: str, left: int, bottom: int, right: int, top: int) -> db.Box:
         return self.draw.box(layer, left, bottom, right, top)
 
+    def hline(self, layer: str, left: int, right: int, y: int, width: int) -> db.Box:
+        return self.box(layer, left, y - width // 2, right, y + width // 2)
+
+    def vline(self, layer: str, x: int, bottom: int, top: int, width: int) -> db.Box:
+        return self.box(layer, x - width // 2, bottom, x + width // 2, top)
+
     def cut(self, layer: str, x: int, y: int, size: int = CONTACT) -> None:
         self.draw.box(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
