@@ -41,6 +41,14 @@ SIZES = {
     "delay_cell": {"MN1": Size("nfet", 0.42, 1.0), "MP1": Size("pfet", 1.26, 1.0),
                    "MN2": Size("nfet", 0.42, 0.15), "MP2": Size("pfet", 0.84, 0.15)},
     "plate_driver": {"MN": Size("nfet", 0.42, 0.15), "MP": Size("pfet", 1.26, 0.15)},
+    "flip_flop": {
+        "M1": Size("pfet", 0.84, 0.15), "M2": Size("pfet", 0.84, 0.15), "M3": Size("nfet", 0.42, 0.15),
+        "M4": Size("nfet", 0.42, 0.15), "M5": Size("pfet", 0.42, 0.15), "M6": Size("pfet", 0.84, 0.15),
+        "M7": Size("nfet", 0.42, 0.15), "M8": Size("nfet", 0.42, 0.15), "M9": Size("pfet", 0.84, 0.15),
+        "M10": Size("nfet", 0.42, 0.15), "M11": Size("nfet", 0.42, 0.15), "M12": Size("nfet", 0.42, 0.15),
+        "M13": Size("pfet", 0.42, 0.15), "M14": Size("nfet", 0.42, 1.0), "M15": Size("nfet", 0.42, 0.15),
+        "M16": Size("pfet", 0.84, 0.15), "M17": Size("nfet", 0.42, 0.15), "M18": Size("pfet", 0.84, 0.15),
+    },
 }
 NETS = {
     "inverter_x1": {"MN": ("Y", "A", "VSS"), "MP": ("Y", "A", "VDD")},
@@ -50,6 +58,13 @@ NETS = {
     "delay_cell": {"MN1": ("MID", "A", "VSS"), "MP1": ("MID", "A", "VDD"),
                    "MN2": ("Y", "MID", "VSS"), "MP2": ("Y", "MID", "VDD")},
     "plate_driver": {"MN": ("Y", "A", "VSS"), "MP": ("Y", "A", "VREF")},
+    "flip_flop": {
+        "M1": ("X1", "D", "VDD"), "M2": ("S1", "CLK", "X1"), "M3": ("S1", "D", "X2"), "M4": ("X2", "RB", "VSS"),
+        "M5": ("S1", "RB", "VDD"), "M6": ("S2", "CLK", "VDD"), "M7": ("S2", "S1", "X3"), "M8": ("X3", "CLK", "VSS"),
+        "M9": ("QB", "S2", "VDD"), "M10": ("QB", "CLK", "X4"), "M11": ("X4", "S2", "X5"),
+        "M12": ("X5", "RB", "VSS"), "M13": ("QB", "RB", "VDD"), "M14": ("QB", "Q", "VSS"),
+        "M15": ("Q", "QB", "VSS"), "M16": ("Q", "QB", "VDD"), "M17": ("RB", "R", "VSS"), "M18": ("RB", "R", "VDD"),
+    },
 }
 
 
@@ -91,7 +106,7 @@ def _centre(row_name: str) -> int:
 def _pad(x: int, row_name: str) -> db.Box:
     """A met1 pin over a gate contact, wide enough for a via1."""
     y = _centre(row_name)
-    return db.Box(x - row.PAD // 2, y - row.PAD_HEIGHT // 2 + 10, x + row.PAD // 2, y + row.PAD_HEIGHT // 2 + 10)
+    return db.Box(x - row.PAD // 2, y - row.PAD_HEIGHT // 2, x + row.PAD // 2, y + row.PAD_HEIGHT // 2)
 
 
 def _tie_supplies(built: Row, placed: list[row.Placed], supply: str) -> None:
@@ -132,8 +147,7 @@ def _inverter(cell: str, supply: str = "VDD") -> Cell:
     built.head(contact_x, "n", reach=(contact_x - 135, max(placed.poly.right for placed in gates)), metal=True)
     for placed in gates:
         built.gate(placed, top if not placed.top else bottom)
-    a_pad = db.Box(contact_x - row.PAD // 2, bottom - 40, contact_x + row.PAD // 2, top + 40)
-    built.pin("A", "met1", a_pad)
+    built.pin("A", "met1", _pad(contact_x, "n"))
 
     # join Y: li from the first nfet strip on Y up to the pfet strip above it
     for chain in (pull_down, pull_up):
@@ -148,7 +162,7 @@ def _inverter(cell: str, supply: str = "VDD") -> Cell:
     built.box("li", low.left, low.top, low.right, high.bottom)
     y = row.HEADS["n"] + row.CONTACT // 2
     built.cut("mcon", low.center().x, y)
-    built.pin("Y", "met1", db.Box(low.center().x - row.PAD // 2, bottom - 40, low.center().x + row.PAD // 2, top + 40))
+    built.pin("Y", "met1", _pad(low.center().x, "n"))
 
     _declare(built, cell)
     if supply == "VDD":
@@ -340,6 +354,164 @@ def delay_cell(name: str = "delay_cell") -> Cell:
     return _renamed(built.finish(), name)
 
 
+# the flip-flop's columns, from its first gate (nm)
+FLOP_COLUMNS = {"reset": 0, "stage1": 1000, "stage3": 3880, "output": 7050}
+LI_TRACK = (1295, 1465)  # li under the n row, li.3 above the 0.42 um nfets' strips
+RB_TRACK = 1380  # met2 under every gate contact
+CLK_TRACK = 2950  # met2 over every gate contact
+
+
+def _via_stack(built: Row, x: int, y: int) -> None:
+    """A via1 at (x, y) with a met2 pad; the met1 pad under it is the caller's."""
+    built.via1(x, y)
+    built.box("met2", x - 160, y - 160, x + 160, y + 160)
+
+
+# a true single-phase clocked flip-flop with reset
+def flip_flop(name: str = "flip_flop") -> Cell:
+    """Q takes D on the rising edge of CLK; R high clears Q at once.
+
+    Every net stays on li and met1 except RB and CLK, which run on met2:
+    RB on a track below every gate contact and CLK on one above them, so
+    that no drop of one crosses the other.
+    """
+    cell = "flip_flop"
+    _one_finger(cell)
+    built = Row(cell, PORTS[cell])
+
+    def one(device: str, left: str) -> Finger:
+        return fingers(cell, device, left)[0]
+
+    gate = row.EDGE_MARGIN + 365
+    reset, stage1 = gate + FLOP_COLUMNS["reset"], gate + FLOP_COLUMNS["stage1"]
+    stage3, output = gate + FLOP_COLUMNS["stage3"], gate + FLOP_COLUMNS["output"]
+
+    # place the chains
+    half = 365  # a 0.15 um finger's diffusion reaches this far from its gate
+    inverter_n = built.chain([one("M17", "VSS")], reset - half)
+    inverter_p = built.chain([one("M18", "VDD")], reset - half)
+    first_n = built.chain([one("M4", "VSS"), one("M3", "X2")], stage1 - half)
+    reset_p = built.chain([one("M5", "VDD")], stage1 - half)
+    first_p = built.chain([one("M1", "VDD"), one("M2", "X1")], stage1 + 1000 - half)
+    second_n = built.chain([one("M8", "VSS"), one("M7", "X3")], stage1 + 1440 - half)
+    third_n = built.chain([one("M10", "QB"), one("M11", "X4"), one("M12", "X5"), one("M14", "VSS")], stage3 - half)
+    third_p = built.chain([one("M6", "S2"), one("M9", "VDD")], stage3 - half)
+    hold_p = built.chain([one("M13", "VDD")], stage3 + 2170 - half)
+    output_n = built.chain([one("M15", "VSS")], output - half)
+    output_p = built.chain([one("M16", "VDD")], output - half)
+    placed = (inverter_n + inverter_p + first_n + reset_p + first_p + second_n + third_n + third_p + hold_p
+              + output_n + output_p)
+    _tie_supplies(built, placed, "VDD")
+    keeper = third_n[3]
+    if keeper.x != stage3 + 1745:
+        raise RuntimeError(f"flip_flop: M14 stands at {keeper.x}, not {stage3 + 1745}")
+
+    # straight gates: R, RB, CLK twice, S2 and QB
+    for low, high in ((inverter_n[0], inverter_p[0]), (first_n[0], reset_p[0]), (second_n[0], first_p[1]),
+                      (third_n[0], third_p[0]), (third_n[1], third_p[1]), (output_n[0], output_p[0])):
+        if low.x != high.x:
+            raise RuntimeError(f"flip_flop: {low.finger.device} and {high.finger.device} do not line up")
+        built.box("poly", low.poly.left, low.poly.top, low.poly.right, high.poly.bottom)
+
+    # gate contacts in the n row
+    built.head(reset - 200, "n", reach=(reset - 335, inverter_n[0].poly.right), metal=True)
+    built.head(stage1, "n", metal=True)
+    built.gate(second_n[1], row.HEADS["n"])
+    s1_pad = built.head(second_n[1].x, "n")
+    built.head(stage3 - 40, "n", metal=True)
+    built.gate(third_n[2], row.HEADS["n"])
+    built.head(third_n[2].x, "n", metal=True)
+    built.box("poly", keeper.x - 135, keeper.poly.top, keeper.x + 135, row.HEADS["n"])
+    built.head(keeper.x, "n", metal=True)
+    qb_pad = built.head(output - 200, "n", reach=(output - 335, output_n[0].poly.right))
+
+    # gate contacts in the p row: D on a bar from M3 up and M1 down, CLK, S2 and M13's RB
+    d_contact = stage1 + 990
+    built.gate(first_n[1], row.HEADS["p"])
+    built.gate(first_p[0], row.HEADS["p"])
+    built.head(d_contact, "p", reach=(first_n[1].poly.left, first_p[0].poly.right), metal=True)
+    built.head(stage1 + 1490, "p", metal=True)
+    built.head(stage3 + 480, "p", metal=True)
+    built.gate(hold_p[0], row.HEADS["p"])
+    built.head(hold_p[0].x - 200, "p", reach=(hold_p[0].x - 335, hold_p[0].poly.right), metal=True)
+
+    # pins on the gate contacts
+    built.pin("R", "met1", _pad(reset - 200, "n"))
+    built.pin("D", "met1", _pad(d_contact, "p"))
+    built.pin("CLK", "met1", _pad(stage1 + 1490, "p"))
+    for x, row_name in ((stage1, "n"), (stage3 - 40, "n"), (third_n[2].x, "n"), (hold_p[0].x - 200, "p")):
+        pad = _pad(x, row_name)
+        built.box("met1", pad.left, pad.bottom, pad.right, pad.top)
+
+    # RB: li up from M17 and M18, then met2 under the n row to every RB gate
+    low, high = inverter_n[0].strip("right"), inverter_p[0].strip("right")
+    built.box("li", low.left, low.top, low.right, high.bottom)
+    rb_x = low.center().x
+    built.cut("mcon", rb_x, RB_TRACK)
+    built.box("met1", rb_x - row.PAD // 2, RB_TRACK - 160, rb_x + row.PAD // 2, RB_TRACK + 160)
+    rb_drops = [(stage1, _centre("n")), (third_n[2].x, _centre("n")), (hold_p[0].x - 200, _centre("p"))]
+    _via_stack(built, rb_x, RB_TRACK)
+    built.hline("met2", rb_x - 70, rb_drops[-1][0] + 70, RB_TRACK, 140)
+    for x, y in rb_drops:
+        _via_stack(built, x, y)
+        built.vline("met2", x, RB_TRACK - 70, y, 140)
+
+    # CLK: met2 over the p row from M2's contact to M10's
+    clk_drops = [(stage1 + 1490, _centre("p")), (stage3 - 40, _centre("n"))]
+    built.hline("met2", clk_drops[0][0] - 70, clk_drops[1][0] + 70, CLK_TRACK, 140)
+    for x, y in clk_drops:
+        _via_stack(built, x, y)
+        built.vline("met2", x, y, CLK_TRACK + 70, 140)
+
+    # S1: li from M3 under the n row to M7's gate; met1 from M3 up to M5 and M2
+    width = row.MCON_PAD[0]
+    s1_low = first_n[1].strip("right")
+    built.box("li", s1_low.left, s1_low.top, s1_low.right, LI_TRACK[1])
+    built.box("li", s1_low.left, LI_TRACK[0], second_n[1].x + row.LI_WIDTH // 2, LI_TRACK[1])
+    built.box("li", second_n[1].x - row.LI_WIDTH // 2, LI_TRACK[0], second_n[1].x + row.LI_WIDTH // 2, s1_pad.bottom)
+    s1_y = row.PFET_TOP - 210
+    built.strip_contact(first_n[1], "right")
+    left = built.mcon(reset_p[0].strip("right").center().x, s1_y)
+    right = built.mcon(first_p[1].strip("right").center().x, s1_y)
+    built.box("met1", left.left, left.bottom, right.right, right.top)
+    built.vline("met1", s1_low.center().x - 15, first_n[1].diff.center().y, s1_y, 140)
+
+    # S2: met1 from M7 up into the p row, over M11's contact and up to M6
+    s2_low = second_n[1].strip("right")
+    s2_high = third_p[0].strip("left")
+    built.strip_contact(second_n[1], "right")
+    built.mcon(s2_high.center().x, row.PFET_BOTTOM + 170)
+    bar = built.box("met1", s2_low.center().x - width // 2, _centre("p") - 145, stage3 + 480 + width // 2,
+                    _centre("p") + 145)
+    built.vline("met1", s2_low.center().x, second_n[1].diff.center().y, bar.top, width)
+    built.vline("met1", s2_high.center().x, bar.bottom, row.PFET_BOTTOM + 170 + 145, width)
+
+    # QB: li from M10 under the n row to M14's strip, up to M13's and across to M15's gate; met1 over M9 and M13
+    qb_low = third_n[0].strip("left")
+    qb_high = hold_p[0].strip("right")
+    qb_keeper = keeper.strip("right")
+    if qb_keeper.center().x != qb_high.center().x:
+        raise RuntimeError("flip_flop: the QB strips of M14 and M13 do not line up")
+    built.box("li", qb_low.left, qb_low.top, qb_low.right, LI_TRACK[1])
+    built.box("li", qb_low.left, LI_TRACK[0], qb_keeper.right, LI_TRACK[1])
+    built.box("li", qb_keeper.left, qb_keeper.top, qb_keeper.right, qb_high.bottom)
+    built.box("li", qb_keeper.left, qb_pad.bottom, qb_pad.right, qb_pad.top)
+    qb_y = row.PFET_TOP - 210
+    left = built.mcon(third_p[1].strip("right").center().x, qb_y)
+    right = built.mcon(qb_high.center().x, qb_y)
+    built.box("met1", left.left, left.bottom, right.right, right.top)
+
+    # Q: li straight from M15 to M16, met1 in the n row to M14's gate
+    q_low, q_high = output_n[0].strip("right"), output_p[0].strip("right")
+    built.box("li", q_low.left, q_low.top, q_low.right, q_high.bottom)
+    built.cut("mcon", q_low.center().x, _centre("n"))
+    q_bar = db.Box(keeper.x - width // 2, _centre("n") - 145, q_low.center().x + row.PAD // 2, _centre("n") + 145)
+    built.pin("Q", "met1", q_bar)
+
+    _declare(built, cell)
+    return _renamed(built.finish(), name)
+
+
 CELLS = {
     "inverter_x1": inverter_x1,
     "inverter_x2": inverter_x2,
@@ -347,6 +519,7 @@ CELLS = {
     "nand2": nand2,
     "nor2": nor2,
     "delay_cell": delay_cell,
+    "flip_flop": flip_flop,
 }
 
 

@@ -46,7 +46,7 @@ LI_WIDTH = 170
 MET1_WIDTH = 140
 MCON_PAD = (230, 290)  # met1 over an mcon: m1.4 across, m1.5 along
 PAD = 260  # a met1 pin wide enough for a via1 with via.4a
-PAD_HEIGHT = 400
+PAD_HEIGHT = 320
 LI_PAD = 330  # li over a licon: li.5 in one direction
 
 
