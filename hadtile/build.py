@@ -9,6 +9,7 @@ from pathlib import Path
 from hadtile import schematics
 from hadtile.blocks import bootstrap, comparator, dac, sampling
 from hadtile.layout import BUILD
+from hadtile.logic import abutment
 from hadtile.logic import cells as logic
 from hadtile.primitives import bus, capacitors, pairs, rings, switches, via_stack
 from hadtile.primitives import dnwell
@@ -32,6 +33,7 @@ CELLS = {
 CELLS["cmos_switch"] = sampling.cmos_switch
 CELLS["dnwell_ring"] = dnwell.dnwell_ring
 CELLS.update(logic.CELLS)
+CELLS["logic_abutment"] = abutment.logic_abutment
 
 # characterisation cells, built on request and never signed off
 STUDIES = {
