@@ -46,7 +46,7 @@ SIZES = {
         "M4": Size("nfet", 0.42, 0.15), "M5": Size("pfet", 0.42, 0.15), "M6": Size("pfet", 0.84, 0.15),
         "M7": Size("nfet", 0.42, 0.15), "M8": Size("nfet", 0.42, 0.15), "M9": Size("pfet", 0.84, 0.15),
         "M10": Size("nfet", 0.42, 0.15), "M11": Size("nfet", 0.42, 0.15), "M12": Size("nfet", 0.42, 0.15),
-        "M13": Size("pfet", 0.42, 0.15), "M14": Size("nfet", 0.42, 1.0), "M15": Size("nfet", 0.42, 0.15),
+        "M13": Size("pfet", 0.84, 0.15), "M14": Size("nfet", 0.42, 1.0), "M15": Size("nfet", 0.42, 0.15),
         "M16": Size("pfet", 0.84, 0.15), "M17": Size("nfet", 0.42, 0.15), "M18": Size("pfet", 0.84, 0.15),
     },
 }
