@@ -523,6 +523,13 @@ CELLS = {
 }
 
 
+def build(name: str) -> Cell:
+    """The library cell called name."""
+    if name not in CELLS:
+        raise ValueError(f"unknown logic cell {name!r}; the library holds {', '.join(CELLS)}")
+    return CELLS[name]()
+
+
 def bare_devices() -> list[devices.Device]:
     """Every bare finger that the cells draw."""
     found = {}
