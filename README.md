@@ -54,10 +54,10 @@ The table follows the flow, from the kit's layers to the reports.
 | hadtile/check_rings.py | The ring check |
 | hadtile/spice.py | ngspice decks and corner headers |
 | hadtile/markdown.py | Tables of the generated reports |
-| hadtile/benches/ | The command benches that signoff runs (weights.py, comparator.py, kickback.py and device_voltage.py), their plumbing (command.py, clock.py, waveforms.py and voltage_check.py) and the SAR loop sar.py |
-| hadtile/sizing/ | Hand-sizing reports, each from its entry module (capacitor.py, comparator.py, bootstrap.py, cmos_switch.py and bus.py) with its parts beside it, and shared parts such as junction.py |
+| hadtile/benches/ | The command benches that signoff runs (weights.py, comparator.py, kickback.py, device_voltage.py and logic.py), their plumbing (command.py, clock.py, waveforms.py and voltage_check.py) and the SAR loop sar.py |
+| hadtile/sizing/ | Hand-sizing reports, each from its entry module (capacitor.py, comparator.py, bootstrap.py, cmos_switch.py, bus.py and logic_report.py) with its parts beside it, the hand figures of the logic cells (logic.py), and shared parts such as junction.py |
 | hadtile/studies/ | The sampling switch study switches.py, and bootstrap_bodies.py on the bodies of the bootstrapped switch |
-| xschem/ | Schematics and symbols of the comparator and both sampling switches |
+| xschem/ | Schematics and symbols of the comparator, both sampling switches and the seven SAR logic cells |
 | magic/ | The batch Tcl that drives Magic's device generators |
 | signoff/ | The sign-off configuration, its limits, the studies configuration and the open list (pending) |
 | tests/ | pytest tests |
@@ -91,6 +91,7 @@ The table follows the flow, from the kit's layers to the reports.
 | `make switch-study` | Reruns the sampling switch study at five corners and rewrites its report and tests/cases/switches/figures.json |
 | `make bus-figures` | Prints the top-plate bus capacitance per um and in total against the hand figure |
 | `make weights` | Runs the weights bench at every corner and sample and writes build/weights/*.json |
+| `make logic-report` | Extracts the seven logic cells, runs the logic bench on them at five corners and rewrites doc/logic_cells.md (about 2 minutes) |
 | `make clean` | Removes build/ |
 
 ## Documents
@@ -98,7 +99,7 @@ The table follows the flow, from the kit's layers to the reports.
 The cells, benches and ring check are described in their own documents:
 
 - [Cells](doc/cells.md) gives every cell with its ports, devices, sizes and extracted figures.
-- [Benches](doc/benches.md) gives the weights, comparator, kickback and device voltage benches with their results.
+- [Benches](doc/benches.md) gives the weights, comparator, kickback, device voltage and logic benches with their results.
 - [Ring check](doc/ring_check.md) gives the check of rings, shields and floating metal, its declarations and its faults.
 
 The plan's review findings and what covers each are in [Design review](doc/design_review.rst), and the time of each CI step is in [CI time](doc/ci_time.md).
@@ -112,5 +113,6 @@ The generated reports set each hand figure beside the simulation that checks it.
 | [Bootstrapped switch sizing](doc/bootstrap_sizing.md) | `make bootstrap-sizing` |
 | [Body terminals of the bootstrapped switch](doc/bootstrap_bodies.md) | `make bootstrap-bodies` |
 | [Sampling switches](doc/switches.md) | `make switch-study` |
+| [SAR logic cells](doc/logic_cells.md) | `make logic-report` |
 
 The tests marked ngspice in tests/test_sizing.py run in CI like every other test.

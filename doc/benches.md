@@ -97,3 +97,27 @@ The device voltage bench (hadtile/benches/device_voltage.py, checks in hadtile/b
 
 With M21 added to the switch and its delay doubled, `signoff run signoff/sar_adc8.toml` on commit 04669e0 (2026-12-21) gives max_terminal_v of 1.902 to 1.954 V and max_forward_v of 0.269 to 0.285 V at the five corners, both on the switch (see bootstrap_switch in [Cells](cells.md#bootstrap_switch)), and track_error_lsb of 0.0007 to 0.0040 LSB. No isolated p-well is the worst junction. The dac's own devices reach 1.823 V at tt.
 
+
+## logic
+
+The logic bench (hadtile/benches/logic.py) characterises one SAR logic cell at a time. signoff runs it as the command bench `logic_CELL` on the cell's extracted netlist at the five corners, for example `python3 -m hadtile.benches.logic flip_flop`. The cell's ports are tied by name, so the extracted port order does not matter. Every input is a ramp of 50 ps, and each output drives a fanout of four: four inputs of the same cell, the other input of nand2 or nor2 at its non-controlling level, or four inverter_x1 for flip_flop and plate_driver. The inverter_x1 load is read from build/netlist/inverter_x1.spice (`--load` names another), because signoff gives a command bench only the netlist of its own cell. The loads have a supply of their own, so that the energy counts only the cell.
+
+| Figure | Printed as | Meaning |
+|---|---|---|
+| Function | function_errors | Input vectors whose output ends more than 10 % of the rail from its level: every input combination, and for flip_flop 24 slots through reset with CLK low and high and through D at 0 and 1 on rising edges |
+| Delay | rise_ps, fall_ps | 50 % to 50 % into the fanout of four, the worse of every input's arc, from CLK for flip_flop |
+| Energy | energy_fj | Charge from VDD (VREF for plate_driver) over one output rise and fall, times the rail, halved |
+| Input | input_ff | Charge of a full swing of A (D for flip_flop) over twice the rail, with the output switching |
+| Flip-flop timing | clock_to_q_ps, setup_ps, hold_ps, clock_ff | The worse clock to Q, setup and hold by bisection to 5 ps for D rising and falling, and the CLK input |
+| Hold of state | hold_state_errors | Copies of flip_flop, one with Q high and one low, whose Q leaves 10 % of its rail during 45 ns with CLK and R low and D at the other level |
+| Settling | settle_ns, tau_ns | plate_driver from its input's 50 % point until a full VREF step into 40 fF stays within 1/1280 of the step, and the time constant of the tail between e^-3 and e^-6, each the worse of both steps |
+
+A setup search passes when Q ends within 10 % of the new level 1.5 ns after the edge, and a hold search when Q keeps the level that D had at the edge. Both ends of every bracket are simulated first and must fail and pass, so that a search which never crosses its edge stops the bench. The four searches (setup and hold, D rising and falling) share each ngspice run. The plate driver's deck uses reltol 1e-5, because its settling band of 1.4 mV is close to the default tolerance.
+
+The project's rows hold function_errors of every cell at 0 (logic_CELL_function), hold_state_errors at 0 (logic_flip_flop_hold_state) and settle_ns at 2.0 ns (logic_plate_driver_settle). The bench exits non-zero when the netlist is missing, holds no subcircuit of the cell, no .ends or no nfet_01v8 or pfet_01v8, when ngspice fails or a measurement is missing or unreadable, or when a delay is not positive. The figures at the five corners are in [SAR logic cells](logic_cells.md), which `make logic-report` writes. To run the bench yourself:
+
+```
+python3 -m hadtile.benches.logic nand2 --header H.spice --netlist nand2.spice --folder build/logic/nand2
+```
+
+tests/test_logic_bench.py checks the bench's own code: the rail limit on both sides of 10 %, the worst delay in either order, the bisection on a made-up response, and the failures on a missing or garbled netlist, a missing measurement and a cell of the wrong sense.
