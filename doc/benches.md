@@ -114,7 +114,7 @@ The logic bench (hadtile/benches/logic.py) characterises one SAR logic cell at a
 
 A setup search passes when Q ends within 10 % of the new level 1.5 ns after the edge, and a hold search when Q keeps the level that D had at the edge. Both ends of every bracket are simulated first and must fail and pass, so that a search which never crosses its edge stops the bench. The four searches (setup and hold, D rising and falling) share each ngspice run. The plate driver's deck uses reltol 1e-5, because its settling band of 1.4 mV is close to the default tolerance.
 
-The project's rows hold function_errors of every cell at 0 (logic_CELL_function), hold_state_errors at 0 (logic_flip_flop_hold_state) and settle_ns at 2.0 ns (logic_plate_driver_settle). The bench exits non-zero when the netlist is missing, holds no subcircuit of the cell, no .ends or no nfet_01v8 or pfet_01v8, when ngspice fails or a measurement is missing or unreadable, or when a delay is not positive. The figures at the five corners are in [SAR logic cells](logic_cells.md), which `make logic-report` writes. To run the bench yourself:
+The project's rows hold function_errors of every cell at 0 (logic_CELL_function), hold_state_errors at 0 (logic_flip_flop_hold_state) and settle_ns at 2.0 ns (logic_plate_driver_settle). In `signoff run signoff/sar_adc8.toml --only drc,lvs,pex,spec` on commit d7f6266, the seven extracted cells pass drc, lvs and pex, and all nine rows are met at the five corners: no function or hold of state error, and settle_ns of 1.331 ns at worst (ss_hot). The bench exits non-zero when the netlist is missing, holds no subcircuit of the cell, no .ends or no nfet_01v8 or pfet_01v8, when ngspice fails or a measurement is missing or unreadable, or when a delay is not positive. The figures at the five corners are in [SAR logic cells](logic_cells.md), which `make logic-report` writes. To run the bench yourself:
 
 ```
 python3 -m hadtile.benches.logic nand2 --header H.spice --netlist nand2.spice --folder build/logic/nand2
