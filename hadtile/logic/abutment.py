@@ -47,7 +47,7 @@ def sequence() -> list[tuple[str, bool]]:
         else:
             walk.append(stack.pop())
     walk.reverse()
-    # an instance turns edge right to the right: flipped when that is its drawn left edge
+    # An instance that turns its drawn left edge to the right is flipped.
     return [(name, side == "left") for name, side in walk]
 
 
@@ -91,7 +91,7 @@ def logic_abutment(name: str = "logic_abutment") -> Cell:
             x += width
         ends.append((y, x))
 
-    # label every signal pin, and list each instance's devices
+    # label the pins and list the devices
     for index, cell, trans, x, width, y in instances:
         prefix = f"I{index}_"
         for pin, (layer, box) in built[cell].facts["pins"].items():

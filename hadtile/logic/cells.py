@@ -68,10 +68,6 @@ NETS = {
 }
 
 
-def _nm(value_um: float) -> int:
-    return tech.nm(value_um)
-
-
 def fingers(cell: str, device: str, first: str) -> list[Finger]:
     """A device's fingers, alternating so that neighbours share a contact; the first has net first on its left."""
     size = SIZES[cell][device]
@@ -83,7 +79,7 @@ def fingers(cell: str, device: str, first: str) -> list[Finger]:
     result = []
     for index in range(count):
         left, right = (first, other) if index % 2 == 0 else (other, first)
-        result.append(Finger(device, size.model, width, _nm(size.length_um), left, gate, right))
+        result.append(Finger(device, size.model, width, tech.nm(size.length_um), left, gate, right))
     return result
 
 
@@ -109,6 +105,7 @@ def _pad(x: int, row_name: str) -> db.Box:
     return db.Box(x - row.PAD // 2, y - row.PAD_HEIGHT // 2, x + row.PAD // 2, y + row.PAD_HEIGHT // 2)
 
 
+# tie the supplies
 def _tie_supplies(built: Row, placed: list[row.Placed], supply: str) -> None:
     for finger in placed:
         for side in ("left", "right"):
@@ -119,10 +116,10 @@ def _tie_supplies(built: Row, placed: list[row.Placed], supply: str) -> None:
 def _declare(built: Row, cell: str) -> None:
     for device, size in SIZES[cell].items():
         drain, gate, source = NETS[cell][device]
-        built.device(device, size.model, drain, gate, source, _nm(size.width_um), _nm(size.length_um))
+        built.device(device, size.model, drain, gate, source, tech.nm(size.width_um), tech.nm(size.length_um))
 
 
-# an inverter, on VDD or on VREF
+# draw an inverter on VDD or VREF
 def _inverter(cell: str, supply: str = "VDD") -> Cell:
     built = Row(cell, PORTS[cell], supply)
     left = row.EDGE_MARGIN
@@ -131,12 +128,7 @@ def _inverter(cell: str, supply: str = "VDD") -> Cell:
     if pull_up[0].x != pull_down[0].x:
         raise RuntimeError(f"{cell}: the first gates of the two chains do not line up")
 
-    # tie the supplies
-    for placed in pull_down + pull_up:
-        for side in ("left", "right"):
-            net = getattr(placed.finger, side)
-            if net in ("VSS", supply):
-                built.tie(placed, side)
+    _tie_supplies(built, pull_down + pull_up, supply)
 
     # join the gates on a poly bar with A's contact left of the first gate
     gates = pull_down + pull_up
@@ -149,7 +141,7 @@ def _inverter(cell: str, supply: str = "VDD") -> Cell:
         built.gate(placed, top if not placed.top else bottom)
     built.pin("A", "met1", _pad(contact_x, "n"))
 
-    # join Y: li from the first nfet strip on Y up to the pfet strip above it
+    # join Y with li up from the first nfet strip on Y
     for chain in (pull_down, pull_up):
         strips = _strips(chain, "Y")
         if len(strips) > 1:
@@ -210,7 +202,7 @@ def _renamed(cell: Cell, name: str) -> Cell:
     return cell
 
 
-# a two-input NAND: series nfets, parallel pfets
+# draw a NAND of series nfets and parallel pfets
 def nand2(name: str = "nand2") -> Cell:
     """Y = not (A and B)."""
     cell = "nand2"
@@ -222,7 +214,7 @@ def nand2(name: str = "nand2") -> Cell:
     _tie_supplies(built, pull_down + pull_up, "VDD")
     b_gate, a_gate = pull_down[0].x, pull_down[1].x
 
-    # straight gates: B's contact left of its gate in the n row, A's right of its gate in the p row
+    # run the gates straight, B's contact left in the n row and A's right in the p row
     for low, high in zip(pull_down, pull_up):
         built.box("poly", low.poly.left, low.poly.top, low.poly.right, high.poly.bottom)
     built.head(b_gate - 200, "n", reach=(b_gate - 335, pull_down[0].poly.right), metal=True)
@@ -230,7 +222,7 @@ def nand2(name: str = "nand2") -> Cell:
     built.head(a_gate + 200, "p", reach=(pull_up[1].poly.left, a_gate + 335), metal=True)
     built.pin("A", "met1", _pad(a_gate + 200, "p"))
 
-    # Y from the nfet strip up the right, across below A, up to the pfet strip
+    # route Y up the right, below A and up to the pfet strip
     low = pull_down[1].strip("right")
     high = pull_up[0].strip("right")
     built.strip_contact(pull_down[1], "right")
@@ -245,7 +237,7 @@ def nand2(name: str = "nand2") -> Cell:
     return _renamed(built.finish(), name)
 
 
-# a two-input NOR: parallel nfets, series pfets of two fingers each
+# draw a NOR of parallel nfets and series pfets
 def nor2(name: str = "nor2") -> Cell:
     """Y = not (A or B)."""
     cell = "nor2"
@@ -259,7 +251,7 @@ def nor2(name: str = "nor2") -> Cell:
     _tie_supplies(built, pull_down + pull_up, "VDD")
     gates = [placed.x for placed in pull_up]
 
-    # A straight at the first gate, the last one down to the n row; a li bar joins their contacts
+    # join A's gates with a li bar in the n row
     built.box("poly", pull_down[0].poly.left, pull_down[0].poly.top, pull_down[0].poly.right, pull_up[0].poly.bottom)
     built.gate(pull_up[3], row.HEADS["n"] - 80)
     built.head(gates[0], "n")
@@ -267,21 +259,21 @@ def nor2(name: str = "nor2") -> Cell:
     built.box("li", gates[0] - row.LI_PAD // 2, a_pad.bottom, a_pad.right, a_pad.top)
     built.pin("A", "met1", _pad(gates[3], "n"))
 
-    # B straight at the second gate, and a poly bar in the p row to the third
+    # join B's gates with a poly bar in the p row
     built.box("poly", pull_down[1].poly.left, pull_down[1].poly.top, pull_down[1].poly.right, pull_up[1].poly.bottom)
     built.gate(pull_up[2], row.HEADS["p"])
     middle = (gates[1] + gates[2]) // 2
     built.head(middle, "p", reach=(pull_up[1].poly.left, pull_up[2].poly.right), metal=True)
     built.pin("B", "met1", _pad(middle, "p"))
 
-    # X joins the two series nodes over the top of the pfets
+    # join X over the pfets
     width = row.MCON_PAD[0]
     top = pull_up[0].diff.top - 190
     first = built.mcon(pull_up[0].strip("right").center().x, top)
     last = built.mcon(pull_up[3].strip("left").center().x, top)
     built.box("met1", first.left, first.bottom, last.right, last.top)
 
-    # Y from the pfets' middle strip, across above B, down to the nfets' shared strip
+    # route Y from the middle pfet strip above B
     high = pull_up[1].strip("right")
     low = pull_down[0].strip("right")
     jog_y = _pad(middle, "p").top + 140 + 145
@@ -301,7 +293,7 @@ def _one_finger(cell: str) -> None:
             raise ValueError(f"{cell} draws {device} in one finger of at most {row.FINGER_MAX / 1000:g} um")
 
 
-# two inverters, the first of long devices
+# draw two inverters, the first of long devices
 def delay_cell(name: str = "delay_cell") -> Cell:
     """Y = A, delayed by a first inverter of long devices."""
     cell = "delay_cell"
@@ -315,12 +307,14 @@ def delay_cell(name: str = "delay_cell") -> Cell:
     long_up = built.chain(long_up, output_up[0].diff.right + 270)
     _tie_supplies(built, pull_down + output_up + long_up, "VDD")
 
-    # MID straight at the output gates, its contact right of them in the n row
+    # run MID straight through the output gates
     mid_gate = pull_down[0]
     built.box("poly", mid_gate.poly.left, mid_gate.poly.top, mid_gate.poly.right, output_up[0].poly.bottom)
     built.head(mid_gate.x + 200, "n", reach=(mid_gate.poly.left, mid_gate.x + 335), metal=True)
 
-    # A: a poly bar in the p row joins the long pfets, and a column where the long nfet overlaps the first
+    # join A's long gates
+    # The long nfet and the first long pfet overlap in x, so one poly column
+    # joins them, and a bar in the p row joins the two pfets.
     bar_bottom = row.HEADS["p"] - 80
     for placed in long_up:
         built.gate(placed, bar_bottom)
@@ -333,13 +327,13 @@ def delay_cell(name: str = "delay_cell") -> Cell:
     built.box("poly", column[0], long_down.poly.top, column[1], bar_bottom)
     built.pin("A", "met1", _pad(contact_x, "p"))
 
-    # Y: li straight up from the nfet strip to the pfet strip
+    # join Y with li
     low, high = pull_down[0].strip("left"), output_up[0].strip("left")
     built.box("li", low.left, low.top, low.right, high.bottom)
     built.cut("mcon", low.center().x, _centre("n"))
     built.pin("Y", "met1", _pad(low.center().x, "n"))
 
-    # MID: its contact, the long nfet's strip and the long pfets' middle strip
+    # route MID to both long strips
     width = row.MCON_PAD[0]
     down = pull_down[1].strip("right")
     up = long_up[0].strip("right")
@@ -354,7 +348,7 @@ def delay_cell(name: str = "delay_cell") -> Cell:
     return _renamed(built.finish(), name)
 
 
-# the flip-flop's columns, from its first gate (nm)
+# flip-flop stages from its first gate (nm)
 FLOP_COLUMNS = {"reset": 0, "stage1": 1000, "stage3": 3880, "output": 7050}
 LI_TRACK = (1295, 1465)  # li under the n row, li.3 above the 0.42 um nfets' strips
 RB_TRACK = 1380  # met2 under every gate contact
@@ -367,14 +361,9 @@ def _via_stack(built: Row, x: int, y: int) -> None:
     built.box("met2", x - 160, y - 160, x + 160, y + 160)
 
 
-# a true single-phase clocked flip-flop with reset
+# draw the flip-flop
 def flip_flop(name: str = "flip_flop") -> Cell:
-    """Q takes D on the rising edge of CLK; R high clears Q at once.
-
-    Every net stays on li and met1 except RB and CLK, which run on met2:
-    RB on a track below every gate contact and CLK on one above them, so
-    that no drop of one crosses the other.
-    """
+    """A true single-phase clocked flip-flop: Q takes D on the rising edge of CLK, and R high clears Q at once."""
     cell = "flip_flop"
     _one_finger(cell)
     built = Row(cell, PORTS[cell])
@@ -387,7 +376,7 @@ def flip_flop(name: str = "flip_flop") -> Cell:
     stage3, output = gate + FLOP_COLUMNS["stage3"], gate + FLOP_COLUMNS["output"]
 
     # place the chains
-    half = 365  # a 0.15 um finger's diffusion reaches this far from its gate
+    half = 365  # diffusion edge to gate centre of a 0.15 um finger
     inverter_n = built.chain([one("M17", "VSS")], reset - half)
     inverter_p = built.chain([one("M18", "VDD")], reset - half)
     first_n = built.chain([one("M4", "VSS"), one("M3", "X2")], stage1 - half)
@@ -406,14 +395,14 @@ def flip_flop(name: str = "flip_flop") -> Cell:
     if keeper.x != stage3 + 1745:
         raise RuntimeError(f"flip_flop: M14 stands at {keeper.x}, not {stage3 + 1745}")
 
-    # straight gates: R, RB, CLK twice, S2 and QB
+    # run the shared gates straight
     for low, high in ((inverter_n[0], inverter_p[0]), (first_n[0], reset_p[0]), (second_n[0], first_p[1]),
                       (third_n[0], third_p[0]), (third_n[1], third_p[1]), (output_n[0], output_p[0])):
         if low.x != high.x:
             raise RuntimeError(f"flip_flop: {low.finger.device} and {high.finger.device} do not line up")
         built.box("poly", low.poly.left, low.poly.top, low.poly.right, high.poly.bottom)
 
-    # gate contacts in the n row
+    # place the n row contacts
     built.head(reset - 200, "n", reach=(reset - 335, inverter_n[0].poly.right), metal=True)
     built.head(stage1, "n", metal=True)
     built.gate(second_n[1], row.HEADS["n"])
@@ -425,7 +414,7 @@ def flip_flop(name: str = "flip_flop") -> Cell:
     built.head(keeper.x, "n", metal=True)
     qb_pad = built.head(output - 200, "n", reach=(output - 335, output_n[0].poly.right))
 
-    # gate contacts in the p row: D on a bar from M3 up and M1 down, CLK, S2 and M13's RB
+    # place the p row contacts, D's on a bar from M3 up and M1 down
     d_contact = stage1 + 990
     built.gate(first_n[1], row.HEADS["p"])
     built.gate(first_p[0], row.HEADS["p"])
@@ -435,7 +424,7 @@ def flip_flop(name: str = "flip_flop") -> Cell:
     built.gate(hold_p[0], row.HEADS["p"])
     built.head(hold_p[0].x - 200, "p", reach=(hold_p[0].x - 335, hold_p[0].poly.right), metal=True)
 
-    # pins on the gate contacts
+    # label the pins
     built.pin("R", "met1", _pad(reset - 200, "n"))
     built.pin("D", "met1", _pad(d_contact, "p"))
     built.pin("CLK", "met1", _pad(stage1 + 1490, "p"))
@@ -443,7 +432,9 @@ def flip_flop(name: str = "flip_flop") -> Cell:
         pad = _pad(x, row_name)
         built.box("met1", pad.left, pad.bottom, pad.right, pad.top)
 
-    # RB: li up from M17 and M18, then met2 under the n row to every RB gate
+    # route RB under the contacts
+    # RB runs on met2 below every gate contact and CLK on met2 above them,
+    # so that no drop of one crosses the other's track.
     low, high = inverter_n[0].strip("right"), inverter_p[0].strip("right")
     built.box("li", low.left, low.top, low.right, high.bottom)
     rb_x = low.center().x
@@ -456,14 +447,14 @@ def flip_flop(name: str = "flip_flop") -> Cell:
         _via_stack(built, x, y)
         built.vline("met2", x, RB_TRACK - 70, y, 140)
 
-    # CLK: met2 over the p row from M2's contact to M10's
+    # route CLK over the contacts
     clk_drops = [(stage1 + 1490, _centre("p")), (stage3 - 40, _centre("n"))]
     built.hline("met2", clk_drops[0][0] - 70, clk_drops[1][0] + 70, CLK_TRACK, 140)
     for x, y in clk_drops:
         _via_stack(built, x, y)
         built.vline("met2", x, y, CLK_TRACK + 70, 140)
 
-    # S1: li from M3 under the n row to M7's gate; met1 from M3 up to M5 and M2
+    # route S1 on li under the n row and met1 up to the pfets
     width = row.MCON_PAD[0]
     s1_low = first_n[1].strip("right")
     built.box("li", s1_low.left, s1_low.top, s1_low.right, LI_TRACK[1])
@@ -476,7 +467,7 @@ def flip_flop(name: str = "flip_flop") -> Cell:
     built.box("met1", left.left, left.bottom, right.right, right.top)
     built.vline("met1", s1_low.center().x - 15, first_n[1].diff.center().y, s1_y, 140)
 
-    # S2: met1 from M7 up into the p row, over M11's contact and up to M6
+    # route S2 through the p row
     s2_low = second_n[1].strip("right")
     s2_high = third_p[0].strip("left")
     built.strip_contact(second_n[1], "right")
@@ -486,7 +477,7 @@ def flip_flop(name: str = "flip_flop") -> Cell:
     built.vline("met1", s2_low.center().x, second_n[1].diff.center().y, bar.top, width)
     built.vline("met1", s2_high.center().x, bar.bottom, row.PFET_BOTTOM + 170 + 145, width)
 
-    # QB: li from M10 under the n row to M14's strip, up to M13's and across to M15's gate; met1 over M9 and M13
+    # route QB on li under the n row and met1 over the pfets
     qb_low = third_n[0].strip("left")
     qb_high = hold_p[0].strip("right")
     qb_keeper = keeper.strip("right")
@@ -501,7 +492,7 @@ def flip_flop(name: str = "flip_flop") -> Cell:
     right = built.mcon(qb_high.center().x, qb_y)
     built.box("met1", left.left, left.bottom, right.right, right.top)
 
-    # Q: li straight from M15 to M16, met1 in the n row to M14's gate
+    # route Q to the keeper's gate
     q_low, q_high = output_n[0].strip("right"), output_p[0].strip("right")
     built.box("li", q_low.left, q_low.top, q_low.right, q_high.bottom)
     built.cut("mcon", q_low.center().x, _centre("n"))
@@ -536,6 +527,6 @@ def bare_devices() -> list[devices.Device]:
     for cell, sizes in SIZES.items():
         for device, size in sizes.items():
             count, width = row.split(size.width_um)
-            spec = row.bare(size.model, width, _nm(size.length_um))
+            spec = row.bare(size.model, width, tech.nm(size.length_um))
             found[spec.name] = spec
     return list(found.values())

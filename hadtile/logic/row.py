@@ -3,12 +3,12 @@
 from __future__ import annotations
 
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
 from hadtile import devices, tech
-from hadtile.layout import Cell, Drawing, Netlist, new_cell
+from hadtile.layout import Cell, Netlist, new_cell
 
 # Heights in nm from the bottom edge. The VSS rail runs along the bottom
 # over a p-tap, the VDD rail along the top over an n-tap in the n-well.
@@ -24,13 +24,13 @@ FINGER_MAX = 840
 NFET_TOP = NFET_BOTTOM + FINGER_MAX
 PFET_BOTTOM = PFET_TOP - FINGER_MAX
 
-# Gate contacts: licon.14 above the nfets, licon.9 + psdm.5a below the
-# pfets, and the two poly heads poly.2 apart.
+# Gate contacts stand licon.14 above the nfets and licon.9 + psdm.5a below
+# the pfets, and the two rows of poly heads poly.2 apart.
 CONTACT = 170
 HEADS = {"n": NFET_TOP + 190, "p": PFET_BOTTOM - 235 - CONTACT}
 NPC = (HEADS["n"] - 100, HEADS["p"] + CONTACT + 100)
 NWELL_BOTTOM = 2300
-# implants from the bottom: psdm, nsdm, psdm, nsdm
+# implant strips from the bottom
 IMPLANTS = (("psdm", 0, 550), ("nsdm", 550, PFET_BOTTOM - 125),
             ("psdm", PFET_BOTTOM - 125, 3635), ("nsdm", 3635, HEIGHT))
 
@@ -43,7 +43,6 @@ EDGE_MARGIN = 180  # difftap.8: the pfets' own n-well reaches 0.18 um past the d
 NWELL_SPACE = 1270  # nwell.2a
 
 LI_WIDTH = 170
-MET1_WIDTH = 140
 MCON_PAD = (230, 290)  # met1 over an mcon: m1.4 across, m1.5 along
 PAD = 260  # a met1 pin wide enough for a via1 with via.4a
 PAD_HEIGHT = 320
@@ -142,7 +141,7 @@ class Row:
         self.placed += placed
         return placed
 
-    # wiring
+    # draw the wiring
     def box(self, layer: str, left: int, bottom: int, right: int, top: int) -> db.Box:
         return self.draw.box(layer, left, bottom, right, top)
 
@@ -163,12 +162,10 @@ class Row:
         else:
             self.box("li", strip.left, PTAP[0] + 60, strip.right, strip.bottom)
 
-    def mcon(self, x: int, y: int, along: str = "y") -> db.Box:
-        """An mcon at (x, y) with its met1 pad; the pad's longer side along x or y."""
+    def mcon(self, x: int, y: int) -> db.Box:
+        """An mcon at (x, y) with its met1 pad, the pad's longer side along y."""
         self.cut("mcon", x, y)
         across, length = MCON_PAD
-        if along == "x":
-            return self.box("met1", x - length // 2, y - across // 2, x + length // 2, y + across // 2)
         return self.box("met1", x - across // 2, y - length // 2, x + across // 2, y + length // 2)
 
     def strip_contact(self, placed: Placed, side: str, y: int | None = None) -> db.Box:
@@ -191,8 +188,8 @@ class Row:
         """A gate contact centred at x in the n or p row of the band: poly head, licon and li pad.
 
         reach widens the poly head to span [left, right], so that it joins a
-        gate line beside the contact. With metal, an mcon and a met1 pad sit
-        on the contact too. Returns the li pad.
+        gate line beside the contact. With metal, an mcon sits on the contact
+        under the caller's met1. Returns the li pad.
         """
         bottom = HEADS[row]
         enclose = (50, 80)  # licon.8, and licon.8a along y
@@ -256,7 +253,7 @@ class Row:
                          (self.supply, db.Box(rail[0], HEIGHT - RAIL, rail[1], HEIGHT))):
             self.draw.label("met1", net, box.center().x, box.center().y)
             self.pins[net] = ("met1", box)
-        self._check_edges(right, own)
+        self._check_edges(right)
 
         netlist = Netlist(self.name, self.ports)
         for name, (drain, gate, source, body, model, width_nm, length_nm) in self.devices.items():
@@ -297,7 +294,7 @@ class Row:
     def _region(self, layer: str) -> db.Region:
         return db.Region(self.cell.begin_shapes_rec(self.draw.layer(layer))).merged()
 
-    def _check_edges(self, right: int, own: bool) -> None:
+    def _check_edges(self, right: int) -> None:
         """Refuse a shape nearer an edge than half its spacing rule, rails and taps aside."""
         inside = db.Region(db.Box(0, RAIL, right, HEIGHT - RAIL))
         for layer, half in HALF_SPACE.items():
