@@ -48,6 +48,7 @@ The table follows the flow, from the kit's layers to the reports.
 | hadtile/layout.py | Cells, netlists and drawing helpers on klayout.db |
 | hadtile/primitives/ | MiM units and grids, matched pairs, tap rings, the deep n-well ring and its divided form, via stacks, the reset switch and the top-plate bus |
 | hadtile/blocks/ | The dac, comparator, cmos_switch and bootstrap_switch |
+| hadtile/logic/ | The SAR logic cells: the row template (row.py), the seven cells (cells.py) and the abutment test cell (abutment.py) |
 | hadtile/build.py | Writes every cell's GDS, netlist and ring list into build/ |
 | hadtile/schematics.py | Schematic netlists written by xschem in batch |
 | hadtile/extraction.py | Capacitances between nets of an extracted netlist, and the bit table of an array |

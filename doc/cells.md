@@ -22,8 +22,10 @@ signoff runs drc, lvs and pex on every cell of the library, and the [Ring check]
 | cmos_switch | Transmission gate from IN to OUT with half-size charge-cancelling dummies, a PMOS and an NMOS finger row | 15.45 x 12.68 |
 | bootstrap_switch | Bootstrapped NMOS sampling switch with a MOS boost capacitor, its high-side nfets in three isolated p-wells, two of them in one divided deep n-well | 52.48 x 21.82 |
 | dnwell_ring | Isolated p-well's p-tap ring inside a deep n-well, with an n-well ring on the deep n-well's edge, around a 1 x 1 um box by default | 4.94 x 4.94 |
+| inverter_x1, inverter_x2, nand2, nor2, flip_flop, delay_cell, plate_driver | The SAR logic cells on one row template, described under SAR logic cells | 1.09 to 8.14 wide, 4.24 high |
+| logic_abutment | Every side edge of every logic cell against every other, plain and flipped | 159.73 x 37.50 |
 
-Sizes are those printed by `make` on 2026-12-20, except bootstrap_switch's, printed by `make` at commit 051387c on 2026-12-21.
+Sizes are those printed by `make` on 2026-12-20, except bootstrap_switch's, printed by `make` at commit 051387c on 2026-12-21, and the logic cells', printed by `make` at commit c74a524.
 
 ## dac
 
@@ -383,3 +385,130 @@ The switch study has not been rerun on this layout. On the column layout (the re
 | ff_hot | -78.6 | 181 to 194 | 1.33 |
 
 The report [Body terminals of the bootstrapped switch](bootstrap_bodies.md) (`make bootstrap-bodies`, about 2 minutes) runs the device voltage bench on edits of the schematic that move nfet bodies off VSS. You can read there why each edit fails or holds. Variant three_wells_gate_m21_fast_delay, the one drawn, holds both rows at every corner on the schematic (1.931 V and 0.147 V at worst), with no p-well forward of its deep n-well by more than 0.089 V.
+
+## SAR logic cells
+
+The SAR logic is built from seven cells of the project's own. No cell of the kit's standard-cell libraries is used or copied. Every cell is drawn on one row template from bare sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 fingers, which Magic's generator draws without gate contacts or metal, and the generators in hadtile/logic/ add the gate contacts, taps, rails and wiring. The LVS reference of each cell is its xschem schematic (xschem/CELL.sch), and the generator keeps its own size table (`SIZES` and `NETS` in hadtile/logic/cells.py), which tests/test_logic_cells.py holds to the schematic netlists.
+
+| Cell | Ports | Function | Size (um) |
+|---|---|---|---|
+| inverter_x1 | A Y VDD VSS | Y = not A, minimum drive | 1.09 x 4.24 |
+| inverter_x2 | A Y VDD VSS | Y = not A, twice the widths of inverter_x1 | 1.53 x 4.24 |
+| nand2 | A B Y VDD VSS | Y = not (A and B) | 1.53 x 4.24 |
+| nor2 | A B Y VDD VSS | Y = not (A or B) | 2.41 x 4.24 |
+| flip_flop | D CLK R Q VDD VSS | Q takes D on the rising edge of CLK, and R high clears Q at once | 8.14 x 4.24 |
+| delay_cell | A Y VDD VSS | Y = A, delayed by a first inverter of 1 um long devices | 4.23 x 4.24 |
+| plate_driver | A Y VREF VSS | Y = not A, pulled up to VREF, for one bottom plate of the DAC | 4.07 x 4.24 |
+
+The row height is 4.24 um. The sizes are those printed by `make` at commit c74a524.
+
+### Row template
+
+The VSS rail runs along the bottom edge over a p-tap strip, and the VDD rail along the top edge over an n-tap strip in the n-well, so every cell has its own taps. The nfets stand on one line above the p-tap and the pfets hang from one line below the n-tap. Between them, the gate contacts sit at two heights, the n row just above the nfets and the p row just below the pfets.
+
+| Feature | Height from the bottom edge (um) |
+|---|---|
+| VSS rail, met1 | 0 to 0.48 |
+| p-tap | 0.125 to 0.415 |
+| nfet diffusion | from 0.685, at most 0.84 wide |
+| Gate contacts of the n row (licon) | 1.715 to 1.885 |
+| Gate contacts of the p row (licon) | 2.255 to 2.425 |
+| n-well | from 2.30 to the top edge |
+| pfet diffusion | down from 3.50, at most 0.84 wide |
+| n-tap | 3.77 to 4.06 |
+| VDD rail, met1 | 3.76 to 4.24 |
+
+A finger is at most 0.84 um wide, so a wider device is drawn as equal fingers (inverter_x2's pfet as two of 0.84 um). Fingers of one width whose facing terminals are on one net share that contact, as the series nfets of nand2 and the series pfets of nor2 do. A gate runs straight from the nfet to the pfet above it where both are on one net. Otherwise each gate has its own contact, in the n row for an nfet and in the p row for a pfet, and two contacts in one row stand at least 0.48 um apart. Inside a cell the wiring is li and met1. The flip-flop also uses met2 for RB and CLK.
+
+Every port is labelled on met1. An input is a pad over its gate contact and an output is met1 over the output node, and each is at least 0.26 um wide, so that a via1 lands on it. The supplies are labelled on their rails.
+
+### Abutment
+
+Any two cells abut in either order, each plain or flipped about its vertical axis. The rails, the implants, the npc strip and, in every cell but plate_driver, the n-well run to the side edges and merge with the neighbour's. The p-tap stops 0.135 um and the n-tap 0.18 um (difftap.10) short of them. Every other shape keeps half its spacing rule from the side edges (0.135 um for diffusion, 0.105 um for poly, 0.085 um for li and licon, 0.095 um for mcon and 0.07 um for met1 and met2). The generator refuses a cell that breaks this.
+
+plate_driver draws its pfet in an n-well of its own on VREF, 1.27 um (nwell.2a) from both side edges, because the n-well of a logic cell on VDD runs to its edge. Its VREF rail stops 0.14 um (m1.2) and its li strip over the n-tap 0.17 um (li.3) short of both edges. Its VSS rail, p-tap and implants run to the edges as in the other cells. When the SAR logic abuts drivers and logic cells, it must do three things:
+
+- Join the VDD rails on both sides of each driver, or of each run of drivers, because the VDD rail is broken there.
+- Join the VREF rails of neighbouring drivers, which stand 0.28 um apart, and bring VREF to them.
+- Leave the VSS rail as it is, because it runs through every cell.
+
+logic_abutment joins VDD with a met1 strap above each row and VREF with a met2 line over the top rail, with a via1 on each VREF rail. Only side-by-side abutment is checked. The cells keep every shape inside their top and bottom edges, but the n-well reaches the top edge, so keep rows apart or check their junction. logic_abutment stacks its rows 1.0 um apart.
+
+### Devices
+
+Every device has the width and length of its schematic. The nets are drain, gate and source, and the body is VSS for an nfet and the cell's supply (VDD, or VREF in plate_driver) for a pfet.
+
+| Cell | Device | Type | W / L (um) | Fingers | D | G | S |
+|---|---|---|---|---|---|---|---|
+| inverter_x1 | MN | nfet | 0.42 / 0.15 | 1 | Y | A | VSS |
+| | MP | pfet | 0.84 / 0.15 | 1 | Y | A | VDD |
+| inverter_x2 | MN | nfet | 0.84 / 0.15 | 1 | Y | A | VSS |
+| | MP | pfet | 1.68 / 0.15 | 2 | Y | A | VDD |
+| nand2 | MN1 | nfet | 0.84 / 0.15 | 1 | Y | A | X |
+| | MN2 | nfet | 0.84 / 0.15 | 1 | X | B | VSS |
+| | MP1, MP2 | pfet | 0.84 / 0.15 | 1 | Y | A, B | VDD |
+| nor2 | MN1, MN2 | nfet | 0.42 / 0.15 | 1 | Y | A, B | VSS |
+| | MP1 | pfet | 1.68 / 0.15 | 2 | X | A | VDD |
+| | MP2 | pfet | 1.68 / 0.15 | 2 | Y | B | X |
+| delay_cell | MN1 | nfet | 0.42 / 1 | 1 | MID | A | VSS |
+| | MP1 | pfet | 1.26 / 1 | 2 | MID | A | VDD |
+| | MN2 | nfet | 0.42 / 0.15 | 1 | Y | MID | VSS |
+| | MP2 | pfet | 0.84 / 0.15 | 1 | Y | MID | VDD |
+| plate_driver | MN | nfet | 0.42 / 0.15 | 1 | Y | A | VSS |
+| | MP | pfet | 1.26 / 0.15 | 2 | Y | A | VREF |
+| flip_flop | M1 | pfet | 0.84 / 0.15 | 1 | X1 | D | VDD |
+| | M2 | pfet | 0.84 / 0.15 | 1 | S1 | CLK | X1 |
+| | M3 | nfet | 0.42 / 0.15 | 1 | S1 | D | X2 |
+| | M4 | nfet | 0.42 / 0.15 | 1 | X2 | RB | VSS |
+| | M5 | pfet | 0.42 / 0.15 | 1 | S1 | RB | VDD |
+| | M6 | pfet | 0.84 / 0.15 | 1 | S2 | CLK | VDD |
+| | M7 | nfet | 0.42 / 0.15 | 1 | S2 | S1 | X3 |
+| | M8 | nfet | 0.42 / 0.15 | 1 | X3 | CLK | VSS |
+| | M9 | pfet | 0.84 / 0.15 | 1 | QB | S2 | VDD |
+| | M10 | nfet | 0.42 / 0.15 | 1 | QB | CLK | X4 |
+| | M11 | nfet | 0.42 / 0.15 | 1 | X4 | S2 | X5 |
+| | M12 | nfet | 0.42 / 0.15 | 1 | X5 | RB | VSS |
+| | M13 | pfet | 0.84 / 0.15 | 1 | QB | RB | VDD |
+| | M14 | nfet | 0.42 / 1 | 1 | QB | Q | VSS |
+| | M15 | nfet | 0.42 / 0.15 | 1 | Q | QB | VSS |
+| | M16 | pfet | 0.84 / 0.15 | 1 | Q | QB | VDD |
+| | M17 | nfet | 0.42 / 0.15 | 1 | RB | R | VSS |
+| | M18 | pfet | 0.84 / 0.15 | 1 | RB | R | VDD |
+
+A recipe draws a fixed arrangement of fingers. nand2 and flip_flop refuse a device wider than one finger, nor2 wants two fingers for each pfet and one for each nfet, and delay_cell two for MP1 and one for every other device. Rework the recipe when a size change moves a device across 0.84 um.
+
+### flip_flop
+
+The flip-flop is drawn from left to right as the reset inverter (M17, M18), the first stage (M4 and M3 under M5, and M1 with M2), the second stage's nfets (M8, M7), the third stage (M10, M11, M12 and the keeper M14 under M6, M9 and M13) and the output inverter (M15, M16). The gates of M17 and M18, M4 and M5, M8 and M2, M10 and M6, M11 and M9, and M15 and M16 run straight from nfet to pfet. D joins M3 and M1 on a poly bar in the p row.
+
+RB runs on a met2 track 1.38 um above the bottom edge, under every gate contact, and CLK on one 2.95 um above it, over every gate contact. Each RB contact therefore drops to its track and each CLK contact rises to its own, and no drop of one net crosses the track of the other. Every other net stays on li and met1. S1 runs on li under the n row from M3 to M7's gate, and QB on li from M10 to M14 and up to M13 and M15's gate.
+
+### logic_abutment
+
+logic_abutment is the test cell for abutment. Each of the 14 side edges of the seven cells meets each of the 14 exactly once, the left cell's edge first, which covers every ordered pair of cells in both orders with either, both or neither flipped. The order is a walk over a graph whose nodes are the edges and whose 196 arcs are the junctions (`sequence()` in hadtile/logic/abutment.py). Its 197 instances stand in seven rows of 29, each row beginning with the last instance of the row below. Every signal port of every instance is labelled as its own pin (I12_A for port A of the thirteenth instance), VDD, VREF and VSS run on met3 columns beside the rows, and the generated netlist holds every device of every instance (1,056).
+
+### Verification
+
+`signoff run signoff/sar_adc8.toml --only drc,lvs,pex` at commit c74a524 passes drc, lvs and pex for every logic cell and for logic_abutment.
+
+| Cell | lvs | pex wiring (fF) |
+|---|---|---|
+| inverter_x1 | 2 devices and 4 ports match | 1.255 |
+| inverter_x2 | 2 devices and 4 ports match | 1.583 |
+| nand2 | 4 devices and 5 ports match | 2.019 |
+| nor2 | 4 devices and 5 ports match | 2.939 |
+| flip_flop | 18 devices and 6 ports match | 11.05 |
+| delay_cell | 4 devices and 4 ports match | 3.901 |
+| plate_driver | 2 devices and 4 ports match | 1.825 |
+| logic_abutment | 1,056 devices and 525 ports match | 866.3 |
+
+The cells draw no tap ring, because their taps are strips under the rails, so they declare nothing to the ring check. `make check-rings` finds no floating metal in any of them. tests/test_logic_cells.py flattens flip_flop, nand2 and nor2, labels every finger's terminals with its nets and extracts them with Magic, and every device comes out with the schematic's drain, gate, source, body, width and length.
+
+The logic benches of the sign-off configuration (`signoff sim signoff/sar_adc8.toml logic_inverter_x1 ... logic_plate_driver` at commit c74a524) run on these extracted cells. Every function row is met at all five corners, and the flip-flop holds Q high and low for 45 ns. The figures at ss_cold are:
+
+| Figure on the extracted cell | ss_cold | Limit |
+|---|---|---|
+| flip_flop, CLK to Q | 347 ps | |
+| delay_cell, delay rising and falling | 559 ps and 574 ps | |
+| plate_driver, time constant into 40 fF | 0.152 ns | 0.28 ns |
+| plate_driver, settling to 1/1280 of a full VREF step | 1.31 ns (1.33 ns at ss_hot, the slowest corner) | 2 ns |

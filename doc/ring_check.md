@@ -15,7 +15,7 @@ make check-rings
 python3 -m hadtile.check_rings unit_cap dac
 ```
 
-The check reads build/ as it stands and never rebuilds, so run `make` first. It prints one line for each declaration, each floating piece and each cell, and exits non-zero when any of them fails. A missing GDS, a declared layer that the layout does not hold, a built cell without its json, and an unreadable or malformed json each fail the cell. It takes under a second for the thirteen cells.
+The check reads build/ as it stands and never rebuilds, so run `make` first. It prints one line for each declaration, each floating piece and each cell, and exits non-zero when any of them fails. A missing GDS, a declared layer that the layout does not hold, a built cell without its json, and an unreadable or malformed json each fail the cell. It took 1.3 s for the 24 cells of commit c74a524.
 
 ## Declarations
 
@@ -50,7 +50,7 @@ The shared parts are `cap_grid.declare` for a grid's dummy ring, `rings.declare`
 | topplate_bus | bus_roof (VSS, met5), bus_floor (VSS, met3), bus_wall_left and bus_wall_right (VSS, met4), all covers |
 | cmos_switch | pmos_nwell_ring like nwell_ring, nmos_ptap_ring like ptap_ring |
 | bootstrap_switch | One ring for each row that has its own, named after the row and its kind (switch_bottom_ptap_ring on BOTTOM, hold_ptap_ring on VSS), the three loops of the UPPER well's dnwell_ring, prefixed upper_well_, and the three loops of each half of the divided deep n-well, prefixed bottom_well_ and lower_well_ |
-| via_stack | None |
+| via_stack, the SAR logic cells and logic_abutment | None, because the logic cells' taps are strips under their rails |
 
 ## Faults
 
