@@ -14,7 +14,7 @@ The SAR logic is built from seven cells of its own, each drawn from nfet_01v8 an
 
 ## Figures
 
-The figures come from `make logic-report` at commit d7cc5df. `python3 -m hadtile.benches.logic CELL` ran on the netlists in build/extracted, with the corner headers of `hadtile.spice.header_lines`, at tt, ss_cold, ss_hot, ff_cold, ff_hot. Inputs are driven by 50 ps ramps. Delays are read from 50 % to 50 % into a fanout of four, which is four inputs of the same cell (for nand2 and nor2 the other input at its non-controlling level) or four inverter_x1 for flip_flop and plate_driver, taken from the inverter_x1 schematic. A delay is the worse of every input's arc, and the energy is what the cell draws from VDD (VREF for plate_driver) for one output transition, loads included. The input capacitance is the charge of a full input swing over the rail, with the output switching.
+The figures come from `make logic-report` at commit a735d38. `python3 -m hadtile.benches.logic CELL` ran on the netlists in build/extracted, with the corner headers of `hadtile.spice.header_lines`, at tt, ss_cold, ss_hot, ff_cold, ff_hot. Inputs are driven by 50 ps ramps. Delays are read from 50 % to 50 % into a fanout of four, which is four inputs of the same cell (for nand2 and nor2 the other input at its non-controlling level) or four inverter_x1 for flip_flop and plate_driver, taken from the inverter_x1 schematic. A delay is the worse of every input's arc, and the energy is what the cell draws from VDD (VREF for plate_driver) for one output transition, loads included. The input capacitance is the charge of a full input swing over the rail, with the output switching.
 
 | Cell | Rise / fall at tt (ps) | Rise / fall at ss_cold (ps) | Energy at tt / ss_cold (fJ) | Input at tt (fF) | Function errors, five corners |
 |---|---|---|---|---|---|
