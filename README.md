@@ -67,6 +67,20 @@ The table follows the flow, from the kit's layers to the reports.
 | doc/ | The documents and generated reports listed below |
 | .ci/run | The CI script |
 
+## SAR logic cells
+
+The SAR logic is built from seven cells of the project's own, on one row height of 4.24 um with VDD and VSS rails on met1 along the top and bottom edges. Any two abut in either order and either flip. Sizes are those printed by `make` at commit c74a524, and delay (into a fanout of four, 50 % to 50 %) and energy at tt come from `make logic-report` at commit a735d38. The report [SAR logic cells](doc/logic_cells.md) gives every corner.
+
+| Cell | Ports | Size (um) | Rise / fall at tt (ps) | Energy at tt (fJ) |
+|---|---|---|---|---|
+| inverter_x1 | A Y VDD VSS | 1.09 x 4.24 | 76 / 61 | 16.9 |
+| inverter_x2 | A Y VDD VSS | 1.53 x 4.24 | 69 / 53 | 29.9 |
+| nand2 | A B Y VDD VSS | 1.53 x 4.24 | 104 / 66 | 24.2 |
+| nor2 | A B Y VDD VSS | 2.41 x 4.24 | 134 / 105 | 30.0 |
+| flip_flop | D CLK R Q VDD VSS | 8.14 x 4.24 | 196 / 257 from CLK | 51.0 |
+| delay_cell | A Y VDD VSS | 4.23 x 4.24 | 493 / 487 | 83.3 |
+| plate_driver | A Y VREF VSS | 4.07 x 4.24 | 47 / 53 | 13.4 |
+
 ## Make targets
 
 | Command | Does |
