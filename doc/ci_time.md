@@ -1,13 +1,13 @@
 # CI time
 
-Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20 and 2026-12-21. The whole-run and pytest lines are from `.ci/run` in a fresh clone of commit 1c8e0a5 (2026-12-21, the two-dimensional bootstrap_switch) with a copy of ../shared beside it, while two helpers' runs shared the machine. The signoff lines are from the fresh clone at 3d23be4, as its report.json gives them. The test-file lines were timed one by one in working copies (the comparator and weights files at 5becd26, the ring-check and bus files on their branches). The packages and make lines are from the earlier fresh clones at 9205ad5 and 5775b9c, and so is the sizing report's share of pytest. Keep the table current when you add a cell, bench or fault. The whole run must end within 60 minutes, and the plan holds it under 45 minutes on two cores.
+Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20 and 2026-12-21. The whole-run, pytest and signoff lines are from `.ci/run` in a fresh clone of main at commit 5cb2f7c (2026-12-21, with the SAR logic cells) with a copy of ../shared beside it, the signoff lines as it printed them. The test-file lines were timed one by one in working copies (the comparator and weights files at 5becd26, the ring-check and bus files on their branches). The packages and make lines are from the earlier fresh clones at 9205ad5 and 5775b9c, and so is the sizing report's share of pytest. Keep the table current when you add a cell, bench or fault. The whole run must end within 60 minutes, and the plan holds it under 45 minutes on two cores.
 
 | Step | Time (s) |
 |---|---|
 | packages (apt-get update and install, pip) | 7.8 |
 | make devices (Magic, two devices at 5775b9c, five now) | 1.3 |
 | make cells (six cells at 5775b9c, sixteen now, and three xschem netlists) | 0.9 |
-| pytest (745 tests) | 242.5 |
+| pytest (819 tests) | 227.2 |
 | of which the DAC sizing report's rerun (test_committed_report_is_current), at 5775b9c | 42.3 |
 | of which tests/test_comparator_sizing.py (its report's ngspice runs) | 26.5 |
 | of which tests/test_comparator_bench.py (comparator and kickback benches) | 16.3 |
@@ -20,15 +20,15 @@ Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20 and
 | of which tests/test_device_voltage.py (one hand ngspice run), timed alone at 3d23be4 | 2.8 |
 | of which tests/test_bootstrap_bodies.py (no ngspice), timed alone at 3d23be4 | 1.3 |
 | make check-rings (eleven cells, timed alone at 2f97768) | 0.75 |
-| signoff drc (KLayout and Magic, sixteen cells) | 15.6 |
-| signoff lvs (sixteen cells) | 4.6 |
-| signoff pex (sixteen cells) | 4.3 |
-| signoff spec (weights and comparator benches at 5 corners and 30 samples, kickback and device_voltage at 5 corners, in parallel) | 97.9 |
-| signoff faults (ten, side by side: three bench faults rerun spec rows, six ring-check faults and mim_spacing_cut) | 26.3 |
-| signoff goals and lock | 0.2 |
-| whole .ci/run | 375 |
+| signoff drc (KLayout and Magic, 24 cells) | 22 |
+| signoff lvs (24 cells) | 15 |
+| signoff pex (24 cells) | 15 |
+| signoff spec (weights and comparator benches at 5 corners and 30 samples, kickback, device_voltage and the seven logic benches at 5 corners, in parallel) | 128 |
+| signoff faults (ten, side by side: three bench faults rerun spec rows, six ring-check faults and mim_spacing_cut) | 30 |
+| signoff goals and lock | 0 |
+| whole .ci/run | 404 |
 
-Every ngspice run of the tests and benches uses one thread. signoff runs the 75 bench runs side by side. A weights run takes about 2 s and a comparator run about 5 s (three decks), so on two cores the spec line would grow to about 2.5 minutes (estimated from those run times, not timed).
+Every ngspice run of the tests and benches uses one thread. signoff runs the 110 bench runs side by side. A weights run takes about 2 s and a comparator run about 5 s (three decks), so on two cores the spec line would grow to about 2.5 minutes (estimated from those run times, not timed).
 
 ## Switch study
 
