@@ -116,6 +116,19 @@ def result_line(key: str, vector: str) -> str:
     return f'echo "RESULT {key} $&{vector}"'
 
 
+# Netlist text
+
+def statements(text: str) -> list[str]:
+    """SPICE lines with their continuations joined, comments dropped."""
+    joined: list[str] = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            joined.append(line.strip())
+    return joined
+
+
 # Kit sections as plain includes
 
 FET_FILES = re.compile(r"continuous/(parameters_\w+|models_global|models_fet)\.spice")

@@ -8,6 +8,7 @@ import pytest
 from hadtile import devices, schematics, tech
 from hadtile.logic import abutment, cells, row
 from hadtile.logic.cells import NETS, PORTS, SIZES, Size
+from hadtile.spice import statements
 from shapes import labels, region
 from test_dnwell_ring import magic_extract
 
@@ -33,16 +34,6 @@ def schematic_netlists(tmp_path_factory):
         found[name] = schematics.netlist(name, folder).read_text()
         print(f"xschem netlisted {name}")
     return found
-
-
-def statements(text):
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            joined.append(line)
-    return joined
 
 
 # size and rails

@@ -5,6 +5,7 @@ import re
 import pytest
 
 from hadtile import schematics
+from hadtile.spice import statements
 
 PORTS = {
     "inverter_x1": ["A", "Y", "VDD", "VSS"],
@@ -27,16 +28,6 @@ def netlists(tmp_path_factory):
         found[cell] = schematics.netlist(cell, folder).read_text()
         print(f"xschem netlisted {cell}")
     return found
-
-
-def statements(text):
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            joined.append(line)
-    return joined
 
 
 def devices(text):

@@ -10,11 +10,11 @@ from statistics import NormalDist
 import numpy as np
 
 from hadtile.kit import evaluate, kit_file, kit_parameters, model_card, spice_assignments
-from hadtile.sizing.comparator_netlist import DEVICES, PAIRS, Device, device, statements
+from hadtile.sizing.comparator_netlist import DEVICES, PAIRS, Device, device
 from hadtile.sizing.comparator_plan import (CONVERSION_LIMIT_NS, DECISIONS, FIRST_STROBE_NS, LOOP_DELAY_NS,
                                             OUTPUT_LOAD_F, VALID_LOAD_F, VDD)
 from hadtile.sizing.junction import drain_capacitance
-from hadtile.spice import BOLTZMANN, NOISE_KELVIN, TT
+from hadtile.spice import BOLTZMANN, NOISE_KELVIN, TT, statements
 
 EPSILON_0 = 8.8541878128e-12
 GAMMA = 1.0

@@ -10,6 +10,7 @@ from pathlib import Path
 from hadtile import schematics
 from hadtile.extraction import number
 from hadtile.sizing.junction import DIFFUSION_UM, Switch
+from hadtile.spice import statements
 
 ROOT = Path(__file__).resolve().parents[2]
 NETLIST = ROOT / schematics.BUILD / "comparator.spice"
@@ -76,17 +77,6 @@ class Instance:
     nets: tuple[str, ...]
     model: str
     parameters: dict
-
-
-def statements(text: str) -> list[str]:
-    """SPICE lines with their continuations joined, comments dropped."""
-    joined: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        elif line.strip() and not line.lstrip().startswith("*"):
-            joined.append(line.strip())
-    return joined
 
 
 def subcircuit_text(text: str, name: str = "comparator") -> str:
