@@ -56,7 +56,7 @@ The table follows the flow, from the kit's layers to the reports.
 | hadtile/spice.py | ngspice decks and corner headers |
 | hadtile/markdown.py | Tables of the generated reports |
 | hadtile/benches/ | The command benches that signoff runs (weights.py, comparator.py, kickback.py, device_voltage.py and logic.py), their plumbing (command.py, clock.py, waveforms.py and voltage_check.py) and the SAR loop sar.py |
-| hadtile/sizing/ | Hand-sizing reports, each from its entry module (capacitor.py, comparator.py, bootstrap.py, cmos_switch.py, bus.py and logic_report.py) with its parts beside it, the hand figures of the logic cells (logic.py), and shared parts such as junction.py |
+| hadtile/sizing/ | Hand-sizing reports, each from its entry module (capacitor.py, comparator.py, bootstrap.py, cmos_switch.py, bus.py, logic_report.py and settling.py) with its parts beside it, the hand figures of the logic cells (logic.py), and shared parts such as junction.py |
 | hadtile/studies/ | The sampling switch study switches.py, and bootstrap_bodies.py on the bodies of the bootstrapped switch |
 | xschem/ | Schematics and symbols of the comparator, both sampling switches and the seven SAR logic cells |
 | magic/ | The batch Tcl that drives Magic's device generators |
@@ -94,7 +94,7 @@ The SAR logic is built from seven cells of the project's own, on one row height 
 | `make check-rings` | Checks the rings, shields and floating metal of every built cell |
 | `make signoff` | Runs `signoff run signoff/sar_adc8.toml` |
 | `make extract` | Writes each cell's extracted netlist into build/extracted/ |
-| `make fixtures` | Renews the committed extractions in tests/cases/ (cap_array_bridge7, dac, cap_array_binary6, and the studies dac_units, unit_alone and unit_beside through signoff/studies.toml), and runs bus-fixtures and switch-fixture |
+| `make fixtures` | Renews the committed extractions in tests/cases/ (cap_array_bridge7, dac, cap_array_binary6, and the studies dac_units, unit_alone and unit_beside through signoff/studies.toml), and runs bus-fixtures, switch-fixture and settling-fixtures |
 | `make bus-fixtures` | Renews the extractions of topplate_bus at 20 and 40 um |
 | `make switch-fixture` | Renews the extraction of cmos_switch |
 | `make switch-study-fixtures` | Writes the extractions of both sampling switches into tests/cases/switches/ (STUDY_SWITCHES names one) |
@@ -107,6 +107,8 @@ The SAR logic is built from seven cells of the project's own, on one row height 
 | `make bus-figures` | Prints the top-plate bus capacitance per um and in total against the hand figure |
 | `make weights` | Runs the weights bench at every corner and sample and writes build/weights/*.json |
 | `make logic-report` | Extracts the seven logic cells, runs the logic bench on them at five corners and rewrites doc/logic_cells.md (about 2 minutes) |
+| `make settling-fixtures` | Renews the committed extractions of plate_driver and delay_cell (part of `make fixtures`) |
+| `make settling-sizing` | Reruns the hand sizing of the DAC settling and the delay chain and rewrites doc/settling_sizing.md (about 10 s) |
 | `make clean` | Removes build/ |
 
 ## Documents
@@ -129,5 +131,6 @@ The generated reports set each hand figure beside the simulation that checks it.
 | [Body terminals of the bootstrapped switch](doc/bootstrap_bodies.md) | `make bootstrap-bodies` |
 | [Sampling switches](doc/switches.md) | `make switch-study` |
 | [SAR logic cells](doc/logic_cells.md) | `make logic-report` |
+| [DAC settling sizing](doc/settling_sizing.md) | `make settling-sizing` |
 
 The tests marked ngspice in tests/test_sizing.py run in CI like every other test.
