@@ -119,9 +119,9 @@ def plate_rows(found: list[Plate], resistance: dict[str, float], drain: float) -
     for plate in found:
         ohms = resistance["ntriode" if plate.edge == "fall" else "ptriode"]
         tau = ohms * (plate.farads + drain) * 1e9
-        rows.append({"net": plate.net, "top": plate.top, "weight": plate.weight, "edge": plate.edge,
+        rows.append({"plate": plate, "net": plate.net, "top": plate.top, "weight": plate.weight, "edge": plate.edge,
                      "load_ff": (plate.farads + drain) * 1e15, "ohms": ohms, "tau_ns": tau,
-                     "constants": math.log(plate.weight / SETTLED_LSB), "settle_ns": settling_ns(tau, plate.weight)})
+                     "constants": max(0.0, math.log(plate.weight / SETTLED_LSB)), "settle_ns": settling_ns(tau, plate.weight)})
     return rows
 
 
@@ -171,8 +171,8 @@ def conversion_ns(cycle_ns: float) -> float:
 def chain_bench(path: Path, stages: int = CHAIN_STAGES) -> Bench:
     """A chain of delay cells that a rising and then a falling edge run through."""
     check_netlist(path, "delay_cell")
-    edges = f"0 0 {CHAIN_RISE_NS * 1000:g}p 0 {CHAIN_RISE_NS * 1000 + EDGE_PS:g}p {VDD:g} " \
-            f"{CHAIN_FALL_NS * 1000:g}p {VDD:g} {CHAIN_FALL_NS * 1000 + EDGE_PS:g}p 0"
+    rise, fall = CHAIN_RISE_NS * 1000, CHAIN_FALL_NS * 1000
+    edges = f"0 0 {rise:g}p 0 {rise + EDGE_PS:g}p {VDD:g} {fall:g}p {VDD:g} {fall + EDGE_PS:g}p 0"
     netlist = [f".include {Path(path).resolve()}", f".options {DELAY_OPTIONS}", f"Vch_vdd ch_vdd 0 {VDD:g}",
                f"Vch_in ch_0 0 pwl({edges})"]
     for stage in range(1, stages + 2):
@@ -280,8 +280,7 @@ def corner_figures(corner: Corner, extracted: extraction.Extraction, delay: Path
 
 def simulated_step(row: dict, dac: Path, driver: Path) -> dict:
     """The plate of the hand's slowest step, moved by the extracted driver at ss_cold."""
-    plate = Plate(row["net"], row["top"], row["weight"], row["edge"], row["load_ff"] * 1e-15)
-    found = run("step_ss_cold", SS_COLD, [step_bench(plate, dac, driver)])
+    found = run("step_ss_cold", SS_COLD, [step_bench(row["plate"], dac, driver)])
     if abs(found["st_plate"] - (0.0 if row["edge"] == "fall" else sar.VREF)) > 0.01:
         raise ValueError(f"{row['net']} ended at {found['st_plate']:.3f} V, not at its rail")
     # a step still moving at the end of the window has no final value to settle to
@@ -290,6 +289,16 @@ def simulated_step(row: dict, dac: Path, driver: Path) -> dict:
                          f"{WINDOW_NS:g} ns window")
     return {"settle_ns": found["st_settle"] * 1e9, "tau_ns": found["st_tau"] * 1e9,
             "top_step_mv": found["st_step"] * 1e3}
+
+
+def cycle_figures(entry: dict, stages: int) -> dict[str, float]:
+    """Bit cycle and conversion from the budget's parts and with the chain as sized."""
+    decision = DECISION_NS[entry["corner"].name]
+    chain = entry["chain"][CHAIN_EDGE][stages - 1]
+    budget = bit_cycle_ns(decision, entry["register_ns"] + entry["worst"]["settle_ns"])
+    cycle = bit_cycle_ns(decision, chain)
+    return {"chain_ns": chain, "budget_cycle_ns": budget, "budget_conversion_ns": conversion_ns(budget),
+            "cycle_ns": cycle, "conversion_ns": conversion_ns(cycle)}
 
 
 def figures(dac: Path = DAC_NETLIST, driver: Path = DRIVER_NETLIST, delay: Path = DELAY_NETLIST) -> dict:
@@ -304,16 +313,8 @@ def figures(dac: Path = DAC_NETLIST, driver: Path = DRIVER_NETLIST, delay: Path 
     simulated_need = simulated["settle_ns"] + CLOCK_TO_Q_PS[SS_COLD.name] / 1000
     hand_stages = stages_for(cold["needed_ns"], cold["chain"][CHAIN_EDGE])
     stages = max(hand_stages, stages_for(simulated_need, cold["chain"][CHAIN_EDGE]))
-    for figures_of in corners.values():
-        name = figures_of["corner"].name
-        chain = figures_of["chain"][CHAIN_EDGE][stages - 1]
-        budget = figures_of["register_ns"] + figures_of["worst"]["settle_ns"]
-        figures_of.update({
-            "chain_ns": chain,
-            "budget_cycle_ns": bit_cycle_ns(DECISION_NS[name], budget),
-            "cycle_ns": bit_cycle_ns(DECISION_NS[name], chain)})
-        figures_of["budget_conversion_ns"] = conversion_ns(figures_of["budget_cycle_ns"])
-        figures_of["conversion_ns"] = conversion_ns(figures_of["cycle_ns"])
+    for entry in corners.values():
+        entry.update(cycle_figures(entry, stages))
     return {"dac": Path(dac), "driver": Path(driver), "delay": Path(delay), "corners": corners,
             "simulated": simulated, "simulated_need_ns": simulated_need, "hand_stages": hand_stages,
             "stages": stages}
@@ -459,8 +460,10 @@ def cycle_section(found: dict) -> list[str]:
     slowest = max(cold["conversion_ns"], hot["conversion_ns"])
     verdict = lambda limit: "within" if slowest <= limit else "over"
     lines += ["", f"With the chain, the slower corner converts in {number(slowest, 2)} ns, {verdict(PLAN_NS)} "
-              f"the plan's {PLAN_NS:g} ns and {verdict(LIMIT_NS)} the specification's {LIMIT_NS:g} ns. The chain "
-              "is longer than the parts it covers because it comes in whole stages.", ""]
+              f"the plan's {PLAN_NS:g} ns and {verdict(LIMIT_NS)} the specification's {LIMIT_NS:g} ns."]
+    reason = "covers the simulated settling and comes" if found["stages"] > found["hand_stages"] else "comes"
+    lines[-1] += f" The chain gives more than the parts above because it {reason} in whole stages."
+    lines.append("")
     return lines
 
 

@@ -67,7 +67,7 @@ A bit cycle is the comparator's decision, the chain and the comparator's reset. 
 | Bit cycle with the chain | 3.940 | 4.260 |  |
 | Conversion with the chain | 33.016 | 35.578 | 37.5 |
 
-With the chain, the slower corner converts in 35.58 ns, within the plan's 37.5 ns and within the specification's 45 ns. The chain is longer than the parts it covers because it comes in whole stages.
+With the chain, the slower corner converts in 35.58 ns, within the plan's 37.5 ns and within the specification's 45 ns. The chain gives more than the parts above because it covers the simulated settling and comes in whole stages.
 
 ## Comparison with simulation
 
