@@ -87,11 +87,12 @@ is marked "not built yet" is on the pending list that CI prints.
        width. If the timing bench does not catch the fault, it stays on the
        open list with its measured shift, for the reason given here.
      - The report Comparator sizing (``make comparator-sizing``): at ss and
-       -20 C the half-width tail adds 0.12 ns a decision, and the
-       conversion goes from 34.6 to 35.6 ns against 45 ns, so the
-       conversion time cannot catch the fault. On the extracted
-       comparator a 0.5 LSB decision takes 0.946 ns at ss_cold (comparator
-       bench, same run as row 1), which by the same count gives 38.7 ns.
+       -20 C, with the output buffers and the logic's loads, the
+       half-width tail adds 0.12 ns a decision, and the conversion goes
+       from 36.4 to 37.3 ns against 45 ns, so the conversion time cannot
+       catch the fault. On the extracted comparator a 0.5 LSB decision
+       takes 1.490 ns at ss_cold (comparator bench, signoff spec run on
+       branch buffers), which by the same count gives 43.0 ns.
        Not built yet (timing bench, fault tail_half_width).
    * - 4
      - medium
@@ -299,11 +300,14 @@ is marked "not built yet" is on the pending list that CI prints.
      - Minimum inverters at the comparator buffer VALID, OUTP and OUTN, the
        comparator bench loads those buffers as the logic does, and the
        clock fanout is counted in the register line of the bit cycle.
-     - Not built yet: the buffers come with the SAR logic, and the timing
-       bench stands on the pending list as hadtile:bench:timing, with row
-       conversion_time as sar_adc8:spec:conversion_time. The comparator
-       bench measures the unbuffered comparator today (0.946 ns at
-       ss_cold, signoff run of 2026-12-20).
+     - The comparator drives OUTP and OUTN through inverters on the
+       opposite latch nodes and VALID through two inverters (doc/cells.md,
+       comparator), and its bench loads them with 15 fF and 70 fF. On the
+       extraction a 0.5 LSB decision takes 1.490 ns at ss_cold (signoff
+       spec run on branch buffers, 2026-12-21) against 2.10 ns unbuffered,
+       but above the 1.0 ns of the bit cycle. The timing bench stands on
+       the pending list as hadtile:bench:timing, with row conversion_time
+       as sar_adc8:spec:conversion_time.
    * - 18
      - medium
      - The plan kept only n-wells on another net 4.5 um from the logic's

@@ -104,7 +104,7 @@ def _finger(kind: str, model: str, width_um: float, length_um: float) -> Device:
 
 
 # fingers of the comparator's rows
-COMPARATOR_FINGERS = [nfet(2, 0.15), nfet(1, 0.15), pfet(1, 0.15)]
+COMPARATOR_FINGERS = [nfet(2, 0.15), nfet(1, 0.15), pfet(1, 0.15), nfet(0.84, 0.15), pfet(0.84, 0.15)]
 
 # fingers of the CMOS sampling switch that the comparator does not use
 SWITCH_FINGERS = [pfet(4, 0.15)]

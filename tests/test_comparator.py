@@ -55,10 +55,42 @@ def test_inputs_reach_the_top_edge_as_mirror_images(built):
 
 
 def test_differential_columns_are_mirror_images(built):
-    for first, second in (("DP", "DN"), ("OUTP", "OUTN")):
+    assert set(comparator.DIFFERENTIAL) == {("DP", "DN"), ("LATCHP", "LATCHN"), ("OUTP", "OUTN")}
+    for first, second in comparator.DIFFERENTIAL:
         (x,), (y,) = comparator.COLUMNS[first], comparator.COLUMNS[second]
         print(f"{first} at {x} pitches, {second} at {y}")
         assert x == -y != 0
+
+
+def test_ports_are_driven_by_the_buffers_alone(built):
+    # every port output is the drain of its own buffer, and no port drives a gate inside
+    drains = {}
+    gates = set()
+    for line in built.netlist.text().splitlines()[2:-1]:
+        name, drain, gate, source = line.split()[:4]
+        for net in (drain, source):
+            drains.setdefault(net, set()).add(name)
+        gates.add(gate)
+    print("drivers:", {port: sorted(drains[port]) for port in ("OUTP", "OUTN", "VALID")})
+    assert drains["OUTP"] == {"XM15", "XM17"}
+    assert drains["OUTN"] == {"XM16", "XM18"}
+    assert drains["VALID"] == {"XM21", "XM22"}
+    assert not gates & {"OUTP", "OUTN", "VALID"}
+
+
+def test_buffer_rows_sit_below_the_latch(built):
+    names = list(built.facts["rows"])
+    print("rows:", names)
+    assert names[-2:] == ["comparator_valid_p", "comparator_valid_n"]
+    assert names.index("comparator_nand_n") + 1 == names.index("comparator_nand_p")
+    (_, valid), (_, precharge) = built.facts["rows"]["comparator_valid_n"], built.facts["rows"]["comparator_precharge"]
+    assert valid.disp.y < precharge.disp.y
+
+
+def test_vdd_columns_stand_apart_from_every_vss_column():
+    vss, vdd = set(comparator.COLUMNS["VSS"]), set(comparator.COLUMNS["VDD"])
+    print(f"VSS at {sorted(vss)}, VDD at {sorted(vdd)} pitches")
+    assert not vss & vdd
 
 
 def test_size_is_narrow(built):
@@ -113,18 +145,26 @@ def test_netlist_follows_the_device_table(built):
         "XMT": "TAIL CLK VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2",
         "XM1": "DP INP TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4",
         "XM2": "DN INN TAIL VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=4",
-        "XM3": "OUTN OUTP DP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2",
-        "XM4": "OUTP OUTN DN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2",
-        "XM5": "OUTN OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2",
-        "XM6": "OUTP OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2",
-        "XM7": "OUTN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1",
-        "XM8": "OUTP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1",
+        "XM3": "LATCHN LATCHP DP VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2",
+        "XM4": "LATCHP LATCHN DN VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 m=2",
+        "XM5": "LATCHN LATCHP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2",
+        "XM6": "LATCHP LATCHN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2",
+        "XM7": "LATCHN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1",
+        "XM8": "LATCHP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1",
         "XM9": "DP CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1",
         "XM10": "DN CLK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1",
-        "XM11": "VALID OUTP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1",
-        "XM12": "VALID OUTN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1",
-        "XM13": "VALID OUTP MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1",
-        "XM14": "MID OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1",
+        "XM11": "DONE LATCHP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1",
+        "XM12": "DONE LATCHN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=1",
+        "XM13": "DONE LATCHP MID VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1",
+        "XM14": "MID LATCHN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1",
+        "XM15": "OUTP LATCHN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1",
+        "XM16": "OUTN LATCHP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1",
+        "XM17": "OUTP LATCHN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2",
+        "XM18": "OUTN LATCHP VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 m=2",
+        "XM19": "DONEB DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=1",
+        "XM20": "DONEB DONE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=1",
+        "XM21": "VALID DONEB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=2",
+        "XM22": "VALID DONEB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=4",
     }
     found = dict(line.split(" ", 1) for line in lines[2:-1])
     assert found == expected
@@ -148,7 +188,11 @@ def test_sizes_are_parameters():
     ({"M9": Size("pfet", 0, 1.0)}, "whole number"),
     ({"M9": Size("pfet", True, 1.0)}, "whole number"),
     ({"M10": Size("pfet", 1, 2.0)}, "one model and width"),
-    ({"M15": Size("nfet", 1, 1.0)}, "exactly"),
+    ({"M16": Size("nfet", 2, 1.0)}, "matched pair"),
+    ({"M18": Size("pfet", 1, 1.0)}, "matched pair"),
+    ({"M21": Size("nfet", 2, 1.0)}, "one model and width"),
+    ({"M22": Size("nfet", 4, 0.84)}, "must be a pfet"),
+    ({"M23": Size("nfet", 1, 1.0)}, "exactly"),
 ])
 def test_bad_sizes_are_refused(change, message):
     sizes = {**SIZES, **change}
@@ -165,9 +209,9 @@ def test_missing_device_is_refused():
 
 
 def test_colliding_columns_are_refused(monkeypatch):
-    columns = {**comparator.COLUMNS, "VALID": (0,)}
+    columns = {**comparator.COLUMNS, "VALID": comparator.COLUMNS["DONE"]}
     monkeypatch.setattr(comparator, "COLUMNS", columns)
-    print("VALID moved onto the CLK column")
+    print("VALID moved onto the DONE column")
     with pytest.raises(RuntimeError, match="within m4.2"):
         comparator.comparator()
 
@@ -202,5 +246,5 @@ def test_drawn_netlist_matches_the_xschem_schematic(built, tmp_path):
     drawn = devices_of(built.netlist.text())
     schematic = devices_of(schematics.netlist("comparator", tmp_path).read_text())
     print(f"{len(drawn)} drawn devices, {len(schematic)} in the schematic")
-    assert len(drawn) == 15
+    assert len(drawn) == 23
     assert drawn == schematic

@@ -120,7 +120,7 @@ def test_noise_of_two_resistors_against_the_hand_figure(tmp_path):
     netlist = tmp_path / "resistors.spice"
     netlist.write_text(".subckt comparator CLK INP INN OUTP OUTN VALID VDD VSS\n"
                        "R1 INP dp 1k\nR2 INN dn 1k\nR3 CLK VSS 1meg\nR4 VALID VSS 1meg\nR5 VDD VSS 1meg\n"
-                       "R6 OUTP VSS 1meg\nR7 OUTN VSS 1meg\n.ends\n")
+                       "R6 OUTP VSS 1meg\nR7 OUTN VSS 1meg\nR8 latchp VSS 1meg\nR9 latchn VSS 1meg\n.ends\n")
     header = tmp_path / "header.spice"
     header.write_text(f".option temp={spice.TT.celsius:g}\n")
     upper = 1e10
@@ -130,6 +130,35 @@ def test_noise_of_two_resistors_against_the_hand_figure(tmp_path):
     print(f"noise {result['noise_low_mv']:.5f} mV, hand {hand * 1e3:.5f} mV")
     assert result["noise_low_mv"] == pytest.approx(hand * 1e3, rel=0.01)
     assert result["noise_lsb"] == pytest.approx(hand / LSB_V, rel=0.01)
+
+
+# Loads and held nodes
+
+def test_every_deck_loads_the_buffers_as_the_logic_does(headers, netlist):
+    decks = {"offset": bench.deck(headers["tt"], netlist),
+             "static": bench.static_deck(headers["tt"], netlist, 1e10),
+             "kickback": kickback_bench.deck(headers["tt"], netlist, kickback_bench.DAC)}
+    expected = {"offset": [""], "static": ["0", "1"], "kickback": [""]}
+    for name, text in decks.items():
+        print(f"{name} deck:", [line for line in text.splitlines() if line.startswith("Cload")])
+        for suffix in expected[name]:
+            assert f"Cloadp{suffix} outp{suffix} 0 1.5e-14" in text.splitlines()
+            assert f"Cloadn{suffix} outn{suffix} 0 1.5e-14" in text.splitlines()
+            assert f"Cloadv{suffix} valid{suffix} 0 7e-14" in text.splitlines()
+
+
+def test_timing_deck_loads_the_buffers_as_the_logic_does(headers, netlist):
+    text = bench.timing_deck(headers["tt"], netlist)
+    for line in ("Cttp ttoutp 0 1.5e-14", "Cttn ttoutn 0 1.5e-14", "Cttv ttvalid 0 7e-14"):
+        assert line in text.splitlines(), line
+
+
+def test_static_deck_holds_the_latch_nodes_and_leaves_the_outputs_free(headers, netlist):
+    lines = bench.static_deck(headers["tt"], netlist, 1e10).splitlines()
+    for level in ("0", "1"):
+        for node in ("dp", "dn", "latchp", "latchn"):
+            assert f"Ls{level}{node} xs{level}.{node} vdd 1e+06" in lines, node
+    assert not [line for line in lines if line.startswith("L") and ("outp" in line or "outn" in line)]
 
 
 # Offset
@@ -189,7 +218,8 @@ def ramp_deck(header: Path, netlist: Path) -> str:
     lines += bench.inputs(bench.COMMON_MODES_V[0])
     lines += [f"Vclk clk 0 dc 0 pulse(0 {VDD:g} {RAMP_RISE_PS}p {bench.EDGE_PS}p {bench.EDGE_PS}p "
               f"{RAMP_WIDTH_PS}p {RAMP_PERIOD_PS}p)",
-              bench.instance(netlist, bench.CELL, "Xc", bench.comparator_nodes()), ".control", "set num_threads=1"]
+              bench.instance(netlist, bench.CELL, "Xc", bench.comparator_nodes())]
+    lines += bench.loads() + [".control", "set num_threads=1"]
     for level, common_mode in enumerate(bench.COMMON_MODES_V):
         lines += [f"alter Vcm dc = {common_mode:g}", f"tran 10p {stop}p 0 40p",
                   "linearize v(outp) v(outn)", "let out = v(outp) - v(outn)"]

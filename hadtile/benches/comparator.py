@@ -9,8 +9,8 @@ from pathlib import Path
 
 from hadtile import spice
 from hadtile.benches import command
-from hadtile.sizing.comparator_decks import latch_threshold_bench, timing_bench
-from hadtile.sizing.comparator_plan import INDUCTOR_H
+from hadtile.sizing.comparator_decks import HELD, latch_threshold_bench, timing_bench
+from hadtile.sizing.comparator_plan import INDUCTOR_H, OUTPUT_LOAD_F, VALID_LOAD_F
 from hadtile.spice import LSB_V, VDD
 
 CELL = "comparator"
@@ -19,10 +19,12 @@ CELL = "comparator"
 COMMON_MODES_V = (0.900, 0.957)
 LEVELS = ("low", "high")
 
-# Strobe from the operating point with CLK low, decision read at the end
+# Strobe from the operating point with CLK low, decision read at the end. The
+# read waits 2 ns, because a decision of a few uV at ss_cold passes the latch
+# and the output buffers well after the 0.5 LSB decision time.
 STROBE_PS = 100
 EDGE_PS = 20
-DECIDE_NS = 1.0
+DECIDE_NS = 2.0
 STEP_PS = 10
 
 # Bisection over the differential input
@@ -30,12 +32,12 @@ BRACKET_V = 0.06
 HALVINGS = 16
 
 # Static case of the sizing report: CLK high, inputs at the common mode, and
-# DP, DN and both outputs held at VDD through inductors that are open across
-# the band, so that only the input pair drives its drains. The band ends at
-# 1 / (2 T), T the integration time of a 0.5 LSB decision in the same corner.
+# DP, DN and both latch nodes held at VDD through inductors that are open
+# across the band, so that only the input pair drives its drains. The band
+# ends at 1 / (2 T), T the integration time of a 0.5 LSB decision in the same
+# corner.
 NOISE_START_HZ = 1e3
 NOISE_POINTS = 20
-HELD = ("dp", "dn")
 
 OUTPUT = re.compile(r"^bench (\S+) (\S*)\s*$", re.M)
 
@@ -76,6 +78,12 @@ def instance(path: Path, cell: str, name: str, nodes: dict[str, str]) -> str:
 def comparator_nodes() -> dict[str, str]:
     return {"CLK": "clk", "INP": "inp", "INN": "inn", "OUTP": "outp", "OUTN": "outn",
             "VALID": "valid", "VDD": "vdd", "VSS": "0"}
+
+
+def loads(suffix: str = "") -> list[str]:
+    """The SAR logic's loads on the outputs and VALID."""
+    return [f"Cloadp{suffix} outp{suffix} 0 {OUTPUT_LOAD_F:g}", f"Cloadn{suffix} outn{suffix} 0 {OUTPUT_LOAD_F:g}",
+            f"Cloadv{suffix} valid{suffix} 0 {VALID_LOAD_F:g}"]
 
 
 def inputs(common_mode: float) -> list[str]:
@@ -122,8 +130,8 @@ def deck(header: Path, netlist: Path) -> str:
              "Vd vd 0 dc 0"]
     lines += inputs(COMMON_MODES_V[0])
     lines += [f"Vclk clk 0 dc 0 pulse(0 {VDD:g} {STROBE_PS}p {EDGE_PS}p {EDGE_PS}p 10n 20n)",
-              instance(netlist, CELL, "Xc", comparator_nodes()),
-              ".control", "set num_threads=1"]
+              instance(netlist, CELL, "Xc", comparator_nodes())]
+    lines += loads() + [".control", "set num_threads=1"]
     for level in range(len(COMMON_MODES_V)):
         lines += search(level)
     lines += [".endc", ".end"]
@@ -151,8 +159,8 @@ def static_deck(header: Path, netlist: Path, band_hz: float) -> str:
                   f"Ep{level} inp{level} cm{level} vd{level} 0 0.5",
                   f"En{level} inn{level} cm{level} vd{level} 0 -0.5",
                   instance(netlist, CELL, f"X{tag}", nodes)]
+        lines += loads(str(level))
         lines += [f"L{tag}{node} x{tag}.{node} vdd {INDUCTOR_H:g}" for node in HELD]
-        lines += [f"L{tag}{node} {node}{level} vdd {INDUCTOR_H:g}" for node in ("outp", "outn")]
     for level in range(len(COMMON_MODES_V)):
         control += [f"noise v(xs{level}.dp, xs{level}.dn) Vd{level} dec {NOISE_POINTS} {NOISE_START_HZ:g} "
                     f"{band_hz:.6e}",

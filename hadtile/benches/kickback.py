@@ -6,7 +6,7 @@ import sys
 from pathlib import Path
 
 from hadtile.benches import command, sar
-from hadtile.benches.comparator import CELL, COMMON_MODES_V, LEVELS, comparator_nodes, instance, values
+from hadtile.benches.comparator import CELL, COMMON_MODES_V, LEVELS, comparator_nodes, instance, loads, values
 from hadtile.benches.weights import TOP_OHMS
 from hadtile.spice import DAC_NETLIST, LSB_V, VDD, VCM
 
@@ -68,8 +68,8 @@ def deck(header: Path, netlist: Path, dac: Path, extra: list[str] | None = None)
              f"Rbp inp biasp {TOP_OHMS:g}",
              f"Rbn inn biasn {TOP_OHMS:g}"]
     lines += plates() + (extra or [])
-    lines += [instance(dac, "dac", "Xdac", dac_nodes()), instance(netlist, CELL, "Xc", comparator_nodes()),
-              ".control", "set num_threads=1"]
+    lines += [instance(dac, "dac", "Xdac", dac_nodes()), instance(netlist, CELL, "Xc", comparator_nodes())]
+    lines += loads() + [".control", "set num_threads=1"]
     before = (STROBE_PS - READ_BEFORE_PS) // STEP_PS
     after = (STROBE_PS + CYCLE_PS - READ_BEFORE_PS) // STEP_PS
     decided = (STROBE_PS + HIGH_PS - READ_BEFORE_PS) // STEP_PS

@@ -23,6 +23,12 @@ class Size:
     width_um: float
 
 
+# Finger width of the VALID buffer. A finger row draws nothing under 0.78 um,
+# so its first stage uses the nfet of inverter_x2 (0.84 um) and the second
+# stage, which drives the SAR clock, twice inverter_x2. The OUTP and OUTN
+# buffers share the NAND's rows and so take their 1 um fingers.
+BUFFER_UM = 0.84
+
 # Device sizes, fingers x width (um), all at pairs.LENGTH_UM. The matched
 # pairs take the sizes of their own cells.
 SIZES = {
@@ -41,6 +47,14 @@ SIZES = {
     "M12": Size("pfet", 1, 1.0),
     "M13": Size("nfet", 1, 1.0),
     "M14": Size("nfet", 1, 1.0),
+    "M15": Size("nfet", 1, 1.0),
+    "M16": Size("nfet", 1, 1.0),
+    "M17": Size("pfet", 2, 1.0),
+    "M18": Size("pfet", 2, 1.0),
+    "M19": Size("nfet", 1, BUFFER_UM),
+    "M20": Size("pfet", 1, BUFFER_UM),
+    "M21": Size("nfet", 2, BUFFER_UM),
+    "M22": Size("pfet", 4, BUFFER_UM),
 }
 
 # Terminals: drain, gate, source; the body is the supply of the model
@@ -48,33 +62,46 @@ NETS = {
     "MT": ("TAIL", "CLK", "VSS"),
     "M1": ("DP", "INP", "TAIL"),
     "M2": ("DN", "INN", "TAIL"),
-    "M3": ("OUTN", "OUTP", "DP"),
-    "M4": ("OUTP", "OUTN", "DN"),
-    "M5": ("OUTN", "OUTP", "VDD"),
-    "M6": ("OUTP", "OUTN", "VDD"),
-    "M7": ("OUTN", "CLK", "VDD"),
-    "M8": ("OUTP", "CLK", "VDD"),
+    "M3": ("LATCHN", "LATCHP", "DP"),
+    "M4": ("LATCHP", "LATCHN", "DN"),
+    "M5": ("LATCHN", "LATCHP", "VDD"),
+    "M6": ("LATCHP", "LATCHN", "VDD"),
+    "M7": ("LATCHN", "CLK", "VDD"),
+    "M8": ("LATCHP", "CLK", "VDD"),
     "M9": ("DP", "CLK", "VDD"),
     "M10": ("DN", "CLK", "VDD"),
-    "M11": ("VALID", "OUTP", "VDD"),
-    "M12": ("VALID", "OUTN", "VDD"),
-    "M13": ("VALID", "OUTP", "MID"),
-    "M14": ("MID", "OUTN", "VSS"),
+    "M11": ("DONE", "LATCHP", "VDD"),
+    "M12": ("DONE", "LATCHN", "VDD"),
+    "M13": ("DONE", "LATCHP", "MID"),
+    "M14": ("MID", "LATCHN", "VSS"),
+    "M15": ("OUTP", "LATCHN", "VSS"),
+    "M16": ("OUTN", "LATCHP", "VSS"),
+    "M17": ("OUTP", "LATCHN", "VDD"),
+    "M18": ("OUTN", "LATCHP", "VDD"),
+    "M19": ("DONEB", "DONE", "VSS"),
+    "M20": ("DONEB", "DONE", "VDD"),
+    "M21": ("VALID", "DONEB", "VSS"),
+    "M22": ("VALID", "DONEB", "VDD"),
 }
 
 BODY = {"nfet": "VSS", "pfet": "VDD"}
 
 # met4 columns, in column pitches left (-) or right (+) of the centre line.
-# Each differential pair sits symmetric about the line, and supply columns on
-# both sides shield DP and DN from VALID and the inputs.
+# Each differential pair sits symmetric about the line, and VSS columns on
+# both sides shield DP and DN from the buffers and the inputs. VDD stands
+# outermost, because the VALID buffer's NMOS row below the PMOS rows puts VSS
+# over the whole height.
 COLUMNS = {
     "TAIL": (0,), "CLK": (0,),
-    "OUTP": (-1,), "OUTN": (1,),
+    "LATCHP": (-1,), "LATCHN": (1,),
     "DP": (-2,), "DN": (2,),
-    "VSS": (-3, 3), "VDD": (-3, 3),
-    "VALID": (-4,),
+    "VSS": (-3, 3), "VDD": (-7, 7),
+    "DONE": (-4,), "DONEB": (4,),
+    "OUTP": (-5,), "OUTN": (5,),
+    "VALID": (-6,),
 }
-DIFFERENTIAL = (("DP", "DN"), ("OUTP", "OUTN"))
+DIFFERENTIAL = (("DP", "DN"), ("LATCHP", "LATCHN"), ("OUTP", "OUTN"))
+MATCHED = (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M15", "M16"), ("M17", "M18"))
 INPUT_PAD = 760  # width of the INP and INN met4 pads at the top edge
 
 # rows placed upside down
@@ -92,7 +119,7 @@ def _check(sizes: dict[str, Size]) -> None:
             raise ValueError(f"{name} must be a {SIZES[name].model}, not {size.model}")
         if isinstance(size.fingers, bool) or not isinstance(size.fingers, int) or size.fingers < 1:
             raise ValueError(f"{name} needs a whole number of fingers, not {size.fingers!r}")
-    for group in (("M1", "M2"), ("M3", "M4"), ("M5", "M6")):
+    for group in MATCHED:
         first, second = (sizes[name] for name in group)
         if first != second:
             raise ValueError(f"{group[0]} and {group[1]} are a matched pair and must be the same size")
@@ -117,22 +144,29 @@ def _row(name: str, sizes: dict[str, Size], order: list[str], flipped: tuple[str
 
 # build the rows
 def rows(sizes: dict[str, Size]) -> list[Cell]:
-    """The rows from the top edge down: NMOS, then PMOS."""
+    """The rows from the top edge down: NMOS, then PMOS, then the VALID buffer's PMOS and NMOS rows."""
     pair = sizes["M1"]
     latch = sizes["M3"]
     latch_p = sizes["M5"]
     return [
         pairs.input_pair(pair.fingers, pair.width_um, pairs.LENGTH_UM, name="comparator_input_pair"),
         _row("comparator_tail", sizes, ["MT"]),
-        pairs.latch_pair(latch.fingers, latch.width_um, pairs.LENGTH_UM, name="comparator_latch_pair"),
-        # M14 is flipped so that MID, its drain and M13's source, runs below the row
-        _row("comparator_nand_n", sizes, ["M13", "M14"], flipped=("M14",)),
-        _row("comparator_nand_p", sizes, ["M11", "M12"]),
-        pairs.latch_pair_p(latch_p.fingers, latch_p.width_um, pairs.LENGTH_UM,
-                           name="comparator_latch_pair_p"),
-        # M10 and M8 are flipped, so that DN and OUTP run below the row as DP
-        # and OUTN run above it, each pair the same distance from CLK
+        # the latch pairs' library cells name their drains OUTP and OUTN, which are the buffers' outputs here
+        pairs.matched_pair("comparator_latch_pair", "nfet", latch.width_um, pairs.LENGTH_UM, latch.fingers,
+                           ("M3", *NETS["M3"]), ("M4", *NETS["M4"])),
+        # M14 is flipped so that MID, its drain and M13's source, runs below the
+        # row. The output buffers share the NAND's gates, and M16 and M18 are
+        # flipped so that OUTN runs below the row as OUTP runs above it.
+        _row("comparator_nand_n", sizes, ["M13", "M14", "M15", "M16"], flipped=("M14", "M16")),
+        _row("comparator_nand_p", sizes, ["M11", "M12", "M17", "M18"], flipped=("M18",)),
+        pairs.matched_pair("comparator_latch_pair_p", "pfet", latch_p.width_um, pairs.LENGTH_UM, latch_p.fingers,
+                           ("M5", *NETS["M5"]), ("M6", *NETS["M6"])),
+        # M10 and M8 are flipped, so that DN and LATCHP run below the row as DP
+        # and LATCHN run above it, each pair the same distance from CLK
         _row("comparator_precharge", sizes, ["M9", "M7", "M10", "M8"], flipped=("M10", "M8")),
+        # the VALID buffer below the latch, so that the latch nodes' columns stay short
+        _row("comparator_valid_p", sizes, ["M20", "M22"]),
+        _row("comparator_valid_n", sizes, ["M19", "M21"]),
     ]
 
 
@@ -293,7 +327,7 @@ def netlist(name: str, sizes: dict[str, Size]) -> Netlist:
 
 
 def comparator(sizes: dict[str, Size] | None = None, name: str = "comparator") -> Cell:
-    """NMOS-input StrongARM latch with a NAND valid output, rows stacked in one column."""
+    """NMOS-input StrongARM latch with buffered outputs and VALID, rows stacked in one column."""
     tech.cell_name(name)
     sizes = dict(SIZES if sizes is None else sizes)
     _check(sizes)

@@ -22,13 +22,16 @@ from hadtile.sizing.comparator_hand import (conversion_time, drain_node, integra
 from hadtile.sizing.comparator_netlist import (NETLIST, PAIRS, ROOT, check_netlist, device, finger_width, half_tail,
                                                probed, subcircuit_text, without_nand)
 from hadtile.sizing.comparator_plan import (CONVERSION_LIMIT_NS, DECISIONS, FIRST_STROBE_NS, LOOP_DELAY_NS, LSB_V,
-                                            NARROW_LATCH_UM, PROBE_V, SAMPLE_RATE, SAMPLES, SS_HOT, VCM_HIGH,
-                                            VCM_LOW, VDD)
+                                            NARROW_LATCH_UM, OUTPUT_LOAD_F, PROBE_V, SAMPLE_RATE, SAMPLES, SS_HOT,
+                                            VALID_LOAD_F, VCM_HIGH, VCM_LOW, VDD)
 from hadtile.sizing.comparator_report import render
 from hadtile.spice import BOLTZMANN, NOISE_KELVIN, TT, TT_MM, SS_COLD, Bench, Corner, fet_header
 
 REPORT = ROOT / "doc" / "comparator_sizing.md"
 SCURVE_STROBES = 120
+# CLK is low for 1.55 ns of each period, because after 0.55 ns the latch nodes,
+# which carry the buffers' gates, still hold a trace of the last decision
+SCURVE_PERIOD_NS = 2.0
 
 
 def run(name: str, corner: Corner, benches: list[Bench]) -> dict[str, float]:
@@ -129,7 +132,8 @@ def scurve_run(cycles: int = SCURVE_STROBES, *, path: Path = NETLIST) -> dict[st
     """S-curve at plus and minus the .noise figure, with trnoise of that amplitude."""
     amplitude = static_run(path=path)["slo_noise"]
     return run("comparator_scurve", TT, [schematic(path=path),
-                                         scurve_bench("sc", amplitude, (amplitude, -amplitude), cycles)])
+                                         scurve_bench("sc", amplitude, (amplitude, -amplitude), cycles,
+                                                      period_ns=SCURVE_PERIOD_NS)])
 
 
 def typical_chain(path: Path) -> None:
@@ -163,6 +167,7 @@ def noise_figures(path: Path) -> dict:
     ones = (scurve["sc_ones0"], scurve["sc_ones1"])
     return {"drop": drop, "capacitance": capacitance, "cp": cp,
             "time_hand": integration_time(cp, drop, low["id"]), "time_sim": typical["tt_integration"],
+            "period": SCURVE_PERIOD_NS,
             "band": typical["tt_band"], "rows": rows, "amplitude": amplitude, "strobes": strobes, "ones": ones,
             "balanced": {key: static[f"sba_{key}"] for key in ("vds", "gm", "noise")},
             "scurve": scurve_sigma((amplitude, -amplitude), ones, strobes)}
@@ -212,7 +217,7 @@ def timing_figures(path: Path) -> dict:
         values = slow_run(corner, path=path)
         for variant in ("full", "half"):
             if values[f"{variant}_sense"] < VDD / 2:
-                raise ValueError(f"{corner.name}, {variant} tail: OUTP fell for INP above INN")
+                raise ValueError(f"{corner.name}, {variant} tail: OUTP is not high for INP above INN")
         rows[corner.name] = {variant: {"decision": values[f"{variant}_decision"] * 1e9,
                                        "conversion": conversion_time(values[f"{variant}_decision"] * 1e9)}
                              for variant in ("full", "half")}
@@ -225,12 +230,14 @@ def timing_figures(path: Path) -> dict:
 def energy_figures(path: Path) -> dict:
     typical = typical_run(path=path)
     if typical["tt_sense"] < VDD / 2:
-        raise ValueError("tt: OUTP fell for INP above INN")
+        raise ValueError("tt: OUTP is not high for INP above INN")
     parts = switching_energy(typical["tt_tail"])
     energy = typical["tt_energy"]
     return {"parts": parts, "hand": sum(parts.values()), "simulated": energy, "tail": typical["tt_tail"],
             "decision": typical["tt_decision"] * 1e9,
-            "power": energy * DECISIONS * SAMPLE_RATE, "kick_left": typical["kb_left"],
+            "power": energy * DECISIONS * SAMPLE_RATE,
+            "load_power": (OUTPUT_LOAD_F + VALID_LOAD_F) * VDD * VDD * DECISIONS * SAMPLE_RATE,
+            "kick_left": typical["kb_left"],
             "kick_held": typical["kb_diffkick"], "kick_common": typical["kb_cmkick"], "kick_input": typical["kb_diff2"]}
 
 

@@ -11,6 +11,9 @@ from hadtile.sizing.comparator_plan import (CLOCK_DELAY_NS, CLOCK_HIGH_NS, DAC_N
                                             SLOT_NS, VALID_LOAD_F, VCM_HIGH, VCM_LOW, VDD)
 from hadtile.spice import Bench, result_line
 
+# Inner nodes that the static case holds at VDD
+HELD = ("dp", "dn", "latchp", "latchn")
+
 
 # Benches
 
@@ -35,7 +38,7 @@ def differential(tag: str, source: str) -> list[str]:
 
 
 def static_bench(tag: str, vcm: float) -> Bench:
-    """CLK high, both inputs at vcm, DP, DN and both outputs held at VDD through inductors.
+    """CLK high, both inputs at vcm, DP, DN and both latch nodes held at VDD through inductors.
 
     This is the start of the integration: the input pair conducts into its
     drains, and nothing else on them does. The inductors hold the DC point and
@@ -43,8 +46,7 @@ def static_bench(tag: str, vcm: float) -> Bench:
     """
     netlist = supplies(tag, vcm) + [f"V{tag}clk {tag}clk 0 {VDD:g}", f"V{tag}d {tag}d 0 dc 0 ac 1"]
     netlist += differential(tag, f"{tag}d") + [comparator(tag)]
-    netlist += [f"L{tag}{node} x{tag}.{node} {tag}vdd {INDUCTOR_H:g}" for node in ("dp", "dn")]
-    netlist += [f"L{tag}{node} {tag}{node} {tag}vdd {INDUCTOR_H:g}" for node in ("outp", "outn")]
+    netlist += [f"L{tag}{node} x{tag}.{node} {tag}vdd {INDUCTOR_H:g}" for node in HELD]
     values = {"id": inner(tag, "M1", "id"), "gm": inner(tag, "M1", "gm"), "gds": inner(tag, "M1", "gds"),
               "vth1": inner(tag, "M1", "vth"), "vth5": inner(tag, "M5", "vth"), "tail": f"v(x{tag}.tail)"}
     control = ["op"]
@@ -63,7 +65,7 @@ def balanced_bench(tag: str, vcm: float) -> Bench:
     control = []
     for key, vector in values.items():
         control += [f"let {tag}_{key} = {vector}", result_line(f"{tag}_{key}", f"{tag}_{key}")]
-    control += [f"noise v({tag}outp, {tag}outn) V{tag}d dec 20 1k $noise_band",
+    control += [f"noise v(x{tag}.latchp, x{tag}.latchn) V{tag}d dec 20 1k $noise_band",
                 result_line(f"{tag}_noise", "inoise_total")]
     return Bench(f"balanced latch at VCM {vcm:g} V", netlist, control, [f"{tag}_vds", f"{tag}_gm", f"{tag}_noise"])
 
@@ -191,7 +193,7 @@ class Search:
     steps_low: int = 12
     half_high: float = 2.5e-3
     steps_high: int = 8
-    stop_ns: float = 0.6
+    stop_ns: float = 1.0
 
     def resolution(self) -> tuple[float, float]:
         return 2 * self.half_low / 2 ** self.steps_low, 2 * self.half_high / 2 ** self.steps_high
@@ -267,11 +269,12 @@ def scurve_bench(tag: str, amplitude: float, inputs: tuple[float, ...], cycles: 
                     f"X{name} {tag}clk {name}inp {name}inn {name}outp {name}outn {name}valid {tag}vdd 0 comparator"]
     step_ps = 5
     stop = period_ns * (cycles + 1)
-    control = [f"tran {step_ps}p {stop:g}n",
-               "linearize " + " ".join(f"v({tag}{index}outp) v({tag}{index}outn)" for index in range(len(inputs)))]
+    # read the latch nodes, because the outputs follow them only after the buffers' delay
+    latch = [(f"v(x{tag}{index}.latchp)", f"v(x{tag}{index}.latchn)") for index in range(len(inputs))]
+    control = [f"tran {step_ps}p {stop:g}n", "linearize " + " ".join(" ".join(pair) for pair in latch)]
     keys = []
-    for index in range(len(inputs)):
-        control += [f"let {tag}_diff{index} = v({tag}{index}outp) - v({tag}{index}outn)", f"let {tag}_ones{index} = 0"]
+    for index, (high, low) in enumerate(latch):
+        control += [f"let {tag}_diff{index} = {high} - {low}", f"let {tag}_ones{index} = 0"]
     read = period_ns - 0.05 + high_ns - 0.05
     control += [f"let {tag}_cycle = 0", f"while {tag}_cycle < {cycles}",
                 f"let {tag}_index = floor((({tag}_cycle * {period_ns:g}) + {read:g}) * 1000 / {step_ps})"]

@@ -115,14 +115,15 @@ def node_capacitance(node: str, volts: dict[str, float], on: set[str], load: flo
 
 def swing_volts(drop: float) -> dict[str, float]:
     """Node voltages half way through the integration: DP and DN down by half the drop."""
-    return {"VDD": VDD, "VSS": 0.0, "DP": VDD - drop / 2, "DN": VDD - drop / 2, "OUTP": VDD, "OUTN": VDD,
-            "TAIL": 0.0, "MID": 0.0, "VALID": 0.0}
+    return {"VDD": VDD, "VSS": 0.0, "DP": VDD - drop / 2, "DN": VDD - drop / 2, "LATCHP": VDD, "LATCHN": VDD,
+            "TAIL": 0.0, "MID": 0.0, "DONE": 0.0, "DONEB": VDD, "OUTP": 0.0, "OUTN": 0.0, "VALID": 0.0}
 
 
 def switching_volts() -> dict[str, float]:
     """Mid-swing voltages, for the charge each node takes from VDD in a cycle."""
-    return {"VDD": VDD, "VSS": 0.0, "DP": VDD / 2, "DN": VDD / 2, "OUTP": VDD / 2, "OUTN": VDD / 2,
-            "TAIL": 0.0, "MID": VDD / 2, "VALID": VDD / 2}
+    volts = {node: VDD / 2 for node in ("DP", "DN", "LATCHP", "LATCHN", "MID", "DONE", "DONEB", "OUTP", "OUTN",
+                                        "VALID")}
+    return {"VDD": VDD, "VSS": 0.0, "TAIL": 0.0, **volts}
 
 
 def drain_node(drop: float) -> dict[str, float]:
@@ -209,13 +210,14 @@ def worst_sample(values: np.ndarray) -> tuple[int, float]:
 def switching_energy(tail_v: float) -> dict[str, float]:
     """Charge taken from VDD in one cycle times VDD, by node, in J.
 
-    DP, DN, one output, VALID and MID swing the full supply; TAIL is recharged
-    to tail_v through the input pair while CLK is low.
+    DP, DN, one latch node, MID, DONE, DONEB, one output and VALID swing the
+    full supply; TAIL is recharged to tail_v through the input pair while CLK
+    is low. The outputs carry the bench's loads.
     """
     volts = switching_volts()
-    nodes = {"DP": set(), "DN": set(), "OUTN": {entry.name for entry in DEVICES if entry.gate == "OUTN"},
-             "VALID": set(), "MID": set()}
-    loads = {"OUTN": OUTPUT_LOAD_F, "VALID": VALID_LOAD_F}
+    nodes = {"DP": set(), "DN": set(), "LATCHN": {entry.name for entry in DEVICES if entry.gate == "LATCHN"},
+             "MID": set(), "DONE": set(), "DONEB": set(), "OUTP": set(), "VALID": set()}
+    loads = {"OUTP": OUTPUT_LOAD_F, "VALID": VALID_LOAD_F}
     parts = {node: sum(node_capacitance(node, volts, on, loads.get(node, 0.0)).values()) * VDD * VDD
              for node, on in nodes.items()}
     parts["TAIL"] = sum(node_capacitance("TAIL", volts, set()).values()) * tail_v * VDD

@@ -45,20 +45,29 @@ DEVICES = (
     Device("MT", "nfet", 2, 2.0, "TAIL", "CLK", "VSS", "VSS", "tail"),
     Device("M1", "nfet", 4, 2.0, "DP", "INP", "TAIL", "VSS", "input +"),
     Device("M2", "nfet", 4, 2.0, "DN", "INN", "TAIL", "VSS", "input -"),
-    Device("M3", "nfet", 2, 2.0, "OUTN", "OUTP", "DP", "VSS", "NMOS latch"),
-    Device("M4", "nfet", 2, 2.0, "OUTP", "OUTN", "DN", "VSS", "NMOS latch"),
-    Device("M5", "pfet", 2, 1.0, "OUTN", "OUTP", "VDD", "VDD", "PMOS latch"),
-    Device("M6", "pfet", 2, 1.0, "OUTP", "OUTN", "VDD", "VDD", "PMOS latch"),
-    Device("M7", "pfet", 1, 1.0, "OUTN", "CLK", "VDD", "VDD", "output precharge"),
-    Device("M8", "pfet", 1, 1.0, "OUTP", "CLK", "VDD", "VDD", "output precharge"),
+    Device("M3", "nfet", 2, 2.0, "LATCHN", "LATCHP", "DP", "VSS", "NMOS latch"),
+    Device("M4", "nfet", 2, 2.0, "LATCHP", "LATCHN", "DN", "VSS", "NMOS latch"),
+    Device("M5", "pfet", 2, 1.0, "LATCHN", "LATCHP", "VDD", "VDD", "PMOS latch"),
+    Device("M6", "pfet", 2, 1.0, "LATCHP", "LATCHN", "VDD", "VDD", "PMOS latch"),
+    Device("M7", "pfet", 1, 1.0, "LATCHN", "CLK", "VDD", "VDD", "latch precharge"),
+    Device("M8", "pfet", 1, 1.0, "LATCHP", "CLK", "VDD", "VDD", "latch precharge"),
     Device("M9", "pfet", 1, 1.0, "DP", "CLK", "VDD", "VDD", "input-pair drain precharge"),
     Device("M10", "pfet", 1, 1.0, "DN", "CLK", "VDD", "VDD", "input-pair drain precharge"),
-    Device("M11", "pfet", 1, 1.0, "VALID", "OUTP", "VDD", "VDD", "NAND pull-up"),
-    Device("M12", "pfet", 1, 1.0, "VALID", "OUTN", "VDD", "VDD", "NAND pull-up"),
-    Device("M13", "nfet", 1, 1.0, "VALID", "OUTP", "MID", "VSS", "NAND pull-down"),
-    Device("M14", "nfet", 1, 1.0, "MID", "OUTN", "VSS", "VSS", "NAND pull-down"),
+    Device("M11", "pfet", 1, 1.0, "DONE", "LATCHP", "VDD", "VDD", "NAND pull-up"),
+    Device("M12", "pfet", 1, 1.0, "DONE", "LATCHN", "VDD", "VDD", "NAND pull-up"),
+    Device("M13", "nfet", 1, 1.0, "DONE", "LATCHP", "MID", "VSS", "NAND pull-down"),
+    Device("M14", "nfet", 1, 1.0, "MID", "LATCHN", "VSS", "VSS", "NAND pull-down"),
+    Device("M15", "nfet", 1, 1.0, "OUTP", "LATCHN", "VSS", "VSS", "OUTP buffer"),
+    Device("M16", "nfet", 1, 1.0, "OUTN", "LATCHP", "VSS", "VSS", "OUTN buffer"),
+    Device("M17", "pfet", 2, 1.0, "OUTP", "LATCHN", "VDD", "VDD", "OUTP buffer"),
+    Device("M18", "pfet", 2, 1.0, "OUTN", "LATCHP", "VDD", "VDD", "OUTN buffer"),
+    Device("M19", "nfet", 1, 0.84, "DONEB", "DONE", "VSS", "VSS", "VALID buffer, first stage"),
+    Device("M20", "pfet", 1, 0.84, "DONEB", "DONE", "VDD", "VDD", "VALID buffer, first stage"),
+    Device("M21", "nfet", 2, 0.84, "VALID", "DONEB", "VSS", "VSS", "VALID buffer, second stage"),
+    Device("M22", "pfet", 4, 0.84, "VALID", "DONEB", "VDD", "VDD", "VALID buffer, second stage"),
 )
-PAIRS = (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"))
+PAIRS = (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10"), ("M15", "M16"),
+         ("M17", "M18"))
 
 
 def device(name: str) -> Device:
@@ -205,11 +214,11 @@ def finger_width(text: str, names: tuple[str, ...], width_um: float, new_name: s
 
 
 def without_nand(text: str, new_name: str = "comparator_no_nand") -> str:
-    """The comparator without M11 to M14; 1 GOhm keeps VALID at a DC level."""
+    """The comparator without M11 to M14; 1 GOhm keeps DONE at a DC level."""
     lines = [line for line in statements(subcircuit_text(text))
              if line.split()[0] not in ("XM11", "XM12", "XM13", "XM14")]
     lines[0] = lines[0].replace(".subckt comparator ", f".subckt {new_name} ", 1)
-    lines.insert(1, "Rno_nand VALID VSS 1G")
+    lines.insert(1, "Rno_nand DONE VSS 1G")
     return "\n".join(lines)
 
 

@@ -27,9 +27,10 @@ SLOT_NS = 4.5
 PLAN_DECISION_NS = 0.8
 LOOP_DELAY_NS = SLOT_NS - PLAN_DECISION_NS
 
-# Bench loads and clock: one flip-flop input on each output, the SAR clock on VALID
-OUTPUT_LOAD_F = 2e-15
-VALID_LOAD_F = 5e-15
+# Bench loads and clock: the registers' data inputs on each output, and the
+# clock of about 16 flip-flops with its wiring on VALID (design review row 17)
+OUTPUT_LOAD_F = 15e-15
+VALID_LOAD_F = 70e-15
 # MSB node of the dac as tracking ends, from the report Capacitor DAC sizing
 DAC_NODE_F = 176.875e-15
 CLOCK_DELAY_NS = 0.5

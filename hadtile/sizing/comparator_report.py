@@ -42,12 +42,16 @@ def introduction(found: dict) -> list[str]:
         "xschem/comparator.sch, and from the sky130A models under $PDK_ROOT. Do not edit it by hand. Rerun "
         "the generator after every change to the schematic, and commit the result with the change.",
         "",
-        "The comparator is an NMOS-input StrongARM latch. While CLK is low, M7 to M10 precharge both outputs "
-        "and both drains of the input pair to VDD. When CLK rises, the input pair discharges DP and DN, and "
-        "once they have fallen by the NMOS latch's threshold, M3 and M4 conduct and the latch regenerates. "
-        "OUTP stays high when INP is above INN. The NAND of the outputs (M11 to M14) raises VALID once either "
-        "output has fallen. Every device has L = 0.15 um and is drawn as single-finger devices in parallel, "
-        "which the schematic gives as one instance with mult set to the finger count.",
+        "The comparator is an NMOS-input StrongARM latch. While CLK is low, M7 to M10 precharge both latch "
+        "nodes and both drains of the input pair to VDD. When CLK rises, the input pair discharges DP and DN, "
+        "and once they have fallen by the NMOS latch's threshold, M3 and M4 conduct and the latch regenerates. "
+        "LATCHP stays high when INP is above INN. The NAND of the latch nodes (M11 to M14) raises DONE once "
+        "either has fallen. The SAR logic's loads hang on inverting buffers, so that the latch sees only their "
+        "gates. OUTP is LATCHN inverted (M15, M17) and OUTN is LATCHP inverted (M16, M18), so both outputs are "
+        "low while CLK is low, and OUTP rises when INP is above INN. VALID is DONE through two inverters (M19 "
+        "to M22) and rises once the outputs have settled. Every device has L = 0.15 um and is drawn as "
+        "single-finger devices in parallel, which the schematic gives as one instance with mult set to the "
+        "finger count.",
         "",
     ] + device_table + [
         "Each hand figure below stands beside the ngspice run that checks it. The runs read the kit's library "
@@ -90,13 +94,13 @@ def noise_section(found: dict) -> list[str]:
             "hand figure takes gamma = 1, a common value for a 0.15 um channel, and adds the kT/C that DP and "
             "DN keep when their precharge opens.", ""] + table(["Figure", "Value", "Source"], rows) + [""] + [
             "The static case for .noise is the start of the integration: CLK high, both inputs at the common "
-            "mode, and DP, DN, OUTP and OUTN held at VDD through 1 MH inductors. The input pair conducts into "
+            "mode, and DP, DN, LATCHP and LATCHN held at VDD through 1 MH inductors. The input pair conducts into "
             "its drains, and nothing else on them does. The inductors set the DC point and are open across the "
             "band, so they add no noise. The output is V(DP) - V(DN), referred to a differential input source "
             "and integrated from 1 kHz to 1/(2T), with T the simulated integration time. The balanced point of "
             "the whole latch, with CLK high and nothing held, is no model of the decision: the input pair sits "
             f"in triode there (Vds {noise['balanced']['vds'] * 1e3:.0f} mV, gm {noise['balanced']['gm'] * 1e3:.2f} mS), "
-            f"and .noise of V(OUTP) - V(OUTN) over the same band gives {mV(noise['balanced']['noise'], 2)} mV "
+            f"and .noise of V(LATCHP) - V(LATCHN) over the same band gives {mV(noise['balanced']['noise'], 2)} mV "
             "in the same run.", ""] + table(
         ["Figure", "Value (mV rms)", "Source"], figures) + [""] + [
         f"The .noise figure is the design value. It lies above the hand figure because the kit's model gives "
@@ -107,8 +111,10 @@ def noise_section(found: dict) -> list[str]:
         "converter bench will use. Two copies of the comparator decide at plus and minus the .noise figure "
         f"over {noise['strobes']} strobes each ({noise['ones'][0]:g} and {noise['ones'][1]:g} high), with trnoise "
         "of that amplitude on each input, and the inverse normal of both shares gives the sigma. The noise "
-        "steps once a strobe period (1 ns) and every strobe falls 50 ps before a step, so each decision sees "
-        "one sample at its full amplitude. Where strobes fall anywhere within a step, as in an asynchronous "
+        f"steps once a strobe period ({noise['period']:g} ns) and every strobe falls 50 ps before a step, so each "
+        "decision sees one sample at its full amplitude. CLK is low for all but 0.45 ns of the period, because "
+        "a reset of 0.55 ns leaves a trace of the last decision on the latch nodes, which carry the output "
+        "buffers' gates. With a 1 ns period the S-curve read about half of the .noise figure. Where strobes fall anywhere within a step, as in an asynchronous "
         "converter, a decision sees (1 - a) n1 + a n2, whose variance averages 2/3 of the amplitude squared, "
         "so raise the amplitude there by sqrt(3/2) or keep the strobes on the step grid.", ""]
 
@@ -151,7 +157,7 @@ def offset_section(found: dict) -> list[str]:
          ["Offset without mismatch at 0.9 V and 0.957 V", f"{mV(low_sys)} mV and {mV(high_sys)} mV",
           run_name("comparator_probe", TT)]]) + [""] + [
         "The offset is the input pair's, and a comparator offset moves every code edge alike. The offset without "
-        "mismatch comes from the NAND, which loads OUTP through the upper device of its stack (M13) and OUTN "
+        "mismatch comes from the NAND, which loads LATCHP through the upper device of its stack (M13) and LATCHN "
         "through the lower one (M14). Without M11 to M14 the threshold is "
         f"{offset['without_nand'][0] * 1e6:+.1f} uV at {VCM_LOW:g} V and {offset['without_nand'][1] * 1e6:+.1f} uV at "
         f"{VCM_HIGH:g} V in the same run.", ""]
@@ -234,15 +240,19 @@ def energy_section(found: dict) -> list[str]:
     parts.append([run_name("comparator_tt", TT), f"{energy['simulated'] * 1e15:.1f} "
                   f"({ratio(energy['simulated'], energy['hand'])})"])
     return ["## Energy, power and kickback", "",
-            "A decision takes from VDD the charge of DP, DN, one output, VALID and MID over the full supply, "
+            "A decision takes from VDD the charge of DP, DN, one latch node, MID, DONE, DONEB, one output and "
+            "VALID over the full supply, the last two with their loads, "
             "and the charge that recharges TAIL while CLK is low (to "
             f"{energy['tail']:.3f} V before the second strobe of the tt run). The nodes' capacitances are "
-            "the hand sums of their junctions, overlaps and, for the gates on an output, two thirds of the "
+            "the hand sums of their junctions, overlaps and, for the gates on a latch node, two thirds of the "
             "channel.", ""] + table(["Node", "Energy per decision (fJ)"], parts) + [""] + [
-        "The simulated cycle also holds the current that flows through the latch and the NAND while they "
-        f"switch. At 20 MS/s and eight decisions a sample the comparator draws {energy['power'] * 1e6:.1f} uW, "
-        f"against its budget of {POWER_BUDGET_W * 1e6:g} uW ({ENERGY_BUDGET_J * 1e12:g} pJ a decision). The tt "
-        f"decision at 0.5 LSB takes {energy['decision']:.3f} ns.", "",
+        "The simulated cycle also holds the current that flows through the latch, the NAND and the buffers "
+        f"while they switch. At 20 MS/s and eight decisions a sample the comparator draws "
+        f"{energy['power'] * 1e6:.1f} uW. Of that, {energy['load_power'] * 1e6:.1f} uW charges the SAR logic's "
+        f"loads on one output and VALID ({(OUTPUT_LOAD_F + VALID_LOAD_F) * 1e15:g} fF), which the logic's share "
+        f"of the power budget counts. The remaining {(energy['power'] - energy['load_power']) * 1e6:.1f} uW "
+        f"stands against the comparator's budget of {POWER_BUDGET_W * 1e6:g} uW ({ENERGY_BUDGET_J * 1e12:g} pJ "
+        f"a decision). The tt decision at 0.5 LSB takes {energy['decision']:.3f} ns.", "",
         f"In the same run the inputs float on {DAC_NODE_F * 1e15:.1f} fF each, the MSB node of the capacitor "
         "sizing report. While CLK is high, both inputs fall together by "
         f"{abs(energy['kick_common']) * 1e3:.0f} mV through the input pair's gate capacitance, and the "

@@ -40,9 +40,9 @@ Three planted faults test the bench: msb_unit_dropped (one unit of bit 64 taken 
 
 ## comparator
 
-The comparator bench measures the extracted comparator at the lowest and the highest common mode of its decisions, 0.900 V and 0.957 V. The offset is found by bisection over the differential input, from -60 mV to +60 mV in 16 halvings, which leaves a bracket of 1.8 uV. Every step strobes the comparator once from its precharged operating point and reads the sign of OUTP - OUTN 1 ns after the CLK edge. Only the input sources change between steps (ngspice `alter`), so a mismatch sample stays the same through the run.
+The comparator bench measures the extracted comparator at the lowest and the highest common mode of its decisions, 0.900 V and 0.957 V. The offset is found by bisection over the differential input, from -60 mV to +60 mV in 16 halvings, which leaves a bracket of 1.8 uV. Every step strobes the comparator once from its precharged operating point and reads the sign of OUTP - OUTN 2 ns after the CLK edge. A decision of a few uV passes the latch and the output buffers well after the 0.5 LSB decision time, which is 1.49 ns at ss_cold. The bench loads the outputs as the SAR logic does, with 15 fF on each of OUTP and OUTN (the registers' data inputs) and 70 fF on VALID (about 16 flip-flop clocks with their wiring), in every deck. Only the input sources change between steps (ngspice `alter`), so a mismatch sample stays the same through the run.
 
-The noise comes from .noise on the static case of the report [Comparator sizing](comparator_sizing.md): CLK high, both inputs at the common mode, and DP, DN and both outputs held at VDD through 1 MH inductors, which are open across the band. Only the input pair drives its drains then, as at the start of a decision. The input-referred noise of V(DP) - V(DN) is integrated from 1 kHz to 1/(2T), where T is the integration time of a 0.5 LSB decision simulated in the same corner by the report's timing bench. The bench reads DP and DN inside the extracted subcircuit, so the layout must keep those net names.
+The noise comes from .noise on the static case of the report [Comparator sizing](comparator_sizing.md): CLK high, both inputs at the common mode, and DP, DN and both latch nodes (LATCHP, LATCHN) held at VDD through 1 MH inductors, which are open across the band. The buffered outputs are left free. Only the input pair drives its drains then, as at the start of a decision. The input-referred noise of V(DP) - V(DN) is integrated from 1 kHz to 1/(2T), where T is the integration time of a 0.5 LSB decision simulated in the same corner by the report's timing bench. The bench reads DP, DN, LATCHP and LATCHN inside the extracted subcircuit, so the layout must keep those net names.
 
 signoff runs it as the command bench `comparator`, at the five corners for the stretch row comparator_noise and at 30 mismatch samples of tt for row offset_shift. The bench exits non-zero when ngspice fails, a figure is missing or unreadable, an end of the bisection does not give a full decision of its own sign, or the integration time is not between 1 ps and 1 ns.
 
@@ -55,22 +55,24 @@ signoff runs it as the command bench `comparator`, at the five corners for the s
 | Decision | decision_ns, integration_ps, noise_band_ghz | Strobe to VALID at 0.5 LSB, the integration time T and the band's upper edge |
 | LSB | lsb_mv | 12.7 mV, the LSB of the figures above |
 
-Results of `signoff run signoff/sar_adc8.toml` on 2026-12-20, on the extracted comparator:
+Results of `signoff run signoff/sar_adc8.toml --only drc,lvs,pex,spec` on branch buffers (2026-12-21), on the extracted comparator with its output buffers and the loads above:
 
 | Run | Offset at 0.900 / 0.957 V (mV) | Shift (LSB) | Noise (LSB) | Decision (ns) |
 |---|---|---|---|---|
-| tt | +0.144 / +0.237 | 0.0074 | 0.032 | 0.635 |
-| ss_cold | +0.184 / +0.263 | 0.0062 | 0.028 | 0.946 |
-| ss_hot | +0.168 / +0.265 | 0.0076 | 0.033 | 0.780 |
-| ff_cold | +0.098 / +0.184 | 0.0068 | 0.031 | 0.504 |
-| ff_hot | -0.010 / +0.070 | 0.0063 | 0.036 | 0.473 |
-| tt, 30 samples | 7.9 rms, largest -19.8 | 0.051 largest (sample 9), 0.023 rms | 0.031 to 0.033 | |
+| tt | -0.695 / -0.783 | 0.0069 | 0.031 | 1.053 |
+| ss_cold | -0.547 / -0.620 | 0.0058 | 0.027 | 1.490 |
+| ss_hot | -0.669 / -0.733 | 0.0050 | 0.033 | 1.272 |
+| ff_cold | -0.748 / -0.867 | 0.0094 | 0.030 | 0.865 |
+| ff_hot | -0.869 / -0.966 | 0.0076 | 0.036 | 0.819 |
+| tt, 30 samples | 7.1 rms, largest -15.0 | 0.052 largest (sample 9), 0.023 rms | 0.031 to 0.032 | |
 
-The limit of row offset_shift is 0.1 LSB, and the stretch row comparator_noise allows 0.25 LSB. The extracted comparator decides more slowly than its schematic (0.946 ns against 0.441 ns at ss_cold), because DP, DN and the outputs carry 20 to 25 fF of wiring. Its noise is lower for the same reason. The report Comparator sizing compares the .noise figure once with a transient S-curve under trnoise, on the schematic.
+The limit of row offset_shift is 0.1 LSB, and the stretch row comparator_noise allows 0.25 LSB. Without the buffers, with 2 fF on each output and 5 fF on VALID, the same bench gave a largest shift of 0.051 LSB and decisions of 0.635 ns at tt and 0.946 ns at ss_cold (signoff run of 2026-12-20). The buffers leave the shift and the noise where they were and move the offset without mismatch by about -0.8 mV, because the latch nodes now carry the output buffers' tracks and are no longer alike. An offset is common to every code edge.
+
+The decision time at ss_cold is 1.490 ns against 0.946 ns unbuffered with the old loads and 2.10 ns unbuffered with the logic's loads ([Design review](design_review.rst), row 17). At ss_cold LATCHN crosses VDD/2 0.69 ns after the strobe, DONE 1.11 ns, OUTP 1.02 ns and VALID 1.49 ns, measured in a copy of the timing deck on the same extraction. The 1.0 ns that the plan's bit cycle gives the comparator at ss_cold is therefore not met. Most of the time is spent before DONE, because LATCHN falls slowly through the NAND's threshold with 31 to 32 fF of wiring on each latch node (26 fF before the buffers). The two buffer stages add 0.38 ns. The extracted comparator decides more slowly than its schematic (0.657 ns at ss_cold in the report [Comparator sizing](comparator_sizing.md)), because DP, DN and the latch nodes carry 20 to 32 fF of wiring. Its noise is lower for the same reason. The report Comparator sizing compares the .noise figure once with a transient S-curve under trnoise, on the schematic.
 
 ## kickback
 
-The kickback bench hangs the comparator on the top nodes of the extracted dac. The bottom plates are held at their tracking levels (H halves at VREF, the rest at VSS), the bridge nodes are reset to VCM and opened at 0.5 ns, and the top nodes float on 1 GOhm at a decision common mode with a differential input of +0.5 LSB or -0.5 LSB. CLK rises at 1 ns and stays high for 1.5 ns, long enough for the extracted comparator to decide at ss_cold. The bench reads the differential top-node voltage 4.5 ns later, just before the next strobe of a bit cycle, less its value just before the first strobe. It runs at both decision common modes and both input signs and prints the largest change as kickback_lsb, for the stretch row kickback.
+The kickback bench hangs the comparator on the top nodes of the extracted dac, with the comparator bench's loads on its outputs and VALID. The bottom plates are held at their tracking levels (H halves at VREF, the rest at VSS), the bridge nodes are reset to VCM and opened at 0.5 ns, and the top nodes float on 1 GOhm at a decision common mode with a differential input of +0.5 LSB or -0.5 LSB. CLK rises at 1 ns and stays high for 1.5 ns, long enough for the extracted comparator to decide at ss_cold. The bench reads the differential top-node voltage 4.5 ns later, just before the next strobe of a bit cycle, less its value just before the first strobe. It runs at both decision common modes and both input signs and prints the largest change as kickback_lsb, for the stretch row kickback.
 
 signoff gives a command bench only the netlist of its own cell, so the bench reads the dac from tests/cases/dac.extracted.spice, which is committed with the layout and renewed by `make fixtures`. build/extracted/dac.spice is written only by `signoff extract`, which neither `make` nor `make test` runs. Give `--dac` to use another extraction.
 
@@ -80,7 +82,7 @@ signoff gives a command bench only the netlist of its own cell, so the bench rea
 | Each case | kick_low_plus_mv, kick_low_minus_mv, kick_high_plus_mv, kick_high_minus_mv | The change at each common mode and input sign |
 | Peak | kick_peak_mv | Largest differential excursion during the strobes |
 
-In the same signoff run kickback_lsb is 0.0028 at tt and 0.0012 to 0.0042 at the five corners (ff_hot largest), against 0.05 LSB for the stretch row. The peak during a decision is 6.9 to 10.1 mV, and the precharge takes almost all of it back. tests/test_comparator_bench.py puts a charge of 1 fC on TOPP between the strobes and requires the top-node step within 10 % of the hand model's charge over the 176.9 fF MSB node.
+In the same signoff run on branch buffers kickback_lsb is 0.0028 at tt and 0.0012 to 0.0042 at the five corners (ff_hot largest), against 0.05 LSB for the stretch row, as it was without the buffers. The peak during a decision is 6.8 to 10.1 mV, and the precharge takes almost all of it back. tests/test_comparator_bench.py puts a charge of 1 fC on TOPP between the strobes and requires the top-node step within 10 % of the hand model's charge over the 176.9 fF MSB node.
 
 To run either bench yourself:
 

@@ -16,7 +16,7 @@ signoff runs drc, lvs and pex on every cell of the library, and the [Ring check]
 | input_pair | M1 and M2 of the comparator, 4 x 2 um fingers each, common-centroid in a p-tap ring | 11.34 x 5.05 |
 | latch_pair | M3 and M4, the cross-coupled nfets, 2 x 2 um fingers each, in a p-tap ring | 7.34 x 5.05 |
 | latch_pair_p | M5 and M6, the cross-coupled pfets, 2 x 1 um fingers each, in an n-well ring | 7.45 x 4.25 |
-| comparator | StrongARM comparator with a NAND valid output, rows of fingers stacked in one column | 11.34 x 37.23 |
+| comparator | StrongARM comparator with buffered outputs and VALID, rows of fingers stacked in one column | 11.34 x 51.51 |
 | cap_array_binary6 | Common-centroid binary array of 32, 16, 8, 4, 2 and 1 units on one top node, in a ring of dummies | 52.18 x 34.26 |
 | topplate_bus | Shielded met4 bus from the array's met5 edge bus to a comparator input, 20 um long by default | 3.50 x 20.00 |
 | cmos_switch | Transmission gate from IN to OUT with half-size charge-cancelling dummies, a PMOS and an NMOS finger row | 15.45 x 12.68 |
@@ -25,7 +25,7 @@ signoff runs drc, lvs and pex on every cell of the library, and the [Ring check]
 | inverter_x1, inverter_x2, nand2, nor2, flip_flop, delay_cell, plate_driver | The SAR logic cells on one row template, described under SAR logic cells | 1.09 to 8.14 wide, 4.24 high |
 | logic_abutment | Every side edge of every logic cell against every other, plain and flipped | 159.73 x 37.50 |
 
-Sizes are those printed by `make` on 2026-12-20, except bootstrap_switch's, printed by `make` at commit 051387c on 2026-12-21, and the logic cells', printed by `make` at commit c74a524.
+Sizes are those printed by `make` on 2026-12-20, except bootstrap_switch's, printed by `make` at commit 051387c on 2026-12-21, the comparator's, printed by `make` on branch buffers on 2026-12-21, and the logic cells', printed by `make` at commit c74a524.
 
 ## dac
 
@@ -139,20 +139,32 @@ A device may have drain and source exchanged on some of its fingers, and the net
 
 ## comparator
 
-The comparator is an NMOS-input StrongARM latch whose outputs are precharged high while CLK is low, with a NAND of the outputs as VALID. OUTP stays high and OUTN falls when INP is above INN. Its seven rows are stacked in one column, centred on the cell's vertical axis and 0.38 um apart: input_pair at the top edge, the tail (MT, drawn upside down), latch_pair, the NAND pull-downs (M13, M14), the NAND pull-ups (M11, M12), latch_pair_p and the precharge pfets (M9, M7, M10, M8). The three PMOS rows share one n-well. Device sizes follow the comparator's device table and are a parameter (`SIZES` in hadtile/blocks/comparator.py). The devices of one row must share one width.
+The comparator is an NMOS-input StrongARM latch whose latch nodes, LATCHP and LATCHN, are precharged high while CLK is low. LATCHP stays high and LATCHN falls when INP is above INN, and a NAND of the two raises DONE. The SAR logic never loads the latch itself. Each output is an inverter on the opposite latch node, and VALID is DONE through two inverters, so the logic sees the following at the ports:
 
-Nets join the rows on met4 columns that drop a via3 onto each row's track of their net. The columns of DP and DN, and of OUTP and OUTN, are mirror images about the axis and equally long, with CLK and TAIL on the axis and VSS and VDD columns on both sides. In the extracted comparator DP and DN carry 21.55 and 21.54 fF of wiring, and OUTP and OUTN 26.28 and 25.58 fF (`signoff extract`, 2026-12-20, NMOS latch 2 x 2 um). The outputs differ in their coupling to VALID (0.82 and 0.19 fF), MID (0.12 and 0.70 fF) and VSS (4.73 and 4.21 fF), because the NAND's two inputs are not alike.
+| Port | While CLK is low | After a decision with INP above INN | After a decision with INP below INN |
+|---|---|---|---|
+| OUTP | low | high | low |
+| OUTN | low | low | high |
+| VALID | low | high | high |
+
+After a decision OUTP and OUTN mean what they meant before the buffers, and only the reset level has changed from high to low. VALID still rises once the decision is made, and it rises after the outputs, because it passes one gate and one inverter more (at ss_cold the extracted OUTP crosses VDD/2 475 ps before VALID, measured in a copy of the comparator bench's timing deck on the extraction of branch buffers). The flip-flops can therefore take the outputs on the rising edge of VALID. VALID falls once CLK has been low long enough to precharge the latch, and the outputs fall before it.
+
+The buffer's first stage is the nfet of inverter_x2 (0.84 um) with a pfet of the same width, and its second stage, which drives the 70 fF of the SAR clock, is twice inverter_x2 (2 x 0.84 um nfet, 4 x 0.84 um pfet). The output inverters (1 x 1 um nfet, 2 x 1 um pfet) share the NAND's rows and take their finger width. inverter_x1 (0.42 um nfet) cannot be drawn, because a finger row holds nothing narrower than 0.78 um.
+
+The nine rows are stacked in one column, centred on the cell's vertical axis and 0.38 um apart: input_pair at the top edge, the tail (MT, drawn upside down), latch_pair, the NAND pull-downs with the output buffers' nfets (M13, M14, M15, M16), the NAND pull-ups with the output buffers' pfets (M11, M12, M17, M18), latch_pair_p, the precharge pfets (M9, M7, M10, M8), and at the bottom edge the VALID buffer's pfets (M20, M22) and nfets (M19, M21). The four PMOS rows share one n-well. The VALID buffer stands below the latch rather than between the NAND rows, because there its rows lengthened the latch nodes' columns (LATCHP 34.9 against 32.3 fF) and the largest offset shift of 30 samples grew from 0.052 to 0.078 LSB (signoff spec runs on branch buffers). Device sizes follow the comparator's device table and are a parameter (`SIZES` in hadtile/blocks/comparator.py). The devices of one row must share one width.
+
+Nets join the rows on met4 columns that drop a via3 onto each row's track of their net. The columns of DP and DN, of LATCHP and LATCHN, and of OUTP and OUTN are mirror images about the axis and equally long, with CLK and TAIL on the axis and VSS columns on both sides of DP and DN. VDD columns stand outermost, because the VALID buffer's nfet row below the PMOS rows brings VSS down the whole height. In the extracted comparator DP and DN carry 22.8 fF of wiring each, LATCHP and LATCHN 32.3 and 30.8 fF, DONE 19.5 fF, and OUTP, OUTN and VALID 9.0, 8.4 and 8.4 fF (`signoff extract` on branch buffers, 2026-12-21). The latch nodes differ because the NAND's two inputs are not alike.
 
 | Port | Layer | Position | Function |
 |---|---|---|---|
 | INP, INN | met4 | pads 0.76 um wide at the top edge, centred 2.91 um left and right of the axis | Inputs, where the DAC's top-plate buses land |
 | CLK | met4 | column on the axis | Clock, high to compare |
-| OUTP, OUTN | met4 | columns 0.68 um left and right of the axis | Outputs, high while CLK is low |
-| VALID | met4 | column 2.72 um left of the axis | High once either output has fallen |
+| OUTP, OUTN | met4 | columns 3.40 um left and right of the axis | Outputs, low while CLK is low, OUTP high after a decision with INP above INN |
+| VALID | met4 | column 4.08 um left of the axis, in the bottom two rows | High once a decision is made, after the outputs |
 | VSS | met3 | rails of the NMOS rows, labelled on the top one | Ground |
 | VDD | met3 | rails of the PMOS rows | Supply |
 
-The LVS schematic is xschem/comparator.sch. `make` writes its netlist, build/netlist/comparator.spice, with xschem in batch (hadtile/schematics.py), and the port order comes from xschem/comparator.sym. The netlist that the layout code draws from is kept beside it as comparator.layout.spice, and tests/test_comparator.py requires the two to hold the same devices. The cell is 11.34 x 37.23 um, so it does not fit the dac's 4 um centre gap as drawn.
+The LVS schematic is xschem/comparator.sch. `make` writes its netlist, build/netlist/comparator.spice, with xschem in batch (hadtile/schematics.py), and the port order comes from xschem/comparator.sym. The netlist that the layout code draws from is kept beside it as comparator.layout.spice, and tests/test_comparator.py requires the two to hold the same devices. The cell is 11.34 x 51.51 um (37.23 um tall without the buffers), so it does not fit the dac's 4 um centre gap as drawn.
 
 Every device has L = 0.15 um and is drawn as single-finger devices in parallel. The schematic gives each device as one instance with mult set to its finger count, so the netlist carries m = fingers, and the kit's mismatch model scales with mult as it does for separate fingers. Matched pairs are placed common-centroid with a dummy finger at each end, and the schematic holds no dummy.
 
@@ -160,28 +172,35 @@ Every device has L = 0.15 um and is drawn as single-finger devices in parallel. 
 |---|---|---|---|---|---|---|---|
 | MT | nfet | 2 x 2 | TAIL | CLK | VSS | VSS | tail |
 | M1, M2 | nfet | 4 x 2 | DP, DN | INP, INN | TAIL | VSS | input pair |
-| M3, M4 | nfet | 2 x 2 | OUTN, OUTP | OUTP, OUTN | DP, DN | VSS | NMOS latch |
-| M5, M6 | pfet | 2 x 1 | OUTN, OUTP | OUTP, OUTN | VDD | VDD | PMOS latch |
-| M7, M8 | pfet | 1 x 1 | OUTN, OUTP | CLK | VDD | VDD | output precharge |
+| M3, M4 | nfet | 2 x 2 | LATCHN, LATCHP | LATCHP, LATCHN | DP, DN | VSS | NMOS latch |
+| M5, M6 | pfet | 2 x 1 | LATCHN, LATCHP | LATCHP, LATCHN | VDD | VDD | PMOS latch |
+| M7, M8 | pfet | 1 x 1 | LATCHN, LATCHP | CLK | VDD | VDD | latch precharge |
 | M9, M10 | pfet | 1 x 1 | DP, DN | CLK | VDD | VDD | input-pair drain precharge |
-| M11, M12 | pfet | 1 x 1 | VALID | OUTP, OUTN | VDD | VDD | NAND pull-up |
-| M13 | nfet | 1 x 1 | VALID | OUTP | MID | VSS | NAND pull-down |
-| M14 | nfet | 1 x 1 | MID | OUTN | VSS | VSS | NAND pull-down |
+| M11, M12 | pfet | 1 x 1 | DONE | LATCHP, LATCHN | VDD | VDD | NAND pull-up |
+| M13 | nfet | 1 x 1 | DONE | LATCHP | MID | VSS | NAND pull-down |
+| M14 | nfet | 1 x 1 | MID | LATCHN | VSS | VSS | NAND pull-down |
+| M15, M16 | nfet | 1 x 1 | OUTP, OUTN | LATCHN, LATCHP | VSS | VSS | output buffers |
+| M17, M18 | pfet | 2 x 1 | OUTP, OUTN | LATCHN, LATCHP | VDD | VDD | output buffers |
+| M19 | nfet | 1 x 0.84 | DONEB | DONE | VSS | VSS | VALID buffer, first stage |
+| M20 | pfet | 1 x 0.84 | DONEB | DONE | VDD | VDD | VALID buffer, first stage |
+| M21 | nfet | 2 x 0.84 | VALID | DONEB | VSS | VSS | VALID buffer, second stage |
+| M22 | pfet | 4 x 0.84 | VALID | DONEB | VDD | VDD | VALID buffer, second stage |
 
-The hand sizing is code in hadtile/sizing/comparator.py, and `make comparator-sizing` (or `python3 -m hadtile.sizing.comparator`) reruns it and rewrites the report [Comparator sizing](comparator_sizing.md), which sets each hand figure beside its ngspice run. Rerun it after every change to the schematic, and commit the report with the change. The figures below are from that report as committed, on the schematic. The NMOS latch is 2 x 2 um rather than 2 x 1 um because its threshold difference makes nearly all of the offset shift, and the narrow fingers gave 0.39 mV of shift sigma.
+The hand sizing is code in hadtile/sizing/comparator.py, and `make comparator-sizing` (or `python3 -m hadtile.sizing.comparator`) reruns it and rewrites the report [Comparator sizing](comparator_sizing.md), which sets each hand figure beside its ngspice run. Rerun it after every change to the schematic, and commit the report with the change. The figures below are from that report as committed, on the schematic. The NMOS latch is 2 x 2 um rather than 2 x 1 um because its threshold difference makes nearly all of the offset shift, and the narrow fingers gave 0.45 mV of shift sigma.
 
 | Figure | Value | Run |
 |---|---|---|
 | Input-referred noise, .noise of the static case at 0.9 V | 0.553 mV (0.043 LSB), hand 0.463 mV | comparator_static, tt |
-| Offset sigma at 0.9 V | 7.74 mV, hand 8.01 mV | comparator_mm, 30 samples of tt_mm |
-| Offset shift from 0.9 V to 0.957 V, sigma | 0.264 mV, Pelgrom estimate 0.218 mV | comparator_mm and comparator_probe |
-| Largest offset shift of 30 samples | 0.713 mV (0.056 LSB), limit 0.1 LSB | comparator_mm |
-| Decision at 0.5 LSB, ss_cold and ss_hot | 0.441 ns and 0.369 ns | comparator_ss_cold, comparator_ss_hot |
-| Conversion at ss_cold, tail at full and at half width | 34.62 ns and 35.55 ns, limit 45 ns | plan's timing with the decisions above |
-| Energy a decision at tt | 180 fJ (28.8 uW at 20 MS/s), hand 148 fJ | comparator_tt |
-| Kickback left at the next strobe | 0.05 uV | comparator_tt |
+| Offset sigma at 0.9 V | 7.79 mV, hand 8.01 mV | comparator_mm, 30 samples of tt_mm |
+| Offset shift from 0.9 V to 0.957 V, sigma | 0.287 mV, Pelgrom estimate 0.239 mV | comparator_mm and comparator_probe |
+| Largest offset shift of 30 samples | 0.635 mV (0.049 LSB), limit 0.1 LSB | comparator_mm |
+| Decision at 0.5 LSB, ss_cold and ss_hot, 15 fF on each output and 70 fF on VALID | 0.657 ns and 0.571 ns | comparator_ss_cold, comparator_ss_hot |
+| Conversion at ss_cold, tail at full and at half width | 36.36 ns and 37.31 ns, limit 45 ns | plan's timing with the decisions above |
+| Energy a decision at tt, loads included | 508 fJ (81.3 uW at 20 MS/s), hand 435 fJ | comparator_tt |
+| Power less the charge of the SAR logic's loads | 37.3 uW, budget 60 uW | comparator_tt |
+| Kickback left at the next strobe | -1.08 uV | comparator_tt |
 
-One LSB is 12.83 mV, the weights bench's figure at tt. The half-width tail adds less than 1 ns to a conversion at ss, so the conversion time cannot catch the tail_half_width fault, and the design is not slowed down to catch it ([Design review](design_review.rst), row 3). The NAND loads OUTP through the upper device of its stack and OUTN through the lower one, which gives the comparator a threshold of -0.17 mV without mismatch and 0.08 mV of the shift.
+One LSB is 12.83 mV, the weights bench's figure at tt. The half-width tail adds less than 1 ns to a conversion at ss, so the conversion time cannot catch the tail_half_width fault, and the design is not slowed down to catch it ([Design review](design_review.rst), row 3). The NAND loads LATCHP through the upper device of its stack and LATCHN through the lower one, which gives the comparator a threshold of -0.14 mV without mismatch and 0.06 mV of the shift.
 
 
 ## cap_array_binary6

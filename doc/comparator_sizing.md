@@ -2,25 +2,33 @@
 
 This report is written from build/netlist/comparator.spice, the netlist that xschem writes from xschem/comparator.sch, and from the sky130A models under $PDK_ROOT. Do not edit it by hand. Rerun the generator after every change to the schematic, and commit the result with the change.
 
-The comparator is an NMOS-input StrongARM latch. While CLK is low, M7 to M10 precharge both outputs and both drains of the input pair to VDD. When CLK rises, the input pair discharges DP and DN, and once they have fallen by the NMOS latch's threshold, M3 and M4 conduct and the latch regenerates. OUTP stays high when INP is above INN. The NAND of the outputs (M11 to M14) raises VALID once either output has fallen. Every device has L = 0.15 um and is drawn as single-finger devices in parallel, which the schematic gives as one instance with mult set to the finger count.
+The comparator is an NMOS-input StrongARM latch. While CLK is low, M7 to M10 precharge both latch nodes and both drains of the input pair to VDD. When CLK rises, the input pair discharges DP and DN, and once they have fallen by the NMOS latch's threshold, M3 and M4 conduct and the latch regenerates. LATCHP stays high when INP is above INN. The NAND of the latch nodes (M11 to M14) raises DONE once either has fallen. The SAR logic's loads hang on inverting buffers, so that the latch sees only their gates. OUTP is LATCHN inverted (M15, M17) and OUTN is LATCHP inverted (M16, M18), so both outputs are low while CLK is low, and OUTP rises when INP is above INN. VALID is DONE through two inverters (M19 to M22) and rises once the outputs have settled. Every device has L = 0.15 um and is drawn as single-finger devices in parallel, which the schematic gives as one instance with mult set to the finger count.
 
 | Device | Type | Fingers x W (um) | D | G | S | B | Role |
 |---|---|---|---|---|---|---|---|
 | MT | nfet | 2 x 2 | TAIL | CLK | VSS | VSS | tail |
 | M1 | nfet | 4 x 2 | DP | INP | TAIL | VSS | input + |
 | M2 | nfet | 4 x 2 | DN | INN | TAIL | VSS | input - |
-| M3 | nfet | 2 x 2 | OUTN | OUTP | DP | VSS | NMOS latch |
-| M4 | nfet | 2 x 2 | OUTP | OUTN | DN | VSS | NMOS latch |
-| M5 | pfet | 2 x 1 | OUTN | OUTP | VDD | VDD | PMOS latch |
-| M6 | pfet | 2 x 1 | OUTP | OUTN | VDD | VDD | PMOS latch |
-| M7 | pfet | 1 x 1 | OUTN | CLK | VDD | VDD | output precharge |
-| M8 | pfet | 1 x 1 | OUTP | CLK | VDD | VDD | output precharge |
+| M3 | nfet | 2 x 2 | LATCHN | LATCHP | DP | VSS | NMOS latch |
+| M4 | nfet | 2 x 2 | LATCHP | LATCHN | DN | VSS | NMOS latch |
+| M5 | pfet | 2 x 1 | LATCHN | LATCHP | VDD | VDD | PMOS latch |
+| M6 | pfet | 2 x 1 | LATCHP | LATCHN | VDD | VDD | PMOS latch |
+| M7 | pfet | 1 x 1 | LATCHN | CLK | VDD | VDD | latch precharge |
+| M8 | pfet | 1 x 1 | LATCHP | CLK | VDD | VDD | latch precharge |
 | M9 | pfet | 1 x 1 | DP | CLK | VDD | VDD | input-pair drain precharge |
 | M10 | pfet | 1 x 1 | DN | CLK | VDD | VDD | input-pair drain precharge |
-| M11 | pfet | 1 x 1 | VALID | OUTP | VDD | VDD | NAND pull-up |
-| M12 | pfet | 1 x 1 | VALID | OUTN | VDD | VDD | NAND pull-up |
-| M13 | nfet | 1 x 1 | VALID | OUTP | MID | VSS | NAND pull-down |
-| M14 | nfet | 1 x 1 | MID | OUTN | VSS | VSS | NAND pull-down |
+| M11 | pfet | 1 x 1 | DONE | LATCHP | VDD | VDD | NAND pull-up |
+| M12 | pfet | 1 x 1 | DONE | LATCHN | VDD | VDD | NAND pull-up |
+| M13 | nfet | 1 x 1 | DONE | LATCHP | MID | VSS | NAND pull-down |
+| M14 | nfet | 1 x 1 | MID | LATCHN | VSS | VSS | NAND pull-down |
+| M15 | nfet | 1 x 1 | OUTP | LATCHN | VSS | VSS | OUTP buffer |
+| M16 | nfet | 1 x 1 | OUTN | LATCHP | VSS | VSS | OUTN buffer |
+| M17 | pfet | 2 x 1 | OUTP | LATCHN | VDD | VDD | OUTP buffer |
+| M18 | pfet | 2 x 1 | OUTN | LATCHP | VDD | VDD | OUTN buffer |
+| M19 | nfet | 1 x 0.84 | DONEB | DONE | VSS | VSS | VALID buffer, first stage |
+| M20 | pfet | 1 x 0.84 | DONEB | DONE | VDD | VDD | VALID buffer, first stage |
+| M21 | nfet | 2 x 0.84 | VALID | DONEB | VSS | VSS | VALID buffer, second stage |
+| M22 | pfet | 4 x 0.84 | VALID | DONEB | VDD | VDD | VALID buffer, second stage |
 
 Each hand figure below stands beside the ngspice run that checks it. The runs read the kit's library section of their corner, less the legacy discrete models, which the FETs do not use (`fet_header`). Their decks and logs are left in build/sizing/comparator_*. One LSB is 12.83 mV, the weights bench's figure at tt.
 
@@ -35,25 +43,25 @@ The decision is taken while the input pair integrates its drain current on Cp, u
 | Id, gm and gm/Id of M1 at VCM 0.9 V | 179.7 uA, 2.021 mS, 11.25 /V | .op of the static case, comparator_static (tt, 26.85 C) |
 | Id, gm and gm/Id of M1 at VCM 0.957 V | 231.5 uA, 2.331 mS, 10.07 /V | .op of the static case, comparator_static (tt, 26.85 C) |
 | Integration time T = Cp dV1 / Id | 40.3 ps | hand |
-| Integration time, DP falling from 0.1 dV1 to dV1 | 46.2 ps (+15 %) | comparator_tt (tt, 26.85 C) |
+| Integration time, DP falling from 0.1 dV1 to dV1 | 46.3 ps (+15 %) | comparator_tt (tt, 26.85 C) |
 
-The static case for .noise is the start of the integration: CLK high, both inputs at the common mode, and DP, DN, OUTP and OUTN held at VDD through 1 MH inductors. The input pair conducts into its drains, and nothing else on them does. The inductors set the DC point and are open across the band, so they add no noise. The output is V(DP) - V(DN), referred to a differential input source and integrated from 1 kHz to 1/(2T), with T the simulated integration time. The balanced point of the whole latch, with CLK high and nothing held, is no model of the decision: the input pair sits in triode there (Vds 20 mV, gm 0.27 mS), and .noise of V(OUTP) - V(OUTN) over the same band gives 6.23 mV in the same run.
+The static case for .noise is the start of the integration: CLK high, both inputs at the common mode, and DP, DN, LATCHP and LATCHN held at VDD through 1 MH inductors. The input pair conducts into its drains, and nothing else on them does. The inductors set the DC point and are open across the band, so they add no noise. The output is V(DP) - V(DN), referred to a differential input source and integrated from 1 kHz to 1/(2T), with T the simulated integration time. The balanced point of the whole latch, with CLK high and nothing held, is no model of the decision: the input pair sits in triode there (Vds 20 mV, gm 0.27 mS), and .noise of V(LATCHP) - V(LATCHN) over the same band gives 6.28 mV in the same run.
 
 | Figure | Value (mV rms) | Source |
 |---|---|---|
 | Channel noise, 4kT gamma / ((gm/Id) Cp dV1), at 0.9 V | 0.451 | hand |
 | kT/C of DP and DN through the gain (gm/Id) dV1, at 0.9 V | 0.103 | hand |
 | Total at 0.9 V | 0.463 (0.036 LSB) | hand |
-| .noise of the static case at 0.9 V, 1 kHz to 10.81 GHz | 0.553 (0.043 LSB, +20 %) | comparator_static (tt, 26.85 C) |
+| .noise of the static case at 0.9 V, 1 kHz to 10.79 GHz | 0.553 (0.043 LSB, +20 %) | comparator_static (tt, 26.85 C) |
 | Channel noise, 4kT gamma / ((gm/Id) Cp dV1), at 0.957 V | 0.477 | hand |
 | kT/C of DP and DN through the gain (gm/Id) dV1, at 0.957 V | 0.115 | hand |
 | Total at 0.957 V | 0.490 (0.038 LSB) | hand |
-| .noise of the static case at 0.957 V, 1 kHz to 10.81 GHz | 0.529 (0.041 LSB, +8 %) | comparator_static (tt, 26.85 C) |
-| S-curve with trnoise of 0.553 mV | 0.502 (-9 % against the .noise figure) | comparator_scurve (tt, 26.85 C) |
+| .noise of the static case at 0.957 V, 1 kHz to 10.79 GHz | 0.529 (0.041 LSB, +8 %) | comparator_static (tt, 26.85 C) |
+| S-curve with trnoise of 0.553 mV | 0.642 (+16 % against the .noise figure) | comparator_scurve (tt, 26.85 C) |
 
-The .noise figure is the design value. It lies above the hand figure because the kit's model gives the input devices a white noise of gamma = 1.26 at the band edge, and flicker noise adds about 0.288 mV rms from 1 kHz up. It is 0.043 LSB, against the design target of 1.6 mV and the stretch goal of 0.25 LSB.
+The .noise figure is the design value. It lies above the hand figure because the kit's model gives the input devices a white noise of gamma = 1.26 at the band edge, and flicker noise adds about 0.289 mV rms from 1 kHz up. It is 0.043 LSB, against the design target of 1.6 mV and the stretch goal of 0.25 LSB.
 
-ngspice adds no device noise to a transient, so the S-curve checks the trnoise source that the converter bench will use. Two copies of the comparator decide at plus and minus the .noise figure over 120 strobes each (109 and 23 high), with trnoise of that amplitude on each input, and the inverse normal of both shares gives the sigma. The noise steps once a strobe period (1 ns) and every strobe falls 50 ps before a step, so each decision sees one sample at its full amplitude. Where strobes fall anywhere within a step, as in an asynchronous converter, a decision sees (1 - a) n1 + a n2, whose variance averages 2/3 of the amplitude squared, so raise the amplitude there by sqrt(3/2) or keep the strobes on the step grid.
+ngspice adds no device noise to a transient, so the S-curve checks the trnoise source that the converter bench will use. Two copies of the comparator decide at plus and minus the .noise figure over 120 strobes each (105 and 34 high), with trnoise of that amplitude on each input, and the inverse normal of both shares gives the sigma. The noise steps once a strobe period (2 ns) and every strobe falls 50 ps before a step, so each decision sees one sample at its full amplitude. CLK is low for all but 0.45 ns of the period, because a reset of 0.55 ns leaves a trace of the last decision on the latch nodes, which carry the output buffers' gates. With a 1 ns period the S-curve read about half of the .noise figure. Where strobes fall anywhere within a step, as in an asynchronous converter, a decision sees (1 - a) n1 + a n2, whose variance averages 2/3 of the amplitude squared, so raise the amplitude there by sqrt(3/2) or keep the strobes on the step grid.
 
 ## Offset
 
@@ -61,80 +69,83 @@ The kit gives each device a threshold shift of sw_mm_vth0 / sqrt(W L mult) in um
 
 | Pair | Sigma of one device (mV) | Sigma of the difference, hand (mV) | Sigma of the difference, 30 samples (mV) |
 |---|---|---|---|
-| M1 | 5.60 | 7.93 | 7.58 (-4 %) |
-| M3 | 7.93 | 11.21 | 13.30 (+19 %) |
-| M5 | 10.69 | 15.12 | 16.29 (+8 %) |
+| M1 | 5.60 | 7.93 | 7.94 (+0 %) |
+| M3 | 7.93 | 11.21 | 13.48 (+20 %) |
+| M5 | 10.69 | 15.12 | 14.78 (-2 %) |
 
 A threshold difference reaches the input weighted by its sensitivity. The input pair's weight is 1. The NMOS latch conducts once DP and DN have fallen by dV1, and by then the input has put a difference of (gm/Id) dV1 Vin between them, so its weight is 1 / ((gm/Id) dV1). The simulated weights come from comparator_probe (tt, 26.85 C): a 20 mV source in series with the gate of one device moves the comparator's threshold, found by bisection at both decision common modes. Single devices of the NAND count alone, pairs by their difference.
 
 | Device | Sigma (mV) | Weight, hand, 0.9 V | Weight, simulated, 0.9 V | Weight, hand, 0.957 V | Weight, simulated, 0.957 V | Change, simulated | Shift sigma (mV) |
 |---|---|---|---|---|---|---|---|
-| M1 | 7.93 | 1.0000 | 0.9994 | 1.0000 | 0.9994 | +0.0000 | 0.000 |
-| M3 | 11.21 | 0.1037 | 0.1055 | 0.1159 | 0.1248 | +0.0193 | 0.216 |
-| M5 | 15.12 |  | 0.0095 |  | 0.0081 | -0.0015 | 0.022 |
-| M7 | 21.38 |  | 0.0040 |  | 0.0048 | +0.0007 | 0.016 |
-| M9 | 21.38 |  | 0.0020 |  | 0.0023 | +0.0002 | 0.005 |
-| M11 | 15.12 |  | 0.0027 |  | 0.0030 | +0.0002 | 0.004 |
-| M12 | 15.12 |  | 0.0011 |  | 0.0013 | +0.0002 | 0.004 |
-| M13 | 20.41 |  | 0.0002 |  | 0.0004 | +0.0002 | 0.005 |
-| M14 | 20.41 |  | 0.0004 |  | 0.0001 | -0.0002 | 0.005 |
+| M1 | 7.93 | 1.0000 | 0.9996 | 1.0000 | 0.9993 | -0.0002 | 0.002 |
+| M3 | 11.21 | 0.1037 | 0.1078 | 0.1159 | 0.1288 | +0.0210 | 0.235 |
+| M5 | 15.12 |  | 0.0119 |  | 0.0095 | -0.0024 | 0.037 |
+| M7 | 21.38 |  | 0.0035 |  | 0.0040 | +0.0005 | 0.010 |
+| M9 | 21.38 |  | 0.0016 |  | 0.0019 | +0.0002 | 0.005 |
+| M11 | 15.12 |  | 0.0022 |  | 0.0027 | +0.0005 | 0.007 |
+| M12 | 15.12 |  | 0.0011 |  | 0.0011 | -0.0000 | 0.000 |
+| M13 | 20.41 |  | 0.0004 |  | 0.0004 | +0.0000 | 0.000 |
+| M14 | 20.41 |  | 0.0002 |  | 0.0004 | +0.0002 | 0.005 |
 
 | Figure | Value | Source |
 |---|---|---|
 | Offset sigma at 0.9 V | 8.01 mV | hand, Pelgrom and the hand weights |
-| Offset sigma at 0.9 V | 7.74 mV (-3 %) | 30 samples, comparator_mm (tt_mm, 26.85 C) |
-| Offset without mismatch at 0.9 V and 0.957 V | -0.167 mV and -0.086 mV | comparator_probe (tt, 26.85 C) |
+| Offset sigma at 0.9 V | 7.79 mV (-3 %) | 30 samples, comparator_mm (tt_mm, 26.85 C) |
+| Offset without mismatch at 0.9 V and 0.957 V | -0.137 mV and -0.076 mV | comparator_probe (tt, 26.85 C) |
 
-The offset is the input pair's, and a comparator offset moves every code edge alike. The offset without mismatch comes from the NAND, which loads OUTP through the upper device of its stack (M13) and OUTN through the lower one (M14). Without M11 to M14 the threshold is -1.8 uV at 0.9 V and +0.6 uV at 0.957 V in the same run.
+The offset is the input pair's, and a comparator offset moves every code edge alike. The offset without mismatch comes from the NAND, which loads LATCHP through the upper device of its stack (M13) and LATCHN through the lower one (M14). Without M11 to M14 the threshold is -1.8 uV at 0.9 V and +0.6 uV at 0.957 V in the same run.
 
 ## Offset shift between the decision common modes
 
-The decisions of a conversion fall between the common modes 0.9 V and 0.957 V. The input pair's weight stays 1, so its offset does not move. The NMOS latch's weight grows with the common mode, because the input pair's gm/Id falls as its current rises, and the latch's threshold difference makes nearly all of the shift. That is why M3 and M4 are 2 x 2 um. With fingers of 1 um, which the kit gives a larger narrow-channel factor, their pair sigma is 20.4 mV and the same run gives a shift sigma of 0.389 mV from M3 alone.
+The decisions of a conversion fall between the common modes 0.9 V and 0.957 V. The input pair's weight stays 1, so its offset does not move. The NMOS latch's weight grows with the common mode, because the input pair's gm/Id falls as its current rises, and the latch's threshold difference makes nearly all of the shift. That is why M3 and M4 are 2 x 2 um. With fingers of 1 um, which the kit gives a larger narrow-channel factor, their pair sigma is 20.4 mV and the same run gives a shift sigma of 0.449 mV from M3 alone.
 
 Each sample's threshold is found by bisection, first at 0.9 V to 20 uV and then at 0.957 V within 2.5 mV of it to 20 uV (`threshold_bench`). A threshold that ends on the edge of its bracket fails the run.
 
 | Figure | Value | Source |
 |---|---|---|
 | Change of the NMOS latch's weight | +0.0121 | hand, gm/Id of both static cases |
-| Change of the NMOS latch's weight | +0.0193 | comparator_probe (tt, 26.85 C) |
+| Change of the NMOS latch's weight | +0.0210 | comparator_probe (tt, 26.85 C) |
 | Shift sigma from the hand weights | 0.136 mV | hand |
-| Shift sigma from the simulated weights | 0.218 mV | Pelgrom and comparator_probe (tt, 26.85 C) |
-| Shift sigma over 30 samples | 0.264 mV (+21 % against the line above) | comparator_mm (tt_mm, 26.85 C) |
-| Mean shift over 30 samples | 0.066 mV | comparator_mm (tt_mm, 26.85 C) |
-| Shift without mismatch | 0.081 mV | comparator_probe (tt, 26.85 C) |
-| Largest shift | 0.713 mV, 0.056 LSB (sample 15) | comparator_mm (tt_mm, 26.85 C) |
+| Shift sigma from the simulated weights | 0.239 mV | Pelgrom and comparator_probe (tt, 26.85 C) |
+| Shift sigma over 30 samples | 0.287 mV (+20 % against the line above) | comparator_mm (tt_mm, 26.85 C) |
+| Mean shift over 30 samples | 0.012 mV | comparator_mm (tt_mm, 26.85 C) |
+| Shift without mismatch | 0.061 mV | comparator_probe (tt, 26.85 C) |
+| Largest shift | -0.635 mV, -0.049 LSB (sample 16) | comparator_mm (tt_mm, 26.85 C) |
 | Limit (row offset_shift) | 1.283 mV, 0.1 LSB | specification |
 
-The hand weight's change is 0.63 of the simulated one: it takes gm/Id from the static case and leaves out the discharge of TAIL at the strobe, which also depends on the common mode. The Pelgrom estimate with the simulated weights is the design figure. The largest shift of the 30 samples is 56 % of the limit.
+The hand weight's change is 0.58 of the simulated one: it takes gm/Id from the static case and leaves out the discharge of TAIL at the strobe, which also depends on the common mode. The Pelgrom estimate with the simulated weights is the design figure. The largest shift of the 30 samples is 49 % of the limit.
 
 ## Decision and conversion time at ss
 
-The decision time runs from CLK to VALID, both at VDD/2, for an input of 0.5 LSB (6.415 mV) at 0.9 V, with 2 fF on each output and 5 fF on VALID. The bench strobes three times at a 4.5 ns period (1.5 ns high) and measures the second strobe, so that TAIL has been recharged as it is between decisions. The half-width tail has one finger of MT instead of two.
+The decision time runs from CLK to VALID, both at VDD/2, for an input of 0.5 LSB (6.415 mV) at 0.9 V, with 15 fF on each output and 70 fF on VALID. The bench strobes three times at a 4.5 ns period (1.5 ns high) and measures the second strobe, so that TAIL has been recharged as it is between decisions. The half-width tail has one finger of MT instead of two.
 
 The plan's conversion is 1.5 ns to the first strobe and then eight slots, each a decision and a loop delay of 3.7 ns (its 4.5 ns slot less the 0.8 ns it allows a decision). At 0.8 ns that gives 37.5 ns, the plan's target of 38 ns. The limit is 45 ns.
 
 | Corner | Decision, full tail (ns) | Decision, half tail (ns) | Conversion, full tail (ns) | Conversion, half tail (ns) |
 |---|---|---|---|---|
-| ss_cold | 0.441 | 0.556 | 34.62 | 35.55 |
-| ss_hot | 0.369 | 0.482 | 34.05 | 34.95 |
+| ss_cold | 0.657 | 0.777 | 36.36 | 37.31 |
+| ss_hot | 0.571 | 0.689 | 35.67 | 36.61 |
 
-Source: comparator_ss_cold (ss_cold, -20 C) and comparator_ss_hot (ss_hot, 85 C). The tail_half_width fault cannot be caught by the conversion time: a half-width tail adds 0.93 ns at ss_cold, and a decision would have to take 1.74 ns to reach the limit. The design is not slowed down to catch it, so the fault stays on the open list (design review row 3).
+Source: comparator_ss_cold (ss_cold, -20 C) and comparator_ss_hot (ss_hot, 85 C). The tail_half_width fault cannot be caught by the conversion time: a half-width tail adds 0.96 ns at ss_cold, and a decision would have to take 1.74 ns to reach the limit. The design is not slowed down to catch it, so the fault stays on the open list (design review row 3).
 
 ## Energy, power and kickback
 
-A decision takes from VDD the charge of DP, DN, one output, VALID and MID over the full supply, and the charge that recharges TAIL while CLK is low (to 0.405 V before the second strobe of the tt run). The nodes' capacitances are the hand sums of their junctions, overlaps and, for the gates on an output, two thirds of the channel.
+A decision takes from VDD the charge of DP, DN, one latch node, MID, DONE, DONEB, one output and VALID over the full supply, the last two with their loads, and the charge that recharges TAIL while CLK is low (to 0.405 V before the second strobe of the tt run). The nodes' capacitances are the hand sums of their junctions, overlaps and, for the gates on a latch node, two thirds of the channel.
 
 | Node | Energy per decision (fJ) |
 |---|---|
 | DP | 29.2 |
 | DN | 29.2 |
-| OUTN | 49.7 |
-| VALID | 21.8 |
+| LATCHN | 53.5 |
 | MID | 4.7 |
+| DONE | 7.3 |
+| DONEB | 7.4 |
+| OUTP | 54.2 |
+| VALID | 236.3 |
 | TAIL | 13.5 |
-| Sum, hand | 147.9 |
-| comparator_tt (tt, 26.85 C) | 180.3 (+22 %) |
+| Sum, hand | 435.1 |
+| comparator_tt (tt, 26.85 C) | 508.4 (+17 %) |
 
-The simulated cycle also holds the current that flows through the latch and the NAND while they switch. At 20 MS/s and eight decisions a sample the comparator draws 28.8 uW, against its budget of 60 uW (0.36 pJ a decision). The tt decision at 0.5 LSB takes 0.298 ns.
+The simulated cycle also holds the current that flows through the latch, the NAND and the buffers while they switch. At 20 MS/s and eight decisions a sample the comparator draws 81.3 uW. Of that, 44.1 uW charges the SAR logic's loads on one output and VALID (85 fF), which the logic's share of the power budget counts. The remaining 37.3 uW stands against the comparator's budget of 60 uW (0.36 pJ a decision). The tt decision at 0.5 LSB takes 0.475 ns.
 
-In the same run the inputs float on 176.9 fF each, the MSB node of the capacitor sizing report. While CLK is high, both inputs fall together by 31 mV through the input pair's gate capacitance, and the difference moves by -138 uV (-0.011 LSB). Both come back during the reset: at the next strobe the difference has moved by +0.05 uV, against the 0.03 LSB of the error budget. The kickback bench judges it on the extracted layout.
+In the same run the inputs float on 176.9 fF each, the MSB node of the capacitor sizing report. While CLK is high, both inputs fall together by 31 mV through the input pair's gate capacitance, and the difference moves by -139 uV (-0.011 LSB). Both come back during the reset: at the next strobe the difference has moved by -1.08 uV, against the 0.03 LSB of the error budget. The kickback bench judges it on the extracted layout.
