@@ -68,7 +68,7 @@ Results of `signoff run signoff/sar_adc8.toml --only drc,lvs,pex,spec` on branch
 
 The limit of row offset_shift is 0.1 LSB, and the stretch row comparator_noise allows 0.25 LSB. Without the buffers, with 2 fF on each output and 5 fF on VALID, the same bench gave a largest shift of 0.051 LSB and decisions of 0.635 ns at tt and 0.946 ns at ss_cold (signoff run of 2026-12-20). The buffers leave the shift and the noise where they were and move the offset without mismatch by about -0.8 mV, because the latch nodes now carry the output buffers' tracks and are no longer alike. An offset is common to every code edge.
 
-The decision time at ss_cold is 1.490 ns against 0.946 ns unbuffered with the old loads and 2.10 ns unbuffered with the logic's loads ([Design review](design_review.rst), row 17). At ss_cold LATCHN crosses VDD/2 0.69 ns after the strobe, DONE 1.11 ns, OUTP 1.02 ns and VALID 1.49 ns, measured in a copy of the timing deck on the same extraction. The 1.0 ns that the plan's bit cycle gives the comparator at ss_cold is therefore not met. Most of the time is spent before DONE, because LATCHN falls slowly through the NAND's threshold with 31 to 32 fF of wiring on each latch node (26 fF before the buffers). The two buffer stages add 0.38 ns. The extracted comparator decides more slowly than its schematic (0.657 ns at ss_cold in the report [Comparator sizing](comparator_sizing.md)), because DP, DN and the latch nodes carry 20 to 32 fF of wiring. Its noise is lower for the same reason. The report Comparator sizing compares the .noise figure once with a transient S-curve under trnoise, on the schematic.
+The decision time at ss_cold is 1.490 ns against 0.946 ns unbuffered with the old loads and 2.10 ns unbuffered with the logic's loads ([Design review](design_review.rst), row 17). At ss_cold LATCHN crosses VDD/2 0.69 ns after the strobe, DONE 1.11 ns, OUTP 1.02 ns and VALID 1.49 ns, measured in a copy of the timing deck on the same extraction. The 1.0 ns that the plan's bit cycle gives the comparator at ss_cold is therefore not met. The latch takes 0.69 ns, the NAND 0.42 ns more and the two buffer stages 0.38 ns. Each latch node carries 31 to 32 fF of wiring (26 fF before the buffers), so it falls slowly through the NAND's threshold. The extracted comparator decides more slowly than its schematic (0.657 ns at ss_cold in the report [Comparator sizing](comparator_sizing.md)), because DP, DN and the latch nodes carry 23 to 32 fF of wiring. Its noise is lower for the same reason. The report Comparator sizing compares the .noise figure once with a transient S-curve under trnoise, on the schematic.
 
 ## kickback
 
