@@ -32,7 +32,7 @@ make test
 
 The verdict is the last line of the signoff run. Only a run whose last line is `SIGNOFF PASS` is signed off. The run ends in `SIGNOFF OPEN` while signoff/pending holds rows, and every item on that list is still run and printed. The list holds every specification row not yet met and every cell, bench, view and fault not yet built, and CI (.ci/run) prints it after `make test`.
 
-Five rows start with `tool:`, because signoff's LVS refuses a schematic that holds no device, so via_stack, ptap_ring, nwell_ring, dnwell_ring and topplate_bus cannot pass it and their own tests check their cuts, metals, closed loops and nets instead. Five rows (hadtile:miss) list own tests that fail and stay in: the bit capacitance against the hand figure of 5 %, every bit at the array's centre, bit 16 at the MSB block's centre, every unit of the dac within 0.05 fF of its block's mean, and the pair model's range against the unit study.
+Five rows start with `tool:`, because signoff's LVS refuses a schematic that holds no device, so via_stack, ptap_ring, nwell_ring, dnwell_ring and topplate_bus cannot pass it and their own tests check their cuts, metals, closed loops and nets instead. Seven rows (hadtile:miss) list own tests that fail and stay in: the bit capacitance against the hand figure of 5 %, every bit at the array's centre, bit 16 at the MSB block's centre, every unit of the dac within 0.05 fF of its block's mean, the pair model's range against the unit study, two ngspice runs of one trnoise deck giving the same samples, and the comparator's energy a decision within 0.36 pJ with the SAR logic's load on its buffers.
 
 Each planted fault is a `[[fault]]` entry of the sign-off configuration, which signoff plants in a copy and requires to fail its check. The fault mim_spacing_cut (tests/faults/mim_spacing_cut.patch) cuts the row pitch of every MiM grid so that the capm spacing falls to 1.0 um, and drc must fail on the dac. The weights bench's three faults are described in [Benches](doc/benches.md), and the ring check's six in [Ring check](doc/ring_check.md).
 
