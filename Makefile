@@ -19,7 +19,7 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-test: pytest check-rings signoff
+test: pytest check-rings verilog-test signoff
 
 extract: cells
 	signoff extract $(CONFIG)
@@ -151,3 +151,15 @@ LOGIC_CELLS := inverter_x1 inverter_x2 nand2 nor2 delay_cell plate_driver flip_f
 logic-report: cells
 	signoff extract $(CONFIG) $(LOGIC_CELLS)
 	$(PYTHON) -m hadtile.sizing.logic_report
+
+# Behavioural model in Icarus against the numpy SAR loop at the listed codes
+.PHONY: verilog-test verilog-weights
+
+verilog-test:
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || \
+	  { echo "verilog-test: iverilog and vvp are not on PATH; install Icarus Verilog"; exit 1; }
+	$(PYTHON) -m hadtile.behavioural check
+
+# Renews the model's committed weights from the weights bench's tt run
+verilog-weights:
+	$(PYTHON) -m hadtile.behavioural weights build/weights/tt.json tests/cases/weights_tt.hex

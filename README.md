@@ -6,7 +6,7 @@ Magic's device generators draw every transistor and MiM capacitor in batch Tcl. 
 
 ## Setting up
 
-You need the machine's EDA tools (Magic 8.3, KLayout 0.30, ngspice 45, netgen, xschem 3.4) with the sky130A kit under `$PDK_ROOT`, Python 3.11, and the `signoff` command. The project needs signoff and does not contain it. Install the Python packages with:
+You need the machine's EDA tools (Magic 8.3, KLayout 0.30, ngspice 45, netgen, xschem 3.4, Icarus Verilog 13) with the sky130A kit under `$PDK_ROOT`, Python 3.11, and the `signoff` command. The project needs signoff and does not contain it. Install the Python packages with:
 
 ```
 python3 -m pip install numpy scipy klayout matplotlib spicelib pytest
@@ -26,7 +26,7 @@ Run the tests and sign-off with:
 make test
 ```
 
-`make test` runs pytest, the ring check and then `signoff run signoff/sar_adc8.toml`.
+`make test` runs pytest, the ring check, the behavioural model's check in Icarus and then `signoff run signoff/sar_adc8.toml`.
 
 ## Reading the verdict
 
@@ -53,11 +53,13 @@ The table follows the flow, from the kit's layers to the reports.
 | hadtile/schematics.py | Schematic netlists written by xschem in batch |
 | hadtile/extraction.py | Capacitances between nets of an extracted netlist, and the bit table of an array |
 | hadtile/check_rings.py | The ring check |
+| hadtile/behavioural.py | Weights file, runs and checks of the behavioural model |
 | hadtile/spice.py | ngspice decks and corner headers |
 | hadtile/markdown.py | Tables of the generated reports |
 | hadtile/benches/ | The command benches that signoff runs (weights.py, comparator.py, kickback.py, device_voltage.py and logic.py), their plumbing (command.py, clock.py, waveforms.py and voltage_check.py) and the SAR loop sar.py |
 | hadtile/sizing/ | Hand-sizing reports, each from its entry module (capacitor.py, comparator.py, bootstrap.py, cmos_switch.py, bus.py and logic_report.py) with its parts beside it, the hand figures of the logic cells (logic.py), and shared parts such as junction.py |
 | hadtile/studies/ | The sampling switch study switches.py, and bootstrap_bodies.py on the bodies of the bootstrapped switch |
+| verilog/ | The behavioural model sar_adc8.v and its testbench |
 | xschem/ | Schematics and symbols of the comparator, both sampling switches and the seven SAR logic cells |
 | magic/ | The batch Tcl that drives Magic's device generators |
 | signoff/ | The sign-off configuration, its limits, the studies configuration and the open list (pending) |
@@ -89,8 +91,10 @@ The SAR logic is built from seven cells of the project's own, on one row height 
 | `make devices` | Draws each distinct device once with Magic into build/devices/ |
 | `make cells` | Builds every cell after `make devices` |
 | `make schematics` | Writes the schematic netlists with xschem into build/netlist/ |
-| `make test` | Runs pytest, the ring check, then signoff |
+| `make test` | Runs pytest, the ring check, the behavioural model's check, then signoff |
 | `make pytest` | Runs pytest on tests/ |
+| `make verilog-test` | Converts the codes of tests/cases/logic_codes.txt with the behavioural model in Icarus and compares them with the numpy SAR loop |
+| `make verilog-weights` | Renews the model's weights file tests/cases/weights_tt.hex from build/weights/tt.json |
 | `make check-rings` | Checks the rings, shields and floating metal of every built cell |
 | `make signoff` | Runs `signoff run signoff/sar_adc8.toml` |
 | `make extract` | Writes each cell's extracted netlist into build/extracted/ |
@@ -116,6 +120,7 @@ The cells, benches and ring check are described in their own documents:
 - [Cells](doc/cells.md) gives every cell with its ports, devices, sizes and extracted figures.
 - [Benches](doc/benches.md) gives the weights, comparator, kickback, device voltage and logic benches with their results.
 - [Ring check](doc/ring_check.md) gives the check of rings, shields and floating metal, its declarations and its faults.
+- [Behavioural model](doc/behavioural_model.md) gives the Verilog model of the converter, its weights file and its check against the numpy SAR loop.
 
 The plan's review findings and what covers each are in [Design review](doc/design_review.rst), and the time of each CI step is in [CI time](doc/ci_time.md).
 
