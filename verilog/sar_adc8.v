@@ -28,6 +28,8 @@ module sar_adc8 #(
     localparam [STEPS-1:0] SINGLE = 7'b1001000;
     localparam real SMALLEST = 1.0e-6;
 
+    // One slot more than the plates, which must stay empty, so that a file
+    // with extra words fails instead of loading its first 24
     reg [63:0] words [0:PLATES];
     real high_p [0:STEPS-1];
     real low_p [0:STEPS-1];

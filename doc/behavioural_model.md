@@ -39,7 +39,7 @@ The weights file holds the 24 bottom-plate weights of the weights bench, in diff
 make verilog-weights      # build/weights/tt.json to tests/cases/weights_tt.hex
 ```
 
-The committed tests/cases/weights_tt.hex was written from the weights bench run at tt on tests/cases/dac.extracted.spice, with the header of `hadtile.spice.header_lines` for tt. That run gave a peak DNL of 0.024 LSB (code 224) and a peak INL of 0.047 LSB (code 207), with an LSB of 12.83 mV. Note that these weights are those of the dac alone, and the assembled converter's steps will be smaller (see the architecture's verification section).
+The committed tests/cases/weights_tt.hex was written from the weights bench's tt run in `make test` (`signoff run signoff/sar_adc8.toml`) on commit 0e6386f, on signoff's own extraction of the dac. That run gave a peak DNL of -0.024 LSB (code 224) and a peak INL of -0.047 LSB (code 49), with an LSB of 12.83 mV, the tt figures of [Benches](benches.md#weights). Note that these are the weights of the dac alone, and the assembled converter's steps will be smaller (see the architecture's verification section).
 
 The model stops with $fatal when the file is missing, when a word is unreadable or absent, when the file holds more than 24 words, or when a weight is not between 1e-6 and 1. A short word (fewer than 16 hex digits) is read by $readmemh as a tiny number and is caught by that range.
 
@@ -57,7 +57,7 @@ The bits are the decisions in their order, the code is read from D, and the time
 
 `make verilog-test` runs `python3 -m hadtile.behavioural check`, which `make test` runs after the ring check and before signoff. It reads the codes of tests/cases/logic_codes.txt (one code a line), the same list that the transistor-level logic bench uses. For each code it finds the centre of the code's bin from the numpy SAR loop's edges on the same weights (for codes 0 and 255, half an end-point LSB beyond the outer edge), drives VINP and VINN about 0.9 V, and converts them with the model in Icarus. Every bit sequence and code must equal those of the numpy SAR loop on the difference that the model samples, and every conversion must raise RDY. The target fails with a clear message when iverilog or vvp is not on PATH.
 
-On 2026-12-21, on the commit that adds the model, `make verilog-test` gave these conversions, all equal to the SAR loop, with RDY at 34.0 ns:
+On 2026-12-21, with these weights, `make verilog-test` gave these conversions, all equal to the SAR loop, with RDY at 34.0 ns:
 
 | Code | Differential input (mV) | Bits |
 |---|---|---|
