@@ -283,3 +283,19 @@ def test_missing_iverilog_fails_clearly(monkeypatch, tmp_path):
     with pytest.raises(RuntimeError, match="iverilog and vvp not on PATH"):
         behavioural.simulate([0.0], folder=tmp_path)
     assert behavioural.main(["check"]) == 1
+
+
+def test_missing_codes_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        behavioural.read_codes(tmp_path / "none.txt")
+    assert behavioural.main(["check", "--codes", str(tmp_path / "none.txt")]) == 1
+
+
+def test_first_line_names_a_netlist_inside_the_project_by_its_relative_path(sides, tmp_path):
+    source = tmp_path / "tt.json"
+    netlist = behavioural.ROOT / "build" / "signoff" / "cells.spice"
+    weights.write(source, sides, {"run": "tt", "netlist": str(netlist)})
+    behavioural.convert_json(source, tmp_path / "tt.hex")
+    first = (tmp_path / "tt.hex").read_text().splitlines()[0]
+    print(first)
+    assert first.endswith("(weights bench run tt, netlist build/signoff/cells.spice)")

@@ -19,7 +19,7 @@ Each line is one step of `.ci/run`, timed on an 8-core machine on 2026-12-20 and
 | of which tests/test_bootstrap_switch.py (the two-dimensional layout built, checked and extracted by Magic), timed alone at 051387c | 20.8 |
 | of which tests/test_device_voltage.py (one hand ngspice run), timed alone at 3d23be4 | 2.8 |
 | of which tests/test_bootstrap_bodies.py (no ngspice), timed alone at 3d23be4 | 1.3 |
-| of which tests/test_behavioural.py (36 tests, 31 Icarus runs of the behavioural model), timed alone on branch verilog on 2026-12-21 while other runs shared the machine | 3.5 to 4.0 |
+| of which tests/test_behavioural.py (38 tests, 31 Icarus runs of the behavioural model), timed alone on branch verilog on 2026-12-21 while other runs shared the machine | 3.5 to 4.0 |
 | make check-rings (eleven cells, timed alone at 2f97768) | 0.75 |
 | make verilog-test (13 conversions in Icarus), timed alone on branch verilog on 2026-12-21 | 0.65 |
 | signoff drc (KLayout and Magic, 24 cells) | 22 |
