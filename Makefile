@@ -19,7 +19,7 @@ pytest:
 signoff:
 	signoff run $(CONFIG)
 
-test: pytest check-rings signoff
+test: pytest check-rings verilog-test signoff
 
 extract: cells
 	signoff extract $(CONFIG)
@@ -168,3 +168,15 @@ settling-fixtures: cells
 # Hand sizing of the DAC settling and the delay chain, rewrites doc/settling_sizing.md (a few seconds)
 settling-sizing:
 	$(PYTHON) -m hadtile.sizing.settling
+
+# Behavioural model in Icarus against the numpy SAR loop at the listed codes
+.PHONY: verilog-test verilog-weights
+
+verilog-test:
+	@command -v iverilog >/dev/null && command -v vvp >/dev/null || \
+	  { echo "verilog-test: iverilog and vvp are not on PATH; install Icarus Verilog"; exit 1; }
+	$(PYTHON) -m hadtile.behavioural check
+
+# Renews the model's committed weights from the weights bench's tt run
+verilog-weights:
+	$(PYTHON) -m hadtile.behavioural weights build/weights/tt.json tests/cases/weights_tt.hex
