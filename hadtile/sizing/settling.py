@@ -26,8 +26,8 @@ CORNERS = (SS_COLD, SS_HOT)
 
 SETTLED_LSB = 0.05
 
-# Comparator decision of the extracted comparator, doc/benches.md
-DECISION_NS = {"ss_cold": 0.946, "ss_hot": 0.780}
+# Decision of the extracted comparator with its output buffers and the logic's loads, doc/benches.md
+DECISION_NS = {"ss_cold": 1.490, "ss_hot": 1.272}
 # flip_flop clock to Q and plate_driver into a fanout of four, doc/logic_cells.md.
 # That report gives the driver at tt and ss_cold only, so ss_hot takes the
 # slowest edge of all five corners.
@@ -434,9 +434,9 @@ def cycle_section(found: dict) -> list[str]:
     cold, hot = found["corners"][SS_COLD.name], found["corners"][SS_HOT.name]
     lines = ["## Bit cycle and conversion time", "",
              "A bit cycle is the comparator's decision, the chain and the comparator's reset. The decision is "
-             "that of the extracted comparator from strobe to VALID in the report Benches (signoff run of "
-             "2026-12-20), without the buffers "
-             "that VALID, OUTP and OUTN will get. The conversion is 1.5 ns to the first strobe and eight bit "
+             "that of the extracted comparator from strobe to VALID in the report Benches (signoff run on "
+             "branch buffers, 2026-12-21), with its output buffers on VALID, OUTP and OUTN and the SAR "
+             "logic's loads on them. The conversion is 1.5 ns to the first strobe and eight bit "
              "cycles. The budget column is the plan's.", ""]
 
     def row(label: str, values: tuple, budget: str) -> list[str]:

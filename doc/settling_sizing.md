@@ -53,21 +53,21 @@ The chain must give 2.077 ns at ss_cold (settling 1.671 ns, register and driver 
 
 ## Bit cycle and conversion time
 
-A bit cycle is the comparator's decision, the chain and the comparator's reset. The decision is that of the extracted comparator from strobe to VALID in the report Benches (signoff run of 2026-12-20), without the buffers that VALID, OUTP and OUTN will get. The conversion is 1.5 ns to the first strobe and eight bit cycles. The budget column is the plan's.
+A bit cycle is the comparator's decision, the chain and the comparator's reset. The decision is that of the extracted comparator from strobe to VALID in the report Benches (signoff run on branch buffers, 2026-12-21), with its output buffers on VALID, OUTP and OUTN and the SAR logic's loads on them. The conversion is 1.5 ns to the first strobe and eight bit cycles. The budget column is the plan's.
 
 | Part (ns) | ss_cold | ss_hot | Plan |
 |---|---|---|---|
-| Comparator decision | 0.946 | 0.780 | 1.0 |
+| Comparator decision | 1.490 | 1.272 | 1.0 |
 | Register and driver | 0.406 | 0.391 | 1.0 |
 | DAC settling, hand | 1.671 | 1.686 | 2.0 |
 | Comparator reset | 0.500 | 0.500 | 0.5 |
-| Bit cycle from these parts | 3.523 | 3.357 | 4.5 |
-| Conversion from these parts | 29.680 | 28.359 | 37.5 |
+| Bit cycle from these parts | 4.067 | 3.849 | 4.5 |
+| Conversion from these parts | 34.032 | 32.295 | 37.5 |
 | Chain of 7 stages | 2.494 | 2.980 |  |
-| Bit cycle with the chain | 3.940 | 4.260 |  |
-| Conversion with the chain | 33.016 | 35.578 | 37.5 |
+| Bit cycle with the chain | 4.484 | 4.752 |  |
+| Conversion with the chain | 37.368 | 39.514 | 37.5 |
 
-With the chain, the slower corner converts in 35.58 ns, within the plan's 37.5 ns and within the specification's 45 ns. The chain gives more than the parts above because it covers the simulated settling and comes in whole stages.
+With the chain, the slower corner converts in 39.51 ns, over the plan's 37.5 ns and within the specification's 45 ns. The chain gives more than the parts above because it covers the simulated settling and comes in whole stages.
 
 ## Comparison with simulation
 
