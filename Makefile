@@ -151,3 +151,10 @@ LOGIC_CELLS := inverter_x1 inverter_x2 nand2 nor2 delay_cell plate_driver flip_f
 logic-report: cells
 	signoff extract $(CONFIG) $(LOGIC_CELLS)
 	$(PYTHON) -m hadtile.sizing.logic_report
+
+# SAR logic bench on the schematic at five corners, one ngspice run a corner
+# at a time in parallel (about 6 minutes)
+.PHONY: sar-logic-bench
+
+sar-logic-bench: schematics
+	$(PYTHON) -m hadtile.benches.sar_logic --schematic

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "xschem"
 BUILD = Path("build") / "netlist"
 LOGIC_CELLS = ("inverter_x1", "inverter_x2", "nand2", "nor2", "flip_flop", "delay_cell", "plate_driver")
-SCHEMATICS = ("comparator", "cmos_switch", "bootstrap_switch") + LOGIC_CELLS
+SCHEMATICS = ("comparator", "cmos_switch", "bootstrap_switch") + LOGIC_CELLS + ("sar_logic",)
 
 
 def xschemrc() -> Path:
@@ -36,9 +36,13 @@ def netlist(cell: str, out: Path = BUILD, folder: Path = FOLDER) -> Path:
 
     # The port order comes from the symbol next to the schematic. The kit's
     # xschemrc opens a TCP port for a waveform viewer, which batch runs do
-    # not need and which two runs at once would fight over.
+    # not need and which two runs at once would fight over. Undo is kept in
+    # memory, because runs started together share the undo folder on disk
+    # and can cut a hierarchical netlist short. The schematic's own folder
+    # is searched for the symbols of the project's cells.
     command = ["xschem", "-n", "-s", "-q", "-x", "-r", "--rcfile", str(xschemrc()),
-               "--tcl", "set top_is_subckt 1; set bespice_listen_port {}",
+               "--tcl", f"set top_is_subckt 1; set bespice_listen_port {{}}; set undo_type memory; "
+                        f"append XSCHEM_LIBRARY_PATH :{folder.resolve()}",
                "-o", str(out.resolve()), "-N", target.name, str(schematic.resolve())]
     result = subprocess.run(command, capture_output=True, text=True)
     log = out / f"{cell}.xschem.log"
