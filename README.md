@@ -48,17 +48,17 @@ The table follows the flow, from the kit's layers to the reports.
 | hadtile/layout.py | Cells, netlists and drawing helpers on klayout.db |
 | hadtile/primitives/ | MiM units and grids, matched pairs, tap rings, the deep n-well ring and its divided form, via stacks, the reset switch and the top-plate bus |
 | hadtile/blocks/ | The dac, comparator, cmos_switch and bootstrap_switch |
-| hadtile/logic/ | The SAR logic cells: the row template (row.py), the seven cells (cells.py) and the abutment test cell (abutment.py) |
+| hadtile/logic/ | The SAR logic cells: the row template (row.py), the seven cells (cells.py), the abutment test cell (abutment.py) and the writer of the sar_logic schematic (sar_schematic.py) |
 | hadtile/build.py | Writes every cell's GDS, netlist and ring list into build/ |
 | hadtile/schematics.py | Schematic netlists written by xschem in batch |
 | hadtile/extraction.py | Capacitances between nets of an extracted netlist, and the bit table of an array |
 | hadtile/check_rings.py | The ring check |
 | hadtile/spice.py | ngspice decks and corner headers |
 | hadtile/markdown.py | Tables of the generated reports |
-| hadtile/benches/ | The command benches that signoff runs (weights.py, comparator.py, kickback.py, device_voltage.py and logic.py), their plumbing (command.py, clock.py, waveforms.py and voltage_check.py) and the SAR loop sar.py |
+| hadtile/benches/ | The command benches that signoff runs (weights.py, comparator.py, kickback.py, device_voltage.py and logic.py), the SAR logic bench sar_logic.py, which runs on the schematic until sar_logic is drawn, their plumbing (command.py, clock.py, waveforms.py and voltage_check.py) and the SAR loop sar.py |
 | hadtile/sizing/ | Hand-sizing reports, each from its entry module (capacitor.py, comparator.py, bootstrap.py, cmos_switch.py, bus.py and logic_report.py) with its parts beside it, the hand figures of the logic cells (logic.py), and shared parts such as junction.py |
 | hadtile/studies/ | The sampling switch study switches.py, and bootstrap_bodies.py on the bodies of the bootstrapped switch |
-| xschem/ | Schematics and symbols of the comparator, both sampling switches and the seven SAR logic cells |
+| xschem/ | Schematics and symbols of the comparator, both sampling switches, the seven SAR logic cells and sar_logic |
 | magic/ | The batch Tcl that drives Magic's device generators |
 | signoff/ | The sign-off configuration, its limits, the studies configuration and the open list (pending) |
 | tests/ | pytest tests |
@@ -106,6 +106,7 @@ The SAR logic is built from seven cells of the project's own, on one row height 
 | `make switch-study` | Reruns the sampling switch study at five corners and rewrites its report and tests/cases/switches/figures.json |
 | `make bus-figures` | Prints the top-plate bus capacitance per um and in total against the hand figure |
 | `make weights` | Runs the weights bench at every corner and sample and writes build/weights/*.json |
+| `make sar-logic-bench` | Runs the SAR logic bench on the sar_logic schematic at five corners (about 6 minutes) |
 | `make logic-report` | Extracts the seven logic cells, runs the logic bench on them at five corners and rewrites doc/logic_cells.md (about 2 minutes) |
 | `make clean` | Removes build/ |
 
@@ -114,7 +115,7 @@ The SAR logic is built from seven cells of the project's own, on one row height 
 The cells, benches and ring check are described in their own documents:
 
 - [Cells](doc/cells.md) gives every cell with its ports, devices, sizes and extracted figures.
-- [Benches](doc/benches.md) gives the weights, comparator, kickback, device voltage and logic benches with their results.
+- [Benches](doc/benches.md) gives the weights, comparator, kickback, device voltage, logic and SAR logic benches with their results.
 - [Ring check](doc/ring_check.md) gives the check of rings, shields and floating metal, its declarations and its faults.
 
 The plan's review findings and what covers each are in [Design review](doc/design_review.rst), and the time of each CI step is in [CI time](doc/ci_time.md).

@@ -121,3 +121,51 @@ python3 -m hadtile.benches.logic nand2 --header H.spice --netlist nand2.spice --
 ```
 
 tests/test_logic_bench.py checks the bench's own code: the rail limit on both sides of 10 %, the worst delay in either order, the bisection on a made-up response, and the failures on a missing or garbled netlist, a missing measurement and a cell of the wrong sense.
+
+
+## sar_logic
+
+The SAR logic bench (hadtile/benches/sar_logic.py) runs sar_logic through a list of conversions with a stand-in for the comparator. It runs now on the schematic netlist, and it is written as a command bench, so that signoff can run it on the extracted cell once the layout exists. The stand-in lives only in the bench's deck. It senses CLKC, and two lossless lines delay that level by the comparator's decision time and by its reset time, so that VALID rises the decision time after CLKC rises and falls the reset time after CLKC falls. An XSPICE shift register counts the strobes of each conversion, CLKS high clears it, and the count selects the decision that raises OUTP or OUTN with VALID.
+
+| Corner | Decision time of the stand-in (ns) |
+|---|---|
+| tt | 0.635 |
+| ss_cold | 0.946 |
+| ss_hot | 0.780 |
+| ff_cold | 0.504 |
+| ff_hot | 0.473 |
+
+The decision times are those of the comparator bench on the extracted comparator (see comparator above). No bench measures the comparator's reset yet, so the stand-in resets in 0.5 ns, the bit-cycle budget, at every corner. Each decision comes from a code of tests/cases/logic_codes.txt, one code a line, most significant decision first. The list holds 0, 1, 15, 63, 64, 127, 128, 240, 254, 255, 85, 170 and 195, and the behavioural model reads the same file.
+
+Each code takes one 50 ns period of CLKS, 5 ns high and 45 ns low, and the run starts with CLKS high. Every bottom plate is loaded with 10 fF for each of its units (40 fF for a half of bit 64), and D7 to D0 and RDY with 5 fF each. VDD and VREF have their own sources.
+
+| Figure | Printed as | Meaning |
+|---|---|---|
+| Conversion | conversion_ns | CLKS falling to RDY rising, 50 % points, the worst over the codes |
+| First strobe | first_strobe_ns | CLKS falling to the first CLKC rising, the worst over the codes |
+| Settling window | strobe_delay_ns | VALID rising to the next CLKC rising, the least over every decision and code |
+| Energy | energy_vdd_pj, energy_vref_pj | Charge from VDD and from VREF over one whole period, times the supply, the mean over the codes |
+| Codes | code_errors | Conversions whose D7 ... D0, read 0.1 ns before CLKS rises, differ from the list's code or sit more than 10 % of the rail from a level |
+| Plates | plate_errors | Plate levels more than 10 % of VREF from the split-capacitor scheme's, read just before each strobe and at the end of the period, plus nine for a conversion without exactly eight strobes |
+
+The bench exits non-zero when code_errors or plate_errors is not zero, when the netlist is missing, lacks a port of sar_logic or holds no transistor, when the code list is missing or holds a line that is not a code from 0 to 255, when the corner has no decision time, when ngspice fails or stops early, or when RDY never rises. The corner comes from `--corner` or signoff's SIGNOFF_CORNER.
+
+`make sar-logic-bench` writes the schematic netlists and runs the bench on build/netlist/sar_logic.spice at the five corners, five ngspice runs at once, each in its own folder under build/sar_logic/. One corner takes about 4 minutes on one thread. On commit 9e4ec8e it gives:
+
+| Corner | conversion_ns | first_strobe_ns | strobe_delay_ns | energy_vdd_pj | energy_vref_pj | code_errors | plate_errors |
+|---|---|---|---|---|---|---|---|
+| tt | 21.71 | 0.394 | 2.209 | 4.169 | 0.750 | 0 | 0 |
+| ss_cold | 25.81 | 0.456 | 2.418 | 4.104 | 0.749 | 0 | 0 |
+| ss_hot | 25.71 | 0.442 | 2.599 | 4.244 | 0.754 | 0 | 0 |
+| ff_cold | 18.71 | 0.348 | 1.948 | 4.123 | 0.746 | 0 | 0 |
+| ff_hot | 19.23 | 0.336 | 2.072 | 4.513 | 0.804 | 0 | 0 |
+
+Every code and every plate is right at the five corners. The slowest conversion, 25.81 ns at ss_cold, is 12 ns under the 38 ns design target, but it holds only the stand-in's comparator. The settling window at ss_cold meets the present target of 2.4 ns by 18 ps. At tt the logic draws 4.17 pJ from VDD a conversion, 83 uW at 20 MS/s against the 80 uW budgeted for the SAR logic and its clock, and 0.75 pJ from VREF (15 uW against 15 uW). The energy from VREF charges the grounded plate loads, which stand in for the array. The first strobe comes 0.34 to 0.46 ns after CLKS falls. No bench checks yet that the sampling switches have opened by then.
+
+To run one corner yourself:
+
+```
+python3 -m hadtile.benches.sar_logic --corner ss_cold --header H.spice --netlist build/netlist/sar_logic.spice --folder build/sar_logic/ss_cold
+```
+
+tests/test_sar_logic_bench.py checks the bench's own code: the code list and its refusals, the plate levels of the scheme, a bit just past either 10 % limit, a made-up conversion read clean and with a plate moved the wrong way, a strobe missing or a code one LSB off, the worst conversion time of two in either order, the mean energy, and the failures on a missing or garbled netlist, a missing RDY and an unknown corner.

@@ -512,3 +512,57 @@ The logic benches of the sign-off configuration (`signoff sim signoff/sar_adc8.t
 | delay_cell, delay rising and falling | 559 ps and 574 ps | |
 | plate_driver, time constant into 40 fF | 0.152 ns | 0.28 ns |
 | plate_driver, settling to 1/1280 of a full VREF step | 1.31 ns (1.33 ns at ss_hot, the slowest corner) | 2 ns |
+
+## sar_logic
+
+sar_logic is the asynchronous SAR controller with the 24 bottom-plate drivers of the dac. It is built only from the seven SAR logic cells above. The schematic xschem/sar_logic.sch is drawn, and the layout is not (pending row hadtile:cell:sar_logic).
+
+| Port | Direction | Function |
+|---|---|---|
+| CLKS | input | Sample clock. High clears every register and the sequencer and keeps CLKC low |
+| VALID | input | Buffered valid output of the comparator, high while a decision is held |
+| OUTP, OUTN | input | Buffered comparator outputs. OUTP high means that the P side was higher at the strobe |
+| CLKC | output | Comparator clock, high to decide and low to reset |
+| B64HP ... B1P, B64HN ... B1N | output | The dac's 24 bottom plates, with the dac's port names |
+| D7 ... D0 | output | Code, offset binary, valid while RDY is high |
+| RDY | output | Rises after the eighth decision, falls when CLKS rises |
+| VDD, VREF, VSS | supply | Logic supply, plate driver supply, ground |
+
+### Operation
+
+While CLKS is high, every flip-flop is held cleared. The plate drivers then hold the H halves at VREF and the L halves and the single plates (B8, B1) at VSS. CLKS also passes through one delay_cell to the strobe gate, so CLKC rises about 0.4 ns after CLKS falls and the comparator decides the raw sample.
+
+VALID enters through inverter_x1 and inverter_x2, so the comparator's buffer sees one minimum input. The buffered VALID clocks an eight-stage thermometer sequencer whose first stage takes VDD. The k-th rising edge of VALID therefore raises stage k, and that rising edge clocks OUTP and OUTN into the two registers of decision k (D7 and its N-side copy at the first decision, down to D0 alone at the eighth). Because the registers are clocked by the sequencer and not by VALID, they see OUTP and OUTN well after the comparator has settled them, and VALID carries the clock of eight flip-flops instead of 23.
+
+| Decision | Register | Plates moved | P higher (D = 1) | N higher (D = 0) |
+|---|---|---|---|---|
+| 1 | D7 | bit 64 | B64HP falls, B64LN rises | B64HN falls, B64LP rises |
+| 2 | D6 | bit 32 | B32HP falls, B32LN rises | B32HN falls, B32LP rises |
+| 3 | D5 | bit 16 | B16HP falls, B16LN rises | B16HN falls, B16LP rises |
+| 4 | D4 | bit 8 | B8N rises | B8P rises |
+| 5 | D3 | bit 4 | B4HP falls, B4LN rises | B4HN falls, B4LP rises |
+| 6 | D2 | bit 2 | B2HP falls, B2LN rises | B2HN falls, B2LP rises |
+| 7 | D1 | bit 1 | B1N rises | B1P rises |
+| 8 | D0 | none | | |
+
+An H-half driver takes its register's output directly, and an L-half or single driver takes the other side's register through inverter_x1. Both registers of a decision are written by one edge, so no plate moves before the decision is known. D0 has no N-side register.
+
+CLKC is the strobe gate's nand2 of two conditions through inverter_x2: sampling is over and the last decision has not been made (nor2 of the delayed CLKS and the last sequencer stage), and the delayed VALID is low. The delayed VALID comes from a chain of delay_cell stages, so CLKC falls one chain delay after VALID rises and rises again one chain delay after VALID falls. VALID rising to the next strobe is therefore twice the chain delay plus the comparator's reset time, and the DAC settles in that time. After the eighth decision the last sequencer stage raises RDY through two inverters and holds CLKC low until CLKS rises.
+
+The chain has two stages (`DELAY_STAGES` in hadtile/logic/sar_schematic.py), which gives at least 2.42 ns from VALID to the next strobe at ss_cold with the logic bench's stand-in, against a target of 2.4 ns. To change the stage count, edit `DELAY_STAGES` and run `python3 -m hadtile.logic.sar_schematic`, which rewrites xschem/sar_logic.sch and .sym. tests/test_sar_logic.py requires the committed schematic to equal the generator's output.
+
+Note that a decision register's CLK stays high from its decision until CLKS rises, up to 45 ns, while its D input keeps changing. The flip-flop's hold of state was characterised with CLK low only. The logic bench reads the code just before CLKS rises, at every corner, and found no lost bit.
+
+### Devices
+
+| Cell | Instances | Devices |
+|---|---|---|
+| flip_flop | 23 (8 sequencer, 15 registers) | 414 |
+| plate_driver | 24 | 48 |
+| inverter_x1 | 17 | 34 |
+| inverter_x2 | 3 | 6 |
+| delay_cell | 3 (one after CLKS, two in the chain) | 12 |
+| nand2, nor2 | 1 each | 8 |
+| Total | 72 | 522 |
+
+`make schematics` writes the hierarchical netlist build/netlist/sar_logic.spice. Because several xschem runs started at once can cut a hierarchical netlist short, tests/test_sar_logic.py counts the transistors of the netlist with every subcircuit expanded and requires the schematic's 522.
