@@ -2,7 +2,6 @@
 
 from __future__ import annotations
 
-import argparse
 import math
 import os
 import re
@@ -77,7 +76,7 @@ def decision(code: int, step: int) -> int:
 # Plates
 
 def plate_names() -> list[str]:
-    return [name for name in sar_schematic.plates()]
+    return sar_schematic.plates()
 
 
 def plate_levels(code: int, decisions: int) -> dict[str, int]:
