@@ -180,3 +180,10 @@ verilog-test:
 # Renews the model's committed weights from the weights bench's tt run
 verilog-weights:
 	$(PYTHON) -m hadtile.behavioural weights build/weights/tt.json tests/cases/weights_tt.hex
+
+# SAR logic bench on the schematic at five corners, one ngspice run a corner
+# at a time in parallel (about 6 minutes)
+.PHONY: sar-logic-bench
+
+sar-logic-bench: schematics
+	$(PYTHON) -m hadtile.benches.sar_logic --schematic
