@@ -305,9 +305,14 @@ is marked "not built yet" is on the pending list that CI prints.
        comparator), and its bench loads them with 15 fF and 70 fF. On the
        extraction a 0.5 LSB decision takes 1.490 ns at ss_cold (signoff
        spec run on branch buffers, 2026-12-21) against 2.10 ns unbuffered,
-       but above the 1.0 ns of the bit cycle. The timing bench stands on
-       the pending list as hadtile:bench:timing, with row conversion_time
-       as sar_adc8:spec:conversion_time.
+       but above the 1.0 ns of the bit cycle. The SAR logic's schematic
+       clocks eight flip-flops on VALID through two inverters. With a
+       stand-in comparator at the buffered decision times, its bench on the
+       schematic converts in 30.12 ns at ss_cold (``make sar-logic-bench``
+       on commit db83cac), and the report DAC settling sizing gives
+       39.51 ns at ss_hot with the chain that it sizes. The timing bench
+       stands on the pending list as hadtile:bench:timing, with row
+       conversion_time as sar_adc8:spec:conversion_time.
    * - 18
      - medium
      - The plan kept only n-wells on another net 4.5 um from the logic's

@@ -131,13 +131,13 @@ The SAR logic bench (hadtile/benches/sar_logic.py) runs sar_logic through a list
 
 | Corner | Decision time of the stand-in (ns) |
 |---|---|
-| tt | 0.635 |
-| ss_cold | 0.946 |
-| ss_hot | 0.780 |
-| ff_cold | 0.504 |
-| ff_hot | 0.473 |
+| tt | 1.053 |
+| ss_cold | 1.490 |
+| ss_hot | 1.272 |
+| ff_cold | 0.865 |
+| ff_hot | 0.819 |
 
-The decision times are those of the comparator bench on the extracted comparator (see comparator above). No bench measures the comparator's reset yet, so the stand-in resets in 0.5 ns, the bit-cycle budget, at every corner. Each decision comes from a code of tests/cases/logic_codes.txt, one code a line, most significant decision first. The list holds 0, 1, 15, 63, 64, 127, 128, 240, 254, 255, 85, 170 and 195, and the behavioural model reads the same file.
+The decision times are those of the comparator bench on the extracted comparator with its output buffers and the logic's loads (see comparator above). No bench measures the comparator's reset yet, so the stand-in resets in 0.5 ns, the bit-cycle budget, at every corner. Each decision comes from a code of tests/cases/logic_codes.txt, one code a line, most significant decision first. The list holds 0, 1, 15, 16, 63, 64, 85, 127, 128, 170, 240, 254 and 255, and the behavioural model reads the same file.
 
 Each code takes one 50 ns period of CLKS, 5 ns high and 45 ns low, and the run starts with CLKS high. Every bottom plate is loaded with 10 fF for each of its units (40 fF for a half of bit 64), and D7 to D0 and RDY with 5 fF each. VDD and VREF have their own sources.
 
@@ -152,17 +152,17 @@ Each code takes one 50 ns period of CLKS, 5 ns high and 45 ns low, and the run s
 
 The bench exits non-zero when code_errors or plate_errors is not zero, when the netlist is missing, lacks a port of sar_logic or holds no transistor, when the code list is missing or holds a line that is not a code from 0 to 255, when the corner has no decision time, when ngspice fails or stops early, or when RDY never rises. The corner comes from `--corner` or signoff's SIGNOFF_CORNER.
 
-`make sar-logic-bench` writes the schematic netlists and runs the bench on build/netlist/sar_logic.spice at the five corners, five ngspice runs at once, each in its own folder under build/sar_logic/. One corner takes about 4 minutes on one thread. On commit 9e4ec8e it gives:
+`make sar-logic-bench` writes the schematic netlists and runs the bench on build/netlist/sar_logic.spice at the five corners, five ngspice runs at once, each in its own folder under build/sar_logic/. One corner takes about 4 minutes on one thread. On commit db83cac it gives:
 
 | Corner | conversion_ns | first_strobe_ns | strobe_delay_ns | energy_vdd_pj | energy_vref_pj | code_errors | plate_errors |
 |---|---|---|---|---|---|---|---|
-| tt | 21.71 | 0.394 | 2.209 | 4.169 | 0.750 | 0 | 0 |
-| ss_cold | 25.81 | 0.456 | 2.418 | 4.104 | 0.749 | 0 | 0 |
-| ss_hot | 25.71 | 0.442 | 2.599 | 4.244 | 0.754 | 0 | 0 |
-| ff_cold | 18.71 | 0.348 | 1.948 | 4.123 | 0.746 | 0 | 0 |
-| ff_hot | 19.23 | 0.336 | 2.072 | 4.513 | 0.804 | 0 | 0 |
+| tt | 25.10 | 0.394 | 2.212 | 4.153 | 0.750 | 0 | 0 |
+| ss_cold | 30.12 | 0.457 | 2.412 | 4.096 | 0.749 | 0 | 0 |
+| ss_hot | 29.68 | 0.442 | 2.589 | 4.234 | 0.754 | 0 | 0 |
+| ff_cold | 21.53 | 0.348 | 1.950 | 4.113 | 0.747 | 0 | 0 |
+| ff_hot | 22.00 | 0.333 | 2.068 | 4.495 | 0.804 | 0 | 0 |
 
-Every code and every plate is right at the five corners. The slowest conversion, 25.81 ns at ss_cold, is 12 ns under the 38 ns design target, but it holds only the stand-in's comparator. The settling window at ss_cold meets the present target of 2.4 ns by 18 ps. At tt the logic draws 4.17 pJ from VDD a conversion, 83 uW at 20 MS/s against the 80 uW budgeted for the SAR logic and its clock, and 0.75 pJ from VREF (15 uW against 15 uW). The energy from VREF charges the grounded plate loads, which stand in for the array. The first strobe comes 0.34 to 0.46 ns after CLKS falls. No bench checks yet that the sampling switches have opened by then.
+Every code and every plate is right at the five corners. The slowest conversion, 30.12 ns at ss_cold, is 8 ns under the 38 ns design target, but it holds only the stand-in's comparator and its assumed 0.5 ns reset. The settling window at ss_cold meets the present target of 2.4 ns by 12 ps, and the 2.277 ns that the report DAC settling sizing simulates for the largest step at ss_cold by 135 ps. At tt the logic draws 4.15 pJ from VDD a conversion, 83 uW at 20 MS/s against the 80 uW budgeted for the SAR logic and its clock, and 0.75 pJ from VREF (15 uW against 15 uW). The energy from VREF charges the grounded plate loads, which stand in for the array. The first strobe comes 0.34 to 0.46 ns after CLKS falls. No bench checks yet that the sampling switches have opened by then.
 
 To run one corner yourself:
 
