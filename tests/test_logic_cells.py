@@ -5,12 +5,12 @@ import re
 import klayout.db as db
 import pytest
 
-from hadtile import devices, schematics, tech
+from hadtile import devices, tech
 from hadtile.logic import abutment, cells, row
 from hadtile.logic.cells import NETS, PORTS, SIZES, Size
-from hadtile.spice import statements
 from shapes import labels, region
 from test_dnwell_ring import magic_extract
+from test_logic_schematics import devices as schematic_devices
 
 # widths in um as make prints them
 WIDTHS = {"inverter_x1": 1.09, "inverter_x2": 1.53, "nand2": 1.53, "nor2": 2.41, "flip_flop": 8.14,
@@ -27,13 +27,9 @@ def built():
 
 
 @pytest.fixture(scope="module")
-def schematic_netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
-    found = {}
-    for name in cells.CELLS:
-        found[name] = schematics.netlist(name, folder).read_text()
-        print(f"xschem netlisted {name}")
-    return found
+def schematic_netlists(logic_netlists):
+    assert set(logic_netlists) == set(cells.CELLS)
+    return logic_netlists
 
 
 # size and rails
@@ -125,14 +121,8 @@ def test_netlists_follow_the_library_port_order(built, schematic_netlists):
 
 def test_size_table_matches_the_schematic(schematic_netlists):
     for name, text in schematic_netlists.items():
-        found = {}
-        for line in statements(text):
-            words = line.split()
-            if not words[0].upper().startswith("XM"):
-                continue
-            values = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
-            found[words[0][1:]] = (tuple(words[1:5]), words[5], float(values["w"]), float(values["l"]),
-                                   int(values["m"]))
+        found = {key[1:]: (tuple(terminals), model, width, length, count)
+                 for key, (terminals, model, width, length, count) in schematic_devices(text).items()}
         wanted = {}
         for device, size in SIZES[name].items():
             body = "VSS" if size.model == "nfet" else ("VREF" if name == "plate_driver" else "VDD")

@@ -21,13 +21,8 @@ MODELS = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
 
 
 @pytest.fixture(scope="module")
-def netlists(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("netlist")
-    found = {}
-    for cell in schematics.LOGIC_CELLS:
-        found[cell] = schematics.netlist(cell, folder).read_text()
-        print(f"xschem netlisted {cell}")
-    return found
+def netlists(logic_netlists):
+    return logic_netlists
 
 
 def devices(text):
