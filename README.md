@@ -83,6 +83,17 @@ The SAR logic is built from seven cells of the project's own, on one row height 
 | delay_cell | A Y VDD VSS | 4.23 x 4.24 | 493 / 487 | 83.3 |
 | plate_driver | A Y VREF VSS | 4.07 x 4.24 | 47 / 53 | 13.4 |
 
+## Floorplan
+
+The tile is 160 um wide and at most 75 um tall (0.012 mm2), drawn in three bands: the two bootstrapped switches on top, the dac with the comparator in its centre gap in the middle, and the SAR logic with its 24 plate drivers at the bottom. The converter top (sar_adc8) is not drawn yet. The table holds each block as `make` prints it in the clean clone of commit ecaecbf against its budget in the plan.
+
+| Block | Drawn (um) | Area (um2) | Budget | Stands |
+|---|---|---|---|---|
+| bootstrap_switch, each | 52.48 x 21.82 | 1,145 | 60 x 22 um, 1,300 um2 | within |
+| dac | 105.00 x 27.23 | 2,859 | 125 x 28 um with the widened gap | within, its centre gap is still 4 um and must grow to hold the comparator and both shielded buses |
+| comparator, with its output buffers | 11.34 x 51.51 | 584 | as drawn, with buffers | 24 um taller than the dac, so it reaches through the 22 um bottom band and the logic must stand beside it |
+| sar_logic | not drawn | | 3,000 um2, 22 um tall | schematic only |
+
 ## Make targets
 
 | Command | Does |
