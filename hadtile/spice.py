@@ -44,6 +44,9 @@ CORNERS = (TT, SS_COLD, SS_HOT, FF_COLD, FF_HOT)
 
 # Decks
 
+RESULT = re.compile(r"^RESULT (\S+) (\S*)\s*$", re.M)
+
+
 @dataclass
 class Bench:
     name: str
@@ -77,11 +80,11 @@ def deck_text(title: str, header: list[str], benches: list[Bench]) -> str:
 def read_results(text: str, wanted: list[str]) -> dict[str, float]:
     """The RESULT lines of the wanted keys; a missing, unreadable or non-finite one is an error."""
     values = {}
-    for match in re.finditer(r"^RESULT (\S+) (\S*)\s*$", text, re.M):
+    for key, value in RESULT.findall(text):
         try:
-            values[match.group(1)] = float(match.group(2))
+            values[key] = float(value)
         except ValueError:
-            continue
+            raise ValueError(f"ngspice printed {key} as {value!r}, which is unreadable") from None
     missing = [key for key in wanted if key not in values]
     if missing:
         raise ValueError(f"ngspice printed no {', '.join(missing[:4])}")

@@ -79,7 +79,7 @@ def test_a_garbled_figure_fails(value, match):
 
 @pytest.mark.parametrize("text, match", [("RESULT tt_integration 4.6e-11\n", None),
                                          ("RESULT tt_integration nan\n", "not finite"),
-                                         ("RESULT tt_integration 4.6e-11x\n", "printed no tt_integration"),
+                                         ("RESULT tt_integration 4.6e-11x\n", "tt_integration as '4.6e-11x', which is unreadable"),
                                          ("RESULT tt_band 1e10\n", "printed no tt_integration")])
 def test_integration_time_is_read_or_refused(text, match):
     if match is None:

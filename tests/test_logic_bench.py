@@ -86,12 +86,17 @@ def test_flip_flop_model_clears_on_reset_and_takes_d_on_rising_edges():
 
 def test_missing_measurement_is_an_error():
     with pytest.raises(ValueError, match="printed no tb_rise"):
-        logic.read("RESULT ta_rise 1e-10\n", ["ta_rise", "tb_rise"])
+        spice.read_results("RESULT ta_rise 1e-10\n", ["ta_rise", "tb_rise"])
 
 
 def test_empty_measurement_is_an_error():
-    with pytest.raises(ValueError):
-        logic.read("RESULT ta_rise \n", ["ta_rise"])
+    with pytest.raises(ValueError, match="ta_rise as '', which is unreadable"):
+        spice.read_results("RESULT ta_rise \n", ["ta_rise"])
+
+
+def test_unreadable_measurement_that_is_not_wanted_is_an_error():
+    with pytest.raises(ValueError, match="tb_rise as '1e-10x'"):
+        spice.read_results("RESULT ta_rise 1e-10\nRESULT tb_rise 1e-10x\n", ["ta_rise"])
 
 
 # Netlists

@@ -13,6 +13,7 @@ from typing import Callable, Sequence
 
 from hadtile.benches import command
 from hadtile.benches.comparator import instance, subcircuit
+from hadtile.spice import read_results
 
 LOAD_NETLIST = Path("build") / "netlist" / "inverter_x1.spice"
 LOAD_CELL = "inverter_x1"
@@ -50,8 +51,6 @@ RESOLUTION_PS = 5.0
 PLATE_LOAD_F = 40e-15
 SETTLE_FRACTION = 1 / 1280
 TAU_FROM, TAU_TO = math.exp(-3), math.exp(-6)
-
-RESULT = re.compile(r"^RESULT (\S+) (\S*)\s*$", re.M)
 
 
 # Cells
@@ -485,7 +484,7 @@ def setup_and_hold(header: Path, netlist: Path, load: Path, rail: float, folder:
         deck = search_deck(header, netlist, load, rail, offsets)
         name = f"search_{len(runs)}"
         runs.append(name)
-        found = read(command.ngspice(deck.text(TEST_EDGE_NS + READ_AFTER_NS + 0.1), folder, name), deck.keys)
+        found = read_results(command.ngspice(deck.text(TEST_EDGE_NS + READ_AFTER_NS + 0.1), folder, name), deck.keys)
         return [captured(SEARCHES[index % len(SEARCHES)], found[f"p{index}_q"], rail)
                 for index in range(len(offsets))]
 
@@ -499,23 +498,6 @@ def setup_and_hold(header: Path, netlist: Path, load: Path, rail: float, folder:
 
 # Run and read
 
-def read(text: str, wanted: list[str]) -> dict[str, float]:
-    """The RESULT lines of the wanted keys; a missing, unreadable or non-finite one is an error."""
-    found: dict[str, float] = {}
-    for key, value in RESULT.findall(text):
-        try:
-            found[key] = float(value)
-        except ValueError:
-            raise ValueError(f"unreadable {key}: {value!r}") from None
-    missing = [key for key in wanted if key not in found]
-    if missing:
-        raise ValueError(f"ngspice printed no {', '.join(missing[:4])}")
-    broken = [key for key in wanted if not math.isfinite(found[key])]
-    if broken:
-        raise ValueError(f"{', '.join(broken[:4])} not finite")
-    return {key: found[key] for key in wanted}
-
-
 def measure(cell: str, header: Path, netlist: Path, folder: Path, load: Path = LOAD_NETLIST,
             rail: float = 1.8) -> dict[str, float]:
     if cell not in NAMES:
@@ -524,14 +506,14 @@ def measure(cell: str, header: Path, netlist: Path, folder: Path, load: Path = L
     folder.mkdir(parents=True, exist_ok=True)
     if cell == FLOP:
         deck, stop, expected = flop_deck(header, netlist, load, rail, folder)
-        found = read(command.ngspice(deck.text(stop), folder, cell), deck.keys)
+        found = read_results(command.ngspice(deck.text(stop), folder, cell), deck.keys)
         result = flop_figures(found, expected, rail)
         timing = setup_and_hold(header, netlist, folder / "load.spice", rail, folder)
         result.update({key: timing[key] for key in ("setup_ps", "hold_ps")})
         return result
     entry = CELLS[cell]
     deck, stop, expected = combinational_deck(entry, header, netlist, load, rail, folder)
-    found = read(command.ngspice(deck.text(stop), folder, cell), deck.keys)
+    found = read_results(command.ngspice(deck.text(stop), folder, cell), deck.keys)
     return combinational_figures(entry, found, expected, rail)
 
 
