@@ -102,17 +102,7 @@ def convert_json(source: Path, target: Path) -> tuple[sar.Weights, ...]:
 # Inputs
 
 def read_codes(path: Path = CODES) -> list[int]:
-    codes = []
-    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
-        if not re.fullmatch(r"\d+", line.strip()):
-            raise ValueError(f"{path}:{number}: {line!r} is not a code")
-        code = int(line)
-        if not 0 <= code < sar.CODES:
-            raise ValueError(f"{path}:{number}: code {code} is outside 0 to {sar.CODES - 1}")
-        codes.append(code)
-    if not codes:
-        raise ValueError(f"{path}: no codes")
-    return codes
+    return sar.read_codes(path)
 
 
 def centres(codes: list[int], sides: tuple[sar.Weights, ...]) -> np.ndarray:

@@ -286,7 +286,7 @@ def test_missing_iverilog_fails_clearly(monkeypatch, tmp_path):
 
 
 def test_missing_codes_file_fails(tmp_path):
-    with pytest.raises(OSError):
+    with pytest.raises(ValueError, match="no code list"):
         behavioural.read_codes(tmp_path / "none.txt")
     assert behavioural.main(["check", "--codes", str(tmp_path / "none.txt")]) == 1
 

@@ -2,7 +2,9 @@
 
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -197,3 +199,23 @@ def linearity(positive, negative) -> Linearity:
     dnl = np.diff(edges, axis=0) / lsb - 1
     inl = (edges - edges[0]) / lsb - np.arange(CODES - 1)[:, None]
     return Linearity(dnl, inl, lsb)
+
+
+# Code lists
+
+def read_codes(path: Path) -> list[int]:
+    """One code a line; a missing file or a blank, garbled or out-of-range line is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no code list {path}")
+    codes = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not re.fullmatch(r"\d{1,3}", line.strip()):
+            raise ValueError(f"{path}:{number}: {line!r} is not a code")
+        code = int(line)
+        if code >= CODES:
+            raise ValueError(f"{path}:{number}: code {code} is outside 0 to {CODES - 1}")
+        codes.append(code)
+    if not codes:
+        raise ValueError(f"{path} lists no code")
+    return codes

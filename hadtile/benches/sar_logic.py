@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from hadtile import spice
-from hadtile.benches import command, waveforms
+from hadtile.benches import command, sar, waveforms
 from hadtile.benches.comparator import instance, subcircuit
 from hadtile.logic import sar_schematic
 
@@ -51,21 +51,7 @@ SPLIT = (64, 32, 16, 4, 2)
 # Codes
 
 def read_codes(path: Path = CODES_FILE) -> list[int]:
-    """One code a line; a blank, garbled or out-of-range line is an error."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no code list {path}")
-    codes = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not re.fullmatch(r"\d{1,3}", line.strip()):
-            raise ValueError(f"{path}:{number}: {line!r} is not a code")
-        code = int(line)
-        if code >= 2 ** BITS:
-            raise ValueError(f"{path}:{number}: {code} is not an 8-bit code")
-        codes.append(code)
-    if not codes:
-        raise ValueError(f"{path} lists no code")
-    return codes
+    return sar.read_codes(path)
 
 
 def decision(code: int, step: int) -> int:
