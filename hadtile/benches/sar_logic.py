@@ -15,6 +15,7 @@ import numpy as np
 from hadtile import spice
 from hadtile.benches import command, sar, waveforms
 from hadtile.benches.comparator import instance, subcircuit
+from hadtile.benches.logic import level_error
 from hadtile.logic import sar_schematic
 
 CELL = "sar_logic"
@@ -36,7 +37,6 @@ PERIOD_NS = 50.0
 TRACK_NS = 5.0
 EDGE_PS = 50.0
 READ_BEFORE_NS = 0.1
-RAIL_FRACTION = 0.1
 MAX_STEP_PS = 50
 
 # Each MSB or LSB unit with its wiring
@@ -87,13 +87,6 @@ def plate_levels(code: int, decisions: int) -> dict[str, int]:
         else:
             levels[f"B{weight}{lower}"] = 1
     return levels
-
-
-def level_error(value: float, expected: int, rail: float) -> bool:
-    """True when a level misses its rail by more than the allowed fraction."""
-    if expected:
-        return value < (1 - RAIL_FRACTION) * rail
-    return value > RAIL_FRACTION * rail
 
 
 def read_code(levels: list[float], rail: float = VDD) -> int | None:
