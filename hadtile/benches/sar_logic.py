@@ -119,12 +119,7 @@ def device_count(path: Path, cell: str = CELL) -> int:
     text = Path(path).read_text()
     bodies: dict[str, list[list[str]]] = {}
     current = None
-    lines: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = spice.statements(text)
     for line in lines:
         words = line.split()
         if not words or words[0].startswith("*"):

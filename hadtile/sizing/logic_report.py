@@ -68,12 +68,7 @@ def revision() -> str:
 def devices(cell: str) -> list[str]:
     """Each device of the schematic as NAME type W/L."""
     text = (SCHEMATIC / f"{cell}.spice").read_text()
-    lines: list[str] = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
+    lines = spice.statements(text)
     found = []
     for line in lines:
         words = line.split()
