@@ -158,7 +158,9 @@ is marked "not built yet" is on the pending list that CI prints.
        35 uW had been budgeted.
      - The comparator is budgeted at 60 uW, and the total becomes 175 uW,
        still below the 250 uW limit.
-     - Not built yet (converter bench for row power).
+     - Not met: the blocks wired together on transistors already draw
+       more than 250 uW at tt. Not built yet: the converter layout and
+       the converter bench for row power.
    * - 9
      - high
      - The bridge nodes swing past both rails. At code 240 (+112.5 LSB) the

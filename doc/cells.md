@@ -29,7 +29,7 @@ Sizes are those printed by `make` on 2026-12-20, except bootstrap_switch's, prin
 
 ## dac
 
-The dac holds both sides of the differential capacitor DAC. The P side is drawn once and placed on the left, and the N side is its mirror image about the vertical axis, with a 4 um gap between them for the comparator. Each side is the bridge array described under cap_array_bridge7, with one reset switch hanging from its bridge node below the array. The switch ties the bridge node to VCM while RESET is high. Its nfet is 8 um wide, so that a bridge node left 1.08 V from VCM comes back within 0.1 mV in the 5 ns track phase at ss and -20 C. The bottom-plate drivers are not part of the cell, so every bottom plate is a port.
+The dac holds both sides of the differential capacitor DAC. The P side is drawn once and placed on the left, and the N side is its mirror image about the vertical axis, with a 4 um gap between them for the comparator. Each side is the bridge array described under cap_array_bridge7, with one reset switch hanging from its bridge node below the array. The switch ties the bridge node to VCM while RESET is high. Its nfet is 8 um wide, so that a bridge node left 1.08 V below VCM comes back within 0.1 mV in the 5 ns track phase at ss and -20 C. A bridge node left 1.08 V above VCM is not back within 0.1 mV at the end of that track at ss and -20 C: there the nfet's source is on the VCM side, so it has only 0.9 V of gate drive. The bottom-plate drivers are not part of the cell, so every bottom plate is a port.
 
 | Port | Layer | Function |
 |---|---|---|
@@ -570,7 +570,7 @@ CLKC is the strobe gate's nand2 of two conditions through inverter_x2: sampling 
 
 The chain has two stages (`DELAY_STAGES` in hadtile/logic/sar_schematic.py), which gives at least 2.42 ns from VALID to the next strobe at ss_cold with the logic bench's stand-in, against a target of 2.4 ns. To change the stage count, edit `DELAY_STAGES` and run `python3 -m hadtile.logic.sar_schematic`, which rewrites xschem/sar_logic.sch and .sym. tests/test_sar_logic.py requires the committed schematic to equal the generator's output.
 
-Note that a decision register's CLK stays high from its decision until CLKS rises, up to 45 ns, while its D input keeps changing. The flip-flop's hold of state was characterised with CLK low only. The logic bench reads the code just before CLKS rises, at every corner, and found no lost bit.
+Note that a decision register's CLK stays high from its decision until CLKS rises, up to 45 ns, while its D input keeps changing. The flip-flop's hold of state was characterised with CLK low only. CLKS must not stay low for longer than the 45 ns of a 20 MS/s clock with 5 ns of tracking, because at ff and 85 C the registers lose their bits when CLK stays high much longer. The logic bench reads the code just before CLKS rises, at every corner, and found no lost bit.
 
 ### Devices
 
